@@ -1,0 +1,157 @@
+Design review
+=============
+
+This table keeps the faults found in the lojit plan, the fix taken for each, and the test or run that
+covers it. Rows 1 to 13 come from the first review of the plan. Rows R2-1 to R2-5 come from a second
+review of the plan and the specification; each was entered once a short run or a reading of the plan
+showed that it held. A row whose part is not built yet names the row of ``signoff/pending`` that carries
+it until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - 1
+     - serious
+     - hdll's header sets ``slew_derate_from_library`` to 0.75. An input edge whose 20-80% time equals the
+       index slew is 33% slower than the library means, so hdll delays come out about 14% high and
+       signoff's arcs check fails.
+     - The input ramp's 20-80% time is the index slew times the derate, and measured output slews are
+       divided by it. The chain SDC (not built) takes 0.6·tr divided by the derate.
+     - ``tests/test_measure.py::test_ramp_follows_the_derate`` and ``test_slew_is_divided_by_the_derate``;
+       ``signoff run signoff/sky130hdll.toml`` (arcs) in CI. The SDC part: ``lojit:part:chain``.
+   * - 2
+     - serious
+     - A SPEF net with only ``*CAP`` leaves OpenSTA's drivers partly unannotated and drops the receiver pin
+       capacitance: a 6-stage hd clkbuf_8 path read 4.7% short with no warning.
+     - ``*CONN`` with every pin, the wire capacitance on an inner node and a 1 mΩ ``*RES`` to each pin;
+       ``lojit sta`` fails on any unannotated driver.
+     - Not built: ``lojit:part:chain`` and ``lojit:part:sta`` carry the rule.
+   * - 3
+     - serious
+     - A cache of figures keyed on the deck serves a planted edge-pairing fault, or any later change to the
+       measurement code, the stale clean figure.
+     - The cache holds only ngspice's vectors, keyed by the deck as sent with include contents hashed, the
+       alters, temperature, timestep, analysis line and ngspice version. Every figure is measured again.
+     - ``tests/test_cache.py`` (same deck hits, changed include misses, nested include, every key part,
+       ``test_figures_are_measured_again_from_cached_vectors``). The sink-late fault run:
+       ``lojit:fault:sink-one-period-late``.
+   * - 4
+     - serious
+     - A 1.76 V library simulated at 1.80 V is only 3.4 to 4.7% off, inside the arcs and path bounds, so the
+       planted Vmin fault passes the check the plan first named.
+     - The Vmin fault is caught by the DC jitter check, where it halves the figure.
+     - Not built: ``lojit:fault:vmin-nominal-deck``.
+   * - 5
+     - serious
+     - Jitter transients and the model fit had no measured budget, and CI would pass 60 minutes on 2 cores.
+     - Run length, a fixed sample for the half-step check, a small CI fit and committed refined grids, so
+       CI never refines.
+     - ``.ci/run`` logs each stage's wall time; ``grids/`` is committed and CI reads it. The jitter parts:
+       ``lojit:part:spice`` and ``lojit:part:model``.
+   * - 6
+     - serious
+     - DC jitter at -40 C is 16% above 25 C on an hd clkbuf_8 chain, so an uncertainty taken at one
+       temperature is short.
+     - ``lojit sta`` times every characterised temperature and writes the largest, naming temperature and
+       edge.
+     - Not built: ``lojit:part:sta`` and the temperature rows ``lojit:part:temperature-n40C`` and
+       ``lojit:part:temperature-125C``.
+   * - 7
+     - serious (next release)
+     - Two noise domains in anti-phase: the linear sum gives 57 ps where a direct run gives about 6.5 ps.
+     - Stages store sensitivity and arrival time and add as phasors per frequency.
+     - Not built: ``lojit:part:noise-domains``.
+   * - 8
+     - minor
+     - A path longer than one clock period pairs the wrong sink edge.
+     - Pair each sink edge by the nominal DC latency.
+     - Not built: ``lojit:part:spice``.
+   * - 9
+     - minor
+     - The point budget counted the kit's 7 × 7 grid only.
+     - A refined axis has at most 10 points, and every target logs its transient count, reruns included.
+     - ``tests/test_refine.py::test_choose_points_stops_at_ten``; the counts in the CI log
+       (``lojit scale`` prints one line per target).
+   * - 10
+     - minor
+     - With noise and clock both starting at phase 0, the expected maximum at (n+½)·F reads low.
+     - Each noise frequency of the relations sweep runs at four phases and keeps the largest.
+     - Not built: ``lojit:part:relations`` (see R2-2, which widens the phase rule).
+   * - 11
+     - minor
+     - ``report_checks`` prints two decimals of a ns, 10 ps resolution on a 30 ps jitter.
+     - Delays are read at full precision.
+     - Not built: ``lojit:part:sta``.
+   * - 12
+     - minor (next release)
+     - sg13g2 has no clkbuf or clkinv cells, and its supply pins are VDD and VSS.
+     - The kit table names the supply pins; the sg13g2 set is buf_2, buf_8, inv_4, buf_4, nand2_2, mux2_1.
+     - Not built: ``lojit:part:sg13g2``.
+   * - 13
+     - minor
+     - hd mux2_1 has four timing groups without ``when``, hdll six with ``when``, so twins matched on the
+       ``when`` text find no pair.
+     - Twins compare per related pin, output and edge; a split arc compares its slowest state.
+     - ``lojit cells`` reads each kit's own groups; the comparison is not built: ``lojit:part:cell-mux2_1``
+       and ``lojit:part:correlate``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - R2-1
+     - serious
+     - ``lojit spice`` caps a run at 128 clock periods. With 1 MHz noise on an 800 MHz clock that is 58
+       degrees of the noise, the supply never drops below nominal, and TIE p-p reads about 41% of its true
+       value as a normal result.
+     - A run always covers at least one full noise period after the warm-up. Where that passes the cap, the
+       command stops with an error that points to the DC figure and prints no jitter table.
+     - Not built: the rule stands in ``lojit:part:spice``.
+   * - R2-2
+     - serious
+     - At 400 MHz with 100 MHz noise, rising edges sit 90 degrees of noise apart, so any run length sees
+       the same four phases and TIE p-p can read 29% low (7.6% at 800 MHz). Four fixed phases do not cure it.
+     - ``lojit spice``, ``lojit model`` and ``lojit relations`` repeat the run at noise phases that divide the
+       edge-to-edge phase step until samples lie at most 22.5 degrees apart, and keep the largest figure.
+     - Not built: the rule stands in ``lojit:part:spice``, ``lojit:part:model`` and ``lojit:part:relations``.
+   * - R2-3
+     - serious
+     - The single-stage model deck drives the cell under test from a clean supply, so the input edge keeps
+       full swing under droop and the stage shift can even change sign; the unsigned p-p values then do not
+       add up to the path's jitter.
+     - The driver shares the tested cell's noisy supply, stage latency runs from the tested cell's input
+       crossing to its output crossing, and signed latency shifts are summed.
+     - Not built: the rule stands in ``lojit:part:model``.
+   * - R2-4
+     - serious
+     - Two gates (transient against DC, jitter model) took their bounds from the error they judge, and one
+       absolute bound covered 1 to 6 stages, so a model returning zero passed on one stage.
+     - Both bounds are fixed before any measurement: 10% or 2 ps, whichever is larger, at each stage
+       count. An allowance for noise averaging, if any, is derived from path delay and noise frequency.
+     - Not built: the rule stands in ``lojit:part:spice`` and ``lojit:part:model``.
+   * - R2-5
+     - serious
+     - The libraries that set the default budget (-40 C at 1.70 and 1.90 V) are built outside CI, and
+       nothing signs them off.
+     - ``make release`` runs ``signoff run`` on every corner it writes (``-D set=release``); a corner or
+       cell that misses is left out and listed with its measured error. The other temperatures join the
+       release set when they are characterised.
+     - ``make release`` at 25 C (see the release report in ``doc/results/``); the other temperatures:
+       ``lojit:part:temperature-n40C`` and ``lojit:part:temperature-125C``.

@@ -1,0 +1,432 @@
+"""Delay, slew and pin capacitance of each timing group, point by point in ngspice."""
+
+import csv
+import itertools
+import json
+import math
+import os
+import re
+import time as clock
+from importlib import resources
+from pathlib import Path
+
+from . import measure
+from .cache import VectorCache, deck_for_key, point_key
+from .measure import MeasureError
+from .ngspice import NgSpice, SpiceError
+
+SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+START = 50e-12            # first input edge
+MAX_DOUBLINGS = 3         # of the settle window, for a missing crossing
+MAX_HALVINGS = 3          # of the timestep, after the first half-step rerun
+STEP_RETRIES = 3          # after "timestep too small"
+SETTLE_TOLERANCE = 0.01   # of VDD, output at its rail before the next edge
+IDLE_LOAD = 1e-15         # on outputs other than the one measured
+
+
+class PointError(RuntimeError):
+    pass
+
+
+# BOOLEAN FUNCTIONS
+
+_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|^()'*+]|\d)")
+
+
+def function_to_python(text):
+    """Liberty function text as a Python expression over pin names."""
+    text = text.strip().strip('"')
+    out = []
+    position = 0
+    previous = None
+    while position < len(text):
+        found = _TOKEN.match(text, position)
+        if not found:
+            raise ValueError(f"cannot read function {text!r} at {text[position:]!r}")
+        token = found.group(1)
+        position = found.end()
+        if previous in ("name", ")", "'") and (re.match(r"[A-Za-z_(!]", token)):
+            out.append(" and ")
+        if token in ("!",):
+            out.append(" not ")
+        elif token in ("&", "*"):
+            out.append(" and ")
+        elif token in ("|", "+"):
+            out.append(" or ")
+        elif token == "^":
+            out.append(" != ")
+        elif token == "'":
+            out[-1] = f"(not {out[-1]})"
+        elif token in ("0", "1"):
+            out.append(" False " if token == "0" else " True ")
+        else:
+            out.append(token)
+        previous = "name" if re.match(r"[A-Za-z_]", token) else token
+    return "".join(out)
+
+
+def evaluate(function, values):
+    return bool(eval(function_to_python(function), {"__builtins__": {}}, dict(values)))
+
+
+def side_states(function, inputs, related_pin, when=None):
+    """Side-input states in which the related pin toggles the output (and `when` holds)."""
+    others = [pin for pin in inputs if pin != related_pin]
+    states = []
+    for bits in itertools.product((False, True), repeat=len(others)):
+        state = dict(zip(others, bits))
+        low = evaluate(function, {**state, related_pin: False})
+        high = evaluate(function, {**state, related_pin: True})
+        if low == high:
+            continue
+        if when is not None and not evaluate(when, state | {related_pin: False}) \
+                and not evaluate(when, state | {related_pin: True}):
+            continue
+        states.append(state)
+    if not states:
+        raise ValueError(f"no side state lets {related_pin} switch {function!r}")
+    return states
+
+
+def output_rises_with_input(function, related_pin, state):
+    return evaluate(function, {**state, related_pin: True})
+
+
+# DECK
+
+def deck_template():
+    return resources.files("lojit").joinpath("decks/arc.sp").read_text()
+
+
+def net_of(pin):
+    return SUPPLY_NETS.get(pin, "n_" + pin.lower())
+
+
+def pwl_points(vdd, ramp, window):
+    """Rising then falling input; the same count of points every time so that alter works."""
+    ramp = round(ramp, 15)
+    window = round(window, 12)
+    second = round(START + ramp + window, 15)
+    stop = round(second + ramp + window, 12)
+    points = [0.0, 0.0, START, 0.0, START + ramp, vdd, second, vdd, second + ramp, 0.0, 1.0, 0.0]
+    return points, second, stop
+
+
+class CellDeck:
+    """One ngspice session for one cell; every input has its own PWL source and each point is
+    a set of alters on the sources, the loads and the temperature."""
+
+    def __init__(self, cell, cell_info, netlist, models, section, header, temperature, cache, vdd_nominal):
+        self.cell = cell
+        self.info = cell_info
+        self.header = header
+        self.temperature = float(temperature)
+        self.cache = cache
+        self.inputs = list(cell_info["inputs"])
+        self.outputs = list(cell_info["outputs"])
+        self.runs = 0
+        self.reruns = 0
+        self.step_retries = 0
+        netlist = os.path.abspath(os.path.expandvars(netlist))
+        models = os.path.expandvars(models)
+        if not os.path.isfile(netlist):
+            raise FileNotFoundError(f"netlist {netlist} is missing")
+        ports = " ".join(net_of(port) for port in cell_info["ports"])
+        points, _, _ = pwl_points(vdd_nominal, 100e-12, 1e-9)
+        pwl = " ".join(f"{value:.6g}" for value in points)
+        sources = "\n".join(f"VIN_{pin} {net_of(pin)} vgnd pwl({pwl})" for pin in self.inputs)
+        loads = "\n".join(f"CL_{pin} {net_of(pin)} vgnd 1f" for pin in self.outputs)
+        self.deck = deck_template().format(
+            cell=cell, models=models, section=section, netlist=netlist, vdd=vdd_nominal, sources=sources,
+            port_nets=ports, loads=loads, temp=self.temperature)
+        self.deck_key = deck_for_key(self.deck)
+        self.spice = NgSpice()
+        self.loaded = False
+
+    def _session(self):
+        # the models load only when a point misses the cache
+        if not self.loaded:
+            self.spice.circuit(self.deck)
+            self.loaded = True
+        return self.spice
+
+    def simulate(self, related_pin, vdd, ramp, window, load, pin, state, max_step):
+        """Vectors of one transient: time, input, output and the input source current."""
+        points, second, stop = pwl_points(vdd, ramp, window)
+        commands = [f"alter VVPWR dc = {vdd!r}"]
+        for source in self.inputs:
+            if source == related_pin:
+                values = points
+            else:
+                level = vdd if state[source] else 0.0
+                values = [value if k % 2 == 0 else level for k, value in enumerate(points)]
+            commands.append(f"alter @VIN_{source}[pwl] = [ " + " ".join(f"{value!r}" for value in values) + " ]")
+        for output in self.outputs:
+            commands.append(f"alter CL_{output} = {load * 1e-12 if output == pin else IDLE_LOAD!r}")
+        commands.append(f"option temp = {self.temperature!r}")
+        for attempt in range(STEP_RETRIES + 1):
+            # ngspice 45 can end in "timestep too small" where a PWL corner or the stop time
+            # falls a rounding error away from a time point. Such a run is repeated with a
+            # 3% smaller step, and the stop time sits half a step past a whole multiple.
+            step = max_step * 0.97 ** attempt
+            run_stop = (math.ceil(stop / step) + 0.5) * step
+            analysis = f"tran {step!r} {run_stop!r} 0 {step!r}"
+            key = point_key(self.deck_key, commands + [analysis], self.temperature, step, self.spice.version)
+            self.runs += 1
+            vectors = self.cache.get(key) if self.cache else None
+            if vectors is not None:
+                break
+            spice = self._session()
+            try:
+                for command in commands:
+                    spice.command(command)
+                spice.run_tran(step, run_stop, step)
+            except SpiceError as error:
+                spice.destroy_plots()
+                if "timestep too small" in str(error).lower() and attempt < STEP_RETRIES:
+                    self.reruns += 1
+                    self.step_retries += 1
+                    continue
+                raise
+            vectors = {
+                "time": spice.vector("time"),
+                "input": spice.vector(net_of(related_pin)),
+                "output": spice.vector(net_of(pin)),
+                "current": spice.vector(f"vin_{related_pin.lower()}#branch"),
+            }
+            spice.destroy_plots()
+            if self.cache:
+                self.cache.put(key, vectors)
+            break
+        return vectors, second, stop
+
+
+# ONE POINT
+
+def base_step(ramp, window):
+    return min(max(ramp / 40.0, window / 4000.0, 0.25e-12), 4e-12)
+
+
+def first_window(ramp, load):
+    return ramp + 0.2e-9 + 25e-9 * load
+
+
+def measure_point(deck, related_pin, vdd, slew, load, pin, function, state, factor):
+    """Both output edges of one point; the settle window doubles on a missing crossing."""
+    header = deck.header
+    ramp = measure.ramp_time(slew * 1e-9, header)
+    window = first_window(ramp, load)
+    step = base_step(ramp, window) * factor
+    output_rises = output_rises_with_input(function, related_pin, state)
+    problem = None
+    for attempt in range(MAX_DOUBLINGS + 1):
+        vectors, second, stop = deck.simulate(related_pin, vdd, ramp, window, load, pin, state, step)
+        if attempt:
+            deck.reruns += 1
+        time, v_in, v_out = vectors["time"], vectors["input"], vectors["output"]
+        try:
+            first_edge = measure.edge_figures(time, v_in, v_out, vdd, header, True, output_rises, START, second)
+            second_edge = measure.edge_figures(time, v_in, v_out, vdd, header, False, not output_rises, second,
+                                               stop)
+            rail_after_first = vdd if output_rises else 0.0
+            if not measure.settled(time, v_out, rail_after_first, SETTLE_TOLERANCE * vdd, second):
+                raise MeasureError("output not settled before the second input edge")
+            if not measure.settled(time, v_out, vdd - rail_after_first, SETTLE_TOLERANCE * vdd, stop):
+                raise MeasureError("output not settled at the end of the run")
+        except MeasureError as error:
+            problem = error
+            window *= 2
+            continue
+        charge_rise = measure.charge(time, vectors["current"], 0.0, second)
+        charge_fall = measure.charge(time, vectors["current"], second, min(stop, time[-1]))
+        edges = {}
+        for figures in (first_edge, second_edge):
+            edge = "rise" if (figures is first_edge) == output_rises else "fall"
+            edges[edge] = figures
+        return {
+            "edges": edges,
+            # the source current is negative while it charges the pin
+            "cap_rise": -charge_rise / vdd,
+            "cap_fall": charge_fall / vdd,
+            "factor": factor,
+        }
+    raise PointError(f"{deck.cell} {related_pin}->{pin} at {vdd} V, slew {slew} ns, load {load} pF: "
+                     f"{problem} after {MAX_DOUBLINGS} doublings of the window")
+
+
+def figures_of(point):
+    return {edge: {"delay": point["edges"][edge]["delay"], "slew": point["edges"][edge]["slew"]}
+            for edge in ("rise", "fall")}
+
+
+def converged_point(deck, related_pin, vdd, slew, load, pin, function, state, factor=1.0):
+    """Rerun at half the timestep until both edges agree, halving at most three more times."""
+    coarse = measure_point(deck, related_pin, vdd, slew, load, pin, function, state, factor)
+    for _ in range(MAX_HALVINGS + 1):
+        fine = measure_point(deck, related_pin, vdd, slew, load, pin, function, state, factor / 2)
+        deck.reruns += 1
+        if all(measure.converged(figures_of(coarse)[edge], figures_of(fine)[edge]) for edge in ("rise", "fall")):
+            return coarse, factor
+        coarse, factor = fine, factor / 2
+    raise PointError(f"{deck.cell} {related_pin}->{pin} at {vdd} V, slew {slew} ns, load {load} pF: "
+                     f"no convergence after {MAX_HALVINGS + 1} halvings of the timestep")
+
+
+# ONE TIMING GROUP AT ONE SUPPLY
+
+def characterize_group(deck, arc, function, states, vdd, index_1, index_2, rows):
+    """Tables of one timing group; the slowest side state is kept at every point."""
+    corners = {(0, 0), (0, len(index_2) - 1), (len(index_1) - 1, 0), (len(index_1) - 1, len(index_2) - 1)}
+    tables = {name: [[None] * len(index_2) for _ in index_1]
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    pin = arc["pin"]
+    caps = None
+    factors = {}
+    for state in states:
+        factor = 1.0
+        for i, j in sorted(corners):
+            _, needed = converged_point(deck, arc["related_pin"], vdd, index_1[i], index_2[j], pin, function, state)
+            factor = min(factor, needed)
+        factors[state_text(state)] = factor
+        for i, slew in enumerate(index_1):
+            for j, load in enumerate(index_2):
+                point = measure_point(deck, arc["related_pin"], vdd, slew, load, pin, function, state, factor)
+                if caps is None and i == 0 and j == 0:
+                    caps = (point["cap_rise"], point["cap_fall"])
+                for edge in ("rise", "fall"):
+                    figures = point["edges"][edge]
+                    delay_ns, slew_ns = figures["delay"] * 1e9, figures["slew"] * 1e9
+                    delay_table = tables[f"cell_{edge}"]
+                    slew_table = tables[f"{edge}_transition"]
+                    if delay_table[i][j] is None or delay_ns > delay_table[i][j]:
+                        delay_table[i][j] = delay_ns
+                    if slew_table[i][j] is None or slew_ns > slew_table[i][j]:
+                        slew_table[i][j] = slew_ns
+                    rows.append({
+                        "related_pin": arc["related_pin"], "pin": pin, "when": arc.get("when") or "",
+                        "state": state_text(state), "vdd": vdd, "temp": deck.temperature,
+                        "index_slew_ns": slew, "load_pf": load, "edge": edge,
+                        "delay_ns": f"{delay_ns:.6f}", "slew_ns": f"{slew_ns:.6f}", "step_factor": factor,
+                    })
+    return tables, caps, factors
+
+
+def slowest_point(deck, arc, function, states, factors, vdd, slew, load):
+    """The four figures of one point, in ns, each the largest over the side states."""
+    figures = {}
+    for state in states:
+        point = measure_point(deck, arc["related_pin"], vdd, slew, load, arc["pin"], function, state,
+                              factors[state_text(state)])
+        for edge in ("rise", "fall"):
+            for name, value in ((f"cell_{edge}", point["edges"][edge]["delay"]),
+                                (f"{edge}_transition", point["edges"][edge]["slew"])):
+                figures[name] = max(figures.get(name, value * 1e9), value * 1e9)
+    return figures
+
+
+def state_text(state):
+    return " ".join(f"{pin}={int(level)}" for pin, level in sorted(state.items())) or "-"
+
+
+# ONE TARGET: CELL AND TEMPERATURE, EVERY SUPPLY
+
+def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="build", flavour="extracted",
+               cache_dir=None, log=print, root="."):
+    """Characterise one cell at one temperature for every supply; returns the libraries written."""
+    from . import corners, kitlib, liberty
+
+    started = clock.time()
+    kit_info = cells_json["kits"][kit]
+    cell_info = kit_info["cells"][cell]
+    header = kitlib.read_header(os.path.expandvars(kit_info["liberty"]))
+    netlist = os.path.join(root, cell_info["netlists"][flavour])
+    models = cells_json["models"]
+    cache = VectorCache(cache_dir or os.path.join(out, "cache"))
+    rows = []
+    per_supply = {vdd: {"pins": {}, "caps": {}} for vdd in supplies}
+
+    deck = CellDeck(cell, cell_info, netlist, models["lib"], models["section"], header, temperature, cache,
+                    kit_info["vdd"])
+    try:
+        for arc in cell_info["arcs"]:
+            index_1, index_2 = arc_grid(arc, grids, kit, cell)
+            function = cell_info["outputs"][arc["pin"]]
+            states = side_states(function, cell_info["inputs"], arc["related_pin"], arc.get("when"))
+            for vdd in supplies:
+                tables, caps, _ = characterize_group(deck, arc, function, states, vdd, index_1, index_2, rows)
+                timing = {"related_pin": arc["related_pin"], "timing_sense": arc["timing_sense"],
+                          "timing_type": arc["timing_type"], "when": arc.get("when"),
+                          "index_1": list(index_1), "index_2": list(index_2), **tables}
+                pin_entry = per_supply[vdd]["pins"].setdefault(arc["pin"], {
+                    "direction": "output", "function": function, "max_capacitance": index_2[-1], "timing": []})
+                pin_entry["max_capacitance"] = min(pin_entry["max_capacitance"], index_2[-1])
+                pin_entry["timing"].append(timing)
+                per_supply[vdd]["caps"].setdefault(arc["related_pin"], caps)
+    finally:
+        runs, reruns, retries = deck.runs, deck.reruns, deck.step_retries
+
+    written = []
+    for vdd in supplies:
+        corner_name = corners.corner_name("tt", temperature, vdd)
+        comments = ["Generated by lojit scale from our own ngspice runs; do not edit.",
+                    f"Netlist flavour {flavour}; device models {os.path.basename(models['lib'])} section "
+                    f"{models['section']}; straight input ramps, 20-80% time = index slew x slew derate."]
+        note = corners.extrapolation_note(temperature)
+        if note:
+            comments.append(note)
+            log(f"{kit} {cell}: {note}")
+        pins = {}
+        for pin in cell_info["inputs"]:
+            caps = per_supply[vdd]["caps"].get(pin)
+            if caps is None:
+                raise PointError(f"{cell}: input {pin} has no arc, so its capacitance was not measured")
+            pins[pin] = {"direction": "input", "rise_capacitance": caps[0] * 1e12, "fall_capacitance": caps[1] * 1e12}
+        pins.update(per_supply[vdd]["pins"])
+        cell_entry = {"name": cell, "area": cell_info["area"],
+                      "pg_pins": [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
+                                  ("VPWR", "primary_power")],
+                      "pins": pins}
+        corner = {"name": corner_name, "process": "tt", "voltage": vdd, "temperature": float(temperature),
+                  "kit_prefix": cell[: cell.index("__") + 2], "comments": comments}
+        path = Path(out) / "lib" / kit / corner_name / f"{cell}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        liberty.write_library(str(path), header, corner, [cell_entry])
+        written.append(str(path))
+
+    temperature_tag = corners.corner_name("tt", temperature, supplies[0]).split("_")[1]
+    results = Path(out) / "results" / kit / f"{cell}__{temperature_tag}.csv"
+    results.parent.mkdir(parents=True, exist_ok=True)
+    with open(results, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0].keys()))
+        writer.writeheader()
+        writer.writerows(rows)
+    elapsed = clock.time() - started
+    log(f"{kit} {cell} {temperature:g} C: {len(supplies)} supplies, {runs} transients "
+        f"({reruns} convergence, window and step reruns, {retries} of them after 'timestep too small'), "
+        f"cache {cache.hits} hits, {elapsed:.1f} s")
+    return {"libraries": written, "runs": runs, "reruns": reruns, "seconds": elapsed, "results": str(results)}
+
+
+def arc_grid(arc, grids, kit, cell):
+    """The committed refined grid of a timing group, or else the kit's own index."""
+    key = arc_key(arc)
+    if grids:
+        entry = grids.get("cells", {}).get(cell, {}).get(key)
+        if entry:
+            return entry["index_1"], entry["index_2"]
+    return arc["index_1"], arc["index_2"]
+
+
+def arc_key(arc):
+    key = f"{arc['related_pin']}->{arc['pin']}"
+    if arc.get("when"):
+        key += f" when {arc['when']}"
+    return key
+
+
+def load_cells(path):
+    with open(path) as handle:
+        data = json.load(handle)
+    if "kits" not in data or "models" not in data:
+        raise ValueError(f"{path} is not a cells file written by lojit cells")
+    return data

@@ -1,0 +1,171 @@
+"""ctypes binding to libngspice, one simulator per process."""
+
+import ctypes
+import ctypes.util
+import os
+import re
+
+import numpy as np
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("name", ctypes.c_char_p),
+        ("type", ctypes.c_int),
+        ("flags", ctypes.c_short),
+        ("realdata", ctypes.POINTER(ctypes.c_double)),
+        ("compdata", ctypes.c_void_p),
+        ("length", ctypes.c_int),
+    ]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                         ctypes.c_void_p)
+_SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+_SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+_BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+# Lines that void a run. ngspice reports most trouble on stderr with these words;
+# "warning" lines about model binning or unused options are not fatal.
+ERROR_PATTERNS = [
+    re.compile(r"\berror\b", re.I),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"gmin stepping failed", re.I),
+    re.compile(r"source stepping failed", re.I),
+    re.compile(r"no convergence", re.I),
+    re.compile(r"convergence failed", re.I),
+    re.compile(r"aborted", re.I),
+    re.compile(r"unknown (?:parameter|device|model|subckt)", re.I),
+    re.compile(r"could not find", re.I),
+    re.compile(r"can't find", re.I),
+    re.compile(r"not found", re.I),
+]
+
+# Harmless lines that would match the patterns above.
+BENIGN_PATTERNS = [
+    re.compile(r"^stdout\s*$"),
+    re.compile(r"Note: No compatibility mode selected", re.I),
+    re.compile(r"Using SPARSE 1.3 as Direct Linear Solver", re.I),
+]
+
+
+def library_path():
+    path = os.environ.get("LOJIT_LIBNGSPICE") or ctypes.util.find_library("ngspice")
+    if not path:
+        raise SpiceError("libngspice.so not found (install ngspice 45 with the shared library)")
+    return path
+
+
+def is_error_line(line):
+    if any(p.search(line) for p in BENIGN_PATTERNS):
+        return False
+    return any(p.search(line) for p in ERROR_PATTERNS)
+
+
+class NgSpice:
+    """One libngspice instance. Only one may exist in a process, because the library keeps
+    global state; workers therefore run in separate processes."""
+
+    _instance = None
+
+    def __init__(self):
+        if NgSpice._instance is not None:
+            raise SpiceError("libngspice is already loaded in this process")
+        os.environ.setdefault("OMP_NUM_THREADS", "1")
+        self._lib = ctypes.CDLL(library_path())
+        self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self._lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self._lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self._lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self._lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.lines = []
+        self.exited = None
+        # keep references so the callbacks outlive this call
+        self._callbacks = (
+            _SEND_CHAR(self._on_char),
+            _SEND_STAT(lambda text, ident, user: 0),
+            _EXIT(self._on_exit),
+            _SEND_DATA(0),
+            _SEND_INIT(0),
+            _BG_RUNNING(0),
+        )
+        self._lib.ngSpice_Init(*self._callbacks, None)
+        NgSpice._instance = self
+        self.command("set num_threads=1")
+        self.version = self._read_version()
+
+    def _on_char(self, text, ident, user):
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+                break
+        self.lines.append(line)
+        return 0
+
+    def _on_exit(self, status, immediate, quit_request, ident, user):
+        self.exited = status
+        return 0
+
+    def _read_version(self):
+        mark = len(self.lines)
+        self._lib.ngSpice_Command(b"version -s")
+        for line in self.lines[mark:]:
+            found = re.search(r"ngspice-(\d+)", line)
+            if found:
+                return "ngspice-" + found.group(1)
+        raise SpiceError("could not read the ngspice version")
+
+    def _check(self, mark, what):
+        if self.exited is not None:
+            raise SpiceError(f"{what}: ngspice exited with status {self.exited}")
+        bad = [line for line in self.lines[mark:] if is_error_line(line)]
+        if bad:
+            raise SpiceError(f"{what}: " + " | ".join(bad[:5]))
+
+    def command(self, text):
+        mark = len(self.lines)
+        status = self._lib.ngSpice_Command(text.encode())
+        if status != 0:
+            raise SpiceError(f"command {text!r} returned {status}: " + " | ".join(self.lines[mark:][-5:]))
+        self._check(mark, f"command {text!r}")
+        return self.lines[mark:]
+
+    def circuit(self, deck_text):
+        mark = len(self.lines)
+        lines = [line for line in deck_text.splitlines()]
+        array = (ctypes.c_char_p * (len(lines) + 1))()
+        array[:-1] = [line.encode() for line in lines]
+        array[-1] = None
+        status = self._lib.ngSpice_Circ(array)
+        if status != 0:
+            raise SpiceError("circuit was not accepted: " + " | ".join(self.lines[mark:][-5:]))
+        self._check(mark, "circuit")
+
+    def vector(self, name):
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SpiceError(f"no vector {name!r}")
+        length = info.contents.length
+        if length <= 0 or not info.contents.realdata:
+            raise SpiceError(f"vector {name!r} is empty or not real")
+        return np.ctypeslib.as_array(info.contents.realdata, shape=(length,)).copy()
+
+    def run_tran(self, step, stop, max_step):
+        """Transient analysis in the foreground; returns the log lines of the run."""
+        mark = len(self.lines)
+        self.command(f"tran {step!r} {stop!r} 0 {max_step!r}")
+        self._check(mark, "tran")
+        return self.lines[mark:]
+
+    def destroy_plots(self):
+        self._lib.ngSpice_Command(b"destroy all")

@@ -1,0 +1,107 @@
+import numpy as np
+import pytest
+
+from lojit import characterize, measure
+from lojit.cache import VectorCache, deck_for_key, point_key
+
+
+def deck_text(path):
+    return f"* test deck\n.include \"{path}\"\nV1 a 0 dc 1\n.end\n"
+
+
+def key_of(path, commands=("alter V1 dc = 1.0",), temperature=25.0, step=1e-12, version="ngspice-45"):
+    return point_key(deck_for_key(deck_text(path)), list(commands), temperature, step, version)
+
+
+def test_same_deck_hits(tmp_path):
+    include = tmp_path / "cell.spice"
+    include.write_text("R1 a 0 1k\n")
+    cache = VectorCache(tmp_path / "cache")
+    vectors = {"time": np.array([0.0, 1.0]), "output": np.array([0.0, 1.8])}
+    cache.put(key_of(include), vectors)
+    again = cache.get(key_of(include))
+    assert cache.hits == 1 and cache.misses == 0
+    assert np.array_equal(again["output"], vectors["output"])
+
+
+def test_include_is_keyed_by_content_not_path(tmp_path):
+    first = tmp_path / "a.spice"
+    second = tmp_path / "b.spice"
+    first.write_text("R1 a 0 1k\n")
+    second.write_text("R1 a 0 1k\n")
+    assert key_of(first) == key_of(second)
+
+
+def test_changed_include_misses(tmp_path):
+    include = tmp_path / "cell.spice"
+    include.write_text("R1 a 0 1k\n")
+    cache = VectorCache(tmp_path / "cache")
+    cache.put(key_of(include), {"time": np.array([0.0, 1.0])})
+    include.write_text("R1 a 0 2k\n")
+    from lojit import cache as cache_module
+    cache_module._file_hashes.clear()
+    assert cache.get(key_of(include)) is None
+
+
+def test_nested_include_change_misses(tmp_path):
+    inner = tmp_path / "inner.spice"
+    outer = tmp_path / "outer.spice"
+    inner.write_text("R1 a 0 1k\n")
+    outer.write_text(".include inner.spice\n")
+    before = key_of(outer)
+    inner.write_text("R1 a 0 3k\n")
+    from lojit import cache as cache_module
+    cache_module._file_hashes.clear()
+    assert key_of(outer) != before
+
+
+@pytest.mark.parametrize("change", [
+    {"commands": ("alter V1 dc = 1.1",)},
+    {"temperature": -40.0},
+    {"step": 0.5e-12},
+    {"version": "ngspice-44"},
+])
+def test_every_part_of_the_key_counts(tmp_path, change):
+    include = tmp_path / "cell.spice"
+    include.write_text("R1 a 0 1k\n")
+    assert key_of(include, **change) != key_of(include)
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        deck_for_key(deck_text(tmp_path / "absent.spice"))
+
+
+class CachedDeck:
+    """Stands in for a CellDeck whose every point is already in the cache."""
+
+    def __init__(self, header):
+        self.header = header
+        self.cell = "cached"
+        self.reruns = 0
+        self.runs = 0
+
+    def simulate(self, related_pin, vdd, ramp, window, load, pin, state, max_step):
+        points, second, stop = characterize.pwl_points(vdd, ramp, window)
+        time = np.linspace(0.0, stop, 20001)
+        v_in = np.interp(time, points[0::2], points[1::2])
+        # output: the input 40 ps later, with a 3x slower edge
+        shifted = np.interp(time - 40e-12, points[0::2], points[1::2])
+        v_out = np.convolve(shifted, np.ones(3) / 3, mode="same")
+        v_out[-2:] = 0.0
+        return {"time": time, "input": v_in, "output": v_out, "current": np.zeros_like(time)}, second, stop
+
+
+def test_figures_are_measured_again_from_cached_vectors():
+    header = {"slew_derate_from_library": 1.0}
+    for sense in ("rise", "fall"):
+        header.update({f"input_threshold_pct_{sense}": 50.0, f"output_threshold_pct_{sense}": 50.0,
+                       f"slew_lower_threshold_pct_{sense}": 20.0, f"slew_upper_threshold_pct_{sense}": 80.0})
+    deck = CachedDeck(header)
+    first = characterize.measure_point(deck, "A", 1.8, 0.05, 0.001, "X", "(A)", {}, 1.0)
+    assert first["edges"]["rise"]["delay"] == pytest.approx(40e-12, abs=0.5e-12)
+    # a changed measurement (an output threshold of 40%) takes effect on the same vectors
+    deck.header = dict(header, output_threshold_pct_rise=40.0)
+    second = characterize.measure_point(deck, "A", 1.8, 0.05, 0.001, "X", "(A)", {}, 1.0)
+    assert second["edges"]["rise"]["delay"] < first["edges"]["rise"]["delay"] - 5e-12
+    assert second["edges"]["fall"]["delay"] == pytest.approx(first["edges"]["fall"]["delay"], abs=1e-15)

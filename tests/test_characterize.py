@@ -1,0 +1,145 @@
+import math
+import os
+
+import pytest
+from scipy.optimize import brentq
+
+from lojit import characterize, pool
+from lojit.ngspice import is_error_line
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+HEADER = {"slew_derate_from_library": 1.0}
+for _sense in ("rise", "fall"):
+    HEADER.update({f"input_threshold_pct_{_sense}": 50.0, f"output_threshold_pct_{_sense}": 50.0,
+                   f"slew_lower_threshold_pct_{_sense}": 20.0, f"slew_upper_threshold_pct_{_sense}": 80.0})
+BUFFER = {"ports": ["A", "VGND", "VNB", "VPB", "VPWR", "X"], "inputs": ["A"], "outputs": {"X": "(A)"}}
+
+
+# SIDE STATES
+
+def test_side_states_of_nand2():
+    states = characterize.side_states("!(A&B)", ["A", "B"], "A")
+    assert states == [{"B": True}]
+    assert not characterize.output_rises_with_input("!(A&B)", "A", {"B": True})
+
+
+def test_side_states_of_mux2_without_and_with_when():
+    function = "(A0&!S) | (A1&S)"
+    assert characterize.side_states(function, ["A0", "A1", "S"], "S") == [
+        {"A0": False, "A1": True}, {"A0": True, "A1": False}]
+    assert characterize.side_states(function, ["A0", "A1", "S"], "A0") == [
+        {"A1": False, "S": False}, {"A1": True, "S": False}]
+    assert characterize.side_states(function, ["A0", "A1", "S"], "S", when="!A0&A1") == [
+        {"A0": False, "A1": True}]
+
+
+def test_function_without_a_switching_state_fails():
+    with pytest.raises(ValueError, match="no side state"):
+        characterize.side_states("(A&B)", ["A", "B"], "C")
+
+
+def test_garbled_function_fails():
+    with pytest.raises(ValueError):
+        characterize.function_to_python("A & $B")
+
+
+# ERROR LINES
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: xdut",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-08, timestep = 5e-24",
+    "Warning: singular matrix:  check node a",
+    "tran simulation(s) aborted",
+    "Error on line 4 : m1 x a vgnd vgnd no_such_model",
+])
+def test_error_lines_fail_the_run(line):
+    assert is_error_line(line)
+
+
+@pytest.mark.parametrize("line", ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+                                  "Note: No compatibility mode selected!", "No. of Data Rows : 2021"])
+def test_ordinary_lines_pass(line):
+    assert not is_error_line(line)
+
+
+# SIMULATED POINTS, EACH IN ITS OWN PROCESS
+
+def _point(netlist, cell, slew, load, vdd):
+    deck = characterize.CellDeck(cell, BUFFER, netlist, os.path.join(CASES, "models_none.lib"), "tt", HEADER,
+                                 25.0, None, vdd)
+    point = characterize.measure_point(deck, "A", vdd, slew, load, "X", "(A)", {}, 1.0)
+    return {"cap_rise": point["cap_rise"], "cap_fall": point["cap_fall"],
+            "rise": point["edges"]["rise"], "fall": point["edges"]["fall"]}
+
+
+def run_point(tmp_path, netlist, cell, slew, load, vdd=1.8):
+    [(_, result)] = pool.run_all(_point, [("point", (os.path.join(CASES, netlist), cell, slew, load, vdd))], 1,
+                                 str(tmp_path))
+    return result
+
+
+def test_pin_capacitance_is_charge_over_swing(tmp_path):
+    result = run_point(tmp_path, "cell_capacitor.spice", "lojit_test__capbuf_1", 0.05, 0.002)
+    assert result["ok"], result.get("error")
+    # 5 fF by hand: Q = C V
+    assert result["value"]["cap_rise"] == pytest.approx(5e-15, rel=0.01)
+    assert result["value"]["cap_fall"] == pytest.approx(5e-15, rel=0.01)
+
+
+def rc_ramp_response(time, full, tau):
+    """Output of an RC low pass driven by a 0-1 ramp of the given full time, from the ramp start."""
+    if time <= full:
+        return (time - tau * (1 - math.exp(-time / tau))) / full
+    return 1 - tau / full * (math.exp(full / tau) - 1) * math.exp(-time / tau)
+
+
+def test_delay_and_slew_against_the_rc_solution(tmp_path):
+    slew, load = 0.1, 0.01                   # ns, pF: tau = 10 kohm x 10 fF = 100 ps
+    tau, full = 100e-12, 0.1e-9 / 0.6
+    result = run_point(tmp_path, "cell_rc.spice", "lojit_test__rcbuf_1", slew, load)
+    assert result["ok"], result.get("error")
+
+    def when(level):
+        return brentq(lambda t: rc_ramp_response(t, full, tau) - level, 1e-15, 20 * tau + full)
+
+    delay = when(0.5) - full / 2
+    transition = (when(0.8) - when(0.2))
+    for edge in ("rise", "fall"):
+        assert result["value"][edge]["delay"] == pytest.approx(delay, rel=2e-3)
+        assert result["value"][edge]["slew"] == pytest.approx(transition, rel=2e-3)
+
+
+def test_ngspice_error_fails_the_point(tmp_path):
+    result = run_point(tmp_path, "cell_badmodel.spice", "lojit_test__bad_1", 0.05, 0.002)
+    assert not result["ok"]
+    assert "SpiceError" in result["error"]
+
+
+# TEMPERATURE BY ALTER
+
+def _temperature_point(netlist, deck_temperature, run_temperature):
+    from lojit import kitlib, kits
+    kit = kits.get_kit("hd")
+    header = kitlib.read_header(kit.liberty)
+    info = kitlib.read_cell(kit.liberty, "sky130_fd_sc_hd__clkbuf_8")
+    cell = {"ports": ["A", "VGND", "VNB", "VPB", "VPWR", "X"], "inputs": info["inputs"], "outputs": info["outputs"]}
+    deck = characterize.CellDeck("sky130_fd_sc_hd__clkbuf_8", cell, netlist, kit.models, "tt", header,
+                                 deck_temperature, None, 1.8)
+    deck.temperature = run_temperature
+    point = characterize.measure_point(deck, "A", 1.8, 0.1, 0.02, "X", "(A)", {}, 1.0)
+    return {edge: point["edges"][edge]["delay"] for edge in ("rise", "fall")}
+
+
+def test_altered_temperature_matches_a_fresh_session(tmp_path):
+    from lojit import netlists
+    netlist = netlists.plain_netlist("hd", "sky130_fd_sc_hd__clkbuf_8", out_root=str(tmp_path))
+    results = dict(pool.run_all(_temperature_point, [("altered", (netlist, 25.0, 125.0)),
+                                                     ("fresh", (netlist, 125.0, 125.0)),
+                                                     ("nominal", (netlist, 25.0, 25.0))], 3, str(tmp_path)))
+    for result in results.values():
+        assert result["ok"], result.get("error")
+    altered, fresh, nominal = (results[name]["value"] for name in ("altered", "fresh", "nominal"))
+    for edge in ("rise", "fall"):
+        assert altered[edge] == pytest.approx(fresh[edge], abs=0.01e-12)
+        # and the temperature did change the delay, though by under 10% at 1.8 V
+        assert abs(altered[edge] - nominal[edge]) > 0.3e-12
