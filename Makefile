@@ -52,8 +52,10 @@ signoff: libs
 	signoff run signoff/sky130hd.toml -D set=$(SET)
 	signoff run signoff/sky130hdll.toml -D set=$(SET)
 
+# committed samples: the nominal corner of each kit, held equal to the rebuilt ones by signoff
 samples: libs
-	$(PYTHON) -m lojit.samples
+	@mkdir -p $(addprefix libs/,$(KITS))
+	$(foreach k,$(KITS),cp build/lib/$(k)/lojit_$(k)__tt_025C_1v80.lib libs/$(k)/;)
 
 test:
 	$(PYTHON) -m pytest -q

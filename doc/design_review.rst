@@ -27,7 +27,9 @@ First review
      - The input ramp's 20-80% time is the index slew times the derate, and measured output slews are
        divided by it. The chain SDC (not built) takes 0.6·tr divided by the derate.
      - ``tests/test_measure.py::test_ramp_follows_the_derate`` and ``test_slew_is_divided_by_the_derate``;
-       ``signoff run signoff/sky130hdll.toml`` (arcs) in CI. The SDC part: ``lojit:part:chain``.
+       ``signoff run signoff/sky130hdll.toml`` (arcs) in CI, and its ``[[fault]]`` ramp_ignores_derate,
+       which signoff's arcs check catches (9.2% on hdll clkbuf_2 at 1.76 V). The SDC part:
+       ``lojit:part:chain``.
    * - 2
      - serious
      - A SPEF net with only ``*CAP`` leaves OpenSTA's drivers partly unannotated and drops the receiver pin

@@ -396,6 +396,9 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
     temperature_tag = corners.corner_name("tt", temperature, supplies[0]).split("_")[1]
     results = Path(out) / "results" / kit / f"{cell}__{temperature_tag}.csv"
     results.parent.mkdir(parents=True, exist_ok=True)
+    extrapolated = "yes" if corners.is_extrapolated(temperature) else "no"
+    for row in rows:
+        row["extrapolated"] = extrapolated
     with open(results, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0].keys()))
         writer.writeheader()

@@ -351,10 +351,13 @@ def _check_timing(cell_name, pin_name, arc, inputs):
         if arc.get(name) is None:
             continue
         table = _table(arc[name], len(index_1), len(index_2), f"{where}: {name}")
-        for row in table:
+        for row_slew, row in zip(index_1, table):
             for value in row:
-                if name in DELAY_TABLES and value < 0:
-                    raise LibertyError(f"{where}: {name} holds a negative delay {value!r}")
+                # A slow input edge lets the output cross 50% first, so a small negative delay
+                # is real; one past the input slew itself means a wrong edge was paired.
+                if name in DELAY_TABLES and value < -row_slew:
+                    raise LibertyError(f"{where}: {name} holds a delay of {value!r}, earlier than the "
+                                       f"input slew {row_slew!r} allows")
                 if name in SLEW_TABLES and value <= 0:
                     raise LibertyError(f"{where}: {name} holds a slew of {value!r}")
         tables[name] = table

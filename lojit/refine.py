@@ -52,7 +52,7 @@ def refine_group(deck, arc, function, states, supplies, index_1, index_2, log):
     """Refine one timing group at the given supplies.
 
     Returns the new axes, the worst midpoint error on the kit's grid and the worst on the
-    refined grid, both as fractions."""
+    refined grid, both as fractions of the figure and counting only errors past 1 ps."""
     index_1, index_2 = list(index_1), list(index_2)
     figures = {}
     first = None
@@ -72,11 +72,14 @@ def refine_group(deck, arc, function, states, supplies, index_1, index_2, log):
                     for name in TABLES:
                         simulated = figures[(vdd, x, y)][name]
                         guess = bilinear(index_1, index_2, tables[name], x, y)
-                        errors.append(abs(guess - simulated) / max(abs(simulated), 1e-12))
+                        error = abs(guess - simulated) / max(abs(simulated), 1e-12)
+                        # below 1 ps the absolute limit rules, so such a point sets no percentage
+                        if abs(guess - simulated) > ABS_LIMIT_NS:
+                            errors.append(error)
                         if misses(simulated, guess):
-                            add_1.append((x, errors[-1]))
-                            add_2.append((y, errors[-1]))
-        worst = max(errors)
+                            add_1.append((x, error))
+                            add_2.append((y, error))
+        worst = max(errors, default=0.0)
         if first is None:
             first = worst
         if round_number == MAX_ROUNDS or not (add_1 or add_2):
@@ -88,7 +91,7 @@ def refine_group(deck, arc, function, states, supplies, index_1, index_2, log):
         if new_1 == index_1 and new_2 == index_2:
             break
         index_1, index_2 = new_1, new_2
-    log(f"  worst midpoint error {100 * first:.2f}% on the kit's grid, {100 * worst:.2f}% on "
+    log(f"  worst midpoint error past 1 ps {100 * first:.2f}% on the kit's grid, {100 * worst:.2f}% on "
         f"{len(index_1)}x{len(index_2)}; {len(add_1)} midpoint figures still past 2.5% or 1 ps")
     return index_1, index_2, first, worst
 

@@ -212,3 +212,21 @@ def test_kit_cells(pdk_root):
     assert not kitlib.read_cell(hd.liberty, "sky130_fd_sc_hd__mux2_1")["when_split"]
     with pytest.raises(kitlib.KitLibError, match="is not in"):
         kitlib.read_cell(hd.liberty, "sky130_fd_sc_hd__nothing_1")
+
+
+def test_driver_waveform_is_worked_out_for_our_ramp(tmp_path):
+    # the case's values row is deliberately wrong: the reader must not copy it
+    path = variant(tmp_path, '"0.0000000000, 2.5000000000"', '"0.0000000000, 9.9000000000"')
+    text = kitlib.read_header(path)["driver_text"]
+    assert "9.9" not in text
+    assert '"0.0000000000, 2.5000000000"' in text          # 1.5 ns x 1.0 / 0.6
+    (tmp_path / "derated").mkdir()
+    derated = variant(tmp_path / "derated", "slew_derate_from_library : 1.0000000000",
+                      "slew_derate_from_library : 0.7500000000")
+    assert '"0.0000000000, 1.8750000000"' in kitlib.read_header(derated)["driver_text"]
+
+
+def test_driver_waveform_levels_must_span_0_to_1(tmp_path):
+    path = variant(tmp_path, 'index_2("0.0000000000, 1.0000000000");', 'index_2("0.0000000000, 0.9000000000");')
+    with pytest.raises(kitlib.KitLibError, match="levels"):
+        kitlib.read_header(path)

@@ -291,7 +291,7 @@ def drop_table(cell):
     (set_value("cell_rise", float("nan")), "finite"),
     (set_value("cell_fall", float("inf")), "finite"),
     (set_value("rise_transition", float("-inf")), "finite"),
-    (set_value("cell_fall", -1e-6), "negative delay"),
+    (set_value("cell_fall", -0.02306), "earlier than the input slew"),
     (set_value("fall_transition", 0.0), "slew"),
     (set_value("rise_transition", -0.01), "slew"),
     (set_value("cell_rise", "0.1"), "not a number"),
@@ -561,3 +561,14 @@ def test_driver_text_as_dedented_string(tmp_path, hd_library):
     path = tmp_path / "string.lib"
     write_library(path, values, corner(), [buffer_cell(), mux_cell()])
     assert path.read_text() == hd_library.read_text()
+
+
+def test_small_negative_delay_is_written(tmp_path):
+    # a slow input edge lets an inverter's output cross first; just inside the row's slew of 23.05 ps
+    cell = buffer_cell()
+    timing_of(cell)["cell_fall"][1][2] = -0.02305
+    path = tmp_path / "negative.lib"
+    write_library(str(path), header("hd"), corner(), [cell])
+    read = read_library(str(path))
+    arc = read["cells"]["sky130_fd_sc_hd__clkbuf_1"]["pins"]["X"]["timing"][0]
+    assert arc["cell_fall"][1][2] == pytest.approx(-0.02305, rel=1e-9)
