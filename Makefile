@@ -46,7 +46,7 @@ libs: scale
 	$(LOJIT) libs --lib $(KIT_LIST)
 
 refine: build/cells.json
-	$(LOJIT) refine --lib $(KIT_LIST) --vdd-noise $(AMPLITUDES) --jobs $(JOBS)
+	$(LOJIT) refine --lib $(KIT_LIST) $(addprefix --cell ,$(CELLS)) --vdd-noise $(AMPLITUDES) --jobs $(JOBS)
 
 signoff: libs
 	signoff run signoff/sky130hd.toml -D set=$(SET)

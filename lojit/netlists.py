@@ -225,8 +225,25 @@ def reorder_extracted(text, cell_name, kit_ports, models):
         f"* {cell_name} extracted by lojit from the kit GDS by Magic "
         "(coupling and ground capacitance, no resistance)",
         f".subckt {cell_name} {' '.join(kit_ports)}",
-        *body,
+        *[line for line in body if line[:1] not in ("C", "c") and line.lower() != ".ends"],
+        *canonical_capacitors(capacitors, cell_name),
+        ".ends",
     ]
+
+
+def canonical_capacitors(lines, cell_name):
+    """Capacitors in a fixed order, so that the same layout always gives the same netlist.
+
+    Magic writes them in an order that changes from run to run, and a reordered matrix moves
+    ngspice's figures by a few femtoseconds and changes every cache key."""
+    entries = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 4:
+            raise NetlistError(f"{cell_name}: cannot read capacitor line {line!r}")
+        first, second = sorted(fields[1:3])
+        entries.append((first, second, fields[3]))
+    return [f"C{number} {first} {second} {value}" for number, (first, second, value) in enumerate(sorted(entries))]
 
 
 def _tail(path, count=15):

@@ -212,8 +212,22 @@ def test_reorder_extracted():
     lines = netlists.reorder_extracted(MAGIC_OUTPUT.read_text(), "tiny_buf_1", KIT_ORDER, MODELS)
     assert "by Magic" in lines[0]
     assert lines[1] == ".subckt tiny_buf_1 A VGND VNB VPB VPWR X"
-    assert "C2 VPB VNB 0.51617f" in lines
-    assert lines[-1] == ".ends"
+    assert lines[-4:] == ["C0 VGND X 0.1201f", "C1 VNB VPB 0.51617f", "C2 X a_27_47# 0.17289f", ".ends"]
+
+
+def test_capacitor_order_does_not_change_the_netlist():
+    text = MAGIC_OUTPUT.read_text()
+    shuffled = text.replace("C0 VGND X 0.1201f\nC1 X a_27_47# 0.17289f\nC2 VPB VNB 0.51617f",
+                            "C0 VPB VNB 0.51617f\nC1 a_27_47# X 0.17289f\nC2 X VGND 0.1201f")
+    assert shuffled != text
+    assert (netlists.reorder_extracted(shuffled, "tiny_buf_1", KIT_ORDER, MODELS)
+            == netlists.reorder_extracted(text, "tiny_buf_1", KIT_ORDER, MODELS))
+
+
+def test_garbled_capacitor_line_fails():
+    text = MAGIC_OUTPUT.read_text().replace("C1 X a_27_47# 0.17289f", "C1 X 0.17289f")
+    with pytest.raises(netlists.NetlistError, match="capacitor line"):
+        netlists.reorder_extracted(text, "tiny_buf_1", KIT_ORDER, MODELS)
 
 
 def test_reorder_missing_kit_port():
