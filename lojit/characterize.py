@@ -69,8 +69,9 @@ def evaluate(function, values):
     return bool(eval(function_to_python(function), {"__builtins__": {}}, dict(values)))
 
 
-def side_states(function, inputs, related_pin, when=None):
-    """Side-input states in which the related pin toggles the output (and `when` holds)."""
+def side_states(function, inputs, related_pin, when=None, sense="non_unate"):
+    """Side-input states in which the related pin toggles the output in the given sense (and
+    `when` holds)."""
     others = [pin for pin in inputs if pin != related_pin]
     states = []
     for bits in itertools.product((False, True), repeat=len(others)):
@@ -78,6 +79,8 @@ def side_states(function, inputs, related_pin, when=None):
         low = evaluate(function, {**state, related_pin: False})
         high = evaluate(function, {**state, related_pin: True})
         if low == high:
+            continue
+        if (sense == "positive_unate" and not high) or (sense == "negative_unate" and high):
             continue
         if when is not None and not evaluate(when, state | {related_pin: False}) \
                 and not evaluate(when, state | {related_pin: True}):
@@ -351,7 +354,8 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
         for arc in cell_info["arcs"]:
             index_1, index_2 = arc_grid(arc, grids, kit, cell)
             function = cell_info["outputs"][arc["pin"]]
-            states = side_states(function, cell_info["inputs"], arc["related_pin"], arc.get("when"))
+            states = side_states(function, cell_info["inputs"], arc["related_pin"], arc.get("when"),
+                                 arc["timing_sense"])
             for vdd in supplies:
                 tables, caps, _ = characterize_group(deck, arc, function, states, vdd, index_1, index_2, rows)
                 timing = {"related_pin": arc["related_pin"], "timing_sense": arc["timing_sense"],

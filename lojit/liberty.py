@@ -417,11 +417,13 @@ def _check_cell(cell):
         if not isinstance(arcs, (list, tuple)):
             raise LibertyError(f"{where}: timing must be a list of arcs")
         output["timing"] = [_check_timing(name, pin_name, arc, inputs) for arc in arcs]
-        keys = [(arc["related_pin"], arc["timing_type"], arc["when"]) for arc in output["timing"]]
+        # hd mux2_1 has S to X twice without a when, once per timing_sense
+        keys = [(arc["related_pin"], arc["timing_type"], arc["when"], arc["timing_sense"])
+                for arc in output["timing"]]
         for key in keys:
             if keys.count(key) > 1:
-                raise LibertyError(f"{where}: two arcs from {key[0]} with timing_type {key[1]} "
-                                   f"and when {key[2]!r}")
+                raise LibertyError(f"{where}: two arcs from {key[0]} with timing_type {key[1]}, "
+                                   f"when {key[2]!r} and timing_sense {key[3]}")
         checked["pins"][pin_name] = output
     return checked
 

@@ -111,7 +111,8 @@ def _target(data, kit, cell, supplies, out, root):
     grids = {}
     for arc in cell_info["arcs"]:
         function = cell_info["outputs"][arc["pin"]]
-        states = characterize.side_states(function, cell_info["inputs"], arc["related_pin"], arc.get("when"))
+        states = characterize.side_states(function, cell_info["inputs"], arc["related_pin"], arc.get("when"),
+                                          arc["timing_sense"])
         lines.append(f"{kit} {cell} {characterize.arc_key(arc)}")
         index_1, index_2, first, worst = refine_group(deck, arc, function, states, supplies, arc["index_1"],
                                                       arc["index_2"], lines.append)

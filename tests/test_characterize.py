@@ -33,6 +33,16 @@ def test_side_states_of_mux2_without_and_with_when():
         {"A0": False, "A1": True}]
 
 
+def test_side_states_follow_the_timing_sense():
+    function = "(A0&!S) | (A1&S)"
+    assert characterize.side_states(function, ["A0", "A1", "S"], "S", sense="positive_unate") == [
+        {"A0": False, "A1": True}]
+    assert characterize.side_states(function, ["A0", "A1", "S"], "S", sense="negative_unate") == [
+        {"A0": True, "A1": False}]
+    with pytest.raises(ValueError, match="no side state"):
+        characterize.side_states("!(A&B)", ["A", "B"], "A", sense="positive_unate")
+
+
 def test_function_without_a_switching_state_fails():
     with pytest.raises(ValueError, match="no side state"):
         characterize.side_states("(A&B)", ["A", "B"], "C")

@@ -563,6 +563,17 @@ def test_driver_text_as_dedented_string(tmp_path, hd_library):
     assert path.read_text() == hd_library.read_text()
 
 
+def test_two_arcs_from_one_pin_differ_by_sense(tmp_path):
+    cell = mux_cell()
+    timing = cell["pins"]["X"]["timing"]
+    timing[2]["when"] = timing[3]["when"] = None
+    timing[2]["timing_sense"], timing[3]["timing_sense"] = "positive_unate", "negative_unate"
+    write_library(str(tmp_path / "mux.lib"), header("hd"), corner(), [cell])
+    timing[3]["timing_sense"] = "positive_unate"
+    with pytest.raises(LibertyError, match="two arcs"):
+        write_library(str(tmp_path / "mux_again.lib"), header("hd"), corner(), [cell])
+
+
 def test_small_negative_delay_is_written(tmp_path):
     # a slow input edge lets an inverter's output cross first; just inside the row's slew of 23.05 ps
     cell = buffer_cell()
