@@ -9,7 +9,7 @@ space  := $(eval) $(eval)
 KITS   := hd hdll
 KIT_LIST := $(subst $(space),$(comma),$(KITS))
 TWINS  := clkbuf_2 clkbuf_8 clkinv_4 buf_4 nand2_2 mux2_1
-CELLS  := clkbuf_2 clkbuf_8 clkinv_4 buf_4
+CELLS  := clkbuf_2 clkbuf_8 clkinv_4 buf_4 nand2_2 mux2_1
 TEMPS  := 25
 AMPLITUDES := 0.02:0.1:0.02
 

@@ -103,8 +103,10 @@ First review
      - hd mux2_1 has four timing groups without ``when``, hdll six with ``when``, so twins matched on the
        ``when`` text find no pair.
      - Twins compare per related pin, output and edge; a split arc compares its slowest state.
-     - ``lojit cells`` reads each kit's own groups; the comparison is not built: ``lojit:part:cell-mux2_1``
-       and ``lojit:part:correlate``.
+     - ``lojit cells`` reads each kit's own groups and ``lojit scale`` writes them as they are; hd's two
+       S groups without ``when`` are told apart by ``timing_sense``
+       (``tests/test_characterize.py::test_side_states_follow_the_timing_sense``). The twin comparison is
+       not built: ``lojit:part:correlate``.
 
 Second review
 -------------
