@@ -353,6 +353,8 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
     try:
         for arc in cell_info["arcs"]:
             index_1, index_2 = arc_grid(arc, grids, kit, cell)
+            if index_1 is arc["index_1"]:
+                log(f"{kit} {cell} {arc_key(arc)}: no refined grid, the kit's index is used")
             function = cell_info["outputs"][arc["pin"]]
             states = side_states(function, cell_info["inputs"], arc["related_pin"], arc.get("when"),
                                  arc["timing_sense"])
@@ -417,15 +419,17 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
 def arc_grid(arc, grids, kit, cell):
     """The committed refined grid of a timing group, or else the kit's own index."""
     key = arc_key(arc)
-    if grids:
-        entry = grids.get("cells", {}).get(cell, {}).get(key)
-        if entry:
-            return entry["index_1"], entry["index_2"]
-    return arc["index_1"], arc["index_2"]
+    refined = (grids or {}).get("cells", {}).get(cell)
+    if refined is None:
+        return arc["index_1"], arc["index_2"]
+    if key not in refined:
+        raise ValueError(f"the refined grids of {kit} {cell} have no group {key!r}; run make refine")
+    return refined[key]["index_1"], refined[key]["index_2"]
 
 
 def arc_key(arc):
-    key = f"{arc['related_pin']}->{arc['pin']}"
+    """Names a timing group; hd mux2_1 has two from S to X that differ only by sense."""
+    key = f"{arc['related_pin']}->{arc['pin']} {arc['timing_sense']}"
     if arc.get("when"):
         key += f" when {arc['when']}"
     return key

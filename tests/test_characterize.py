@@ -153,3 +153,24 @@ def test_altered_temperature_matches_a_fresh_session(tmp_path):
         assert altered[edge] == pytest.approx(fresh[edge], abs=0.01e-12)
         # and the temperature did change the delay, though by under 10% at 1.8 V
         assert abs(altered[edge] - nominal[edge]) > 0.3e-12
+
+
+def test_arc_keys_tell_every_kit_group_apart():
+    groups = [{"related_pin": "S", "pin": "X", "timing_sense": "positive_unate", "when": None},
+              {"related_pin": "S", "pin": "X", "timing_sense": "negative_unate", "when": None},
+              {"related_pin": "S", "pin": "X", "timing_sense": "positive_unate", "when": "(!A0&A1)"}]
+    keys = [characterize.arc_key(group) for group in groups]
+    assert len(set(keys)) == 3
+    assert keys[0] == "S->X positive_unate"
+
+
+def test_a_cell_without_refined_grids_takes_the_kit_index():
+    arc = {"related_pin": "A", "pin": "X", "timing_sense": "positive_unate", "when": None,
+           "index_1": [0.01, 1.5], "index_2": [0.0005, 0.1]}
+    grids = {"cells": {"cell": {"A->X positive_unate": {"index_1": [0.01, 0.5, 1.5], "index_2": [0.0005, 0.1]}}}}
+    assert characterize.arc_grid(arc, grids, "hd", "cell")[0] == [0.01, 0.5, 1.5]
+    assert characterize.arc_grid(arc, {"cells": {}}, "hd", "cell")[0] == [0.01, 1.5]
+    assert characterize.arc_grid(arc, None, "hd", "cell")[0] == [0.01, 1.5]
+    stale = {"cells": {"cell": {"A->X": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.1]}}}}
+    with pytest.raises(ValueError, match="no group"):
+        characterize.arc_grid(arc, stale, "hd", "cell")
