@@ -9,7 +9,8 @@ space  := $(eval) $(eval)
 KITS   := hd hdll
 KIT_LIST := $(subst $(space),$(comma),$(KITS))
 TWINS  := clkbuf_2 clkbuf_8 clkinv_4 buf_4 nand2_2 mux2_1
-CELLS  := clkbuf_2 clkbuf_8 clkinv_4 buf_4 nand2_2 mux2_1
+# slowest first, so that make -j keeps every core busy to the end
+CELLS  := nand2_2 clkbuf_8 clkinv_4 buf_4 clkbuf_2
 TEMPS  := 25
 AMPLITUDES := 0.02:0.1:0.02
 
@@ -23,7 +24,7 @@ else
 $(error SET must be ci or release)
 endif
 
-STAMPS := $(foreach k,$(KITS),$(foreach c,$(CELLS),$(foreach t,$(TEMPS),build/stamp/$(SET)/$(k)__$(c)__$(t).done)))
+STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/stamp/$(SET)/$(k)__$(c)__$(t).done)))
 
 .PHONY: all cells scale libs refine signoff test check release samples clean
 

@@ -44,13 +44,18 @@ transient that holds both input edges (rise, then fall).
    * - pin capacitance
      - charge drawn from the input source over each edge, divided by VDD, at the first index point
    * - side inputs
-     - every state that lets the related pin switch the output (and that ``when`` allows); the slowest
-       delay and the largest slew over them are written
+     - every state that lets the related pin switch the output in the group's sense (and that ``when``
+       allows); the slowest delay and the largest slew over them are written
 
 Crossings come from bisection on a monotone cubic through the two samples that bracket the threshold.
 Each edge has a settle window of ramp + 0.2 ns + 25 ns/pF × load after it. The output must sit within
 1% of VDD of its rail before the next edge and at the end; otherwise the window doubles, at most three
 times, and then the point fails.
+
+The second edge of a point therefore starts from the state that the first edge left, not from the DC
+state. For the buffers, inverters and nand2_2 the two agree within 0.2%, but mux2_1's inner nodes are
+still moving when its output has settled, and its S arcs read up to 7.4% fast. mux2_1 is left out of
+the libraries until every edge starts from its DC state (design review row B-1).
 
 The maximum timestep is ramp/40 or window/4000, whichever is larger, between 0.25 and 4 ps. On the four
 corner points of every table, each supply and each side state, the point is run again at half that
@@ -77,14 +82,16 @@ is measured again from the vectors.
 Grids
 -----
 
-The kit's 7 × 7 grids leave up to 7.2% between points on hd clkinv_4, past signoff's 5% bound.
+The kit's 7 × 7 grids leave up to 10.8% between points (hd nand2_2), past signoff's 5% bound.
 ``make refine`` simulates the centre of every grid cell at 1.80 and 1.70 V and compares it with
 bilinear interpolation of the four neighbours. Where a figure misses by more than 2.5% or 1 ps,
 whichever is larger, the midpoints of that cell's two intervals join the axes, largest error first, up
 to 10 points an axis; this repeats at most twice. The result is committed in ``grids/KIT.json`` with
-the worst midpoint error before and after, and every supply and temperature of a cell uses the same
-grid. Three groups stay above 2.5% at the 10-point limit (hd clkinv_4 3.81%, hdll clkbuf_8 3.03%, hdll
-clkinv_4 3.77%, from the ``make refine`` run named in the release report), all inside signoff's 5%.
+the worst midpoint error before and after, keyed by related pin, output, sense and ``when``, and every
+supply and temperature of a cell uses the same grid. A cell that has refined grids but lacks one of its
+groups there fails. Some groups stay above 2.5% where an axis reached its 10-point limit, at most 4.6%
+on hd nand2_2, all inside signoff's 5% (the release report lists them). The committed grids also hold
+mux2_1's groups, refined with the method that row B-1 faults, for when the cell returns.
 
 Corners and libraries
 ---------------------

@@ -3,8 +3,8 @@ Design review
 
 This table keeps the faults found in the lojit plan, the fix taken for each, and the test or run that
 covers it. Rows 1 to 13 come from the first review of the plan. Rows R2-1 to R2-5 come from a second
-review of the plan and the specification; each was entered once a short run or a reading of the plan
-showed that it held. A row whose part is not built yet names the row of ``signoff/pending`` that carries
+review of the plan and the specification; each was entered once a reading of the plan showed that it
+held. Rows B-1 onwards were found while the characterisation was built. A row whose part is not built yet names the row of ``signoff/pending`` that carries
 it until then.
 
 First review
@@ -105,8 +105,8 @@ First review
      - Twins compare per related pin, output and edge; a split arc compares its slowest state.
      - ``lojit cells`` reads each kit's own groups and ``lojit scale`` writes them as they are; hd's two
        S groups without ``when`` are told apart by ``timing_sense``
-       (``tests/test_characterize.py::test_side_states_follow_the_timing_sense``). The twin comparison is
-       not built: ``lojit:part:correlate``.
+       (``tests/test_characterize.py::test_side_states_follow_the_timing_sense``). mux2_1 itself is left
+       out for now (row B-1). The twin comparison is not built: ``lojit:part:correlate``.
 
 Second review
 -------------
@@ -159,3 +159,46 @@ Second review
        release set when they are characterised.
      - ``make release`` at 25 C (see the release report in ``doc/results/``); the other temperatures:
        ``lojit:part:temperature-n40C`` and ``lojit:part:temperature-125C``.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - B-1
+     - serious
+     - One transient holds both input edges, and the next edge starts once the output sits within 1% of
+       its rail. mux2_1's inner nodes are still moving then, so its S to X negative_unate rise delay reads
+       up to 7.1% (hd) and 7.4% (hdll) fast at 1.80 V against a transient from the DC state. The buffers,
+       inverters and nand2_2 agree with such transients within 0.2% at every point with load up to
+       5 fF and slew up to 0.3 ns.
+     - Start every edge from its DC state. Until then mux2_1 is left out of both libraries.
+     - Pending: ``lojit:cell:mux2_1``. Signoff's arcs check found it at hd tt_025C_1v90 (-6.8%).
+   * - B-2
+     - minor
+     - ngspice 45 stops a transient with "timestep too small" where a PWL corner or the stop time falls a
+       rounding error from a time point.
+     - The stop time sits half a step past a multiple of the step, and such a run is repeated with a 3%
+       smaller step, at most three times, counted in the target's log.
+     - Every ``lojit scale`` log line in CI.
+   * - B-3
+     - minor
+     - Magic writes extracted capacitors in an order that changes between runs, which moved figures by
+       femtoseconds and changed every cache key.
+     - Capacitors are written in sorted order.
+     - ``tests/test_netlists.py::test_capacitor_order_does_not_change_the_netlist``.
+   * - B-4
+     - minor
+     - hd mux2_1 has two S to X groups without ``when`` that differ only by sense; keyed on pins and
+       ``when`` alone, one grid overwrote the other.
+     - Groups are keyed by related pin, output, sense and ``when``; a cell with refined grids that lack
+       one of its groups fails.
+     - ``tests/test_characterize.py::test_arc_keys_tell_every_kit_group_apart`` and
+       ``test_a_cell_without_refined_grids_takes_the_kit_index``.

@@ -7,9 +7,9 @@ Yosys read. Every number in those files comes from our own ngspice runs on netli
 from the kits' GDS.
 
 This release holds the characterisation core: `lojit cells`, `lojit scale`, `lojit refine` and
-`make libs`, on the six twin cells clkbuf_2, clkbuf_8, clkinv_4, buf_4, nand2_2 and mux2_1 of both kits
-at 25 C. The clock path, STA, transient jitter and the jitter model come later; `signoff/pending` lists
-every part that is not built yet.
+`make libs`, on the twin cells clkbuf_2, clkbuf_8, clkinv_4, buf_4 and nand2_2 of both kits at 25 C.
+mux2_1 is left out until its S arcs are measured from the DC state. The clock path, STA, transient
+jitter and the jitter model come later; `signoff/pending` lists every part that is not built yet.
 
 ## Install
 
@@ -27,7 +27,7 @@ OpenSTA and Yosys, simulates the cells again and compares. Only a run whose last
 
 ## Use
 
-The main job, on the embedded default (both kits, the six cells above, 25 C, the CI supplies 1.76,
+The main job, on the embedded default (both kits, the five cells above, 25 C, the CI supplies 1.76,
 1.80 and 1.84 V):
 
 ```
