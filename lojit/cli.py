@@ -1,10 +1,6 @@
 """The lojit command."""
 
-import argparse
-import json
-import os
 import sys
-from pathlib import Path
 
 
 def main(argv=None):
