@@ -24,7 +24,7 @@ Decks and points
 ----------------
 
 One ngspice session is opened per cell and temperature through ``libngspice.so``, so the sky130
-models load once (about 12 s). The deck template is ``lojit/decks/arc.sp``. Every input pin has its
+models load once (12.1 s in the first engine run of 2026-12-19). The deck template is ``lojit/decks/arc.sp``. Every input pin has its
 own PWL source, VPB sits on the VPWR net and VNB on VGND, and each output has its own load capacitor.
 A point is a set of ``alter`` commands on the supply, the sources and the load, followed by one
 transient that holds both input edges (rise, then fall).
@@ -53,8 +53,10 @@ Each edge has a settle window of ramp + 0.2 ns + 25 ns/pF × load after it. The 
 times, and then the point fails.
 
 The second edge of a point therefore starts from the state that the first edge left, not from the DC
-state. For the buffers, inverters and nand2_2 the two agree within 0.2%, but mux2_1's inner nodes are
-still moving when its output has settled, and its S arcs read up to 7.4% fast. mux2_1 is left out of
+state. A one-off comparison on 2026-12-19 (the CI-sample results of commit 0965bb8 at 1.80 V against
+transients that start from the DC state, every point up to 5 fF and 0.3 ns; the script was not kept)
+found the buffers, inverters and nand2_2 within 0.2%, but mux2_1's inner nodes are still moving when
+its output has settled, and its S arcs read up to 7.4% fast. mux2_1 is left out of
 the libraries until every edge starts from its DC state (design review row B-1).
 
 The maximum timestep is ramp/40 or window/4000, whichever is larger, between 0.25 and 4 ps. On the four
@@ -82,7 +84,8 @@ is measured again from the vectors.
 Grids
 -----
 
-The kit's 7 × 7 grids leave up to 10.8% between points (hd nand2_2), past signoff's 5% bound.
+The kit's 7 × 7 grids leave up to 10.8% between points (hd nand2_2, in the ``make refine`` runs named
+in the release report), past signoff's 5% bound.
 ``make refine`` simulates the centre of every grid cell at 1.80 and 1.70 V and compares it with
 bilinear interpolation of the four neighbours. Where a figure misses by more than 2.5% or 1 ps,
 whichever is larger, the midpoints of that cell's two intervals join the axes, largest error first, up

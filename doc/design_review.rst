@@ -178,7 +178,8 @@ Found while building
        its rail. mux2_1's inner nodes are still moving then, so its S to X negative_unate rise delay reads
        up to 7.1% (hd) and 7.4% (hdll) fast at 1.80 V against a transient from the DC state. The buffers,
        inverters and nand2_2 agree with such transients within 0.2% at every point with load up to
-       5 fF and slew up to 0.3 ns.
+       5 fF and slew up to 0.3 ns. These figures come from a one-off comparison on 2026-12-19 against the
+       CI-sample results of commit 0965bb8; its script was not kept.
      - Start every edge from its DC state. Until then mux2_1 is left out of both libraries.
      - Pending: ``lojit:cell:mux2_1``. Signoff's arcs check found it at hd tt_025C_1v90 (-6.8%).
    * - B-2
