@@ -3,6 +3,7 @@
 PYTHON ?= .venv/bin/python
 LOJIT  := $(PYTHON) -m lojit.cli
 JOBS   ?= $(shell nproc)
+VENV   := .venv/lojit-installed
 
 comma  := ,
 space  := $(eval) $(eval)
@@ -10,62 +11,91 @@ KITS   := hd hdll
 KIT_LIST := $(subst $(space),$(comma),$(KITS))
 TWINS  := clkbuf_2 clkbuf_8 clkinv_4 buf_4 nand2_2 mux2_1
 # slowest first, so that make -j keeps every core busy to the end
-CELLS  := nand2_2 clkbuf_8 clkinv_4 buf_4 clkbuf_2
+CELLS  := mux2_1 nand2_2 clkbuf_8 clkinv_4 buf_4 clkbuf_2
 TEMPS  := 25
 AMPLITUDES := 0.02:0.1:0.02
+SOURCES := $(wildcard lojit/*.py) $(wildcard lojit/decks/*.sp) pyproject.toml
 
 # CI SAMPLE AND RELEASE SET
+# mux2_1 costs about twelve CPU-minutes a supply, so CI takes it at 1.80 V only, under
+# its own sign-off configuration.
 SET ?= ci
 ifeq ($(SET),ci)
-SUPPLY_ARG := --supplies 1.76,1.80,1.84
+CI_SUPPLIES := 1.76,1.80,1.84
+supply_arg = --supplies $(if $(filter mux2_1,$(1)),1.80,$(CI_SUPPLIES))
+MERGED_CELLS := $(filter-out mux2_1,$(CELLS))
+MERGE_ARG := --supplies $(CI_SUPPLIES)
+CONFIGS := sky130hd sky130hdll sky130hd_mux2_1 sky130hdll_mux2_1
 else ifeq ($(SET),release)
-SUPPLY_ARG :=
+supply_arg =
+MERGED_CELLS := $(CELLS)
+MERGE_ARG :=
+CONFIGS := sky130hd sky130hdll
 else
 $(error SET must be ci or release)
 endif
 
 STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/stamp/$(SET)/$(k)__$(c)__$(t).done)))
 
-.PHONY: all cells scale libs refine signoff test check release samples clean
+.PHONY: all venv cells scale libs refine signoff pincap test check release samples clean
 
 all: libs
 
+# VIRTUAL ENVIRONMENT
+venv: $(VENV)
+
+$(VENV): pyproject.toml
+	test -x $(PYTHON) || python3.11 -m venv .venv
+	$(PYTHON) -m pip install -q -e '.[test]'
+	@touch $@
+
+# CELLS, CHARACTERISATION AND MERGED LIBRARIES
 cells: build/cells.json
 
-build/cells.json: lojit/cells.py lojit/kits.py lojit/kitlib.py lojit/netlists.py tcl/extract.tcl
+build/cells.json: $(VENV) lojit/cells.py lojit/kits.py lojit/kitlib.py lojit/netlists.py tcl/extract.tcl
 	$(LOJIT) cells --lib $(KIT_LIST) $(TWINS)
 
-build/stamp/$(SET)/%.done: build/cells.json $(wildcard grids/*.json)
+# A stamp is older than any package source, deck template or grid it was built with.
+build/stamp/$(SET)/%.done: build/cells.json $(wildcard grids/*.json) $(SOURCES)
 	@mkdir -p $(dir $@)
 	$(LOJIT) scale --lib $(word 1,$(subst __, ,$*)) --cell $(word 2,$(subst __, ,$*)) \
-	    --temp $(word 3,$(subst __, ,$*)) --vdd-noise $(AMPLITUDES) $(SUPPLY_ARG) --jobs 1
+	    --temp $(word 3,$(subst __, ,$*)) --vdd-noise $(AMPLITUDES) \
+	    $(call supply_arg,$(word 2,$(subst __, ,$*))) --jobs 1
 	@touch $@
 
 scale: $(STAMPS)
 
 libs: scale
-	$(LOJIT) libs --lib $(KIT_LIST)
+	$(LOJIT) libs --lib $(KIT_LIST) $(addprefix --cell ,$(MERGED_CELLS)) --temp $(subst $(space),$(comma),$(TEMPS)) \
+	    --vdd-noise $(AMPLITUDES) $(MERGE_ARG)
 
 refine: build/cells.json
-	$(LOJIT) refine --lib $(KIT_LIST) $(addprefix --cell ,$(CELLS)) --vdd-noise $(AMPLITUDES) --jobs $(JOBS)
+	$(LOJIT) refine --lib $(KIT_LIST) $(addprefix --cell ,$(CELLS)) --vdd-noise $(AMPLITUDES) --grids grids \
+	    --jobs $(JOBS)
 
+# SIGN-OFF AND OWN CHECKS
 signoff: libs
-	signoff run signoff/sky130hd.toml -D set=$(SET)
-	signoff run signoff/sky130hdll.toml -D set=$(SET)
+	$(foreach config,$(CONFIGS),signoff run signoff/$(config).toml -D set=$(SET) &&) true
 
-# committed samples: the nominal corner of each kit, held equal to the rebuilt ones by signoff
-samples: libs
-	@mkdir -p $(addprefix libs/,$(KITS))
-	$(foreach k,$(KITS),cp build/lib/$(k)/lojit_$(k)__tt_025C_1v80.lib libs/$(k)/;)
+# written pin capacitance against an own .meas deck, at the CI sample's outer supplies
+pincap: scale
+	$(LOJIT) pincap --lib hd --cell buf_4 --pin A --supplies 1.76,1.84
+	$(LOJIT) pincap --lib hdll --cell buf_4 --pin A --supplies 1.76,1.84
 
-test:
+# committed samples: every cell of each kit at the nominal corner, held equal to the rebuilt ones by signoff
+samples: scale
+	$(foreach k,$(KITS),mkdir -p libs/$(k)/tt_025C_1v80 && \
+	    cp $(foreach c,$(CELLS),build/lib/$(k)/tt_025C_1v80/sky130_fd_sc_$(k)__$(c).lib) libs/$(k)/tt_025C_1v80/ &&) true
+
+test: $(VENV)
 	$(PYTHON) -m pytest -q
 
 check: test
 	$(MAKE) -j$(JOBS) scale SET=ci
+	$(MAKE) pincap SET=ci
 	$(MAKE) signoff SET=ci
 
-release:
+release: $(VENV)
 	$(MAKE) -j$(JOBS) scale SET=release
 	$(MAKE) signoff SET=release
 

@@ -1,13 +1,13 @@
 """lojit cells: confirm twin cells in every kit view, read their arcs and build their netlists."""
 
-import argparse
 import json
 import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import kitlib, kits, netlists
+from . import kitlib, kits, netlists, pool
+from .cli import ArgumentParser
 
 BASE_NAME = re.compile(r"^[a-z][a-z0-9]*_[0-9]+$")
 AREA_TOLERANCE = 1e-3  # um2 between LEF SIZE and Liberty area
@@ -149,12 +149,20 @@ def collect(kit_keys, bases, flavours, out_root):
 
     # extracted netlists, one Magic run per kit in parallel
     if complete and "extracted" in flavours:
-        with ThreadPoolExecutor(max_workers=len(kit_table)) as pool:
-            jobs = {key: pool.submit(netlists.extract_cells, key, list(entries[key]), out_root)
+        executor = ThreadPoolExecutor(max_workers=len(kit_table))
+        try:
+            jobs = {key: executor.submit(netlists.extract_cells, key, list(entries[key]), out_root)
                     for key in kit_table}
             for key, job in jobs.items():
                 for name, path in job.result().items():
                     entries[key][name]["netlists"]["extracted"] = relative(path)
+        except BaseException:
+            # Magic runs under subprocess.run in the threads and would hold the exit for up to
+            # MAGIC_TIMEOUT, so it is ended here.
+            executor.shutdown(wait=False, cancel_futures=True)
+            pool.end_children()
+            raise
+        executor.shutdown()
 
     report = {
         "generator": "lojit cells",
@@ -191,7 +199,7 @@ def table_lines(report, views, kit_keys, bases):
 
 
 def parse_arguments(argv):
-    parser = argparse.ArgumentParser(
+    parser = ArgumentParser(
         prog="lojit cells",
         description="Confirm twin cells in each kit's Liberty, netlist, GDS and LEF, and build their netlists.")
     parser.add_argument("--lib", default="hd,hdll", help="comma-separated kits (default hd,hdll)")
@@ -234,16 +242,14 @@ def main(argv=None):
     for miss in report["misses"]:
         print(f"miss: {miss['kit']} {miss['cell']} {miss['reason']}")
 
-    os.makedirs(args.out, exist_ok=True)
-    with open(os.path.join(args.out, "cells.json"), "w") as handle:
-        json.dump(report, handle, indent=1)
-        handle.write("\n")
-    with open(os.path.join(args.out, "misses.txt"), "w") as handle:
-        handle.writelines(f"{miss['kit']} {miss['cell']} {miss['reason']}\n" for miss in report["misses"])
-
+    # A failed run leaves the files of the last good one in place.
     if not complete:
-        print("lojit cells: no base is complete in every kit", file=sys.stderr)
+        print(f"lojit cells: no base is complete in every kit; {os.path.join(args.out, 'cells.json')} "
+              "is left as it was", file=sys.stderr)
         return 1
+    pool.write_text(os.path.join(args.out, "misses.txt"),
+                    "".join(f"{miss['kit']} {miss['cell']} {miss['reason']}\n" for miss in report["misses"]))
+    pool.write_text(os.path.join(args.out, "cells.json"), json.dumps(report, indent=1) + "\n")
     print(f"{len(complete)} of {len(bases)} bases complete in {', '.join(kit_keys)}; "
           f"wrote {os.path.join(args.out, 'cells.json')}")
     return 0

@@ -20,8 +20,10 @@ START = 50e-12            # first input edge
 MAX_DOUBLINGS = 3         # of the settle window, for a missing crossing
 MAX_HALVINGS = 3          # of the timestep, after the first half-step rerun
 STEP_RETRIES = 3          # after "timestep too small"
-SETTLE_TOLERANCE = 0.01   # of VDD, output at its rail before the next edge
+SETTLE_TOLERANCE = 0.01   # of VDD, output at its rail at the start and the end
 IDLE_LOAD = 1e-15         # on outputs other than the one measured
+PROGRESS_EVERY = 200      # points between progress lines
+CAP_SLEW_NS = 0.05        # near the stage slews of the clock paths we time
 
 
 class PointError(RuntimeError):
@@ -105,14 +107,13 @@ def net_of(pin):
     return SUPPLY_NETS.get(pin, "n_" + pin.lower())
 
 
-def pwl_points(vdd, ramp, window):
-    """Rising then falling input; the same count of points every time so that alter works."""
+def pwl_points(vdd, ramp, window, rising):
+    """One input edge from its DC level; the same count of points every time so that alter works."""
     ramp = round(ramp, 15)
-    window = round(window, 12)
-    second = round(START + ramp + window, 15)
-    stop = round(second + ramp + window, 12)
-    points = [0.0, 0.0, START, 0.0, START + ramp, vdd, second, vdd, second + ramp, 0.0, 1.0, 0.0]
-    return points, second, stop
+    stop = round(START + ramp + window, 12)
+    before, after = (0.0, vdd) if rising else (vdd, 0.0)
+    points = [0.0, before, START, before, START + ramp, after, 1.0, after]
+    return points, stop
 
 
 class CellDeck:
@@ -127,15 +128,19 @@ class CellDeck:
         self.cache = cache
         self.inputs = list(cell_info["inputs"])
         self.outputs = list(cell_info["outputs"])
-        self.runs = 0
-        self.reruns = 0
+        self.runs = 0             # transients simulated
+        self.hits = 0             # transients served from the cache
+        self.reruns = 0           # window doublings and convergence reruns
         self.step_retries = 0
+        self.doublings = 0
+        self.points = 0
+        self.progress = None
         netlist = os.path.abspath(os.path.expandvars(netlist))
         models = os.path.expandvars(models)
         if not os.path.isfile(netlist):
             raise FileNotFoundError(f"netlist {netlist} is missing")
         ports = " ".join(net_of(port) for port in cell_info["ports"])
-        points, _, _ = pwl_points(vdd_nominal, 100e-12, 1e-9)
+        points, _ = pwl_points(vdd_nominal, 100e-12, 1e-9, True)
         pwl = " ".join(f"{value:.6g}" for value in points)
         sources = "\n".join(f"VIN_{pin} {net_of(pin)} vgnd pwl({pwl})" for pin in self.inputs)
         loads = "\n".join(f"CL_{pin} {net_of(pin)} vgnd 1f" for pin in self.outputs)
@@ -153,9 +158,9 @@ class CellDeck:
             self.loaded = True
         return self.spice
 
-    def simulate(self, related_pin, vdd, ramp, window, load, pin, state, max_step):
-        """Vectors of one transient: time, input, output and the input source current."""
-        points, second, stop = pwl_points(vdd, ramp, window)
+    def simulate(self, related_pin, vdd, ramp, window, load, pin, state, max_step, rising):
+        """Vectors of one transient from the DC state: time, input, output and the input source current."""
+        points, stop = pwl_points(vdd, ramp, window, rising)
         commands = [f"alter VVPWR dc = {vdd!r}"]
         for source in self.inputs:
             if source == related_pin:
@@ -175,11 +180,12 @@ class CellDeck:
             run_stop = (math.ceil(stop / step) + 0.5) * step
             analysis = f"tran {step!r} {run_stop!r} 0 {step!r}"
             key = point_key(self.deck_key, commands + [analysis], self.temperature, step, self.spice.version)
-            self.runs += 1
             vectors = self.cache.get(key) if self.cache else None
             if vectors is not None:
+                self.hits += 1
                 break
             spice = self._session()
+            self.runs += 1
             try:
                 for command in commands:
                     spice.command(command)
@@ -201,7 +207,7 @@ class CellDeck:
             if self.cache:
                 self.cache.put(key, vectors)
             break
-        return vectors, second, stop
+        return vectors, stop
 
 
 # ONE POINT
@@ -211,50 +217,63 @@ def base_step(ramp, window):
 
 
 def first_window(ramp, load):
-    return ramp + 0.2e-9 + 25e-9 * load
+    # mux2_1 at 1.70 V sets the constants: its inner stages and weak output need 0.4 ns and 35 ns/pF
+    return ramp + 0.4e-9 + 35e-9 * load
 
 
-def measure_point(deck, related_pin, vdd, slew, load, pin, function, state, factor):
-    """Both output edges of one point; the settle window doubles on a missing crossing."""
+def measure_edge(deck, related_pin, vdd, slew, load, pin, function, state, factor, input_rising):
+    """One input edge from the DC state; the window doubles while a crossing is missing or the
+    output has not reached its rail."""
     header = deck.header
-    ramp = measure.ramp_time(slew * 1e-9, header)
+    ramp = measure.ramp_time(slew * 1e-9, header, input_rising)
     window = first_window(ramp, load)
-    step = base_step(ramp, window) * factor
-    output_rises = output_rises_with_input(function, related_pin, state)
+    output_rising = output_rises_with_input(function, related_pin, state) == input_rising
+    rail_before = 0.0 if output_rising else vdd
     problem = None
     for attempt in range(MAX_DOUBLINGS + 1):
-        vectors, second, stop = deck.simulate(related_pin, vdd, ramp, window, load, pin, state, step)
+        step = base_step(ramp, window) * factor
+        vectors, stop = deck.simulate(related_pin, vdd, ramp, window, load, pin, state, step, input_rising)
         if attempt:
             deck.reruns += 1
+            deck.doublings += 1
         time, v_in, v_out = vectors["time"], vectors["input"], vectors["output"]
+        if not measure.settled(time, v_out, rail_before, SETTLE_TOLERANCE * vdd, time[0]):
+            # a wrong DC state does not mend with a longer window
+            raise PointError(f"{deck.cell} {related_pin}->{pin} at {vdd} V: the output does not start at "
+                             f"{rail_before} V in the DC state {state_text(state)}")
         try:
-            first_edge = measure.edge_figures(time, v_in, v_out, vdd, header, True, output_rises, START, second)
-            second_edge = measure.edge_figures(time, v_in, v_out, vdd, header, False, not output_rises, second,
-                                               stop)
-            rail_after_first = vdd if output_rises else 0.0
-            if not measure.settled(time, v_out, rail_after_first, SETTLE_TOLERANCE * vdd, second):
-                raise MeasureError("output not settled before the second input edge")
-            if not measure.settled(time, v_out, vdd - rail_after_first, SETTLE_TOLERANCE * vdd, stop):
-                raise MeasureError("output not settled at the end of the run")
+            figures = measure.edge_figures(time, v_in, v_out, vdd, header, input_rising, output_rising, 0.0, stop)
+            if not measure.settled(time, v_out, vdd - rail_before, SETTLE_TOLERANCE * vdd, stop):
+                raise MeasureError("output not at its rail at the end of the run")
         except MeasureError as error:
             problem = error
             window *= 2
             continue
-        charge_rise = measure.charge(time, vectors["current"], 0.0, second)
-        charge_fall = measure.charge(time, vectors["current"], second, min(stop, time[-1]))
-        edges = {}
-        for figures in (first_edge, second_edge):
-            edge = "rise" if (figures is first_edge) == output_rises else "fall"
-            edges[edge] = figures
-        return {
-            "edges": edges,
-            # the source current is negative while it charges the pin
-            "cap_rise": -charge_rise / vdd,
-            "cap_fall": charge_fall / vdd,
-            "factor": factor,
-        }
-    raise PointError(f"{deck.cell} {related_pin}->{pin} at {vdd} V, slew {slew} ns, load {load} pF: "
+        # the source current is negative while it charges the pin
+        charge = measure.charge(time, vectors["current"], START, START + ramp)
+        figures["cap"] = (-charge if input_rising else charge) / vdd
+        whole = measure.charge(time, vectors["current"], START, min(stop, time[-1]))
+        figures["cap_run"] = (-whole if input_rising else whole) / vdd
+        figures["window"] = window
+        return figures
+    edge = "rising" if input_rising else "falling"
+    raise PointError(f"{deck.cell} {related_pin}->{pin} {edge} input at {vdd} V, slew {slew} ns, load {load} pF: "
                      f"{problem} after {MAX_DOUBLINGS} doublings of the window")
+
+
+def measure_point(deck, related_pin, vdd, slew, load, pin, function, state, factor):
+    """Both input edges of one point, each its own transient."""
+    edges = {}
+    caps = {}
+    for input_rising in (True, False):
+        figures = measure_edge(deck, related_pin, vdd, slew, load, pin, function, state, factor, input_rising)
+        output_rising = output_rises_with_input(function, related_pin, state) == input_rising
+        edges["rise" if output_rising else "fall"] = figures
+        caps["rise" if input_rising else "fall"] = figures["cap"]
+    deck.points += 1
+    if deck.progress and deck.points % PROGRESS_EVERY == 0:
+        deck.progress(deck.points)
+    return {"edges": edges, "cap_rise": caps["rise"], "cap_fall": caps["fall"], "factor": factor}
 
 
 def figures_of(point):
@@ -277,12 +296,19 @@ def converged_point(deck, related_pin, vdd, slew, load, pin, function, state, fa
 
 # ONE TIMING GROUP AT ONE SUPPLY
 
+def cap_slew_index(index_1):
+    """Index slew at which pin capacitance is written: the one nearest CAP_SLEW_NS, the lower
+    one on a tie."""
+    return min(range(len(index_1)), key=lambda i: (round(abs(index_1[i] - CAP_SLEW_NS), 12), index_1[i]))
+
+
 def characterize_group(deck, arc, function, states, vdd, index_1, index_2, rows):
     """Tables of one timing group; the slowest side state is kept at every point."""
     corners = {(0, 0), (0, len(index_2) - 1), (len(index_1) - 1, 0), (len(index_1) - 1, len(index_2) - 1)}
     tables = {name: [[None] * len(index_2) for _ in index_1]
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     pin = arc["pin"]
+    cap_row = cap_slew_index(index_1)
     caps = None
     factors = {}
     for state in states:
@@ -294,8 +320,10 @@ def characterize_group(deck, arc, function, states, vdd, index_1, index_2, rows)
         for i, slew in enumerate(index_1):
             for j, load in enumerate(index_2):
                 point = measure_point(deck, arc["related_pin"], vdd, slew, load, pin, function, state, factor)
-                if caps is None and i == 0 and j == 0:
-                    caps = (point["cap_rise"], point["cap_fall"])
+                if caps is None and i == cap_row and j == 0:
+                    caps = {"rise": point["cap_rise"], "fall": point["cap_fall"], "state": state_text(state),
+                            "index_slew_ns": slew, "load_pf": load,
+                            "ramp_ns": measure.ramp_time(slew * 1e-9, deck.header) * 1e9}
                 for edge in ("rise", "fall"):
                     figures = point["edges"][edge]
                     delay_ns, slew_ns = figures["delay"] * 1e9, figures["slew"] * 1e9
@@ -333,6 +361,40 @@ def state_text(state):
 
 # ONE TARGET: CELL AND TEMPERATURE, EVERY SUPPLY
 
+def max_capacitance(timings, max_transition):
+    """Largest load at which every output slew at the largest index slew stays within
+    max_transition, by linear interpolation between load points; never past the last load."""
+    limit = None
+    for timing in timings:
+        loads = timing["index_2"]
+        for name in ("rise_transition", "fall_transition"):
+            row = timing[name][-1]
+            if row[0] > max_transition:
+                raise PointError(f"{timing['related_pin']} {name} is {row[0]:.4g} ns at the smallest load, past "
+                                 f"the {max_transition} ns max_transition")
+            load = loads[-1]
+            for j in range(1, len(loads)):
+                if row[j] > max_transition:
+                    share = (max_transition - row[j - 1]) / (row[j] - row[j - 1])
+                    load = loads[j - 1] + share * (loads[j] - loads[j - 1])
+                    break
+            limit = load if limit is None else min(limit, load)
+    if limit is None:
+        raise PointError("no timing group to derive max_capacitance from")
+    return limit
+
+
+def write_csv(path, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    with open(temporary, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0].keys()))
+        writer.writeheader()
+        writer.writerows(rows)
+    os.replace(temporary, path)
+
+
 def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="build", flavour="extracted",
                cache_dir=None, log=print, root="."):
     """Characterise one cell at one temperature for every supply; returns the libraries written."""
@@ -350,33 +412,35 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
 
     deck = CellDeck(cell, cell_info, netlist, models["lib"], models["section"], header, temperature, cache,
                     kit_info["vdd"])
-    try:
-        for arc in cell_info["arcs"]:
-            index_1, index_2 = arc_grid(arc, grids, kit, cell)
-            if index_1 is arc["index_1"]:
-                log(f"{kit} {cell} {arc_key(arc)}: no refined grid, the kit's index is used")
-            function = cell_info["outputs"][arc["pin"]]
-            states = side_states(function, cell_info["inputs"], arc["related_pin"], arc.get("when"),
-                                 arc["timing_sense"])
-            for vdd in supplies:
-                tables, caps, _ = characterize_group(deck, arc, function, states, vdd, index_1, index_2, rows)
-                timing = {"related_pin": arc["related_pin"], "timing_sense": arc["timing_sense"],
-                          "timing_type": arc["timing_type"], "when": arc.get("when"),
-                          "index_1": list(index_1), "index_2": list(index_2), **tables}
-                pin_entry = per_supply[vdd]["pins"].setdefault(arc["pin"], {
-                    "direction": "output", "function": function, "max_capacitance": index_2[-1], "timing": []})
-                pin_entry["max_capacitance"] = min(pin_entry["max_capacitance"], index_2[-1])
-                pin_entry["timing"].append(timing)
-                per_supply[vdd]["caps"].setdefault(arc["related_pin"], caps)
-    finally:
-        runs, reruns, retries = deck.runs, deck.reruns, deck.step_retries
+    deck.progress = lambda count: log(f"{kit} {cell} {temperature:g} C: {count} points done")
+    for arc in cell_info["arcs"]:
+        index_1, index_2 = arc_grid(arc, grids, kit, cell)
+        if index_1 is arc["index_1"]:
+            log(f"{kit} {cell} {arc_key(arc)}: no refined grid, the kit's index is used")
+        function = cell_info["outputs"][arc["pin"]]
+        states = side_states(function, cell_info["inputs"], arc["related_pin"], arc.get("when"),
+                             arc["timing_sense"])
+        for vdd in supplies:
+            tables, caps, _ = characterize_group(deck, arc, function, states, vdd, index_1, index_2, rows)
+            timing = {"related_pin": arc["related_pin"], "timing_sense": arc["timing_sense"],
+                      "timing_type": arc["timing_type"], "when": arc.get("when"),
+                      "index_1": list(index_1), "index_2": list(index_2), **tables}
+            pin_entry = per_supply[vdd]["pins"].setdefault(arc["pin"], {
+                "direction": "output", "function": function, "timing": []})
+            pin_entry["timing"].append(timing)
+            per_supply[vdd]["caps"].setdefault(arc["related_pin"], dict(caps, arc=arc_key(arc)))
 
     written = []
+    pin_rows = []
     for vdd in supplies:
         corner_name = corners.corner_name("tt", temperature, vdd)
         comments = ["Generated by lojit scale from our own ngspice runs; do not edit.",
                     f"Netlist flavour {flavour}; device models {os.path.basename(models['lib'])} section "
-                    f"{models['section']}; straight input ramps, 20-80% time = index slew x slew derate."]
+                    f"{models['section']}; straight input ramps, 20-80% time = index slew x slew derate; "
+                    "every input edge is its own transient from the DC state.",
+                    f"Pin capacitance: charge drawn over the input ramp / VDD, at index slew about "
+                    f"{CAP_SLEW_NS} ns and the smallest load. max_capacitance: largest load whose output slew "
+                    f"at the largest index slew stays within default_max_transition."]
         note = corners.extrapolation_note(temperature)
         if note:
             comments.append(note)
@@ -386,7 +450,19 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
             caps = per_supply[vdd]["caps"].get(pin)
             if caps is None:
                 raise PointError(f"{cell}: input {pin} has no arc, so its capacitance was not measured")
-            pins[pin] = {"direction": "input", "rise_capacitance": caps[0] * 1e12, "fall_capacitance": caps[1] * 1e12}
+            for edge in ("rise", "fall"):
+                if not caps[edge] > 0:
+                    raise PointError(f"{cell}: input {pin} draws no charge on its {edge} edge at {vdd} V")
+            pins[pin] = {"direction": "input", "rise_capacitance": caps["rise"] * 1e12,
+                         "fall_capacitance": caps["fall"] * 1e12}
+            pin_rows.append({"pin": pin, "arc": caps["arc"], "state": caps["state"], "vdd": vdd,
+                             "temp": float(temperature), "index_slew_ns": caps["index_slew_ns"],
+                             "load_pf": caps["load_pf"], "ramp_ns": f"{caps['ramp_ns']:.9g}",
+                             "window_start_ns": f"{START * 1e9:.9g}",
+                             "window_end_ns": f"{START * 1e9 + caps['ramp_ns']:.9g}",
+                             "cap_rise_pf": f"{caps['rise'] * 1e12:.9g}", "cap_fall_pf": f"{caps['fall'] * 1e12:.9g}"})
+        for name, entry in per_supply[vdd]["pins"].items():
+            entry["max_capacitance"] = max_capacitance(entry["timing"], header["default_max_transition"])
         pins.update(per_supply[vdd]["pins"])
         cell_entry = {"name": cell, "area": cell_info["area"],
                       "pg_pins": [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
@@ -401,19 +477,17 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
 
     temperature_tag = corners.corner_name("tt", temperature, supplies[0]).split("_")[1]
     results = Path(out) / "results" / kit / f"{cell}__{temperature_tag}.csv"
-    results.parent.mkdir(parents=True, exist_ok=True)
     extrapolated = "yes" if corners.is_extrapolated(temperature) else "no"
     for row in rows:
         row["extrapolated"] = extrapolated
-    with open(results, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0].keys()))
-        writer.writeheader()
-        writer.writerows(rows)
+    write_csv(results, rows)
+    write_csv(Path(out) / "results" / kit / f"{cell}__{temperature_tag}_pins.csv", pin_rows)
     elapsed = clock.time() - started
-    log(f"{kit} {cell} {temperature:g} C: {len(supplies)} supplies, {runs} transients "
-        f"({reruns} convergence, window and step reruns, {retries} of them after 'timestep too small'), "
-        f"cache {cache.hits} hits, {elapsed:.1f} s")
-    return {"libraries": written, "runs": runs, "reruns": reruns, "seconds": elapsed, "results": str(results)}
+    log(f"{kit} {cell} {temperature:g} C: {len(supplies)} supplies, {deck.points} points, {deck.runs} transients "
+        f"simulated and {deck.hits} from the cache ({deck.reruns} reruns: {deck.doublings} window doublings, "
+        f"{deck.step_retries} after 'timestep too small', the rest for convergence), {elapsed:.1f} s")
+    return {"libraries": written, "runs": deck.runs, "hits": deck.hits, "reruns": deck.reruns,
+            "points": deck.points, "doublings": deck.doublings, "seconds": elapsed, "results": str(results)}
 
 
 def arc_grid(arc, grids, kit, cell):

@@ -1,18 +1,37 @@
 """The lojit command."""
 
+import argparse
+import signal
 import sys
+import threading
 
 
-def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    commands = {"cells": cells, "scale": scale, "refine": refine, "libs": libs}
-    if not argv or argv[0] in ("-h", "--help") or argv[0] not in commands:
-        print("usage: lojit {cells,scale,refine,libs} ...", file=sys.stderr)
-        for name, function in commands.items():
-            print(f"  {name:7s} {function.__doc__}", file=sys.stderr)
-        return 0 if argv and argv[0] in ("-h", "--help") else 2
-    return commands[argv[0]](argv[1:])
+class ArgumentParser(argparse.ArgumentParser):
+    """Argument errors as one line on stderr with status 2; --help still goes to stdout."""
 
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+def job_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"needs a whole number of 1 or more, not {text!r}")
+    return value
+
+
+def parse_or_status(parser, argv):
+    """Parsed arguments, or the exit status when argparse stops (--help, an argument error)."""
+    try:
+        return parser.parse_args(argv), None
+    except SystemExit as stop:
+        return None, stop.code if isinstance(stop.code, int) else 2
+
+
+# COMMANDS
 
 def cells(argv):
     """confirm twin cells in each kit and extract their netlists"""
@@ -36,6 +55,50 @@ def libs(argv):
     """merge each corner's single-cell libraries into one library"""
     from . import scale as scale_module
     return scale_module.merge_main(argv)
+
+
+def pincap(argv):
+    """check the written input pin capacitance against an own .meas deck"""
+    from . import pincap as pincap_module
+    return pincap_module.main(argv)
+
+
+COMMANDS = {"cells": cells, "scale": scale, "refine": refine, "libs": libs, "pincap": pincap}
+
+
+def usage():
+    lines = ["usage: lojit {cells,scale,refine,libs,pincap} ...", ""]
+    lines += [f"  {name:7s} {function.__doc__}" for name, function in COMMANDS.items()]
+    lines += ["", "lojit COMMAND --help describes the options of a command."]
+    return "\n".join(lines)
+
+
+def _terminated(number, frame):
+    raise KeyboardInterrupt
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv or argv[0] in ("-h", "--help"):
+        print(usage())
+        return 0 if argv else 2
+    name = argv[0]
+    if name not in COMMANDS:
+        print(f"lojit: unknown command {name!r}", file=sys.stderr)
+        print(usage(), file=sys.stderr)
+        return 2
+
+    # SIGTERM is handled as Ctrl-C
+    in_main_thread = threading.current_thread() is threading.main_thread()
+    previous = signal.signal(signal.SIGTERM, _terminated) if in_main_thread else None
+    try:
+        return COMMANDS[name](argv[1:])
+    except KeyboardInterrupt:
+        print(f"lojit {name}: interrupted", file=sys.stderr)
+        return 130
+    finally:
+        if in_main_thread:
+            signal.signal(signal.SIGTERM, previous)
 
 
 if __name__ == "__main__":

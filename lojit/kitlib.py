@@ -207,13 +207,13 @@ def _driver_text(text, path, header):
         pieces.append(_ramp_waveform(waveform, header, path))
 
     # driver attributes
+    # Our decks drive a straight ramp, so only a "ramp" driver model is written. The hdll
+    # header names snps_predriver, which would tell a reader that a predriver shaped the edge.
     model_line = re.search(r"^[ \t]*driver_model[ \t]*:[^;\n]*;", text, re.M)
     if model_line is None:
         raise KitLibError(f"{path}: header has no driver_model line")
-    pieces.append(model_line.group().strip())
-    ratio_line = re.search(r"^[ \t]*snps_predriver_ratio[ \t]*:[^;\n]*;", text, re.M)
-    if ratio_line is not None:
-        pieces.append(ratio_line.group().strip())
+    if header["driver_model"] == "ramp":
+        pieces.append(model_line.group().strip())
     return "\n".join(piece.rstrip("\n") for piece in pieces) + "\n"
 
 

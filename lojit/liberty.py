@@ -495,6 +495,8 @@ def _write_text(path, text):
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
+        # mkstemp opens with mode 0600
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
         if os.path.exists(temporary):

@@ -1,29 +1,108 @@
 """lojit scale: one target per kit, cell and temperature, each in its own process."""
 
-import argparse
 import json
 import os
 import sys
 import time as clock
 from pathlib import Path
 
-from . import characterize, corners, pool
+from . import characterize, corners, netlists, pool
+from .cli import ArgumentParser, job_count, parse_or_status
+
+CELLS_FILE = "build/cells.json"
+AMPLITUDES = "0.02:0.1:0.02"
+TEMPERATURES = "25"
+
+
+class SelectionError(ValueError):
+    pass
+
+
+# ARGUMENTS
+
+def add_selection(parser, corners_too=True):
+    """Kits, cells and supplies, the same for lojit scale, refine and libs."""
+    parser.add_argument("--lib", default="hd,hdll", help="comma list of kit keys (default hd,hdll)")
+    parser.add_argument("--cell", action="append", default=[],
+                        help="base name such as clkbuf_8, repeatable (default every cell of the kit in --cells)")
+    parser.add_argument("--cells", default=CELLS_FILE, help=f"written by lojit cells (default {CELLS_FILE})")
+    parser.add_argument("--vdd-noise", default=AMPLITUDES,
+                        help=f"amplitudes START:STOP:STEP or one value in V (default {AMPLITUDES})")
+    if corners_too:
+        parser.add_argument("--supplies", help="comma list of supplies in V, in place of all of --vdd-noise")
+        parser.add_argument("--temp", default=TEMPERATURES, help="comma list of temperatures in C (default 25)")
 
 
 def parse(argv):
-    parser = argparse.ArgumentParser(prog="lojit scale")
-    parser.add_argument("--vdd-noise", default="0.02:0.1:0.02", help="amplitudes START:STOP:STEP in V")
-    parser.add_argument("--supplies", help="comma list of supplies in V, in place of all of --vdd-noise")
-    parser.add_argument("--temp", default="25", help="comma list of temperatures in C")
-    parser.add_argument("--lib", default="hd,hdll", help="comma list of kit keys")
-    parser.add_argument("--cell", action="append", default=[], help="base name, e.g. clkbuf_8 (repeatable)")
-    parser.add_argument("--cells", default="build/cells.json", help="written by lojit cells")
-    parser.add_argument("--grids", default="grids", help="folder of committed refined grids")
-    parser.add_argument("--flavour", default="extracted", choices=["extracted", "plain"])
-    parser.add_argument("--out", default="build")
-    parser.add_argument("--jobs", type=int, default=pool.default_jobs())
-    return parser.parse_args(argv)
+    parser = ArgumentParser(prog="lojit scale",
+                            description="Characterise each cell at every supply and write one Liberty file "
+                                        "per cell and corner.")
+    add_selection(parser)
+    parser.add_argument("--grids", default="grids",
+                        help="folder of refined grids KIT.json, or none for the kit's own index (default grids)")
+    parser.add_argument("--flavour", default="extracted", choices=["extracted", "plain"],
+                        help="netlist flavour from --cells (default extracted)")
+    parser.add_argument("--out", default="build", help="output folder (default build)")
+    parser.add_argument("--jobs", type=job_count, default=pool.default_jobs(),
+                        help="worker processes, one target each (default: one per core)")
+    return parse_or_status(parser, argv)
 
+
+# CELLS FILE
+
+def load_cells(path):
+    if not os.path.isfile(path):
+        raise SelectionError(f"{path} is missing; run lojit cells (make cells) first")
+    try:
+        data = characterize.load_cells(path)
+    except json.JSONDecodeError as error:
+        raise SelectionError(f"{path} cannot be read as JSON ({error}); run lojit cells (make cells) again") \
+            from None
+    for kit, kit_info in data["kits"].items():
+        if not isinstance(kit_info, dict) or "vdd" not in kit_info or not isinstance(kit_info.get("cells"), dict):
+            raise SelectionError(f"{path}: kit {kit} has no vdd or no cells; run lojit cells (make cells) again")
+        for cell, info in kit_info["cells"].items():
+            if not isinstance(info, dict) or "base" not in info:
+                raise SelectionError(f"{path}: {cell} has no base name; run lojit cells (make cells) again")
+    return data
+
+
+def select_cells(data, args):
+    """(kit, cell) pairs in the order of the cells file."""
+    kits = list(dict.fromkeys(key.strip() for key in args.lib.split(",") if key.strip()))
+    if not kits:
+        raise SelectionError("--lib names no kit")
+    chosen, unknown = [], []
+    for kit in kits:
+        if kit not in data["kits"]:
+            raise SelectionError(f"kit {kit!r} is not in {args.cells}; run lojit cells --lib {kit} first")
+        cells = data["kits"][kit]["cells"]
+        chosen += [(kit, cell) for cell, info in cells.items() if not args.cell or info["base"] in args.cell]
+        bases = {info["base"] for info in cells.values()}
+        unknown += [f"{kit} {base}" for base in dict.fromkeys(args.cell) if base not in bases]
+    if unknown:
+        raise SelectionError(f"no such cell in {args.cells}: {', '.join(unknown)}")
+    if not chosen:
+        raise SelectionError(f"{args.cells} holds no cell of {', '.join(kits)}, so there is no target; "
+                             "run lojit cells (make cells) with the cells to characterise")
+    return chosen
+
+
+def netlist_path(cell_info, flavour):
+    """lojit cells writes netlist paths relative to the project root, so they do not depend on the current folder."""
+    return os.path.join(netlists.PROJECT_ROOT, os.path.expandvars(cell_info["netlists"][flavour]))
+
+
+def check_netlist(cells_path, cell, cell_info, flavour):
+    if flavour not in cell_info.get("netlists", {}):
+        raise SelectionError(f"{cells_path} holds no {flavour} netlist for {cell}; run lojit cells "
+                             f"--flavour {flavour} or --flavour both first")
+    path = netlist_path(cell_info, flavour)
+    if not os.path.isfile(path):
+        raise SelectionError(f"netlist {path} of {cell} is missing; run lojit cells (make cells) again")
+
+
+# CORNERS AND GRIDS
 
 def supplies_for(args, vdd):
     amplitudes = corners.parse_amplitudes(args.vdd_noise, vdd)
@@ -39,110 +118,185 @@ def supplies_for(args, vdd):
         if not any(abs(value - supply) < 1e-9 for supply in every):
             raise corners.CornerError(f"supply {value} V is not one of the characterised supplies {every}")
         chosen.append(value)
-    return sorted(chosen)
+    return sorted(set(chosen))
 
 
 def load_grids(folder, kit):
+    """The refined grids of a kit; --grids none keeps the kit's own index."""
+    if folder == "none":
+        return None
     path = Path(folder) / f"{kit}.json"
     if not path.is_file():
-        return None
-    with open(path) as handle:
-        return json.load(handle)
+        raise SelectionError(f"{path} is missing; run make refine to build it, or pass --grids none to use "
+                             "the kit's own index")
+    try:
+        grids = json.loads(path.read_text())
+    except ValueError as error:
+        raise SelectionError(f"{path} cannot be read as JSON ({error}); run make refine again") from None
+    if not isinstance(grids, dict) or not isinstance(grids.get("cells"), dict):
+        raise SelectionError(f"{path} holds no cells table; run make refine again")
+    return grids
+
+
+def temperature_tag(temperature):
+    return corners.corner_name("tt", temperature, 1.0).split("_")[1]
 
 
 def targets(args, data):
-    kits = [key.strip() for key in args.lib.split(",") if key.strip()]
     temperatures = corners.parse_temperatures(args.temp)
+    per_kit = {}
     chosen = []
-    for kit in kits:
-        if kit not in data["kits"]:
-            raise corners.CornerError(f"kit {kit!r} is not in {args.cells}; run lojit cells --lib {kit} first")
+    for kit, cell in select_cells(data, args):
         kit_info = data["kits"][kit]
-        supplies = supplies_for(args, kit_info["vdd"])
-        grids = load_grids(args.grids, kit)
-        for cell, info in kit_info["cells"].items():
-            if args.cell and info["base"] not in args.cell:
-                continue
-            for temperature in temperatures:
-                chosen.append((kit, cell, temperature, supplies, grids))
-    missing = set(args.cell) - {data["kits"][kit]["cells"][cell]["base"] for kit, cell, *_ in chosen}
-    if missing:
-        raise corners.CornerError(f"no such cell in {args.cells}: {', '.join(sorted(missing))}")
+        check_netlist(args.cells, cell, kit_info["cells"][cell], args.flavour)
+        if kit not in per_kit:
+            per_kit[kit] = (supplies_for(args, kit_info["vdd"]), load_grids(args.grids, kit))
+        for temperature in temperatures:
+            chosen.append((kit, cell, temperature, *per_kit[kit]))
     return chosen
 
 
+# RUN
+
+def table(rows):
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    return ["  " + "  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+
+
 def main(argv):
+    args, status = parse(argv)
+    if args is None:
+        return status
     try:
-        args = parse(argv)
-        data = characterize.load_cells(args.cells)
+        data = load_cells(args.cells)
         work = targets(args, data)
     except (ValueError, OSError) as error:
         print(f"lojit scale: {error}", file=sys.stderr)
         return 2
+
     started = clock.time()
     for temperature in sorted({entry[2] for entry in work}):
         note = corners.extrapolation_note(temperature)
         if note:
-            print(f"lojit scale: {note}")
-    tasks = []
+            pool.log(f"lojit scale: {note}")
+    tasks, labels = [], {}
     for kit, cell, temperature, supplies, grids in work:
-        name = f"{kit}__{cell}__{corners.corner_name('tt', temperature, supplies[0]).split('_')[1]}"
+        name = f"{kit}__{cell}__{temperature_tag(temperature)}"
+        labels[name] = f"{kit} {cell} {temperature:g} C"
         tasks.append((name, (data, kit, cell, temperature, supplies, grids, os.path.abspath(args.out),
-                             args.flavour, os.getcwd())))
-    print(f"lojit scale: {len(tasks)} targets on {args.jobs} workers")
-    results = pool.run_all(_target, tasks, args.jobs, os.path.join(args.out, "run"))
+                             args.flavour)))
 
+    def finished(name, result):
+        if result["ok"]:
+            value = result["value"]
+            pool.log(f"lojit scale: {labels[name]} done, {len(value['libraries'])} libraries, {value['runs']} "
+                     f"transients simulated, {value['hits']} cache hits, {value['seconds']:.0f} s")
+        else:
+            print(f"lojit scale: {labels[name]} failed: {result['error']}", file=sys.stderr, flush=True)
+
+    pool.log(f"lojit scale: {len(tasks)} targets on {min(args.jobs, len(tasks))} workers")
+    results = pool.run_all(_target, tasks, args.jobs, os.path.join(args.out, "run"), done=finished)
+
+    # SUMMARY
+    rows = [("target", "result", "transients", "cache hits", "seconds")]
     misses = []
-    total_runs = 0
+    runs = hits = 0
     for name, result in results:
         if result["ok"]:
             value = result["value"]
-            total_runs += value["runs"]
-            for line in value["log"]:
-                print(line)
+            runs += value["runs"]
+            hits += value["hits"]
+            rows.append((labels[name], "written", str(value["runs"]), str(value["hits"]),
+                         f"{value['seconds']:.0f}"))
         else:
-            misses.append(f"{name.replace('__', ' ')} {result['error']}")
-            print(f"lojit scale: {name} failed: {result['error']}", file=sys.stderr)
-    miss_path = Path(args.out) / "scale_misses.txt"
-    miss_path.parent.mkdir(parents=True, exist_ok=True)
-    miss_path.write_text("".join(line + "\n" for line in misses))
-    print(f"lojit scale: {len(results) - len(misses)} of {len(results)} targets written, {total_runs} transients, "
-          f"{clock.time() - started:.0f} s wall")
+            misses.append(f"{labels[name]} {result['error']}")
+            rows.append((labels[name], "failed", "-", "-", "-"))
+    pool.write_text(Path(args.out) / "scale_misses.txt", "".join(line + "\n" for line in misses))
+    pool.log("lojit scale: summary")
+    for line in table(rows):
+        pool.log(line)
+    pool.log(f"lojit scale: {len(results) - len(misses)} of {len(results)} targets written, {runs} transients "
+             f"simulated, {hits} cache hits, {clock.time() - started:.0f} s wall")
     return 1 if misses else 0
 
 
-def _target(data, kit, cell, temperature, supplies, grids, out, flavour, root):
-    lines = []
-    result = characterize.run_target(data, kit, cell, temperature, supplies, grids=grids, out=out,
-                                     flavour=flavour, log=lines.append, root=root)
-    result["log"] = lines
-    return result
+def _target(data, kit, cell, temperature, supplies, grids, out, flavour):
+    return characterize.run_target(data, kit, cell, temperature, supplies, grids=grids, out=out,
+                                   flavour=flavour, log=pool.log, root=str(netlists.PROJECT_ROOT))
 
 
 # MERGE
 
+def scale_command(args, kit, base, temperature, supplies):
+    """The lojit scale run that writes the given single-cell libraries."""
+    words = ["lojit scale", f"--lib {kit}", f"--cell {base}"]
+    if temperature != float(TEMPERATURES):
+        words.append(f"--temp {temperature:g}")
+    if args.vdd_noise != AMPLITUDES:
+        words.append(f"--vdd-noise {args.vdd_noise}")
+    words.append("--supplies " + ",".join(f"{vdd:.2f}" for vdd in supplies))
+    if args.cells != CELLS_FILE:
+        words.append(f"--cells {args.cells}")
+    if args.out != "build":
+        words.append(f"--out {args.out}")
+    return " ".join(words)
+
+
 def merge_main(argv):
     from . import liberty
 
-    parser = argparse.ArgumentParser(prog="lojit libs")
-    parser.add_argument("--out", default="build")
-    parser.add_argument("--lib", default="hd,hdll")
-    args = parser.parse_args(argv)
-    written = 0
-    for kit in [key.strip() for key in args.lib.split(",") if key.strip()]:
-        root = Path(args.out) / "lib" / kit
-        if not root.is_dir():
-            print(f"lojit libs: {root} is missing; run lojit scale first", file=sys.stderr)
-            return 2
-        for corner_dir in sorted(path for path in root.iterdir() if path.is_dir()):
-            parts = sorted(corner_dir.glob("*.lib"))
-            if not parts:
-                continue
-            target = root / f"lojit_{kit}__{corner_dir.name}.lib"
-            liberty.merge_libraries([str(path) for path in parts], str(target))
-            print(f"lojit libs: {target} ({len(parts)} cells)")
-            written += 1
-    if not written:
-        print("lojit libs: no corner library to merge", file=sys.stderr)
+    parser = ArgumentParser(prog="lojit libs",
+                            description="Merge the single-cell libraries of the chosen cells into one library "
+                                        "per kit and corner.")
+    add_selection(parser)
+    parser.add_argument("--out", default="build", help="folder that lojit scale wrote (default build)")
+    args, status = parse_or_status(parser, argv)
+    if args is None:
+        return status
+
+    # every part present before anything is written
+    plan, missing = [], {}
+    try:
+        data = load_cells(args.cells)
+        chosen = select_cells(data, args)
+        temperatures = corners.parse_temperatures(args.temp)
+        for kit in dict.fromkeys(kit for kit, _ in chosen):
+            cells = [cell for key, cell in chosen if key == kit]
+            root = Path(args.out) / "lib" / kit
+            for temperature in temperatures:
+                for vdd in supplies_for(args, data["kits"][kit]["vdd"]):
+                    corner = corners.corner_name("tt", temperature, vdd)
+                    parts = [root / corner / f"{cell}.lib" for cell in cells]
+                    for cell, part in zip(cells, parts):
+                        if not part.is_file():
+                            base = data["kits"][kit]["cells"][cell]["base"]
+                            missing.setdefault((kit, base, temperature), []).append(vdd)
+                    plan.append((root / f"lojit_{kit}__{corner}.lib", parts))
+    except ValueError as error:
+        print(f"lojit libs: {error}", file=sys.stderr)
         return 2
+    if missing:
+        for (kit, base, temperature), supplies in missing.items():
+            print(f"lojit libs: {kit} {base} has no single-cell library at {temperature:g} C and "
+                  f"{', '.join(f'{vdd:.2f}' for vdd in supplies)} V; run "
+                  f"{scale_command(args, kit, base, temperature, supplies)}", file=sys.stderr)
+        return 2
+
+    # Each corner is merged into NAME.tmp and renamed only when every corner has merged, so a
+    # garbled part leaves the merged libraries of the last good run as they were.
+    staged = []
+    try:
+        for target, parts in plan:
+            temporary = target.with_name(target.name + ".tmp")
+            staged.append((temporary, target, len(parts)))
+            liberty.merge_libraries([str(part) for part in parts], str(temporary))
+        for temporary, target, count in staged:
+            os.replace(temporary, target)
+            pool.log(f"lojit libs: {target} ({count} cells)")
+    except liberty.LibertyError as error:
+        print(f"lojit libs: {error}", file=sys.stderr)
+        return 1
+    finally:
+        for temporary, _, _ in staged:
+            temporary.unlink(missing_ok=True)
     return 0

@@ -1,7 +1,10 @@
+import os
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from lojit import characterize, measure
+from lojit import characterize, measure, pool
 from lojit.cache import VectorCache, deck_for_key, point_key
 
 
@@ -81,15 +84,19 @@ class CachedDeck:
         self.reruns = 0
         self.runs = 0
 
-    def simulate(self, related_pin, vdd, ramp, window, load, pin, state, max_step):
-        points, second, stop = characterize.pwl_points(vdd, ramp, window)
+        self.hits = 0
+        self.doublings = 0
+        self.points = 0
+        self.progress = None
+
+    def simulate(self, related_pin, vdd, ramp, window, load, pin, state, max_step, rising):
+        points, stop = characterize.pwl_points(vdd, ramp, window, rising)
         time = np.linspace(0.0, stop, 20001)
         v_in = np.interp(time, points[0::2], points[1::2])
         # output: the input 40 ps later, with a 3x slower edge
-        shifted = np.interp(time - 40e-12, points[0::2], points[1::2])
-        v_out = np.convolve(shifted, np.ones(3) / 3, mode="same")
-        v_out[-2:] = 0.0
-        return {"time": time, "input": v_in, "output": v_out, "current": np.zeros_like(time)}, second, stop
+        v_out = np.interp(time - 40e-12, points[0::2], points[1::2], left=points[1])
+        v_out = np.convolve(np.pad(v_out, 1, mode="edge"), np.ones(3) / 3, mode="valid")
+        return {"time": time, "input": v_in, "output": v_out, "current": np.zeros_like(time)}, stop
 
 
 def test_figures_are_measured_again_from_cached_vectors():
@@ -105,3 +112,41 @@ def test_figures_are_measured_again_from_cached_vectors():
     second = characterize.measure_point(deck, "A", 1.8, 0.05, 0.001, "X", "(A)", {}, 1.0)
     assert second["edges"]["rise"]["delay"] < first["edges"]["rise"]["delay"] - 5e-12
     assert second["edges"]["fall"]["delay"] == pytest.approx(first["edges"]["fall"]["delay"], abs=1e-15)
+
+
+# ROUND TRIP THROUGH THE CACHE
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+BUFFER = {"ports": ["A", "VGND", "VNB", "VPB", "VPWR", "X"], "inputs": ["A"], "outputs": {"X": "(A)"}}
+
+
+def _cached_point(cache_dir, output_threshold):
+    header = {"slew_derate_from_library": 1.0}
+    for sense in ("rise", "fall"):
+        header.update({f"input_threshold_pct_{sense}": 50.0, f"output_threshold_pct_{sense}": 50.0,
+                       f"slew_lower_threshold_pct_{sense}": 20.0, f"slew_upper_threshold_pct_{sense}": 80.0})
+    header["output_threshold_pct_rise"] = output_threshold
+    deck = characterize.CellDeck("lojit_test__rcbuf_1", BUFFER, os.path.join(CASES, "cell_rc.spice"),
+                                 os.path.join(CASES, "models_none.lib"), "tt", header, 25.0,
+                                 VectorCache(cache_dir), 1.8)
+    point = characterize.measure_point(deck, "A", 1.8, 0.1, 0.01, "X", "(A)", {}, 1.0)
+    return {"runs": deck.runs, "hits": deck.hits, "rise": point["edges"]["rise"]["delay"],
+            "fall": point["edges"]["fall"]["delay"], "files": len(list(Path(cache_dir).rglob("*.npz")))}
+
+
+@pytest.mark.spice
+def test_a_warm_cache_serves_vectors_and_the_figures_are_measured_again(tmp_path):
+    cache_dir = str(tmp_path / "cache")
+    results = []
+    # each session in its own process, as libngspice keeps global state
+    for threshold in (50.0, 40.0):
+        [(_, result)] = pool.run_all(_cached_point, [(f"t{int(threshold)}", (cache_dir, threshold))], 1,
+                                     str(tmp_path / "run"))
+        assert result["ok"], result.get("error")
+        results.append(result["value"])
+    cold, warm = results
+    assert (cold["runs"], cold["hits"], cold["files"]) == (2, 0, 2)
+    assert (warm["runs"], warm["hits"], warm["files"]) == (0, 2, 2)
+    # only vectors were cached: the 40% threshold moves the rising delay and leaves the falling one
+    assert warm["rise"] < cold["rise"] - 5e-12
+    assert warm["fall"] == pytest.approx(cold["fall"], abs=1e-15)

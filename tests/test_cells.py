@@ -171,10 +171,30 @@ def test_run_table(pdk_root, tmp_path, capsys):
     assert (tmp_path / "misses.txt").read_text() == ""
 
 
-def test_run_with_nothing_complete(pdk_root, tmp_path, capsys):
-    assert cells.main(["--out", str(tmp_path), "--flavour", "plain", "foo_1"]) == 1
-    assert "no base is complete" in capsys.readouterr().err
-    assert "hdll sky130_fd_sc_hdll__foo_1 not in the kit CDL" in (tmp_path / "misses.txt").read_text()
+def test_run_with_nothing_complete_keeps_the_last_good_files(pdk_root, tmp_path, capsys):
+    (tmp_path / "cells.json").write_text('{"kits": "from the last good run"}\n')
+    (tmp_path / "misses.txt").write_text("hd sky130_fd_sc_hd__clkbuf_6 not in the shipped Liberty\n")
+    before = {path.name: path.read_text() for path in tmp_path.iterdir() if path.is_file()}
+    assert cells.main(["--lib", "hd", "--out", str(tmp_path), "--flavour", "plain", "clkbuf_99"]) == 1
+    captured = capsys.readouterr()
+    assert "no base is complete" in captured.err
+    assert "miss: hd sky130_fd_sc_hd__clkbuf_99 not in the kit SPICE" in captured.out
+    assert {path.name: path.read_text() for path in tmp_path.iterdir() if path.is_file()} == before
+
+
+def test_run_writes_through_temporary_files(pdk_root, tmp_path, monkeypatch):
+    written = []
+    real_replace = os.replace
+
+    def replace(source, destination):
+        written.append((os.path.basename(source), os.path.basename(destination)))
+        real_replace(source, destination)
+
+    monkeypatch.setattr(os, "replace", replace)
+    assert cells.main(["--lib", "hdll", "--out", str(tmp_path), "--flavour", "plain", "clkinv_4"]) == 0
+    assert [pair for pair in written if pair[1] in ("cells.json", "misses.txt")] == [
+        ("misses.txt.tmp", "misses.txt"), ("cells.json.tmp", "cells.json")]
+    assert sorted(path.name for path in tmp_path.iterdir() if path.is_file()) == ["cells.json", "misses.txt"]
 
 
 def test_plain_failure_stops_run(pdk_root, tmp_path, capsys, monkeypatch):

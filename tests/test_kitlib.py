@@ -194,8 +194,10 @@ def test_kit_headers(pdk_root):
     assert 'lu_table_template ("driver_waveform_template")' in hd["driver_text"]
     assert 'normalized_driver_waveform ("driver_waveform_template")' in hd["driver_text"]
     assert "normalized_driver_waveform" not in hdll["driver_text"]
-    assert hdll["driver_text"].splitlines() == ['driver_model : "snps_predriver";',
-                                                'snps_predriver_ratio : "0.5000000000";']
+    # the predriver model does not describe our straight ramp, so it is not carried over
+    assert hdll["driver_model"] == "snps_predriver"
+    assert hdll["driver_text"].strip() == ""
+    assert hd["driver_text"].rstrip().endswith('driver_model : "ramp";')
     assert any("snps_predriver_ratio" in line for line in hdll["define_lines"])
 
 

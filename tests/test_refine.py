@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from lojit import refine
@@ -70,3 +72,99 @@ def test_choose_points_takes_the_largest_errors_first_in_either_order():
 def test_choose_points_stops_at_ten():
     axis = list(range(10))
     assert refine.choose_points(axis, [(4.5, 0.5)]) == axis
+
+
+# DUPLICATE MIDPOINTS
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_points_counts_each_midpoint_once(order):
+    # three figures miss at 0.5 and one at 3.5; the seven-point axis has room for three
+    wanted = [(0.5, 0.09), (0.5, 0.08), (0.5, 0.07), (3.5, 0.03)][::order]
+    assert refine.choose_points(list(range(7)), wanted) == sorted(list(range(7)) + [0.5, 3.5])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_points_keeps_the_largest_error_of_a_midpoint(order):
+    # 0.5 ranks by 0.06, not by its smaller 0.01, so 3.5 is the one left out
+    wanted = [(0.5, 0.01), (1.5, 0.04), (2.5, 0.05), (3.5, 0.03), (0.5, 0.06)][::order]
+    assert refine.choose_points(list(range(7)), wanted) == sorted(list(range(7)) + [0.5, 1.5, 2.5])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_points_one_place_left(order):
+    wanted = [(2.5, 0.04), (2.5, 0.02), (5.5, 0.03)][::order]
+    assert refine.choose_points(list(range(9)), wanted) == sorted(list(range(9)) + [2.5])
+
+
+def test_choose_points_axis_past_ten_takes_none():
+    axis = list(range(11))
+    assert refine.choose_points(axis, [(4.5, 0.5), (4.5, 0.6)]) == axis
+
+
+# WHOLE GROUP ON A MADE-UP SURFACE
+
+def run_group(monkeypatch, surface, index_1, index_2, supplies=(1.8, 1.7)):
+    """refine_group with the simulation replaced by surface(x, y) in ns, the same for every table."""
+    def group(deck, arc, function, states, vdd, index_1, index_2, rows):
+        tables = {name: [[surface(x, y) for y in index_2] for x in index_1] for name in refine.TABLES}
+        return tables, None, {}
+
+    def point(deck, arc, function, states, factors, vdd, x, y):
+        return {name: surface(x, y) for name in refine.TABLES}
+
+    monkeypatch.setattr(refine.characterize, "characterize_group", group)
+    monkeypatch.setattr(refine.characterize, "slowest_point", point)
+    lines = []
+    result = refine.refine_group(None, {}, "A", [], list(supplies), index_1, index_2, lines.append)
+    return result, lines
+
+
+def steep(x, y):
+    return math.exp(8.0 * x) + y
+
+
+def test_group_grows_by_distinct_midpoints(monkeypatch):
+    # hats peaking at 0.5 and 3.5 are missed by the integer grid and exact once both peaks join
+    def hats(x, y):
+        return 1.0 + y + max(0.0, 0.5 - abs(x - 0.5)) + max(0.0, 0.5 - abs(x - 3.5))
+
+    (index_1, index_2, first, worst), lines = run_group(monkeypatch, hats, list(range(7)), [0.0, 1.0])
+    assert index_1 == sorted(list(range(7)) + [0.5, 3.5])
+    assert index_2 == [0.0, 0.5, 1.0]
+    assert lines[0].endswith("axes 7x2 -> 9x3")
+    assert first > 0.1 and worst == 0.0
+    assert lines[-1].endswith("0 midpoint figures still past 2.5% or 1 ps")
+
+
+def test_group_on_a_plane_is_left_alone(monkeypatch):
+    (index_1, index_2, first, worst), lines = run_group(monkeypatch, lambda x, y: 1.0 + 2.0 * x + 3.0 * y,
+                                                        [0.0, 0.5, 1.0], [0.0, 1.0])
+    assert (index_1, index_2, first, worst) == ([0.0, 0.5, 1.0], [0.0, 1.0], 0.0, 0.0)
+    assert len(lines) == 1 and "limit" not in lines[0] and "rounds" not in lines[0]
+
+
+def test_group_names_the_round_limit(monkeypatch):
+    (index_1, index_2, _, worst), lines = run_group(monkeypatch, steep, [0.0, 0.5, 1.0], [0.0, 1.0])
+    assert (len(index_1), len(index_2)) == (9, 5)
+    assert worst > refine.REL_LIMIT
+    assert lines[-1].endswith("; index_1 ran out of the 2 rounds at 9 points with 8 midpoints left out, "
+                              "index_2 ran out of the 2 rounds at 5 points with 4 midpoints left out")
+
+
+def test_group_names_the_point_limit(monkeypatch):
+    ten = [k / 9 for k in range(10)]
+    (index_1, index_2, _, _), lines = run_group(monkeypatch, steep, ten, [0.0, 1.0])
+    assert index_1 == ten and len(index_2) == 5
+    assert lines[-1].endswith("; index_1 reached the 10-point limit with 9 midpoints left out, "
+                              "index_2 ran out of the 2 rounds at 5 points with 4 midpoints left out")
+
+
+def test_group_with_both_axes_full_stops_early(monkeypatch):
+    ten = [k / 9 for k in range(10)]
+    (index_1, index_2, _, _), lines = run_group(monkeypatch, lambda x, y: math.exp(8.0 * x) * math.exp(8.0 * y),
+                                                ten, ten)
+    assert (index_1, index_2) == (ten, ten)
+    assert len(lines) == 2 and lines[0].endswith("axes 10x10 -> 10x10")
+    assert lines[-1].endswith("; index_1 reached the 10-point limit with 9 midpoints left out, "
+                              "index_2 reached the 10-point limit with 9 midpoints left out")
+    assert "rounds" not in lines[-1]

@@ -1,0 +1,80 @@
+"""The lojit command with ngspice and Magic replaced by made-up figures and a sleep."""
+
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+from types import SimpleNamespace
+
+from lojit import characterize, cli, kitlib, netlists
+
+
+def mark(cell, event, pid=None):
+    """Note a start or end with the process id in the folder STUB_MARKS."""
+    folder = os.environ.get("STUB_MARKS")
+    if folder:
+        Path(folder, f"{cell}.{event}").write_text(str(pid or os.getpid()))
+
+
+def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="build", flavour="extracted",
+               cache_dir=None, log=print, root="."):
+    info = cells_json["kits"][kit]["cells"][cell]
+    mark(cell, "started")
+    netlist = os.path.join(root, info["netlists"][flavour])
+    if not os.path.isfile(netlist):
+        raise FileNotFoundError(f"netlist {netlist} is missing")
+    log(f"{kit} {cell} {temperature:g} C: 200 points done")
+    time.sleep(info.get("stub_nap", 0))
+    if "stub_error" in info:
+        raise characterize.PointError(info["stub_error"])
+    mark(cell, "finished")
+    return {"libraries": [f"{cell}_{vdd}.lib" for vdd in supplies], "runs": 7, "hits": 98, "reruns": 0,
+            "seconds": 0.5, "results": f"{cell}.csv"}
+
+
+class Deck:
+    def __init__(self, cell, cell_info, netlist, models, section, header, temperature, cache, vdd_nominal):
+        mark(cell, "started")
+        if not os.path.isfile(netlist):
+            raise FileNotFoundError(f"netlist {netlist} is missing")
+        time.sleep(cell_info.get("stub_nap", 0))
+        self.runs = 5
+        self.cache = SimpleNamespace(hits=40)
+        mark(cell, "finished")
+
+
+def surface(x, y):
+    return math.exp(2.0 * x) + y
+
+
+def characterize_group(deck, arc, function, states, vdd, index_1, index_2, rows):
+    table = [[surface(x, y) for y in index_2] for x in index_1]
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    return {name: table for name in names}, None, {}
+
+
+def slowest_point(deck, arc, function, states, factors, vdd, x, y):
+    return {name: surface(x, y) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+
+
+def extract_cells(kit_key, cell_names, out_root="build"):
+    sleeper = subprocess.Popen(["sleep", "60"])
+    mark(kit_key, "magic", sleeper.pid)
+    sleeper.wait()
+    raise netlists.NetlistError(f"Magic stand-in ended with status {sleeper.returncode}")
+
+
+# The workers are spawned and import this file again as __mp_main__, so the stand-ins are put in
+# place at import for them too. A cell's "stub_nap" in the cells file is how long its target takes,
+# and its "stub_error" makes the target fail.
+characterize.run_target = run_target
+characterize.CellDeck = Deck
+characterize.characterize_group = characterize_group
+characterize.slowest_point = slowest_point
+kitlib.read_header = lambda path: {}
+netlists.extract_cells = extract_cells
+
+if __name__ == "__main__":
+    sys.exit(cli.main(sys.argv[1:]))

@@ -1,0 +1,181 @@
+import json
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from lojit import cli, pool
+
+CASES = Path(__file__).parent / "cases"
+DRIVER = CASES / "stub_run.py"
+
+
+# USAGE
+
+@pytest.mark.parametrize("flag", ["--help", "-h"])
+def test_help_goes_to_stdout(capsys, flag):
+    assert cli.main([flag]) == 0
+    captured = capsys.readouterr()
+    assert captured.out.startswith("usage: lojit {cells,scale,refine,libs,pincap}")
+    assert all(f"  {name}" in captured.out for name in ("cells", "scale", "refine", "libs"))
+    assert captured.err == ""
+
+
+def test_no_argument(capsys):
+    assert cli.main([]) == 2
+    captured = capsys.readouterr()
+    assert captured.out.startswith("usage: lojit")
+    assert captured.err == ""
+
+
+@pytest.mark.parametrize("word", ["frob", "Scale", "--jobs"])
+def test_unknown_command(capsys, word):
+    assert cli.main([word, "--help"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    lines = captured.err.splitlines()
+    assert lines[0] == f"lojit: unknown command {word!r}"
+    assert lines[1].startswith("usage: lojit")
+
+
+def test_command_help(capsys):
+    assert cli.main(["libs", "--help"]) == 0
+    captured = capsys.readouterr()
+    assert captured.out.startswith("usage: lojit libs")
+    for option in ("--lib", "--cell", "--temp", "--vdd-noise", "--supplies", "--cells", "--out"):
+        assert option in captured.out
+    assert captured.err == ""
+
+
+def test_unknown_option_is_one_line(capsys):
+    assert cli.main(["scale", "--colour", "red"]) == 2
+    captured = capsys.readouterr()
+    assert captured.err == "lojit scale: unrecognized arguments: --colour red\n"
+
+
+def test_sigterm_handler_is_put_back(tmp_path, capsys):
+    before = signal.getsignal(signal.SIGTERM)
+    cli.main(["scale", "--cells", str(tmp_path / "absent.json")])
+    assert signal.getsignal(signal.SIGTERM) is before
+
+
+# FILES
+
+def test_write_text_follows_the_umask(tmp_path):
+    previous = os.umask(0o027)
+    try:
+        pool.write_text(tmp_path / "a" / "misses.txt", "x\n")
+        os.umask(0o002)
+        pool.write_text(tmp_path / "b.json", "{}\n")
+    finally:
+        os.umask(previous)
+    assert (tmp_path / "a" / "misses.txt").stat().st_mode & 0o777 == 0o640
+    assert (tmp_path / "b.json").stat().st_mode & 0o777 == 0o664
+    assert sorted(path.name for path in tmp_path.rglob("*")) == ["a", "b.json", "misses.txt"]
+
+
+def test_write_text_interrupted_keeps_the_old_file(tmp_path, monkeypatch):
+    target = tmp_path / "cells.json"
+    target.write_text("good\n")
+
+    def interrupt(source, destination):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(pool.os, "replace", interrupt)
+    with pytest.raises(KeyboardInterrupt):
+        pool.write_text(target, "new\n")
+    assert target.read_text() == "good\n"
+    assert not (tmp_path / "cells.json.tmp").exists()
+
+
+# INTERRUPTS
+
+def stub_cells(folder, seconds):
+    data = json.loads((CASES / "cells_stub.json").read_text())
+    for info in data["kits"]["hd"]["cells"].values():
+        info["stub_nap"] = seconds
+    path = Path(folder) / "cells.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def interrupt_driver(arguments, folder, marks, started, how):
+    """Start the driver, wait for the given count of start marks, then interrupt it.
+
+    SIGINT goes to the whole process group, as a Ctrl-C in a terminal does; SIGTERM to the driver alone."""
+    process = subprocess.Popen([sys.executable, str(DRIVER)] + arguments, cwd=folder, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, start_new_session=True,
+                               env=dict(os.environ, STUB_MARKS=str(marks)))
+    try:
+        deadline = time.monotonic() + 60
+        while len(list(marks.glob("*.started")) + list(marks.glob("*.magic"))) < started:
+            assert process.poll() is None, process.communicate()
+            assert time.monotonic() < deadline, "the targets did not start"
+            time.sleep(0.05)
+        time.sleep(0.3)
+        sent = time.monotonic()
+        if how == "SIGINT":
+            os.killpg(process.pid, signal.SIGINT)
+        else:
+            process.send_signal(signal.SIGTERM)
+        out, err = process.communicate(timeout=30)
+        return process.returncode, out, err, time.monotonic() - sent
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+
+
+def assert_gone(marks):
+    time.sleep(0.2)
+    for mark in marks.iterdir():
+        with pytest.raises(ProcessLookupError):
+            os.kill(int(mark.read_text()), 0)
+
+
+@pytest.mark.parametrize("how", ["SIGINT", "SIGTERM"])
+@pytest.mark.parametrize("command", ["scale", "refine"])
+def test_interrupt_stops_the_workers(tmp_path, command, how):
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    path = stub_cells(tmp_path, 60)
+    arguments = [command, "--cells", str(path), "--lib", "hd", "--jobs", "2", "--out", str(tmp_path / "build"),
+                 "--grids", "none" if command == "scale" else str(tmp_path / "grids")]
+    if command == "scale":
+        arguments += ["--supplies", "1.80"]
+    status, out, err, seconds = interrupt_driver(arguments, tmp_path, marks, 2, how)
+    assert status == 130
+    assert err == f"lojit {command}: interrupted\n"
+    assert seconds < 10
+    assert "summary" not in out
+
+    # the two running targets were ended and the two queued ones never started
+    assert sorted(mark.name for mark in marks.iterdir()) == ["sky130_fd_sc_hd__buf_2.started",
+                                                             "sky130_fd_sc_hd__buf_4.started"]
+    assert_gone(marks)
+    assert not (tmp_path / "build" / "scale_misses.txt").exists()
+    assert not (tmp_path / "grids").exists()
+
+
+@pytest.mark.parametrize("how", ["SIGINT", "SIGTERM"])
+def test_interrupt_stops_cells_and_keeps_its_files(tmp_path, how):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must be set for the cells tests"
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    out = tmp_path / "build"
+    out.mkdir()
+    (out / "cells.json").write_text('{"kits": "from the last good run"}\n')
+    (out / "misses.txt").write_text("hd sky130_fd_sc_hd__clkbuf_6 not in the shipped Liberty\n")
+    before = {path.name: path.read_text() for path in out.iterdir()}
+
+    # the stand-in for Magic is a sleep, one per kit
+    status, _, err, seconds = interrupt_driver(["cells", "--lib", "hd,hdll", "--out", str(out), "clkbuf_2"],
+                                               tmp_path, marks, 2, how)
+    assert status == 130
+    assert err == "lojit cells: interrupted\n"
+    assert seconds < 10
+    assert_gone(marks)
+    assert {path.name: path.read_text() for path in out.iterdir() if path.is_file()} == before
