@@ -4,8 +4,10 @@ Design review
 This table keeps the faults found in the lojit plan, the fix taken for each, and the test or run that
 covers it. Rows 1 to 13 come from the first review of the plan. Rows R2-1 to R2-5 come from a second
 review of the plan and the specification; each was entered once a reading of the plan showed that it
-held. Rows B-1 onwards were found while the characterisation was built. A row whose part is not built yet names the row of ``signoff/pending`` that carries
-it until then.
+held. Rows B-1 onwards were found while the characterisation was built. Rows C-1 to C-7, 17 and 18 come
+from a review of the landed characterisation core and a run of it as a new user would make it; rows 17
+and 18 keep the numbers of the plan's own review table. A row whose part is not built yet names the row
+of ``signoff/pending`` that carries it until then.
 
 First review
 ------------
@@ -174,14 +176,14 @@ Found while building
      - covering test or run
    * - B-1
      - serious
-     - One transient holds both input edges, and the next edge starts once the output sits within 1% of
-       its rail. mux2_1's inner nodes are still moving then, so its S to X negative_unate rise delay reads
-       up to 7.1% (hd) and 7.4% (hdll) fast at 1.80 V against a transient from the DC state. The buffers,
-       inverters and nand2_2 agree with such transients within 0.2% at every point with load up to
-       5 fF and slew up to 0.3 ns. These figures come from a one-off comparison on 2026-12-19 against the
-       CI-sample results of commit 0965bb8; its script was not kept.
-     - Start every edge from its DC state. Until then mux2_1 is left out of both libraries.
-     - Pending: ``lojit:cell:mux2_1``. Signoff's arcs check found it at hd tt_025C_1v90 (-6.8%).
+     - One transient held both input edges, and the next edge started once the output sat within 1% of
+       its rail. mux2_1's inner nodes were still moving then, so its S to X negative_unate rise delay read
+       up to 7.1% (hd) and 7.4% (hdll) fast at 1.80 V against a transient from the DC state, and
+       signoff's arcs check found -6.8% at hd tt_025C_1v90.
+     - Every input edge is its own transient from the DC state (row C-1), and mux2_1 is back in both
+       libraries.
+     - ``make release`` with mux2_1 in both configurations (release report); the CI sample signs mux2_1
+       off at 1.80 V in ``signoff/sky130hd_mux2_1.toml`` and ``signoff/sky130hdll_mux2_1.toml``.
    * - B-2
      - minor
      - ngspice 45 stops a transient with "timestep too small" where a PWL corner or the stop time falls a
@@ -203,3 +205,103 @@ Found while building
        one of its groups fails.
      - ``tests/test_characterize.py::test_arc_keys_tell_every_kit_group_apart`` and
        ``test_a_cell_without_refined_grids_takes_the_kit_index``.
+
+Review of the landed core
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - C-1
+     - serious
+     - With both edges in one transient, hdll clkbuf_8 at 10 ps and 0.5 fF read its second edge 0.19% fast
+       at 1.80 V and 0.33% fast at 1.70 V against a transient from the DC state, a bias that goes straight
+       into delay(Vmin) − delay(Vmax); mux2_1's S arcs read up to 7.4% fast. mux2_1 also spent about a
+       quarter of its transients on doubled settle windows.
+     - Each input edge is its own transient from the DC operating point, with the input at its starting
+       level and the side inputs in their state. The output must start within 1% of VDD of its rail and
+       end there; the first window is ramp + 0.4 ns + 35 ns/pF × load.
+     - ``tests/test_failure_rules.py``; ``tools/compare_libraries.py`` on the 1.80 V libraries before and
+       after (hdll clkbuf_8 cell_fall moved by +0.19%, every other table of the five cells by 0.04% or
+       less); ``tools/settle_window.py 1.70`` (all 432 sampled transients settle inside the first
+       window) and the window doublings logged by ``make release``.
+   * - C-2
+     - serious
+     - The pin capacitance charge window ended when the output had settled, while an inner node still
+       moved: hd buf_4 read 2.544 fF fall against 2.580 fF rise at 1.80 V, and hdll buf_4 at 1.70 V read
+       2.583 fF where the settled value is 2.724 fF.
+     - Charge drawn from the input source over the input ramp, divided by VDD, at the smallest load and
+       the index slew nearest 50 ps. An own check compares the written values with an own ``.meas``
+       deck within 0.5% (row 17).
+     - ``make pincap`` in CI; ``tests/test_pincap.py``; ``tools/pincap_window.py`` for the window and slew
+       (``doc/characterisation.rst``).
+   * - C-3
+     - serious
+     - Three changes to ``lojit/characterize.py`` left all 351 tests passing: a point that never converges
+       returning its last coarse result, both settle checks deleted, and the fastest side state kept. The
+       cache test used no ``VectorCache``.
+     - Stub-deck tests of every failure rule, and a real round trip through ``VectorCache``.
+     - ``tests/test_failure_rules.py`` (``test_a_point_that_never_converges_fails_after_the_last_halving``,
+       ``test_an_output_short_of_its_rail_fails_the_point``,
+       ``test_an_output_that_does_not_start_at_its_rail_fails_the_point``,
+       ``test_a_short_window_doubles_until_the_output_settles``,
+       ``test_a_missing_crossing_fails_after_the_last_doubling``, ``test_the_slowest_side_state_is_kept``);
+       ``tests/test_cache.py::test_a_warm_cache_serves_vectors_and_the_figures_are_measured_again``.
+   * - C-4
+     - serious
+     - After a change to the package or the deck template, ``make -n scale`` printed "Nothing to be done",
+       so ``make check`` signed off and ``make samples`` committed libraries of the old code. ``lojit libs``
+       merged every ``*.lib`` of a corner folder, a left-over cell included.
+     - Stamps depend on every package source, deck template and ``pyproject.toml``. ``lojit libs`` merges
+       exactly the named cells at the chosen corners, and a missing one is an error.
+     - The Makefile's stamp rule; ``tests/test_scale.py`` (``test_libs_*``, a stray left-over cell).
+   * - C-5
+     - minor
+     - ``max_capacitance`` was the last load index, the kit's value, where our own tables give output slews
+       of 1.54 to 1.64 ns at 1.76 V, past the 1.5 ns ``default_max_transition``. The hdll header kept
+       ``driver_model : "snps_predriver"`` although our input is a straight ramp.
+     - ``max_capacitance`` is derived per corner from our tables. Only a "ramp" driver model is written.
+     - ``tests/test_failure_rules.py`` (``test_max_capacitance_*``, just past the limit and both orders);
+       ``tests/test_liberty.py::test_header_reads_back``; ``tests/test_kitlib.py::test_kit_headers``.
+   * - C-6
+     - minor
+     - ``lojit refine`` counted a midpoint once per table, load and supply, so duplicates used up the free
+       places of an axis: a 7-point axis with room for 3 grew to only 8 points.
+     - Each midpoint counts once, with its largest error, and the log names what limits a group that
+       stays above 2.5%.
+     - ``tests/test_refine.py``; the ``make refine`` log (release report).
+   * - C-7
+     - minor
+     - As a new user met it: Ctrl-C let queued targets run on; a failing ``lojit cells`` replaced a good
+       ``cells.json`` and a later ``lojit scale`` ran 0 of 0 targets; no progress was shown; files were
+       written 0600; ``--jobs -3``, an unknown flavour, a missing grids file and a missing cells file gave
+       no clear message; ``--help`` went to stderr; cache hits were counted as transients; netlist paths
+       depended on the current folder.
+     - Each is fixed: workers stop on an interrupt with status 130; output is written through temporary
+       files and only on success; zero targets is an error; each target reports as it ends and every 200
+       points; Liberty is written 0644; bad arguments exit 2 with one line; hits are counted apart;
+       netlist paths are resolved against the project.
+     - ``tests/test_cli.py``, ``tests/test_scale.py``, ``tests/test_cells.py``.
+   * - 17
+     - serious
+     - A 5% pin capacitance check passes a swap of rise and fall, which differ by only 2.9 to 6.6% in the
+       ramp window, and the 1.70 and 1.90 V libraries are not built in CI.
+     - 0.5% against a second simulation at the CI sample's outer supplies (1.76 and 1.84 V), at hd and
+       hdll buf_4 pin A, where rise and fall differ by more than four times that. The check refuses a point
+       where they differ by less.
+     - ``make pincap`` in CI; ``tests/test_pincap.py`` (a factor of 2 and a swap fail, and a real ngspice
+       run of a leaky pin whose swap fails).
+   * - 18
+     - serious
+     - CI after the chain and jitter work was estimated at 42 to 54 minutes on 2 cores against a
+       45-minute target, with mux2_1 at three supplies about 35 CPU-minutes.
+     - mux2_1 joins CI at 1.80 V only, under its own configuration; CI time is measured on a clean clone on
+       2 cores after each work item.
+     - The CI log's stage times on 2 cores (release report).
+
