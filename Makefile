@@ -37,7 +37,7 @@ endif
 
 STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/stamp/$(SET)/$(k)__$(c)__$(t).done)))
 
-.PHONY: all venv cells scale libs refine signoff pincap test check release samples clean
+.PHONY: all venv cells scale libs refine signoff pincap formats test check release samples clean
 
 all: libs
 
@@ -82,6 +82,10 @@ pincap: scale
 	$(LOJIT) pincap --lib hd --cell buf_4 --pin A --supplies 1.76,1.84
 	$(LOJIT) pincap --lib hdll --cell buf_4 --pin A --supplies 1.76,1.84
 
+# every merged library: Yosys maps a small design with it, OpenSTA reads both without a warning
+formats: libs
+	$(LOJIT) formats --lib $(KIT_LIST)
+
 # committed samples: every cell of each kit at the nominal corner, held equal to the rebuilt ones by signoff
 samples: scale
 	$(foreach k,$(KITS),mkdir -p libs/$(k)/tt_025C_1v80 && \
@@ -93,10 +97,12 @@ test: $(VENV)
 check: test
 	$(MAKE) -j$(JOBS) scale SET=ci
 	$(MAKE) pincap SET=ci
+	$(MAKE) formats SET=ci
 	$(MAKE) signoff SET=ci
 
 release: $(VENV)
 	$(MAKE) -j$(JOBS) scale SET=release
+	$(MAKE) formats SET=release
 	$(MAKE) signoff SET=release
 
 clean:

@@ -83,14 +83,16 @@ Pin capacitance
 
 Charge that flows after the input ramp has ended is not counted, so rise and fall differ by the Miller
 charge that the cell draws during each edge. At slow slews almost all of the charge falls inside the
-ramp and rise equals fall; at 10 ps the ramp holds 80 to 85% of it. The written value is taken at the
+ramp and rise equals fall; at 10 ps the ramp holds 75 to 87% of it. The written value is taken at the
 index slew nearest 50 ps (0.0531 ns on every committed grid), because the stages of the clock paths we
-time see input slews of 43 to 76 ps (the tt_025C_1v80 samples at 0.06 ns and 5 or 25 fF). Signoff
+time are driven by clock cells with a few to a few tens of femtofarads of load, whose output slews are
+of that order. Signoff
 compares pin capacitance with the charge of the whole swing within a factor of 1.35; at 0.0531 ns the
 whole-swing charge is at most 1.26 times the written value (hdll clkbuf_2 pin A, falling).
 
-The table below comes from ``tools/pincap_window.py --vdd 1.80`` on 2026-12-20 with the code and grids of commit e2ff041, at the smallest load of each first group. It gives the written
-capacitance at 0.0531 ns and its ratio to the kit's own pin capacitance.
+The figures of this section come from ``tools/pincap_window.py --vdd 1.80``, run on 2026-12-20 with
+the code and grids of commit e2ff041 at the smallest load of each input's first group. The table gives
+the written capacitance at 0.0531 ns and its ratio to the kit's own pin capacitance.
 
 .. list-table::
    :header-rows: 1

@@ -204,7 +204,7 @@ Found while building
      - Groups are keyed by related pin, output, sense and ``when``; a cell with refined grids that lack
        one of its groups fails.
      - ``tests/test_characterize.py::test_arc_keys_tell_every_kit_group_apart`` and
-       ``test_a_cell_without_refined_grids_takes_the_kit_index``.
+       ``test_the_kit_index_is_taken_only_without_grids``.
 
 Review of the landed core
 -------------------------

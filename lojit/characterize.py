@@ -416,7 +416,7 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
     for arc in cell_info["arcs"]:
         index_1, index_2 = arc_grid(arc, grids, kit, cell)
         if index_1 is arc["index_1"]:
-            log(f"{kit} {cell} {arc_key(arc)}: no refined grid, the kit's index is used")
+            log(f"{kit} {cell} {arc_key(arc)}: no grids given, the kit's index is used")
         function = cell_info["outputs"][arc["pin"]]
         states = side_states(function, cell_info["inputs"], arc["related_pin"], arc.get("when"),
                              arc["timing_sense"])
@@ -491,11 +491,14 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
 
 
 def arc_grid(arc, grids, kit, cell):
-    """The committed refined grid of a timing group, or else the kit's own index."""
+    """The committed refined grid of a timing group; the kit's own index only when no grids are
+    given at all (lojit refine, or --grids none)."""
     key = arc_key(arc)
-    refined = (grids or {}).get("cells", {}).get(cell)
-    if refined is None:
+    if grids is None:
         return arc["index_1"], arc["index_2"]
+    refined = grids.get("cells", {}).get(cell)
+    if refined is None:
+        raise ValueError(f"the refined grids of {kit} have no cell {cell}; run make refine")
     if key not in refined:
         raise ValueError(f"the refined grids of {kit} {cell} have no group {key!r}; run make refine")
     return refined[key]["index_1"], refined[key]["index_2"]

@@ -63,11 +63,17 @@ def pincap(argv):
     return pincap_module.main(argv)
 
 
-COMMANDS = {"cells": cells, "scale": scale, "refine": refine, "libs": libs, "pincap": pincap}
+def formats(argv):
+    """map a small design onto each merged library in Yosys and read both in OpenSTA"""
+    from . import formats as formats_module
+    return formats_module.main(argv)
+
+
+COMMANDS = {"cells": cells, "scale": scale, "refine": refine, "libs": libs, "pincap": pincap, "formats": formats}
 
 
 def usage():
-    lines = ["usage: lojit {cells,scale,refine,libs,pincap} ...", ""]
+    lines = ["usage: lojit {cells,scale,refine,libs,pincap,formats} ...", ""]
     lines += [f"  {name:7s} {function.__doc__}" for name, function in COMMANDS.items()]
     lines += ["", "lojit COMMAND --help describes the options of a command."]
     return "\n".join(lines)

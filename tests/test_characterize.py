@@ -164,13 +164,14 @@ def test_arc_keys_tell_every_kit_group_apart():
     assert keys[0] == "S->X positive_unate"
 
 
-def test_a_cell_without_refined_grids_takes_the_kit_index():
+def test_the_kit_index_is_taken_only_without_grids():
     arc = {"related_pin": "A", "pin": "X", "timing_sense": "positive_unate", "when": None,
            "index_1": [0.01, 1.5], "index_2": [0.0005, 0.1]}
     grids = {"cells": {"cell": {"A->X positive_unate": {"index_1": [0.01, 0.5, 1.5], "index_2": [0.0005, 0.1]}}}}
     assert characterize.arc_grid(arc, grids, "hd", "cell")[0] == [0.01, 0.5, 1.5]
-    assert characterize.arc_grid(arc, {"cells": {}}, "hd", "cell")[0] == [0.01, 1.5]
     assert characterize.arc_grid(arc, None, "hd", "cell")[0] == [0.01, 1.5]
+    with pytest.raises(ValueError, match="no cell"):
+        characterize.arc_grid(arc, {"cells": {}}, "hd", "cell")
     stale = {"cells": {"cell": {"A->X": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.1]}}}}
     with pytest.raises(ValueError, match="no group"):
         characterize.arc_grid(arc, stale, "hd", "cell")

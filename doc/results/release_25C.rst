@@ -1,24 +1,18 @@
 Release set at 25 C
 ===================
 
-These figures come from two ``make release`` runs on 2026-12-19 on an 8-core machine of the project's
-kind, and from the sign-off run that followed them.
-
-- Run A, ``make release JOBS=8`` with an empty vector cache, built clkbuf_2, clkbuf_8, clkinv_4 and
-  buf_4 of both kits with extracted netlists at all eleven supplies from 1.70 to 1.90 V. It started at
-  commit e27d324; the side-state change of commit ccea4dc landed while it ran, and every merged library
-  was then rebuilt at ccea4dc from the run's cached vectors, all 22 byte for byte the same.
-- Run B, ``make release JOBS=6`` at commit 0965bb8, added nand2_2 and mux2_1. Its cache held the points
-  of run A, of the CI sample and of ``make refine``, so only its nand2_2 and mux2_1 counts below are new
-  work. Its hd sign-off failed on mux2_1 (row B-1 of the design review), and mux2_1 was then taken out of
-  the libraries and of both configurations.
-- The sign-off figures below come from ``signoff run signoff/sky130hd.toml -D set=release`` and the same
-  for hdll on run B's libraries without mux2_1, five cells a kit.
+These figures come from one ``make release JOBS=8`` run on 2026-12-20 on an 8-core machine of the
+project's kind, with the code of commit e343397 and the grids of commit e2ff041, and from the sign-off
+that followed it. The run built all six twin cells of both kits (clkbuf_2, clkbuf_8, clkinv_4, buf_4,
+nand2_2 and mux2_1) with extracted netlists at the eleven supplies from 1.70 to 1.90 V. Its first
+sign-off failed only on ``rebuilt``, because the per-cell samples under ``libs/`` did not exist yet;
+``make samples SET=release`` copied them, and ``make release JOBS=8`` then found every library up to
+date and ran sign-off again. The figures below are from that second sign-off.
 
 Sign-off
 --------
 
-Both configurations ended ``SIGNOFF PASS``.
+Both configurations ended ``SIGNOFF PASS`` with ``-D set=release``, six cells a kit.
 
 .. list-table::
    :header-rows: 1
@@ -29,136 +23,156 @@ Both configurations ended ``SIGNOFF PASS``.
      - worst arc error
      - largest share of the arcs bound
    * - hd
-     - 3.92% (bound 10%)
-     - 594, all pass
+     - 4.88% (bound 10%)
+     - 979, all pass
      - 5.13% (1.15 ps), buf_4 fall slew between points at 1.90 V, inside 2 ps
-     - 0.79, nand2_2 B to Y fall delay between points at 1.78 V (277.5 ps against 289.0 ps)
+     - 0.82, nand2_2 B to Y fall delay between points at 1.90 V (432.9 ps against 451.5 ps)
    * - hdll
-     - 3.79% (bound 10%)
-     - 594, all pass
+     - 4.78% (bound 10%)
+     - 1155, all pass
      - 5.51% (0.92 ps), clkinv_4 rise slew between points at 1.78 V, inside 2 ps
-     - 0.68, nand2_2 B to Y fall delay between points at 1.90 V (290.7 ps against 300.9 ps)
+     - 0.75, nand2_2 A to Y fall delay between points at 1.84 V (203.5 ps against 211.4 ps)
 
 The kit median compares every delay and slew entry of our tt_025C_1v80 tables with the kit's own, as
 signoff measures it; the kits ship no table at the other supplies, so that comparison is made at
 1.80 V only. The arcs bound is 5% or 2 ps, whichever is larger, and its share is the error divided by
-that bound. The hdll configuration also ran its planted fault (the input ramp without the slew derate),
-which signoff's arcs check caught.
+that bound (``tools/arcs_summary.py sky130hd sky130hdll`` on the sign-off reports). mux2_1's largest
+share is 0.37 in hd (S to X negative_unate fall delay at 1.90 V) and 0.39 in hdll (A0 to X when
+``A1&!S`` rise delay at 1.88 V). The kit medians moved from 3.92% and 3.79% in the five-cell release of
+2026-12-19; mux2_1 joined them, and every edge now starts from the DC state.
+
+The planted fault of the hdll configuration (the input ramp without the slew derate) runs with the CI
+set, where its build rebuilds clkbuf_2 at three supplies, so the release sign-off lists no fault.
 
 Point counts and time
 ---------------------
 
-A transient is one run of ngspice for one point, both output edges. The counts include the half-step
-convergence reruns on every table corner, longer settle windows, and reruns after ngspice's
-"timestep too small" (the last column).
+A point is one index slew and load in one side state; it takes two transients, one for each input
+edge. The counts include the half-step convergence reruns on every table corner and reruns after
+ngspice's "timestep too small". No target doubled a settle window. The cache held the points of the
+``make refine`` run at 1.80 and 1.70 V on the same grids, which the hits count.
 
 .. list-table::
    :header-rows: 1
 
    * - kit
      - cell
-     - run
-     - grid
-     - transients
+     - points
+     - transients simulated
+     - cache hits
      - reruns
      - of them after "timestep too small"
      - seconds
    * - hd
      - clkbuf_2
-     - A
-     - 9 x 10
-     - 1091
-     - 57
-     - 13
-     - 198
+     - 1078
+     - 1692
+     - 464
+     - 44
+     - 0
+     - 133
    * - hd
      - clkbuf_8
-     - A
-     - 10 x 10
-     - 1220
-     - 76
-     - 32
-     - 817
+     - 1188
+     - 1872
+     - 504
+     - 44
+     - 0
+     - 533
    * - hd
      - clkinv_4
-     - A
-     - 9 x 10
-     - 1080
-     - 46
-     - 2
-     - 384
+     - 1188
+     - 1883
+     - 504
+     - 55
+     - 11
+     - 285
    * - hd
      - buf_4
-     - A
-     - 9 x 10
-     - 1111
-     - 77
-     - 33
-     - 325
+     - 1078
+     - 1711
+     - 464
+     - 63
+     - 19
+     - 246
    * - hd
      - nand2_2
-     - B
-     - 9 x 10, both groups
-     - 2156
+     - 2376
+     - 3744
+     - 1008
      - 88
      - 0
-     - 377
+     - 322
+   * - hd
+     - mux2_1
+     - 6017
+     - 9414
+     - 2620
+     - 264
+     - 0
+     - 1160
    * - hdll
      - clkbuf_2
-     - A
-     - 8 x 10
-     - 971
-     - 47
-     - 3
-     - 162
+     - 968
+     - 1512
+     - 424
+     - 44
+     - 0
+     - 118
    * - hdll
      - clkbuf_8
-     - A
-     - 9 x 10
-     - 1090
-     - 56
-     - 12
-     - 569
+     - 1188
+     - 1872
+     - 504
+     - 44
+     - 0
+     - 429
    * - hdll
      - clkinv_4
-     - A
-     - 10 x 10
-     - 1202
-     - 58
-     - 14
-     - 355
+     - 1188
+     - 1872
+     - 504
+     - 44
+     - 0
+     - 245
    * - hdll
      - buf_4
-     - A
-     - 9 x 10
-     - 1085
-     - 51
-     - 7
-     - 293
+     - 1078
+     - 1692
+     - 464
+     - 44
+     - 0
+     - 202
    * - hdll
      - nand2_2
-     - B
-     - 9 x 10, both groups
-     - 2176
-     - 108
-     - 20
-     - 369
+     - 2376
+     - 3744
+     - 1008
+     - 88
+     - 0
+     - 300
+   * - hdll
+     - mux2_1
+     - 5731
+     - 8946
+     - 2516
+     - 264
+     - 0
+     - 1067
 
-Run A's eight targets ran side by side on eight workers and took 15 min 35 s of wall time and 54
-CPU-minutes, sign-off included; its longest target was hd clkbuf_8 (817 s), with the largest loads and
-so the longest settle windows. Each target's seconds include the 12 s model load and the time shared
-with the other targets. Run B's nand2_2 seconds include 843 and 840 cached points. mux2_1 took 2192 s
-(hd) and 2465 s (hdll) in run B with about 3000 cached points each, a quarter of its transients being
-reruns for longer settle windows.
+The twelve targets ran on eight workers and took 19 min 19 s of wall time for the characterisation
+(84 CPU-minutes), ending with the two mux2_1 targets; each target's seconds include its model load.
+The second sign-off took about 36 s of checks a kit. In the five-cell release of 2026-12-19, mux2_1
+had taken 2192 s (hd) and 2465 s (hdll), a quarter of its transients being reruns for longer settle
+windows; with every edge from its DC state and the present window rule it needs none.
 
 Grids
 -----
 
-The grids of the four single-input cells come from a ``lojit refine`` run of the same day at commit
-e27d324, and those of nand2_2 and mux2_1 from one at commit 902c8af, both at 1.80 and 1.70 V. The
-committed files were written by a third run, with the code of commit dacb445, which keyed the groups by
-sense and drew on the cache of the first two. The worst midpoint
-error counts only figures whose error passes 1 ps.
+The committed grids come from ``make refine`` on 2026-12-20 at commit e343397, at 1.80 and 1.70 V. The
+worst midpoint error counts only figures whose error passes 1 ps. Six groups stay above the 2.5%
+refinement target; every one of them has reached the 10-point limit on both axes, as the run's log
+says of each.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +194,7 @@ error counts only figures whose error passes 1 ps.
      - 2.10%
    * - hd
      - clkinv_4
-     - 9 x 10
+     - 10 x 10
      - 7.16%
      - 3.81%
    * - hd
@@ -190,14 +204,34 @@ error counts only figures whose error passes 1 ps.
      - 2.11%
    * - hd
      - nand2_2 A to Y
-     - 9 x 10
+     - 10 x 10
      - 10.83%
      - 4.60%
    * - hd
      - nand2_2 B to Y
-     - 9 x 10
+     - 10 x 10
      - 7.84%
      - 4.20%
+   * - hd
+     - mux2_1 A0 to X
+     - 9 x 10
+     - 5.23%
+     - 1.80%
+   * - hd
+     - mux2_1 A1 to X
+     - 9 x 10
+     - 5.45%
+     - 2.21%
+   * - hd
+     - mux2_1 S to X positive_unate
+     - 9 x 10
+     - 3.03%
+     - 1.13%
+   * - hd
+     - mux2_1 S to X negative_unate
+     - 7 x 7 (the kit's)
+     - 1.80%
+     - 1.80%
    * - hdll
      - clkbuf_2
      - 8 x 10
@@ -205,14 +239,14 @@ error counts only figures whose error passes 1 ps.
      - 2.30%
    * - hdll
      - clkbuf_8
-     - 9 x 10
+     - 10 x 10
      - 6.27%
-     - 3.03%
+     - 1.49%
    * - hdll
      - clkinv_4
      - 10 x 10
      - 6.60%
-     - 3.77%
+     - 3.94%
    * - hdll
      - buf_4
      - 9 x 10
@@ -220,24 +254,52 @@ error counts only figures whose error passes 1 ps.
      - 1.60%
    * - hdll
      - nand2_2 A to Y when B
-     - 9 x 10
+     - 10 x 10
      - 7.96%
-     - 4.09%
+     - 3.98%
    * - hdll
      - nand2_2 B to Y when A
-     - 9 x 10
+     - 10 x 10
      - 6.46%
      - 3.50%
+   * - hdll
+     - mux2_1 A0 to X when !A1&!S
+     - 9 x 10
+     - 3.37%
+     - 2.00%
+   * - hdll
+     - mux2_1 A0 to X when A1&!S
+     - 9 x 10
+     - 5.73%
+     - 2.00%
+   * - hdll
+     - mux2_1 A1 to X when !A0&S
+     - 9 x 10
+     - 3.47%
+     - 1.97%
+   * - hdll
+     - mux2_1 A1 to X when A0&S
+     - 9 x 10
+     - 5.89%
+     - 1.95%
+   * - hdll
+     - mux2_1 S to X positive_unate when !A0&A1
+     - 8 x 8
+     - 2.54%
+     - 1.65%
+   * - hdll
+     - mux2_1 S to X negative_unate when A0&!A1
+     - 7 x 7 (the kit's)
+     - 1.53%
+     - 1.53%
 
-Where a group stays above the 2.5% refinement target, an axis reached its 10-point limit; every one is
-inside signoff's 5%, and signoff's between-point items on them all pass.
+CI
+--
 
-What was not run
-----------------
-
-- Only 25 C. -40 C and 125 C are not characterised (``lojit:part:temperature-n40C`` and
-  ``lojit:part:temperature-125C``).
-- Only extracted netlists; the plain flavour is not characterised (``lojit:part:plain-netlists``).
-- mux2_1 is left out (``lojit:cell:mux2_1``, design review row B-1).
-- No leakage or internal power (``lojit:part:power``); signoff compared pin capacitance only roughly,
-  within its factor of 1.35.
+``.ci/run`` on a clean clone of commit 260f05e, with an empty HOME and restricted to two cores by
+``taskset -c 0,1``, ended green in 12 min 56 s on 2026-12-20: 41 s of set-up, then ``make check`` with
+pytest, the CI sample (five cells at 1.76, 1.80 and 1.84 V and mux2_1 at 1.80 V, both kits), the pin
+capacitance check and sign-off of the four configurations, the hdll planted fault included. Other jobs
+ran on the machine's remaining cores at the time. The five-cell CI of 2026-12-19 took 14 min 59 s, so
+mux2_1 at 1.80 V fits with room for the chain and jitter work, which design review row 18 estimates at
+15 to 20 minutes.

@@ -20,8 +20,8 @@ cells, 25 C, the CI supplies 1.76, 1.80 and 1.84 V, mux2_1 at 1.80 V only):
 make libs
 ```
 
-The tests (pytest, the same characterisation, the pin capacitance check and `signoff run` on every
-configuration):
+The tests (pytest, the same characterisation, the pin capacitance and file format checks, and
+`signoff run` on every configuration):
 
 ```
 make check
@@ -52,6 +52,7 @@ copies the nominal corner's libraries into `libs/`.
 | `lojit libs --cell CELL ... --supplies ...` | `build/lib/KIT/lojit_KIT__CORNER.lib`, with the named cells only |
 | `lojit refine` | `grids/KIT.json` |
 | `lojit pincap --lib hd --cell buf_4 --pin A --supplies 1.76,1.84` | a comparison of the written pin capacitance with an own `.meas` deck |
+| `lojit formats --lib hd,hdll` | `build/run/formats/NAME/`: each merged library maps a small design in Yosys, and OpenSTA reads both |
 
 Corners are named as the kits name theirs (`tt_025C_1v76`). The library inside is
 `lojit_sky130_fd_sc_hd__tt_025C_1v76`, and cell and pin names stay the kit's. `lojit --help` lists the
