@@ -26,18 +26,29 @@ supply_arg = --supplies $(if $(filter mux2_1,$(1)),1.80,$(CI_SUPPLIES))
 MERGED_CELLS := $(filter-out mux2_1,$(CELLS))
 MERGE_ARG := --supplies $(CI_SUPPLIES)
 CONFIGS := sky130hd sky130hdll sky130hd_mux2_1 sky130hdll_mux2_1
+CHAIN_CELLS := clkbuf_8
+AMPLITUDE_ARG := --amplitude 0.04
 else ifeq ($(SET),release)
 supply_arg =
 MERGED_CELLS := $(CELLS)
 MERGE_ARG :=
 CONFIGS := sky130hd sky130hdll
+CHAIN_CELLS := $(CELLS)
+AMPLITUDE_ARG :=
 else
 $(error SET must be ci or release)
 endif
 
+# CLOCK CHAINS
+# Six stages, 20 fF of wire a stage, 60 ps clock edges. Six mux2_1 stages swallow a phase of an
+# 800 MHz clock, so their chains run at 400 MHz (hd) and 333 MHz (hdll), where every phase is at
+# least twice the stage's output transition.
+chain_clock = $(if $(filter mux2_1,$(2)),$(if $(filter hdll,$(1)),3ns,400MHz),800MHz)
+CHAINS := $(foreach k,$(KITS),$(foreach c,$(CHAIN_CELLS),build/chain/$(k)_$(c)))
+
 STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/stamp/$(SET)/$(k)__$(c)__$(t).done)))
 
-.PHONY: all venv cells scale libs refine signoff pincap formats test check release samples clean
+.PHONY: all venv cells scale libs refine chains signoff pincap formats test check release samples clean
 
 all: libs
 
@@ -73,6 +84,13 @@ refine: build/cells.json
 	$(LOJIT) refine --lib $(KIT_LIST) $(addprefix --cell ,$(CELLS)) --vdd-noise $(AMPLITUDES) --grids grids \
 	    --jobs $(JOBS)
 
+# each chain timed at Vmin, VDD and Vmax, then held to DC transients of its own deck
+chains: libs
+	$(foreach k,$(KITS),$(foreach c,$(CHAIN_CELLS),$(LOJIT) chain --lib $(k) --cell $(c) --stages 6 \
+	    --wire-c 0.02pF --clk $(call chain_clock,$(k),$(c)) --tr 60ps --out build/chain/$(k)_$(c) && \
+	    $(LOJIT) sta build/chain/$(k)_$(c)/chain.v $(AMPLITUDE_ARG) &&)) true
+	$(LOJIT) pathcheck $(CHAINS) $(AMPLITUDE_ARG)
+
 # SIGN-OFF AND OWN CHECKS
 signoff: libs
 	$(foreach config,$(CONFIGS),signoff run signoff/$(config).toml -D set=$(SET) &&) true
@@ -94,16 +112,21 @@ samples: scale
 test: $(VENV)
 	$(PYTHON) -m pytest -q
 
-check: test
+# the tests that read built libraries run after the CI sample is characterised
+check: $(VENV)
 	$(MAKE) -j$(JOBS) scale SET=ci
+	$(MAKE) test
 	$(MAKE) pincap SET=ci
 	$(MAKE) formats SET=ci
+	$(MAKE) chains SET=ci
 	$(MAKE) signoff SET=ci
 
+# sign-off comes before the chains, so that a chain that misses a gate still leaves its verdict
 release: $(VENV)
 	$(MAKE) -j$(JOBS) scale SET=release
 	$(MAKE) formats SET=release
 	$(MAKE) signoff SET=release
+	$(MAKE) chains SET=release
 
 clean:
 	rm -rf build

@@ -38,7 +38,10 @@ First review
        capacitance: a 6-stage hd clkbuf_8 path read 4.7% short with no warning.
      - ``*CONN`` with every pin, the wire capacitance on an inner node and a 1 mΩ ``*RES`` to each pin;
        ``lojit sta`` fails on any unannotated driver.
-     - Not built: ``lojit:part:chain`` and ``lojit:part:sta`` carry the rule.
+     - ``tests/test_chain.py::test_spef_is_clean_in_opensta_and_loads_are_wire_plus_pin`` and
+       ``test_a_net_without_resistors_is_refused``;
+       ``tests/test_sta.py::test_an_unannotated_driver_fails_and_leaves_no_figures``; the timed-path gate
+       (``lojit pathcheck``) on the CI chains.
    * - 3
      - serious
      - A cache of figures keyed on the deck serves a planted edge-pairing fault, or any later change to the
@@ -53,7 +56,8 @@ First review
      - A 1.76 V library simulated at 1.80 V is only 3.4 to 4.7% off, inside the arcs and path bounds, so the
        planted Vmin fault passes the check the plan first named.
      - The Vmin fault is caught by the DC jitter check, where it halves the figure.
-     - Not built: ``lojit:fault:vmin-nominal-deck``.
+     - The ``[[fault]]`` vmin_nominal_deck of the hd CI set (``tests/faults/vmin_nominal_deck.patch``),
+       caught by ``lojit pathcheck`` on the hd CI chain while signoff's arcs check passes.
    * - 5
      - serious
      - Jitter transients and the model fit had no measured budget, and CI would pass 60 minutes on 2 cores.
@@ -66,9 +70,10 @@ First review
      - DC jitter at -40 C is 16% above 25 C on an hd clkbuf_8 chain, so an uncertainty taken at one
        temperature is short.
      - ``lojit sta`` times every characterised temperature and writes the largest, naming temperature and
-       edge.
-     - Not built: ``lojit:part:sta`` and the temperature rows ``lojit:part:temperature-n40C`` and
-       ``lojit:part:temperature-125C``.
+       edge; while only 25 C is characterised, ``chain_jitter.sdc`` says that the figure holds at 25 C only.
+     - ``tests/test_sta.py::test_worst_over_edges_and_temperatures`` (unequal figures in both orders) and
+       ``test_uncertainty_is_the_largest_over_temperatures``. The other temperatures:
+       ``lojit:part:temperature-n40C`` and ``lojit:part:temperature-125C``.
    * - 7
      - serious (next release)
      - Two noise domains in anti-phase: the linear sum gives 57 ps where a direct run gives about 6.5 ps.
@@ -94,7 +99,8 @@ First review
      - minor
      - ``report_checks`` prints two decimals of a ns, 10 ps resolution on a 30 ps jitter.
      - Delays are read at full precision.
-     - Not built: ``lojit:part:sta``.
+     - ``tests/test_sta.py::test_jitter_by_hand`` and ``test_real_default_chain_by_hand`` (the DC jitter
+       against a hand sum of per-stage table look-ups, within 0.1%).
    * - 12
      - minor (next release)
      - sg13g2 has no clkbuf or clkinv cells, and its supply pins are VDD and VSS.
@@ -205,6 +211,66 @@ Found while building
        one of its groups fails.
      - ``tests/test_characterize.py::test_arc_keys_tell_every_kit_group_apart`` and
        ``test_the_kit_index_is_taken_only_without_grids``.
+   * - B-5
+     - minor
+     - Our Liberty has no ``sdf_cond``, so ``write_sdf`` writes no COND and ``read_sdf`` gives every timing
+       group of a pin pair the delays of the last IOPATH, so an hdll mux2_1 chain read back a path delay
+       other than the Liberty and SPEF figure.
+     - ``lojit sta`` writes and reads the SDF with a copy of the library that adds ``sdf_cond`` (the group's
+       ``when``, or for hd's S groups the one side state its sense allows), and checks that the copy times
+       the path exactly as the original. The Liberty writer does not write ``sdf_cond`` yet.
+     - ``tests/test_sta.py::test_sdf_conditions_tell_groups_of_one_pin_pair_apart`` and
+       ``test_sdf_round_trip_of_conditional_groups``.
+
+Chain and STA plan
+------------------
+
+Rows 14, 16, 19 and 20 of the plan's second review table concern the clock chain and STA, built now. The
+plan's rows 15, 21 and 22 concern ``lojit spice`` and stand in ``lojit:part:spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - 14
+     - serious
+     - mux2_1's A0 to X falls about 0.1 ns slower than it rises at 20 fF, so six stages at 800 MHz swallow
+       the low phase and ``clk_out`` never toggles, while OpenSTA reports a delay.
+     - ``lojit chain`` computes the high and low phase at every stage output from the STA arrivals of both
+       edges and refuses, with status 2, a chain in which a phase falls below twice the stage's output
+       transition as the library gives it. The release chains of mux2_1 run at 400 MHz (hd) and 333 MHz
+       (hdll).
+     - ``tests/test_chain.py::test_pulse_rule_on_six_mux_stages``, ``test_pulse_limit_just_either_side``
+       and ``test_real_mux2_1_pulse_rule`` (refused at 800 MHz in both kits, accepted at the release
+       clocks); the release chains.
+   * - 16
+     - serious
+     - hd mux2_1's A0 to X has no ``when``, so its library holds the slowest state (A1 = 1), while a chain
+       that tied A1 to 0 ran 6.8% faster per falling stage.
+     - Side inputs are tied to the state that the written arc was measured in: its ``when``, or for a group
+       without one the slowest state in our results at the index point nearest the chain's operating
+       point. ``chain.json`` records it, and ``lojit sta`` checks that OpenSTA times exactly that arc.
+     - ``tests/test_chain.py::test_slowest_state_in_the_results_is_tied``,
+       ``test_state_check_catches_a_wrong_tie`` and
+       ``test_real_hd_mux2_1_ties_the_slowest_state_of_the_results``.
+   * - 19
+     - minor
+     - ``write_sdf`` keeps 3 digits, and the read-back path lost 0.71 ps against a 0.1 ps bound.
+     - ``write_sdf -digits 6``; each SDF is read back into a fresh OpenSTA and must give the Liberty and SPEF
+       path delay within 0.1 ps.
+     - ``tests/test_sta.py::test_sdf_delay_just_either_side_of_the_bound`` and the round trip of every
+       ``lojit sta`` run.
+   * - 20
+     - minor
+     - With ``*D_NET`` only on stage outputs, OpenSTA reports ``clk_in`` unannotated.
+     - A zero-capacitance ``*D_NET`` for ``clk_in``.
+     - ``tests/test_chain.py::test_spef_is_clean_in_opensta_and_loads_are_wire_plus_pin`` (a clean
+       annotation report).
 
 Review of the landed core
 -------------------------
@@ -304,4 +370,3 @@ Review of the landed core
      - mux2_1 joins CI at 1.80 V only, under its own configuration; CI time is measured on a clean clone on
        2 cores after each work item.
      - The CI log's stage times on 2 cores (release report).
-

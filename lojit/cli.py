@@ -69,11 +69,30 @@ def formats(argv):
     return formats_module.main(argv)
 
 
-COMMANDS = {"cells": cells, "scale": scale, "refine": refine, "libs": libs, "pincap": pincap, "formats": formats}
+def chain(argv):
+    """write a chain of one cell (Verilog, SDC, SPEF, SPICE) and check its pulses"""
+    from . import chain as chain_module
+    return chain_module.main(argv)
+
+
+def sta(argv):
+    """time a chain in OpenSTA at Vmin, VDD and Vmax and write its DC jitter"""
+    from . import sta as sta_module
+    return sta_module.main(argv)
+
+
+def pathcheck(argv):
+    """hold a timed chain's path delay and DC jitter to DC transients of its deck"""
+    from . import pathcheck as pathcheck_module
+    return pathcheck_module.main(argv)
+
+
+COMMANDS = {"cells": cells, "scale": scale, "refine": refine, "libs": libs, "chain": chain, "sta": sta,
+            "pathcheck": pathcheck, "pincap": pincap, "formats": formats}
 
 
 def usage():
-    lines = ["usage: lojit {cells,scale,refine,libs,pincap,formats} ...", ""]
+    lines = ["usage: lojit {cells,scale,refine,libs,chain,sta,pathcheck,pincap,formats} ...", ""]
     lines += [f"  {name:7s} {function.__doc__}" for name, function in COMMANDS.items()]
     lines += ["", "lojit COMMAND --help describes the options of a command."]
     return "\n".join(lines)

@@ -1,0 +1,104 @@
+Clock chain and DC jitter
+=========================
+
+The first figure our user needs is the peak-to-peak jitter of a clock path under supply droop, by the
+DC approximation of "Power Supply Noise Induced Jitter Estimation in High Speed Clock Tree for Full
+Chip Timing Analysis" (section "Jitter Calculation and Jitter Model Generation"). A path is timed in
+OpenSTA with the library of VDD − a and with the library of VDD + a, and the difference of the two
+delays of the same edge is the jitter for noise of amplitude a. ``lojit chain`` builds the path,
+``lojit sta`` times it, and ``lojit pathcheck`` holds both to ngspice.
+
+Chain
+-----
+
+``lojit chain --lib hdll --cell clkbuf_8 --stages 6 --wire-c 0.02pF --clk 800MHz --tr 60ps`` writes a
+folder under ``build/chain/`` with these files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - file
+     - contents
+   * - ``chain.v``
+     - one module, instances ``stage_1`` to ``stage_N``, nets ``clk_in``, ``n1`` and so on, ``clk_out``;
+       side inputs tied to ``1'b0`` or ``1'b1``
+   * - ``chain.sdc``
+     - the clock on ``clk_in``, ``set_input_transition`` of 0.6 × tr divided by the library's slew
+       derate (36 ps in hd and 48 ps in hdll for 60 ps), ``set_output_delay 0`` on ``clk_out``
+   * - ``chain.spef``
+     - every pin of a net in ``*CONN``, the wire capacitance on one inner node, a 1 mΩ ``*RES`` from it to
+       each pin, and a zero-capacitance net for ``clk_in``
+   * - ``chain.sp``
+     - the models and the very netlist that ``lojit scale`` characterised, an ideal PULSE clock with rise
+       and fall time tr, one ``VPWR_i`` source a stage (VPB on the same net) set by ``.param vdd_i``, the
+       wire capacitance on each stage output, side inputs tied to the stage's own rails
+   * - ``chain.json``
+     - kit, cell, pin, stages, wire, clock, rise time, flavour, the tied state of the arc and the files
+
+A cell with side inputs passes the clock through ``--pin`` (default its first input). The other
+inputs are tied to the state in which the written arc was measured: the group's ``when``, or for a group
+without one, the state that is slowest in our results at the index point nearest the chain's
+operating point, both edges summed. hd mux2_1's A0 to X has no ``when``, and its chain ties A1 to 1
+and S to 0. An inverting cell gives an inverting path, and the edges are followed through.
+
+A path narrows or widens the clock pulse by the difference of its rising and falling stage delays.
+``lojit chain`` times both edges in OpenSTA at the nominal supply, computes the high and low phase at
+every stage output, and refuses with status 2 a chain in which a phase falls below twice that stage's
+output transition as the library gives it (OpenSTA's slew, which in hdll is the 20-80% time divided
+by 0.75). Six mux2_1 stages at 800 MHz are refused in both kits, so their chains run at 400 MHz (hd)
+and 333 MHz (hdll).
+
+STA
+---
+
+``lojit sta build/chain/NAME/chain.v`` runs ``tcl/chain_sta.tcl`` in OpenSTA for every amplitude of the
+characterised grid whose three libraries are built (``--amplitude`` picks one, and then a missing
+library is an error that names the ``lojit scale`` run to make it) and every characterised
+temperature. It reads the path delay from ``clk_in`` to ``clk_out`` for the rising and the falling
+input edge at VDD − a, VDD and VDD + a at full precision. The DC jitter is delay(VDD − a) − delay(VDD +
+a) of the same edge. The table is printed and written to ``sta.json``.
+
+``chain_jitter.sdc`` holds ``set_clock_uncertainty -setup`` equal to the largest jitter over both edges
+and every characterised temperature at the chosen amplitude (default the largest), with a comment that
+names the amplitude, supplies, temperature, edge and libraries. Only 25 C is characterised so far, and
+the comment says that the figure holds at 25 C only.
+
+The run fails on any driver that ``report_parasitic_annotation`` finds unannotated or partly annotated,
+on any OpenSTA warning or error, and on any output line that its reader does not recognise. It also
+writes ``chain_vmin.sdf`` and ``chain_vmax.sdf`` with ``write_sdf -digits 6`` and reads each back into a
+fresh OpenSTA with the same netlist; the annotated path delay must equal the Liberty and SPEF figure
+within 0.1 ps. Our Liberty holds no ``sdf_cond`` yet, so the SDF is written and read with a copy of the
+library that adds one to each conditional group (design review row B-5).
+
+Own checks
+----------
+
+``lojit pathcheck`` runs ``chain.sp`` in ngspice with every ``VPWR_i`` and the clock swing at VDD − a,
+and again at VDD + a, at a maximum step of 1 ps. The first rising and the first falling edge of the
+clock start from the DC state. Each output crossing is paired with its input edge by the nominal STA
+delay, and delays are measured at 50% of the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate
+     - bound
+     - compares
+   * - timed path
+     - 10% of the transient delay
+     - the OpenSTA path delay per edge at VDD − a and VDD + a
+   * - DC jitter
+     - 10% of the transient figure or 2 ps, whichever is larger
+     - delay(VDD − a) − delay(VDD + a) per edge, OpenSTA against the two transients
+
+Both are accuracy gates. ``make check`` runs them on the default chain of both kits at a = 0.04 V, and
+``make release`` on the chain of every twin in both kits at every amplitude. ``lojit formats`` maps a
+small design of ours (``tests/cases/formats_design.v``) with Yosys and ABC onto every merged library;
+``stat -liberty`` must count only cells of that library, and OpenSTA must read the library and the
+mapped netlist without a warning.
+
+The planted fault ``tests/faults/vmin_nominal_deck.patch`` simulates every supply below nominal at
+the nominal VDD while the library still names the lower supply. Each delay moves by only a few percent,
+inside signoff's arcs bound, but the DC jitter of the hd CI chain halves, and ``lojit pathcheck`` fails
+on it (the ``[[fault]]`` entry of the hd CI set).

@@ -1,0 +1,223 @@
+"""Own checks of a timed chain: OpenSTA path delay and DC jitter against DC transients of chain.sp."""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import measure, pool
+
+PATH_BOUND = 0.10          # timed path, of the transient delay
+JITTER_BOUND = 0.10        # DC jitter, of the transient figure
+JITTER_FLOOR_PS = 2.0
+STEP = 1e-12               # maximum timestep of the DC transients
+TEMPERATURE = 25.0
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+# GATES
+
+def path_error(sta_ns, spice_ns):
+    """Relative error of the OpenSTA path delay against the transient."""
+    if not spice_ns > 0:
+        raise CheckError(f"transient path delay {spice_ns} ns is not positive")
+    return (sta_ns - spice_ns) / spice_ns
+
+
+def path_passes(sta_ns, spice_ns):
+    return bool(abs(path_error(sta_ns, spice_ns)) <= PATH_BOUND)
+
+
+def jitter_limit_ps(spice_ps):
+    return max(JITTER_BOUND * abs(spice_ps), JITTER_FLOOR_PS)
+
+
+def jitter_passes(sta_ps, spice_ps):
+    return bool(abs(sta_ps - spice_ps) <= jitter_limit_ps(spice_ps))
+
+
+# DECK
+
+def deck_at(text, parameters, supply):
+    """chain.sp with every stage supply and the clock swing set to one DC value."""
+    lines = text.splitlines()
+    for name in parameters:
+        pattern = re.compile(rf"^(\s*\.param\s+){re.escape(name)}\s*=\s*\S+\s*$", re.I)
+        found = [k for k, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise CheckError(f"chain.sp holds {len(found)} .param lines for {name}, not one")
+        lines[found[0]] = pattern.sub(rf"\g<1>{name}={supply!r}", lines[found[0]])
+    body = [line for line in lines if line.strip().lower() != ".end"]
+    if len(body) != len(lines) - 1:
+        raise CheckError("chain.sp does not end with one .end line")
+    return "\n".join(body) + "\n.end\n"
+
+
+def edge_delays(time, v_in, v_out, supply, first_rise, first_fall, inverting, nominal_ns):
+    """Delay of the first rising and the first falling input edge to the output edge it causes.
+
+    Each output crossing is the one nearest the input crossing plus the nominal STA delay, so a path
+    longer than a clock period still pairs the right edges."""
+    half = supply / 2
+    delays = {}
+    for edge, start in (("rise", first_rise), ("fall", first_fall)):
+        t_in = measure.crossing(time, v_in, half, edge == "rise", start, None)
+        output_rising = (edge == "rise") != inverting
+        expected = t_in + nominal_ns[edge] * 1e-9
+        candidates = []
+        after = t_in
+        while True:
+            try:
+                t_out = measure.crossing(time, v_out, half, output_rising, after, None)
+            except measure.MeasureError:
+                break
+            candidates.append(t_out)
+            after = t_out + 1e-15
+        if not candidates:
+            raise CheckError(f"clk_out has no {'rising' if output_rising else 'falling'} crossing after the "
+                             f"{edge} input edge at {supply} V")
+        t_out = min(candidates, key=lambda value: abs(value - expected))
+        delays[edge] = float(t_out - t_in) * 1e9
+    return delays
+
+
+# ONE CHAIN AT ONE SUPPLY
+
+def _transient(deck_text, run_dir, stop, probes):
+    from .ngspice import NgSpice
+    spice = NgSpice()
+    spice.circuit(deck_text)
+    spice.run_tran(STEP, stop, STEP)
+    vectors = {name: spice.vector(name) for name in ["time"] + probes}
+    return {name: [float(value) for value in vector] for name, vector in vectors.items()}
+
+
+def simulate(chain, chain_dir, supplies, run_root):
+    """Vectors of clk_in and clk_out at each supply, every stage on the same DC value."""
+    text = (Path(chain_dir) / chain["files"]["spice"]).read_text()
+    period = chain["period_ns"] * 1e-9
+    stop = 2.5 * period + 3 * chain.get("nominal_delay_ns", 0.0) * 1e-9
+    tasks = []
+    for supply in supplies:
+        deck = deck_at(text, chain["spice_parameters"], supply)
+        tasks.append((f"pathcheck__{Path(chain_dir).name}__{supply:.2f}", (deck, None, stop, ["clk_in", "clk_out"])))
+    results = pool.run_all(_transient, tasks, min(len(tasks), pool.default_jobs()), run_root)
+    vectors = {}
+    for (name, result), supply in zip(results, supplies):
+        if not result["ok"]:
+            raise CheckError(f"{name}: {result['error']}")
+        vectors[supply] = result["value"]
+    return vectors
+
+
+# CHECK
+
+def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print):
+    """Both gates at every amplitude of sta.json (25 C); returns the rows and the count of misses."""
+    chain_dir = Path(chain_dir)
+    chain = json.loads((chain_dir / "chain.json").read_text())
+    sta = json.loads((chain_dir / "sta.json").read_text())
+    rows = [row for row in sta["rows"] if math.isclose(row["temp"], TEMPERATURE)]
+    if amplitudes is not None:
+        rows = [row for row in rows if any(math.isclose(row["amplitude"], a) for a in amplitudes)]
+        missing = [a for a in amplitudes if not any(math.isclose(row["amplitude"], a) for row in rows)]
+        if missing:
+            raise CheckError(f"{chain_dir}/sta.json has no row at amplitude {missing[0]} V and 25 C")
+    if not rows:
+        raise CheckError(f"{chain_dir}/sta.json has no row at 25 C to check")
+    for row in rows:
+        for key in ("amplitude", "edge", "vmin", "vmax", "delay_vmin_ns", "delay_vmax_ns", "jitter_ps"):
+            if key not in row:
+                raise CheckError(f"{chain_dir}/sta.json row lacks {key}")
+
+    supplies = sorted({row["vmin"] for row in rows} | {row["vmax"] for row in rows})
+    nominal = {row["edge"]: row["delay_vdd_ns"] for row in rows}
+    if set(nominal) != {"rise", "fall"}:
+        raise CheckError(f"{chain_dir}/sta.json does not hold both input edges")
+    chain = dict(chain, nominal_delay_ns=max(nominal.values()))
+    vectors = simulate(chain, chain_dir, supplies, run_root)
+
+    period = chain["period_ns"] * 1e-9
+    spice = {}
+    for supply, vector in vectors.items():
+        first_rise = 0.0
+        first_fall = chain_first_fall(chain)
+        spice[supply] = edge_delays(vector["time"], vector["clk_in"], vector["clk_out"], supply, first_rise,
+                                    first_fall, path_inverts(chain), nominal)
+
+    results = []
+    misses = 0
+    for row in sorted(rows, key=lambda item: (item["amplitude"], item["edge"])):
+        edge = row["edge"]
+        low, high = spice[row["vmin"]][edge], spice[row["vmax"]][edge]
+        spice_jitter = (low - high) * 1e3
+        checks = [("path", row["vmin"], row["delay_vmin_ns"], low, path_passes(row["delay_vmin_ns"], low)),
+                  ("path", row["vmax"], row["delay_vmax_ns"], high, path_passes(row["delay_vmax_ns"], high))]
+        jitter_ok = jitter_passes(row["jitter_ps"], spice_jitter)
+        for _, supply, sta_ns, spice_ns, passed in checks:
+            error = 100 * path_error(sta_ns, spice_ns)
+            log(f"{chain_dir.name} {edge} input at {supply:.2f} V: OpenSTA {sta_ns * 1e3:.2f} ps, ngspice "
+                f"{spice_ns * 1e3:.2f} ps, {error:+.2f}% (bound 10%) {'pass' if passed else 'MISS'}")
+            misses += not passed
+            results.append({"check": "timed path", "edge": edge, "supply": supply, "sta_ns": sta_ns,
+                            "spice_ns": spice_ns, "error_pct": error, "passed": passed})
+        log(f"{chain_dir.name} {edge} input at a = {row['amplitude']:.2f} V: DC jitter OpenSTA "
+            f"{row['jitter_ps']:.2f} ps, ngspice {spice_jitter:.2f} ps, difference "
+            f"{row['jitter_ps'] - spice_jitter:+.2f} ps (bound {jitter_limit_ps(spice_jitter):.2f} ps) "
+            f"{'pass' if jitter_ok else 'MISS'}")
+        misses += not jitter_ok
+        results.append({"check": "DC jitter", "edge": edge, "amplitude": row["amplitude"],
+                        "sta_ps": row["jitter_ps"], "spice_ps": spice_jitter,
+                        "error_ps": row["jitter_ps"] - spice_jitter, "passed": jitter_ok})
+    return results, misses
+
+
+def path_inverts(chain):
+    """chain.json marks an inverting cell; the path inverts only through an odd count of them."""
+    return bool(chain["inverting"]) and chain["stages"] % 2 == 1
+
+
+def chain_first_fall(chain):
+    """The clock source's first falling edge starts half a period after its first rising one."""
+    return chain["period_ns"] * 1e-9 / 2
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lojit pathcheck")
+    parser.add_argument("chains", nargs="+", help="chain folders written by lojit chain and timed by lojit sta")
+    parser.add_argument("--amplitude", action="append", type=float, help="check only this amplitude (repeatable)")
+    parser.add_argument("--out", default="build")
+    try:
+        args = parser.parse_args(argv)
+    except SystemExit as stop:
+        return int(stop.code or 0)
+    total = 0
+    failed = []
+    for folder in args.chains:
+        try:
+            results, misses = check_chain(folder, args.amplitude, os.path.join(args.out, "run"))
+            report = Path(folder) / "pathcheck.json"
+            pool.write_text(report, json.dumps(results, indent=1) + "\n")
+        except (CheckError, OSError, ValueError, KeyError, measure.MeasureError) as error:
+            print(f"lojit pathcheck: {folder}: {error}", file=sys.stderr)
+            return 2
+        total += misses
+        for check in ("timed path", "DC jitter"):
+            if any(result["check"] == check and not result["passed"] for result in results):
+                failed.append(f"{check} misses its bound on {Path(folder).name}")
+    if total:
+        for line in failed:
+            print(f"lojit pathcheck: {line}")
+        return 1
+    print(f"lojit pathcheck: {len(args.chains)} chains pass the timed path and DC jitter gates")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
