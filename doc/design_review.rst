@@ -221,6 +221,19 @@ Found while building
        the path exactly as the original. The Liberty writer does not write ``sdf_cond`` yet.
      - ``tests/test_sta.py::test_sdf_conditions_tell_groups_of_one_pin_pair_apart`` and
        ``test_sdf_round_trip_of_conditional_groups``.
+   * - B-6
+     - serious
+     - Four release chains of inverting cells (hd and hdll clkinv_4, hd nand2_2, and hdll nand2_2's rising
+       input) miss the DC jitter gate, OpenSTA 11.6 to 17.5% below the transient. Stage by stage at
+       1.80 V (``tools/stage_delays.py`` on the release chains hd and hdll clkinv_4, hd nand2_2 and hd
+       clkbuf_8 of 2026-12-20), the first stage, driven by the clock source's straight ramp, reads within
+       3.2 ps of ngspice, and every later stage, driven by its neighbour's real edge, reads 3.9 to 15.1 ps
+       fast. The clkbuf_8 chain shows the same at 6 ps a stage but passes both gates. Our tables are
+       measured with straight ramps, and a real edge of the same 20-80% time has another shape.
+     - Not fixed. The four chains are left out of the budget and stand on ``signoff/pending``. A fix
+       drives the characterisation input with a realistic edge, as the kits do with their own driver
+       waveform and predriver.
+     - ``lojit pathcheck`` in ``make release``; ``signoff/pending`` rows ``lojit:chain:*``.
 
 Chain and STA plan
 ------------------

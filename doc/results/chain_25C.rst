@@ -20,9 +20,12 @@ transient. The DC jitter gate (10% of the transient figure or 2 ps) is missed by
 inverting cells, at every amplitude: hd clkinv_4 (13.0 to 15.0% low), hd nand2_2 (11.6 to 13.8%), hdll
 clkinv_4 (14.8 to 17.5%) and the rising edge of hdll nand2_2 (12.1%). They are left out of the budget
 and stand on ``signoff/pending`` by name. Their path delays are also the furthest below the transient,
-and further at VDD − a than at VDD + a, which is what makes the jitter read low. The cause is not
-established. The other eight chains pass, with OpenSTA's jitter between 8.7% below and 0.2% above the
-transient figure.
+and further at VDD − a than at VDD + a, which is what makes the jitter read low.
+``tools/stage_delays.py`` on hd and hdll clkinv_4, hd nand2_2 and hd clkbuf_8 at 1.80 V shows where.
+The first stage, driven by the clock source's straight ramp, reads within 3.2 ps of ngspice, and every
+later stage, driven by its neighbour's real edge, reads 3.9 to 15.1 ps fast (design review row B-6).
+Our tables are measured with straight ramps, so the real edge shape is the likely cause. The other
+eight chains pass, with OpenSTA's jitter between 8.7% below and 0.2% above the transient figure.
 
 .. list-table:: The DC jitter budget at a = 0.10 V (``chain_jitter.sdc``)
    :header-rows: 1
