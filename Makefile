@@ -28,6 +28,7 @@ MERGE_ARG := --supplies $(CI_SUPPLIES)
 CONFIGS := sky130hd sky130hdll sky130hd_mux2_1 sky130hdll_mux2_1
 CHAIN_CELLS := clkbuf_8
 AMPLITUDE_ARG := --amplitude 0.04
+NOISE_AMPLITUDES := 0.04
 else ifeq ($(SET),release)
 supply_arg =
 MERGED_CELLS := $(CELLS)
@@ -35,6 +36,7 @@ MERGE_ARG :=
 CONFIGS := sky130hd sky130hdll
 CHAIN_CELLS := $(CELLS)
 AMPLITUDE_ARG :=
+NOISE_AMPLITUDES := 0.02 0.04
 else
 $(error SET must be ci or release)
 endif
@@ -45,10 +47,12 @@ endif
 # least twice the stage's output transition.
 chain_clock = $(if $(filter mux2_1,$(2)),$(if $(filter hdll,$(1)),3ns,400MHz),800MHz)
 CHAINS := $(foreach k,$(KITS),$(foreach c,$(CHAIN_CELLS),build/chain/$(k)_$(c)))
+# noise transients two workers each, as many at a time as the cores allow
+SPICE_PARALLEL := $(shell n=$$(( $(JOBS) / 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
 STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/stamp/$(SET)/$(k)__$(c)__$(t).done)))
 
-.PHONY: all venv cells scale libs refine chains signoff pincap formats test check release samples clean
+.PHONY: all venv cells scale libs refine chains spice signoff pincap formats test check release samples clean
 
 all: libs
 
@@ -91,6 +95,13 @@ chains: libs
 	    $(LOJIT) sta build/chain/$(k)_$(c)/chain.v $(AMPLITUDE_ARG) &&)) true
 	$(LOJIT) pathcheck $(CHAINS) $(AMPLITUDE_ARG)
 
+# each timed chain under 100 MHz sine noise on every stage supply, held to its DC figure;
+# xargs runs them all and fails when one fails
+spice:
+	printf '%s\n' $(foreach c,$(CHAINS),$(foreach a,$(NOISE_AMPLITUDES),$(c):$(a))) | \
+	    xargs -P $(SPICE_PARALLEL) -I RUN sh -c 'chain=$${0%%:*}; a=$${0##*:}; \
+	    $(LOJIT) spice $$chain/chain.v --noise sine:100MHz:$$a --jobs 2 --report jitter_$$a.json' RUN
+
 # SIGN-OFF AND OWN CHECKS
 signoff: libs
 	$(foreach config,$(CONFIGS),signoff run signoff/$(config).toml -D set=$(SET) &&) true
@@ -119,14 +130,16 @@ check: $(VENV)
 	$(MAKE) pincap SET=ci
 	$(MAKE) formats SET=ci
 	$(MAKE) chains SET=ci
+	$(MAKE) spice SET=ci
 	$(MAKE) signoff SET=ci
 
-# sign-off comes before the chains, so that a chain that misses a gate still leaves its verdict
+# sign-off comes before the chains, and the noise transients run even when a chain misses a DC
+# gate, so that every verdict is written; the release fails at the end if any step failed
 release: $(VENV)
 	$(MAKE) -j$(JOBS) scale SET=release
 	$(MAKE) formats SET=release
 	$(MAKE) signoff SET=release
-	$(MAKE) chains SET=release
+	status=0; $(MAKE) chains SET=release || status=1; $(MAKE) spice SET=release || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -83,7 +83,7 @@ First review
      - minor
      - A path longer than one clock period pairs the wrong sink edge.
      - Pair each sink edge by the nominal DC latency.
-     - Not built: ``lojit:part:spice``.
+     - ``tests/test_jitter.py::test_pairing_of_a_path_longer_than_a_period`` (a 1.3 ns path at 800 MHz).
    * - 9
      - minor
      - The point budget counted the kit's 7 × 7 grid only.
@@ -135,14 +135,18 @@ Second review
        value as a normal result.
      - A run always covers at least one full noise period after the warm-up. Where that passes the cap, the
        command stops with an error that points to the DC figure and prints no jitter table.
-     - Not built: the rule stands in ``lojit:part:spice``.
+     - ``tests/test_jitter.py::test_one_mhz_noise_on_an_800_mhz_clock_stops`` and
+       ``test_run_length_just_inside_and_just_past_128_periods``;
+       ``tests/test_spice.py::test_slow_noise_stops_the_command_with_no_table``.
    * - R2-2
      - serious
      - At 400 MHz with 100 MHz noise, rising edges sit 90 degrees of noise apart, so any run length sees
        the same four phases and TIE p-p can read 29% low (7.6% at 800 MHz). Four fixed phases do not cure it.
      - ``lojit spice``, ``lojit model`` and ``lojit relations`` repeat the run at noise phases that divide the
        edge-to-edge phase step until samples lie at most 22.5 degrees apart, and keep the largest figure.
-     - Not built: the rule stands in ``lojit:part:spice``, ``lojit:part:model`` and ``lojit:part:relations``.
+     - ``lojit spice``: ``tests/test_jitter.py::test_phase_rule`` (two runs at 800 MHz and four at 400 MHz
+       with 100 MHz noise) and ``test_phase_rule_leaves_no_gap_above_the_limit``. The model and relations
+       parts: ``lojit:part:model`` and ``lojit:part:relations``.
    * - R2-3
      - serious
      - The single-stage model deck drives the cell under test from a clean supply, so the input edge keeps
@@ -157,7 +161,9 @@ Second review
        absolute bound covered 1 to 6 stages, so a model returning zero passed on one stage.
      - Both bounds are fixed before any measurement: 10% or 2 ps, whichever is larger, at each stage
        count. An allowance for noise averaging, if any, is derived from path delay and noise frequency.
-     - Not built: the rule stands in ``lojit:part:spice`` and ``lojit:part:model``.
+     - ``lojit spice``: ``tests/test_jitter.py::test_tie_gate_just_inside_and_just_past_ten_percent``,
+       ``test_tie_gate_at_the_two_picosecond_floor`` and
+       ``test_latency_gate_just_inside_and_just_past_ten_percent``. The model gate: ``lojit:part:model``.
    * - R2-5
      - serious
      - The libraries that set the default budget (-40 C at 1.70 and 1.90 V) are built outside CI, and
@@ -238,8 +244,8 @@ Found while building
 Chain and STA plan
 ------------------
 
-Rows 14, 16, 19 and 20 of the plan's second review table concern the clock chain and STA, built now. The
-plan's rows 15, 21 and 22 concern ``lojit spice`` and stand in ``lojit:part:spice``.
+Rows 14 to 16 and 19 to 22 of the plan's second review table concern the clock chain, STA and
+``lojit spice``, built now. Row 18 stands in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -261,6 +267,17 @@ plan's rows 15, 21 and 22 concern ``lojit spice`` and stand in ``lojit:part:spic
      - ``tests/test_chain.py::test_pulse_rule_on_six_mux_stages``, ``test_pulse_limit_just_either_side``
        and ``test_real_mux2_1_pulse_rule`` (refused at 800 MHz in both kits, accepted at the release
        clocks); the release chains.
+   * - 15
+     - serious
+     - A flat 10% between TIE p-p and the DC figure fails long paths whose stages see the noise at
+       different phases (a 2.5 ns mux2_1 path reads 10 to 13% below DC with exact models), and a fixed
+       0.90 V sink threshold adds 2 to 5 ps.
+     - The transient is compared with the TIE that STA predicts, each stage's DC jitter weighted by the
+       noise phase at its STA arrival; sink edges are taken at 50% of the last stage's supply at that
+       instant. The SDC keeps the DC figure.
+     - ``tests/test_jitter.py::test_two_equal_stages_half_a_noise_period_apart_cancel``,
+       ``test_stages_at_one_arrival_give_the_dc_figure`` and ``test_stages_a_quarter_period_apart``;
+       ``tests/test_spice.py::test_run_figures_on_a_made_waveform``; the gate on the CI chains.
    * - 16
      - serious
      - hd mux2_1's A0 to X has no ``when``, so its library holds the slowest state (A1 = 1), while a chain
@@ -284,6 +301,18 @@ plan's rows 15, 21 and 22 concern ``lojit spice`` and stand in ``lojit:part:spic
      - A zero-capacitance ``*D_NET`` for ``clk_in``.
      - ``tests/test_chain.py::test_spef_is_clean_in_opensta_and_loads_are_wire_plus_pin`` (a clean
        annotation report).
+   * - 21
+     - minor
+     - Pairing by nominal latency absorbs a whole-period shift of the sink edge list, so a sink-late patch
+       that shifts the list is neither a bug nor caught.
+     - The planted fault offsets the pairing index itself.
+     - ``tests/faults/sink_one_period_late.patch`` and its ``[[fault]]`` entry in the hd CI set, caught by
+       the mean-latency gate; ``tests/test_jitter.py::test_a_sink_paired_one_period_late_fails_the_latency_gate``.
+   * - 22
+     - minor
+     - With the rising edge's t_0 and L_nom, hd clkbuf_8's falling edges pair one period late.
+     - t_0 and L_nom are taken for each edge apart.
+     - ``tests/test_jitter.py::test_rising_and_falling_edges_are_kept_apart``; the CI chains.
 
 Review of the landed core
 -------------------------

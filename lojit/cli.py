@@ -87,12 +87,18 @@ def pathcheck(argv):
     return pathcheck_module.main(argv)
 
 
+def spice(argv):
+    """run a timed chain in ngspice under sine supply noise and hold it to its DC figure"""
+    from . import spice as spice_module
+    return spice_module.main(argv)
+
+
 COMMANDS = {"cells": cells, "scale": scale, "refine": refine, "libs": libs, "chain": chain, "sta": sta,
-            "pathcheck": pathcheck, "pincap": pincap, "formats": formats}
+            "pathcheck": pathcheck, "spice": spice, "pincap": pincap, "formats": formats}
 
 
 def usage():
-    lines = ["usage: lojit {cells,scale,refine,libs,chain,sta,pathcheck,pincap,formats} ...", ""]
+    lines = ["usage: lojit {cells,scale,refine,libs,chain,sta,pathcheck,spice,pincap,formats} ...", ""]
     lines += [f"  {name:7s} {function.__doc__}" for name, function in COMMANDS.items()]
     lines += ["", "lojit COMMAND --help describes the options of a command."]
     return "\n".join(lines)

@@ -270,11 +270,16 @@ def run_tool(command, folder, timeout, name):
 def map_design(library, design, top, folder):
     """Map the design onto the library; the parsed stat report (or None) and the reasons it fails."""
     library_text = _yosys_path(library)
+    abc = shutil.which("yosys-abc")
+    if abc is None:
+        raise FormatsError("yosys-abc is not on PATH")
+    # An explicit -exe makes Yosys start ABC once per run with a script file. The reused
+    # interactive ABC process of Yosys 0.69 can hang with both ends waiting on their pipes.
     script = "\n".join([
         f"read_liberty -lib {library_text}",
         f"read_verilog {_yosys_path(design)}",
         f"synth -top {top} -flatten",
-        f"abc -liberty {library_text}",
+        f"abc -exe {_yosys_path(abc)} -liberty {library_text}",
         "opt_clean",
         f"tee -q -o stat.rpt stat -liberty {library_text}",
         "write_verilog -noattr mapped.v",
@@ -425,7 +430,7 @@ def prepare(args):
         raise FormatsError(f"design {args.design} is missing")
     if not re.fullmatch(r"[A-Za-z_]\w*", args.top):
         raise FormatsError(f"top module {args.top!r} is not a plain Verilog name")
-    for tool in ("yosys", "sta"):
+    for tool in ("yosys", "yosys-abc", "sta"):
         if shutil.which(tool) is None:
             raise FormatsError(f"{tool} is not on PATH")
     return libraries

@@ -469,6 +469,14 @@ def check_sdf_delay(name, edge, reference, read_back):
                        "by their sdf_cond)")
 
 
+def arrival_rows(result):
+    """Arrival, launch and slew of both edges at every stage output, as sta.json holds them."""
+    return [{"stage": index, "net": stage["net"],
+             **{f"{edge}_{key}": stage[edge][key] for edge in EDGES for key in ("arrival_ns", "launch_ns", "slew_ns")},
+             "load_pf": stage["load_pf"]}
+            for index, stage in sorted(result["stages"].items())]
+
+
 def remove_outputs(folder):
     for name in OUTPUTS:
         (Path(folder) / name).unlink(missing_ok=True)
@@ -590,11 +598,9 @@ def run(args, info, folder, temperatures, vdd, timed, libraries):
         "chain": info.get("name"), "kit": info["kit"], "cell": info["cell"], "stages": info["stages"],
         "temperatures": temperatures,
         "rows": rows,
-        "arrivals_vdd": [{"stage": index, "net": stage["net"],
-                          **{f"{edge}_{key}": stage[edge][key] for edge in EDGES
-                             for key in ("arrival_ns", "launch_ns", "slew_ns")},
-                          "load_pf": stage["load_pf"]}
-                         for index, stage in sorted(nominal["stages"].items())],
+        "arrivals_vdd": arrival_rows(nominal),
+        "arrivals": {f"{supply:.2f}": arrival_rows(result)
+                     for (temperature, supply), result in sorted(results.items()) if temperature == sdf_temperature},
         "arrivals_temperature": sdf_temperature,
         "libraries": used,
         "uncertainty": {"amplitude": chosen, "vmin": vmin, "vmax": vmax, "temp": worst_row["temp"],

@@ -20,7 +20,7 @@ DRIVER = CASES / "stub_run.py"
 def test_help_goes_to_stdout(capsys, flag):
     assert cli.main([flag]) == 0
     captured = capsys.readouterr()
-    assert captured.out.startswith("usage: lojit {cells,scale,refine,libs,chain,sta,pathcheck,pincap,formats}")
+    assert captured.out.startswith("usage: lojit {cells,scale,refine,libs,chain,sta,pathcheck,spice,pincap,formats}")
     assert all(f"  {name}" in captured.out for name in ("cells", "scale", "refine", "libs"))
     assert captured.err == ""
 

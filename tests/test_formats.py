@@ -332,13 +332,14 @@ def test_same_library_name_twice_fails(tmp_path, capsys):
     assert status == 2 and "formats_tiny" in errors
 
 
-@pytest.mark.parametrize("tool", ["yosys", "sta"])
+@pytest.mark.parametrize("tool", ["yosys", "yosys-abc", "sta"])
 def test_missing_tool_fails(tmp_path, capsys, monkeypatch, tool):
     tools = tmp_path / "bin"
     tools.mkdir()
-    other = tools / ({"yosys", "sta"} - {tool}).pop()
-    other.write_text("")
-    other.chmod(0o755)
+    for name in {"yosys", "yosys-abc", "sta"} - {tool}:
+        other = tools / name
+        other.write_text("")
+        other.chmod(0o755)
     monkeypatch.setenv("PATH", str(tools))
     status, lines, errors = run(capsys, "--out", tmp_path, TINY)
     assert status == 2 and f"{tool} is not on PATH" in errors
