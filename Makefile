@@ -123,9 +123,10 @@ samples: scale
 test: $(VENV)
 	$(PYTHON) -m pytest -q
 
-# the tests that read built libraries run after the CI sample is characterised
+# the tests that read built libraries run after the CI sample is characterised and merged
 check: $(VENV)
 	$(MAKE) -j$(JOBS) scale SET=ci
+	$(MAKE) libs SET=ci
 	$(MAKE) test
 	$(MAKE) pincap SET=ci
 	$(MAKE) formats SET=ci

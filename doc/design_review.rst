@@ -49,8 +49,10 @@ First review
      - The cache holds only ngspice's vectors, keyed by the deck as sent with include contents hashed, the
        alters, temperature, timestep, analysis line and ngspice version. Every figure is measured again.
      - ``tests/test_cache.py`` (same deck hits, changed include misses, nested include, every key part,
-       ``test_figures_are_measured_again_from_cached_vectors``). The sink-late fault run:
-       ``lojit:fault:sink-one-period-late``.
+       ``test_figures_are_measured_again_from_cached_vectors`` and
+       ``test_a_warm_cache_serves_vectors_and_the_figures_are_measured_again``). ``lojit spice`` keeps no
+       cache at all; its sink-late ``[[fault]]`` entry in the hd CI set runs in a copy of the built project
+       and is caught by the mean-latency gate.
    * - 4
      - serious
      - A 1.76 V library simulated at 1.80 V is only 3.4 to 4.7% off, inside the arcs and path bounds, so the

@@ -273,13 +273,17 @@ def map_design(library, design, top, folder):
     abc = shutil.which("yosys-abc")
     if abc is None:
         raise FormatsError("yosys-abc is not on PATH")
-    # An explicit -exe makes Yosys start ABC once per run with a script file. The reused
-    # interactive ABC process of Yosys 0.69 can hang with both ends waiting on their pipes.
+    # Yosys 0.69 keeps one interactive yosys-abc process and talks to it through pipes, and
+    # that can hang with both ends waiting. Through a wrapper it starts ABC once per run with
+    # a script file instead; its own yosys-abc named with -exe is still reused.
+    wrapper = folder / "abc.sh"
+    wrapper.write_text(f'#!/bin/sh\nexec "{abc}" "$@"\n')
+    wrapper.chmod(0o755)
     script = "\n".join([
         f"read_liberty -lib {library_text}",
         f"read_verilog {_yosys_path(design)}",
         f"synth -top {top} -flatten",
-        f"abc -exe {_yosys_path(abc)} -liberty {library_text}",
+        f"abc -exe {_yosys_path(wrapper)} -liberty {library_text}",
         "opt_clean",
         f"tee -q -o stat.rpt stat -liberty {library_text}",
         "write_verilog -noattr mapped.v",

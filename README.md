@@ -8,9 +8,10 @@ from the kits' GDS.
 
 This release holds the characterisation core (`lojit cells`, `lojit scale`, `lojit refine` and
 `make libs`) on the six twin cells clkbuf_2, clkbuf_8, clkinv_4, buf_4, nand2_2 and mux2_1 of both kits
-at 25 C, and the clock chain with its DC jitter budget (`lojit chain`, `lojit sta` and the checks of
-`lojit pathcheck`). Transient jitter and the jitter model come later; `signoff/pending` lists every
-part that is not built yet and every chain left out of the budget.
+at 25 C, the clock chain with its DC jitter budget (`lojit chain`, `lojit sta` and the checks of
+`lojit pathcheck`), and the transient jitter under supply noise that holds it to ngspice
+(`lojit spice`). The jitter model comes later; `signoff/pending` lists every part that is not built yet
+and every chain left out of the budget.
 
 ## Set-up and use
 
@@ -22,8 +23,8 @@ make libs
 ```
 
 The tests (the CI sample's characterisation, pytest, the pin capacitance and file format checks, the
-default chain of both kits with its timed-path and DC jitter gates, and `signoff run` on every
-configuration):
+default chain of both kits with its timed-path, DC jitter and transient gates, and `signoff run` on
+every configuration):
 
 ```
 make check
@@ -43,8 +44,8 @@ OpenSTA and Yosys, simulates the cells again and compares. Only a run whose last
 
 `make release` characterises all eleven supplies from 1.70 to 1.90 V, runs sign-off on them with
 `-D set=release`, and builds, times and checks the chain of every twin in both kits at every
-amplitude. `make refine` rebuilds the committed index grids in `grids/`, and `make samples`
-copies the nominal corner's libraries into `libs/`.
+amplitude, with noise transients at 0.02 and 0.04 V. `make refine` rebuilds the committed index grids
+in `grids/`, and `make samples` copies the nominal corner's libraries into `libs/`.
 
 ## Commands
 
@@ -57,6 +58,7 @@ copies the nominal corner's libraries into `libs/`.
 | `lojit chain --lib hdll --cell clkbuf_8 --stages 6 --wire-c 0.02pF --clk 800MHz --tr 60ps` | `build/chain/NAME/`: `chain.v`, `chain.sdc`, `chain.spef`, `chain.sp`, `chain.json` |
 | `lojit sta build/chain/NAME/chain.v [--amplitude 0.04]` | `sta.json`, `chain_jitter.sdc`, `chain_vmin.sdf`, `chain_vmax.sdf` beside it |
 | `lojit pathcheck build/chain/NAME [--amplitude 0.04]` | `pathcheck.json`: OpenSTA against DC transients of `chain.sp` |
+| `lojit spice build/chain/NAME/chain.v --noise sine:100MHz:0.04` | `jitter.json`: TIE, period and cycle-to-cycle jitter under sine noise, against the DC prediction |
 | `lojit pincap --lib hd --cell buf_4 --pin A --supplies 1.76,1.84` | a comparison of the written pin capacitance with an own `.meas` deck |
 | `lojit formats --lib hd,hdll` | `build/run/formats/NAME/`: each merged library maps a small design in Yosys, and OpenSTA reads both |
 
