@@ -242,6 +242,14 @@ Found while building
        drives the characterisation input with a realistic edge, as the kits do with their own driver
        waveform and predriver.
      - ``lojit pathcheck`` in ``make release``; ``signoff/pending`` rows ``lojit:chain:*``.
+   * - B-7
+     - minor
+     - Yosys 0.69 keeps one interactive ``yosys-abc`` process and talks to it through pipes. In CI on two
+       cores it hung with both ends waiting, inside ``synth``'s own ABC step, and the formats check ran
+       into its time-out.
+     - ``lojit formats`` runs ``synth -noabc`` and maps with ``abc -exe`` naming a wrapper script, so ABC
+       runs once per call with a script file.
+     - ``tests/test_formats.py`` in CI on two cores.
 
 Chain and STA plan
 ------------------

@@ -275,14 +275,15 @@ def map_design(library, design, top, folder):
         raise FormatsError("yosys-abc is not on PATH")
     # Yosys 0.69 keeps one interactive yosys-abc process and talks to it through pipes, and
     # that can hang with both ends waiting. Through a wrapper it starts ABC once per run with
-    # a script file instead; its own yosys-abc named with -exe is still reused.
+    # a script file instead; its own yosys-abc named with -exe is still reused. synth runs
+    # without its own ABC step for the same reason, and the abc pass below maps the logic.
     wrapper = folder / "abc.sh"
     wrapper.write_text(f'#!/bin/sh\nexec "{abc}" "$@"\n')
     wrapper.chmod(0o755)
     script = "\n".join([
         f"read_liberty -lib {library_text}",
         f"read_verilog {_yosys_path(design)}",
-        f"synth -top {top} -flatten",
+        f"synth -top {top} -flatten -noabc",
         f"abc -exe {_yosys_path(wrapper)} -liberty {library_text}",
         "opt_clean",
         f"tee -q -o stat.rpt stat -liberty {library_text}",
