@@ -421,4 +421,5 @@ Review of the landed core
        45-minute target, with mux2_1 at three supplies about 35 CPU-minutes.
      - mux2_1 joins CI at 1.80 V only, under its own configuration; CI time is measured on a clean clone on
        2 cores after each work item.
-     - The CI log's stage times on 2 cores (release report).
+     - The CI log's stage times on 2 cores: 12 min 56 s with mux2_1 at 1.80 V (release report), and 28 min
+       18 s with the chains, noise transients and four planted faults (first-release report).

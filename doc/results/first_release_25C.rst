@@ -120,3 +120,12 @@ chain is six sky130 clkbuf_8 stages with 20 fF a stage at 0.04 V, at the same cl
 
 The kits, cells and loads differ, and the paper does not say which RMS figure it reports, so these
 numbers stand beside each other for comparison only and are no gate.
+
+CI
+--
+
+``.ci/run`` on a clean clone of commit 6bc2501, with an empty HOME and restricted to two cores by
+``taskset -c 0,1``, ended green in 28 min 18 s on 2026-12-20, under the 45-minute target. Besides the
+characterisation, tests and sign-off of the release report's CI run, it built, timed and checked the
+default chain of both kits, ran their noise transients at 0.04 V, and ran the four planted faults in the
+sign-off copies (325 s for the two of the hd set, 297 s for the two of the hdll set).
