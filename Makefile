@@ -42,10 +42,10 @@ $(error SET must be ci or release)
 endif
 
 # CLOCK CHAINS
-# Six stages, 20 fF of wire a stage, 60 ps clock edges. Six mux2_1 stages swallow a phase of an
-# 800 MHz clock, so their chains run at 400 MHz (hd) and 333 MHz (hdll), where every phase is at
-# least twice the stage's output transition.
-chain_clock = $(if $(filter mux2_1,$(2)),$(if $(filter hdll,$(1)),3ns,400MHz),800MHz)
+# Six stages, 20 fF of wire a stage, 60 ps clock edges. A phase must last the shape's three output
+# transitions at every stage. Six mux2_1 stages swallow a phase of an 800 MHz clock, so their chains
+# run at 3 ns (hd) and 4 ns (hdll); hdll nand2_2's 229 ps transitions need 1.6 ns.
+chain_clock = $(if $(filter mux2_1,$(2)),$(if $(filter hdll,$(1)),4ns,3ns),$(if $(filter hdll_nand2_2,$(1)_$(2)),1.6ns,800MHz))
 CHAINS := $(foreach k,$(KITS),$(foreach c,$(CHAIN_CELLS),build/chain/$(k)_$(c)))
 # noise transients two workers each, as many at a time as the cores allow
 SPICE_PARALLEL := $(shell n=$$(( $(JOBS) / 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
@@ -84,7 +84,9 @@ libs: scale
 	$(LOJIT) libs --lib $(KIT_LIST) $(addprefix --cell ,$(MERGED_CELLS)) --temp $(subst $(space),$(comma),$(TEMPS)) \
 	    --vdd-noise $(AMPLITUDES) $(MERGE_ARG)
 
+# the driver shape first, because every refinement transient is driven with it
 refine: build/cells.json
+	$(LOJIT) driver --lib $(KIT_LIST) --out grids --jobs $(JOBS)
 	$(LOJIT) refine --lib $(KIT_LIST) $(addprefix --cell ,$(CELLS)) --vdd-noise $(AMPLITUDES) --grids grids \
 	    --jobs $(JOBS)
 

@@ -30,11 +30,20 @@ folder under ``build/chain/`` with these files.
      - every pin of a net in ``*CONN``, the wire capacitance on one inner node, a 1 mΩ ``*RES`` from it to
        each pin, and a zero-capacitance net for ``clk_in``
    * - ``chain.sp``
-     - the models and the very netlist that ``lojit scale`` characterised, an ideal PULSE clock with rise
-       and fall time tr, one ``VPWR_i`` source a stage (VPB on the same net) set by ``.param vdd_i``, the
+     - the models and the very netlist that ``lojit scale`` characterised, a clock of the kit's driver
+       shape (see below), one ``VPWR_i`` source a stage (VPB on the same net) set by ``.param vdd_i``, the
        wire capacitance on each stage output, side inputs tied to the stage's own rails
    * - ``chain.json``
-     - kit, cell, pin, stages, wire, clock, rise time, flavour, the tied state of the arc and the files
+     - kit, cell, pin, stages, wire, clock, rise time, flavour, the tied state of the arc, the clock
+       source's record (shape, 50% times, swing line), the pulse rule's count of transitions and the files
+
+The clock source is a B-source that repeats the kit's driver shape every period at 50% duty, stretched
+to a 20-80% time of 0.6 × tr, the same edge that every table was measured with. Its swing is
+``v(clk_swing)``, a copy of VPWR_1 made by an E source, so the source swings from 0 to the first stage's
+supply at every instant, as the output of a driver in that stage's domain would. A library at VDD − a
+assumes an input that swings to VDD − a, so this is the source that OpenSTA times. The shape runs from
+0.5% to 99.5% of the swing over about 3.6 of its 20-80% times, so ``lojit chain`` refuses with status 2 a
+``--tr`` whose two edges in one period would overlap (shape span × 0.6 × tr above half the period).
 
 A cell with side inputs passes the clock through ``--pin`` (default its first input). The other
 inputs are tied to the state in which the written arc was measured: the group's ``when``, or for a group
@@ -44,10 +53,12 @@ and S to 0. An inverting cell gives an inverting path, and the edges are followe
 
 A path narrows or widens the clock pulse by the difference of its rising and falling stage delays.
 ``lojit chain`` times both edges in OpenSTA at the nominal supply, computes the high and low phase at
-every stage output, and refuses with status 2 a chain in which a phase falls below twice that stage's
-output transition as the library gives it (OpenSTA's slew, which in hdll is the 20-80% time divided
-by 0.75). Six mux2_1 stages at 800 MHz are refused in both kits, so their chains run at 400 MHz (hd)
-and 333 MHz (hdll).
+every stage output, and refuses with status 2 a chain in which a phase falls below three times that
+stage's output transition as the library gives it (OpenSTA's slew, which in hdll is the 20-80% time
+divided by 0.75). The count of three is the shape's 1% to 99% time rounded to whole 20-80% times, taken
+from ``grids/KIT_driver.json``; at two, an hd clkinv_4 pulse peaked at 94% of the swing and its closing
+edge read 12.7% short. Six mux2_1 stages at 800 MHz are refused in both kits, so their chains run at
+3 ns (hd) and 4 ns (hdll).
 
 STA
 ---
@@ -68,16 +79,17 @@ The run fails on any driver that ``report_parasitic_annotation`` finds unannotat
 on any OpenSTA warning or error, and on any output line that its reader does not recognise. It also
 writes ``chain_vmin.sdf`` and ``chain_vmax.sdf`` with ``write_sdf -digits 6`` and reads each back into a
 fresh OpenSTA with the same netlist; the annotated path delay must equal the Liberty and SPEF figure
-within 0.1 ps. Our Liberty holds no ``sdf_cond`` yet, so the SDF is written and read with a copy of the
-library that adds one to each conditional group (design review row B-5).
+within 0.1 ps. ``read_sdf`` tells the timing groups of one pin pair apart only by their ``sdf_cond``, so
+our Liberty writes one beside each ``when`` and, for hd mux2_1's two S groups that differ only by sense,
+the one side state that each sense allows (design review row B-5).
 
 Own checks
 ----------
 
-``lojit pathcheck`` runs ``chain.sp`` in ngspice with every ``VPWR_i`` and the clock swing at VDD − a,
-and again at VDD + a, at a maximum step of 1 ps. The first rising and the first falling edge of the
-clock start from the DC state. Each output crossing is paired with its input edge by the nominal STA
-delay, and delays are measured at 50% of the supply.
+``lojit pathcheck`` runs ``chain.sp`` in ngspice with every ``VPWR_i`` at VDD − a, and again at
+VDD + a, at a maximum step of 1 ps; the clock swings with VPWR_1. The first rising and the first falling
+edge of the clock start from the DC state. Each output crossing is paired with its input edge by the
+nominal STA delay, and input and output edges are taken at half of their own stage's supply.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +104,15 @@ delay, and delays are measured at 50% of the supply.
      - 10% of the transient figure or 2 ps, whichever is larger
      - delay(VDD − a) − delay(VDD + a) per edge, OpenSTA against the two transients
 
-Both are accuracy gates. ``make check`` runs them on the default chain of both kits at a = 0.04 V, and
+Both are accuracy gates. Beside them, with no gate, ``lojit pathcheck`` prints per edge the DC jitter of
+the same chain with the source's swing held at the nominal VDD (a clean source) and its excess over the
+budget. A clean source drives the first stage harder at VDD − a and helps only the rising input, so a
+design with a clean clock source can sit about 1 ps above the budget (design review row 27). The SDC
+keeps the STA figure, because a budget must come from STA alone. The test
+``tests/test_pathcheck.py::test_clean_source_jitter_against_a_deck_of_our_own`` compares this figure
+once with an ``ngspice -b`` deck of our own that drives an explicit PWL of the shape.
+
+``make check`` runs the gates on the default chain of both kits at a = 0.04 V, and
 ``make release`` on the chain of every twin in both kits at every amplitude. ``lojit formats`` maps a
 small design of ours (``tests/cases/formats_design.v``) with Yosys and ABC onto every merged library;
 ``stat -liberty`` must count only cells of that library, and OpenSTA must read the library and the

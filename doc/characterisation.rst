@@ -5,7 +5,8 @@ The characterisation follows the method of "Power Supply Noise Induced Jitter Es
 Clock Tree for Full Chip Timing Analysis" (section "Jitter Calculation and Jitter Model Generation"):
 each cell is timed at DC supplies around nominal, and the delay difference between the lowest and the
 highest supply later gives the peak-to-peak jitter of a path. This note covers how a cell's Liberty is
-made. The clock path, STA and the transient checks are not built yet.
+made. The clock path, STA and the transient checks are described in the notes on the chain and on
+transient jitter.
 
 Cells and netlists
 ------------------
@@ -21,16 +22,75 @@ capacitance and no resistance (``tcl/extract.tcl``). The hdll GDS labels some ou
 every label is made a port before extraction. The subcircuit line is then put back in the kit's port
 order (``A VGND VNB VPB VPWR X``), and a port missing on either side is an error.
 
+Driver waveform
+---------------
+
+Every input that we measure is driven by a real edge, not by a straight ramp. A ramp has another shape
+than a cell's output edge of the same 20-80% time: the real edge has longer tails, above all near the
+end rail, so tables measured with ramps read every stage after the first too fast. On the release
+chains of 2026-12-20 this made OpenSTA's DC jitter 11.6 to 17.5% low on the chains of inverting cells
+(design review row B-6).
+
+``lojit driver`` (the first step of ``make refine``) measures the shape once per kit. The deck template
+``lojit/decks/driver.sp`` holds a chain of six of the kit's clkinv_4 with 20 fF on every stage output,
+at 1.80 V and 25 C, driven by a straight 60 ps ramp, the only ramp left in lojit. The shape is the input
+edge of stage 3, so two real stages stand between it and the ramp. Each edge is normalised to a share of
+the swing against time in units of its own 20-80% time, with time zero at 50%. The rising edge and the
+mirrored falling edge are sampled at the same 21 levels and their times averaged, so the shape is
+monotonic. The tails are kept until they come within 0.5% of the rails, where the shape meets the rail.
+
+The result is committed in ``grids/hd_driver.json`` and ``grids/hdll_driver.json`` with the deck's hash,
+and in ``signoff/hd_driver.toml`` and ``signoff/hdll_driver.toml``, which the sign-off configurations
+include as ``[models] waveform``. The figures below come from the ``make refine`` run of 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - 10-90% / 20-80%
+     - 1% and 99% (20-80% times from 50%)
+     - 0.5% and 99.5%
+     - largest rise-fall difference
+     - measured 20-80% time, rise / fall
+   * - hd
+     - 1.487
+     - -0.877, +2.271
+     - -0.894, +2.700
+     - 0.28
+     - 67.2 / 65.3 ps
+   * - hdll
+     - 1.490
+     - -0.873, +2.363
+     - -0.889, +2.801
+     - 0.43
+     - 73.7 / 68.0 ps
+
+A straight ramp gives 1.33 for the ratio and ±0.83 for the 1% and 99% points. The two edges agree
+within 0.02 of their 20-80% time from 10% to 80% of the swing and part in the last tail: in hd the rising
+edge reaches 98% 0.28 later than the mirrored falling edge, and the falling edge reaches 99.5% 0.21
+later than the rising one.
+
+The shape is stretched so that its 20-80% time is the index slew × ``slew_derate_from_library`` and
+swings from 0 to the corner's VDD. Input and output slews therefore use the same convention, and a
+stage's output slew is the next stage's index slew with the edge shape that the table was measured
+with.
+
 Decks and points
 ----------------
 
 One ngspice session is opened per cell and temperature through ``libngspice.so``, so the sky130
 models load once (12.1 s in the first engine run of 2026-12-19). The deck template is
-``lojit/decks/arc.sp``. Every input pin has its own PWL source, VPB sits on the VPWR net and VNB on VGND,
-and each output has its own load capacitor. A point is a set of ``alter`` commands on the supply, the
-sources and the load, followed by two transients, one for each input edge. Each transient starts from
-the DC operating point with the input at its starting level and the side inputs in their state, so no
-edge carries state from an earlier one.
+``lojit/decks/arc.sp``. The shape goes into the deck once, as a B-source ``pwl`` of
+(time − t50) / scale for every input pin, padded flat at both ends because a B-source ``pwl`` extrapolates
+past its last point. A zero-volt source in series carries the pin current. VPB sits on the VPWR net and
+VNB on VGND, and each output has its own load capacitor. A point is a set of ``alter`` commands on DC
+sources only (supply, t50, scale, and each input's start and end level) and on the loads, followed by two
+transients, one for each input edge. libngspice copies a command into a 1,024-byte buffer and cuts a
+longer one without a message (an ``alter`` of a 53-point PWL left hd clkinv_4's input at 1.715 V
+instead of 1.76 V), so the engine refuses any command of 1,024 bytes or more, and every point checks
+that its input starts and ends at the levels asked for. Each transient starts from the DC operating
+point with the input at its starting level and the side inputs in their state, so no edge carries
+state from an earlier one.
 
 .. list-table::
    :header-rows: 1
@@ -38,15 +98,15 @@ edge carries state from an earlier one.
 
    * - quantity
      - definition
-   * - input ramp
-     - straight, 0 to the corner's VDD or back, from 50 ps; 20-80% time = index slew ×
-       ``slew_derate_from_library``
+   * - input edge
+     - the kit's driver shape, 0 to the corner's VDD or back, starting at 50 ps; 20-80% time = index
+       slew × ``slew_derate_from_library``
    * - delay
      - input 50% to output 50% of the corner's VDD
    * - slew
      - output 20% to 80%, divided by the derate
    * - pin capacitance
-     - charge drawn from the input source from the start to the end of the input ramp, divided by VDD,
+     - charge drawn from the input source over the whole input edge, tails included, divided by VDD,
        at the smallest load and the index slew nearest 50 ps
    * - side inputs
      - every state that lets the related pin switch the output in the group's sense (and that ``when``
@@ -54,17 +114,18 @@ edge carries state from an earlier one.
 
 Crossings come from bisection on a monotone cubic through the two samples that bracket the threshold.
 The output must sit within 1% of VDD of its starting rail in the DC state, or the point fails at once.
-The transient runs for a settle window of ramp + 0.4 ns + 35 ns/pF × load after the ramp has started
-and ended, and the output must then sit within 1% of VDD of its final rail. A missing crossing or an
-output short of its rail doubles the window, at most three times, and then the point fails.
+The transient runs for a settle window of t(20-80) + 0.4 ns + 35 ns/pF × load after the last point of
+the input edge, and the output must then sit within 1% of VDD of its final rail. A missing crossing or
+an output short of its rail doubles the window, at most three times, and then the point fails.
 
 mux2_1 sets the window constants. Its inner stages and weak output took a quarter of its transients
-into doubled windows under the earlier rule of ramp + 0.2 ns + 25 ns/pF × load.
+into doubled windows under an earlier rule of ramp + 0.2 ns + 25 ns/pF × load.
 ``tools/settle_window.py 1.70`` samples every group of the six cells in both kits at its first, middle
-and last index slew and load, every side state and both edges, at 1.70 V: all 432 transients settle
-inside the present first window, the closest at 0.99 of it (hdll mux2_1 S to X, 10 ps, 0.5 fF).
+and last index slew and load, every side state and both edges, at 1.70 V. Run on 2026-12-20 with the
+driver shape and the grids of commit e2ff041, all 432 transients settle inside the present first window,
+the closest at 0.97 of it (hdll mux2_1 S to X, 10 ps, 0.5 fF).
 
-The maximum timestep is ramp/40 or window/4000, whichever is larger, between 0.25 and 4 ps. On the four
+The maximum timestep is t(20-80)/24 or window/4000, whichever is larger, between 0.25 and 4 ps. On the four
 corner points of every table, each supply and each side state, the point is run again at half that
 step; it is accepted when delay and slew of both edges move by less than 0.1 ps or 0.1%, whichever is
 larger. Otherwise the step is halved again, at most three more times, and then the point fails. The
@@ -81,18 +142,20 @@ reason.
 Pin capacitance
 ---------------
 
-Charge that flows after the input ramp has ended is not counted, so rise and fall differ by the Miller
-charge that the cell draws during each edge. At slow slews almost all of the charge falls inside the
-ramp and rise equals fall; at 10 ps the ramp holds 75 to 87% of it. The written value is taken at the
-index slew nearest 50 ps (0.0531 ns on every committed grid), because the stages of the clock paths we
-time are driven by clock cells with a few to a few tens of femtofarads of load, whose output slews are
-of that order. Signoff
-compares pin capacitance with the charge of the whole swing within a factor of 1.35; at 0.0531 ns the
-whole-swing charge is at most 1.26 times the written value (hdll clkbuf_2 pin A, falling).
+The charge is taken over the whole input edge, tails included, and charge that flows after the edge
+has ended is not counted, so rise and fall differ by the Miller charge that the cell draws during each
+edge. At slow slews almost all of the charge falls inside the edge and rise equals fall; at 10 ps the
+edge holds 80 to 98% of it. The written value is taken at the index slew nearest 50 ps (0.0531 ns on
+every committed grid), because the stages of the clock paths we time are driven by clock cells with a
+few to a few tens of femtofarads of load, whose output slews are of that order. Signoff compares pin
+capacitance with the charge of the whole swing within a factor of 1.35; at 0.0531 ns the whole-swing
+charge is at most 1.20 times the written value (hdll mux2_1 pin A1, falling), and at any index slew
+1.25 times.
 
 The figures of this section come from ``tools/pincap_window.py --vdd 1.80``, run on 2026-12-20 with
-the code and grids of commit e2ff041 at the smallest load of each input's first group. The table gives
-the written capacitance at 0.0531 ns and its ratio to the kit's own pin capacitance.
+the driver shape and the grids of ``make refine`` of that day, at the smallest load of each input's
+first group. The table gives the written capacitance at 0.0531 ns and its ratio to the kit's own pin
+capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -107,161 +170,144 @@ the written capacitance at 0.0531 ns and its ratio to the kit's own pin capacita
    * - hd
      - clkbuf_2
      - A
-     - 2.076
-     - 1.916
-     - 0.90
-     - 0.93
+     - 2.335
+     - 2.271
+     - 1.02
+     - 1.10
    * - hd
      - clkbuf_8
      - A
-     - 3.749
-     - 3.518
-     - 0.90
-     - 0.96
+     - 4.168
+     - 3.825
+     - 1.00
+     - 1.04
    * - hd
      - clkinv_4
      - A
-     - 10.971
-     - 10.364
+     - 11.052
+     - 11.045
      - 1.01
-     - 1.09
+     - 1.16
    * - hd
      - buf_4
      - A
-     - 2.243
-     - 2.088
-     - 0.89
-     - 0.92
+     - 2.562
+     - 2.291
+     - 1.02
+     - 1.01
    * - hd
      - nand2_2
      - A
-     - 4.570
-     - 4.280
-     - 1.03
-     - 0.99
+     - 4.813
+     - 4.811
+     - 1.09
+     - 1.12
    * - hd
      - nand2_2
      - B
-     - 4.509
-     - 4.073
-     - 1.02
-     - 0.97
+     - 4.687
+     - 4.590
+     - 1.06
+     - 1.09
    * - hd
      - mux2_1
      - A0
-     - 1.544
-     - 1.496
-     - 0.99
-     - 0.99
+     - 1.763
+     - 1.550
+     - 1.13
+     - 1.03
    * - hd
      - mux2_1
      - A1
-     - 1.822
-     - 1.743
-     - 0.97
-     - 0.97
+     - 2.137
+     - 1.838
+     - 1.13
+     - 1.02
    * - hd
      - mux2_1
      - S
-     - 3.675
-     - 3.300
-     - 1.08
-     - 1.00
+     - 4.071
+     - 3.706
+     - 1.20
+     - 1.13
    * - hdll
      - clkbuf_2
      - A
-     - 2.195
-     - 2.013
-     - 0.94
-     - 0.99
+     - 2.492
+     - 2.285
+     - 1.06
+     - 1.13
    * - hdll
      - clkbuf_8
      - A
-     - 4.050
-     - 3.765
-     - 0.95
-     - 1.05
+     - 4.440
+     - 4.016
+     - 1.04
+     - 1.12
    * - hdll
      - clkinv_4
      - A
-     - 11.797
-     - 10.628
-     - 1.04
-     - 1.11
+     - 12.235
+     - 12.228
+     - 1.08
+     - 1.28
    * - hdll
      - buf_4
      - A
-     - 2.368
-     - 2.202
-     - 0.92
-     - 0.99
+     - 2.689
+     - 2.367
+     - 1.05
+     - 1.06
    * - hdll
      - nand2_2
      - A
-     - 4.672
-     - 4.379
-     - 1.05
-     - 1.03
+     - 5.183
+     - 5.173
+     - 1.16
+     - 1.21
    * - hdll
      - nand2_2
      - B
-     - 4.782
-     - 4.276
-     - 1.07
-     - 1.01
+     - 5.071
+     - 4.940
+     - 1.13
+     - 1.17
    * - hdll
      - mux2_1
      - A0
-     - 1.582
-     - 1.530
-     - 1.03
-     - 1.04
+     - 1.773
+     - 1.557
+     - 1.16
+     - 1.06
    * - hdll
      - mux2_1
      - A1
-     - 1.853
-     - 1.774
-     - 1.01
-     - 1.01
+     - 2.157
+     - 1.834
+     - 1.17
+     - 1.05
    * - hdll
      - mux2_1
      - S
-     - 3.754
-     - 3.422
-     - 1.09
-     - 1.04
-
-Our own check, ``lojit pincap`` (``make pincap`` in CI), runs a second deck of its own
-(``lojit/decks/pincap.sp``) with ngspice in batch mode and ``.meas tran ... integ`` of the source
-current over the same window, and compares the written rise and fall capacitance with it within 0.5%.
-It runs at hd and hdll buf_4 pin A at 1.76 and 1.84 V, where rise and fall differ by about 7%, more than
-four times the bound, so that a swap fails; it refuses a point where they differ by less than 2%.
-Signoff's factor of 1.35 would pass both a swap and a factor of 2 at half the written value, so this
-bound is ours.
-
-Cache
------
-
-``build/cache`` holds what ngspice returned for each transient (time, input, output and input current),
-compressed, one file per transient. The key is the SHA-256 of the deck as sent, with every included file
-replaced by the hash of its content (nested includes too), the alter commands, the analysis line, the
-temperature, the step and the ngspice version. Figures are never cached; every delay, slew and charge
-is measured again from the vectors.
+     - 4.237
+     - 3.763
+     - 1.23
+     - 1.14
 
 Grids
 -----
 
-The kit's 7 × 7 grids leave up to 10.83% between points (hd nand2_2 A to Y, in the ``make refine``
-run named in the release report), past signoff's 5% bound. ``make refine`` simulates the centre of
+The kit's 7 × 7 grids leave up to 9.41% between points (hd nand2_2 A to Y, in the ``make refine`` run
+of 2026-12-20 with the driver shape), past signoff's 5% bound. ``make refine`` simulates the centre of
 every grid cell at 1.80 and 1.70 V and compares it with bilinear interpolation of the four neighbours.
 Where a figure misses by more than 2.5% or 1 ps, whichever is larger, the midpoints of that cell's two
 intervals join the axes, each midpoint once with its largest error, largest error first, up to 10 points
 an axis; this repeats at most twice. The result is committed in ``grids/KIT.json`` with the worst
 midpoint error before and after, keyed by related pin, output, sense and ``when``, and every supply and
 temperature of a cell uses the same grid. A cell that has refined grids but lacks one of its groups
-fails. Six groups stay above 2.5% after refinement, and each has reached the 10-point limit on both
-axes: hd nand2_2 A to Y (4.60%) and B to Y (4.20%), hd clkinv_4 (3.81%), hdll clkinv_4 (3.94%), and hdll
-nand2_2 A to Y (3.98%) and B to Y (3.50%). All stay inside signoff's 5%.
+fails. In that run six groups stay above 2.5% after refinement, and each has reached the 10-point
+limit on both axes: hd nand2_2 A to Y (4.36%) and B to Y (4.01%), hd clkinv_4 (2.82%), hdll clkinv_4
+(4.08%), and hdll nand2_2 A to Y (3.74%) and B to Y (3.26%). All stay inside signoff's 5%.
 
 Corners and libraries
 ---------------------
@@ -270,9 +316,13 @@ Corners and libraries
 names its files (``tt_025C_1v76``). ``lojit scale`` writes ``build/lib/KIT/CORNER/CELL.lib`` for every
 supply of a cell and temperature, and ``lojit libs`` merges the named cells of each chosen corner under
 one header into ``build/lib/KIT/lojit_KIT__CORNER.lib``; any other file in the folder is left out. The
-header takes units, thresholds and derate from the kit's tt_025C_1v80 header. hd's
-``normalized_driver_waveform`` is worked out again for our ramp on the kit's index, and hdll's
-``driver_model : "snps_predriver"`` is not written, because our input is a straight ramp.
+header takes units, thresholds and derate from the kit's tt_025C_1v80 header. Neither kit's driver
+model is written (hd names a ramp and hdll Synopsys' predriver). Instead every library writes our own
+shape as ``normalized_driver_waveform`` named ``lojit_driver``, at the index slews of the kit's
+clkinv_4: each row holds the time of each level of the swing from the start of the edge, the shape's
+times × index slew × derate. Every cell names it in ``driver_waveform_rise`` and
+``driver_waveform_fall``, and every timing group with a ``when``, or one that shares its pin pair
+without one, carries an ``sdf_cond``.
 
 ``max_capacitance`` is derived per corner from our own tables: the largest load at which the output
 slew at the largest index slew stays within the 1.5 ns ``default_max_transition``, by linear

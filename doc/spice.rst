@@ -3,8 +3,8 @@ Transient jitter
 
 The DC figure of ``lojit sta`` is an approximation. ``lojit spice`` measures the jitter itself: a
 transient of the chain with a single-tone sinusoid VDD + A·sin(2πft + φ) on every stage's VPWR (and so
-its VPB), the clock source left clean, and the jitter read at the sink. A is the amplitude, half of
-the peak-to-peak swing.
+its VPB), the clock source swinging with VPWR_1 as in the DC checks, and the jitter read at the sink. A
+is the amplitude, half of the peak-to-peak swing.
 
 ::
 
@@ -29,7 +29,9 @@ Measurement
 -----------
 
 Sink edges are the crossings of 50% of the last stage's supply at that instant, the threshold Liberty
-uses. Each is paired with the input edge k = round((t_sink − t_0 − L_nom)/T), with t_0 and L_nom taken for
+uses, and input edges the crossings of half of VPWR_1 at that instant. A fixed 0.90 V input threshold
+would sit at 51.1% of the swing at 1.76 V and move each input time by about 0.65 ps with the noise
+(design review row 26). Each is paired with the input edge k = round((t_sink − t_0 − L_nom)/T), with t_0 and L_nom taken for
 each input edge apart, so a path longer than one period pairs right. The figures, for rising and
 falling input edges apart and from the edges after the warm-up, are these.
 

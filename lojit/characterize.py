@@ -10,7 +10,7 @@ import time as clock
 from importlib import resources
 from pathlib import Path
 
-from . import measure
+from . import driver, measure
 from .cache import VectorCache, deck_for_key, point_key
 from .measure import MeasureError
 from .ngspice import NgSpice, SpiceError
@@ -21,9 +21,11 @@ MAX_DOUBLINGS = 3         # of the settle window, for a missing crossing
 MAX_HALVINGS = 3          # of the timestep, after the first half-step rerun
 STEP_RETRIES = 3          # after "timestep too small"
 SETTLE_TOLERANCE = 0.01   # of VDD, output at its rail at the start and the end
+SWING_TOLERANCE = 1e-4    # of VDD, input at its levels at the start and the end
 IDLE_LOAD = 1e-15         # on outputs other than the one measured
 PROGRESS_EVERY = 200      # points between progress lines
 CAP_SLEW_NS = 0.05        # near the stage slews of the clock paths we time
+DRIVER_NAME = "lojit_driver"
 
 
 class PointError(RuntimeError):
@@ -107,23 +109,38 @@ def net_of(pin):
     return SUPPLY_NETS.get(pin, "n_" + pin.lower())
 
 
-def pwl_points(vdd, ramp, window, rising):
-    """One input edge from its DC level; the same count of points every time so that alter works."""
-    ramp = round(ramp, 15)
-    stop = round(START + ramp + window, 12)
-    before, after = (0.0, vdd) if rising else (vdd, 0.0)
-    points = [0.0, before, START, before, START + ramp, after, 1.0, after]
-    return points, stop
+def source_lines(inputs, shape):
+    """Every input driven by the kit's shape on a normalised time axis. A point alters only DC sources:
+    VT50 (the 50% time in ns), VSCALE (the 20-80% time in ns) and each input's VLO and VHI levels."""
+    pwl = driver.pwl_arguments(shape)
+    lines = ["VT50 t50 0 dc 1", "VSCALE tscale 0 dc 1"]
+    for pin in inputs:
+        low, high, drive = f"lo_{pin.lower()}", f"hi_{pin.lower()}", f"drv_{pin.lower()}"
+        lines += [f"VLO_{pin} {low} 0 dc 0",
+                  f"VHI_{pin} {high} 0 dc 0",
+                  f"BIN_{pin} {drive} vgnd v = v({low}) + (v({high}) - v({low})) * "
+                  f"pwl((time * 1e9 - v(t50)) / v(tscale), {pwl})",
+                  # the series source carries the pin current
+                  f"VIN_{pin} {net_of(pin)} {drive} dc 0"]
+    return "\n".join(lines)
+
+
+def edge_timing(shape, t2080, window):
+    """50% time of an input edge whose shape starts at START, and the stop time after the window."""
+    t50 = START - shape["first"] * t2080
+    stop = START + shape["span"] * t2080 + window
+    return round(t50, 15), round(stop, 12)
 
 
 class CellDeck:
-    """One ngspice session for one cell; every input has its own PWL source and each point is
-    a set of alters on the sources, the loads and the temperature."""
+    """One ngspice session for one cell; every input has its own shaped source and each point is
+    a set of alters on DC sources, the loads and the temperature."""
 
-    def __init__(self, cell, cell_info, netlist, models, section, header, temperature, cache, vdd_nominal):
+    def __init__(self, cell, cell_info, netlist, models, section, header, temperature, cache, vdd_nominal, shape):
         self.cell = cell
         self.info = cell_info
         self.header = header
+        self.shape = shape
         self.temperature = float(temperature)
         self.cache = cache
         self.inputs = list(cell_info["inputs"])
@@ -140,13 +157,10 @@ class CellDeck:
         if not os.path.isfile(netlist):
             raise FileNotFoundError(f"netlist {netlist} is missing")
         ports = " ".join(net_of(port) for port in cell_info["ports"])
-        points, _ = pwl_points(vdd_nominal, 100e-12, 1e-9, True)
-        pwl = " ".join(f"{value:.6g}" for value in points)
-        sources = "\n".join(f"VIN_{pin} {net_of(pin)} vgnd pwl({pwl})" for pin in self.inputs)
         loads = "\n".join(f"CL_{pin} {net_of(pin)} vgnd 1f" for pin in self.outputs)
         self.deck = deck_template().format(
-            cell=cell, models=models, section=section, netlist=netlist, vdd=vdd_nominal, sources=sources,
-            port_nets=ports, loads=loads, temp=self.temperature)
+            cell=cell, models=models, section=section, netlist=netlist, vdd=vdd_nominal,
+            sources=source_lines(self.inputs, shape), port_nets=ports, loads=loads, temp=self.temperature)
         self.deck_key = deck_for_key(self.deck)
         self.spice = NgSpice()
         self.loaded = False
@@ -158,24 +172,24 @@ class CellDeck:
             self.loaded = True
         return self.spice
 
-    def simulate(self, related_pin, vdd, ramp, window, load, pin, state, max_step, rising):
+    def simulate(self, related_pin, vdd, t2080, window, load, pin, state, max_step, rising):
         """Vectors of one transient from the DC state: time, input, output and the input source current."""
-        points, stop = pwl_points(vdd, ramp, window, rising)
-        commands = [f"alter VVPWR dc = {vdd!r}"]
+        t50, stop = edge_timing(self.shape, t2080, window)
+        commands = [f"alter VVPWR dc = {vdd!r}", f"alter VT50 dc = {t50 * 1e9!r}",
+                    f"alter VSCALE dc = {round(t2080 * 1e9, 12)!r}"]
         for source in self.inputs:
             if source == related_pin:
-                values = points
+                low, high = (0.0, vdd) if rising else (vdd, 0.0)
             else:
-                level = vdd if state[source] else 0.0
-                values = [value if k % 2 == 0 else level for k, value in enumerate(points)]
-            commands.append(f"alter @VIN_{source}[pwl] = [ " + " ".join(f"{value!r}" for value in values) + " ]")
+                low = high = vdd if state[source] else 0.0
+            commands += [f"alter VLO_{source} dc = {low!r}", f"alter VHI_{source} dc = {high!r}"]
         for output in self.outputs:
             commands.append(f"alter CL_{output} = {load * 1e-12 if output == pin else IDLE_LOAD!r}")
         commands.append(f"option temp = {self.temperature!r}")
         for attempt in range(STEP_RETRIES + 1):
-            # ngspice 45 can end in "timestep too small" where a PWL corner or the stop time
-            # falls a rounding error away from a time point. Such a run is repeated with a
-            # 3% smaller step, and the stop time sits half a step past a whole multiple.
+            # ngspice 45 can end in "timestep too small" where the stop time falls a rounding error
+            # away from a time point. Such a run is repeated with a 3% smaller step, and the stop
+            # time sits half a step past a whole multiple.
             step = max_step * 0.97 ** attempt
             run_stop = (math.ceil(stop / step) + 0.5) * step
             analysis = f"tran {step!r} {run_stop!r} 0 {step!r}"
@@ -212,31 +226,39 @@ class CellDeck:
 
 # ONE POINT
 
-def base_step(ramp, window):
-    return min(max(ramp / 40.0, window / 4000.0, 0.25e-12), 4e-12)
+def base_step(t2080, window):
+    return min(max(t2080 / 24.0, window / 4000.0, 0.25e-12), 4e-12)
 
 
-def first_window(ramp, load):
-    # mux2_1 at 1.70 V sets the constants: its inner stages and weak output need 0.4 ns and 35 ns/pF
-    return ramp + 0.4e-9 + 35e-9 * load
+def first_window(t2080, load):
+    """Settle window after the shape's last point. mux2_1 at 1.70 V sets the constants: its inner
+    stages and weak output need 0.4 ns and 35 ns/pF."""
+    return t2080 + 0.4e-9 + 35e-9 * load
 
 
 def measure_edge(deck, related_pin, vdd, slew, load, pin, function, state, factor, input_rising):
     """One input edge from the DC state; the window doubles while a crossing is missing or the
     output has not reached its rail."""
     header = deck.header
-    ramp = measure.ramp_time(slew * 1e-9, header, input_rising)
-    window = first_window(ramp, load)
+    t2080 = driver.edge_2080(slew * 1e-9, header)
+    edge = deck.shape["span"] * t2080
+    window = first_window(t2080, load)
     output_rising = output_rises_with_input(function, related_pin, state) == input_rising
     rail_before = 0.0 if output_rising else vdd
     problem = None
     for attempt in range(MAX_DOUBLINGS + 1):
-        step = base_step(ramp, window) * factor
-        vectors, stop = deck.simulate(related_pin, vdd, ramp, window, load, pin, state, step, input_rising)
+        step = base_step(t2080, window) * factor
+        vectors, stop = deck.simulate(related_pin, vdd, t2080, window, load, pin, state, step, input_rising)
         if attempt:
             deck.reruns += 1
             deck.doublings += 1
         time, v_in, v_out = vectors["time"], vectors["input"], vectors["output"]
+        start_level, end_level = (0.0, vdd) if input_rising else (vdd, 0.0)
+        for level, at in ((start_level, time[0]), (end_level, stop)):
+            # a source left at another level by a lost alter must never be measured
+            if not measure.settled(time, v_in, level, SWING_TOLERANCE * vdd, at):
+                raise PointError(f"{deck.cell} {related_pin} at {vdd} V: the input is not at {level} V at "
+                                 f"{at * 1e9:.4g} ns, so its source did not take the point's levels")
         if not measure.settled(time, v_out, rail_before, SETTLE_TOLERANCE * vdd, time[0]):
             # a wrong DC state does not mend with a longer window
             raise PointError(f"{deck.cell} {related_pin}->{pin} at {vdd} V: the output does not start at "
@@ -249,8 +271,8 @@ def measure_edge(deck, related_pin, vdd, slew, load, pin, function, state, facto
             problem = error
             window *= 2
             continue
-        # the source current is negative while it charges the pin
-        charge = measure.charge(time, vectors["current"], START, START + ramp)
+        # the source current is negative while it charges the pin; the window holds the whole shape
+        charge = measure.charge(time, vectors["current"], START, START + edge)
         figures["cap"] = (-charge if input_rising else charge) / vdd
         whole = measure.charge(time, vectors["current"], START, min(stop, time[-1]))
         figures["cap_run"] = (-whole if input_rising else whole) / vdd
@@ -323,7 +345,8 @@ def characterize_group(deck, arc, function, states, vdd, index_1, index_2, rows)
                 if caps is None and i == cap_row and j == 0:
                     caps = {"rise": point["cap_rise"], "fall": point["cap_fall"], "state": state_text(state),
                             "index_slew_ns": slew, "load_pf": load,
-                            "ramp_ns": measure.ramp_time(slew * 1e-9, deck.header) * 1e9}
+                            "edge_2080_ns": driver.edge_2080(slew, deck.header),
+                            "edge_ns": deck.shape["span"] * driver.edge_2080(slew, deck.header)}
                 for edge in ("rise", "fall"):
                     figures = point["edges"][edge]
                     delay_ns, slew_ns = figures["delay"] * 1e9, figures["slew"] * 1e9
@@ -395,15 +418,43 @@ def write_csv(path, rows):
     os.replace(temporary, path)
 
 
+def sdf_condition(arc, arcs, function, inputs):
+    """The sdf_cond of a timing group: its when, or where it shares its pin pair without one, the one
+    side state its sense allows. read_sdf tells the groups of one pin pair apart only by these."""
+    if arc.get("when"):
+        return arc["when"]
+    shared = sum(other["related_pin"] == arc["related_pin"] and other["pin"] == arc["pin"] for other in arcs) > 1
+    if not shared:
+        return None
+    states = side_states(function, inputs, arc["related_pin"], None, arc["timing_sense"])
+    if len(states) != 1:
+        raise ValueError(f"{arc_key(arc)} shares its pin pair and has {len(states)} side states, so no sdf_cond "
+                         "can name it")
+    return "(" + "&".join(("" if level else "!") + name for name, level in sorted(states[0].items())) + ")"
+
+
+def driver_waveform(kit_info, shape, header):
+    """normalized_driver_waveform at the index slews of the kit's shape cell, the same for every library."""
+    slews = sorted({slew for info in kit_info["cells"].values() if info["base"] == shape["cell"].split("__")[-1]
+                    for arc in info["arcs"] for slew in arc["index_1"]})
+    if not slews:
+        raise ValueError(f"the cells file holds no {shape['cell']}, whose index slews the driver waveform takes")
+    waveform = driver.liberty_waveform(shape, slews, header["slew_derate_from_library"])
+    return dict(waveform, name=DRIVER_NAME)
+
+
 def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="build", flavour="extracted",
-               cache_dir=None, log=print, root="."):
+               cache_dir=None, log=print, root=".", shape=None):
     """Characterise one cell at one temperature for every supply; returns the libraries written."""
     from . import corners, kitlib, liberty
 
     started = clock.time()
     kit_info = cells_json["kits"][kit]
     cell_info = kit_info["cells"][cell]
+    if shape is None:
+        shape = driver.load_kit(Path(root) / "grids", kit)
     header = kitlib.read_header(os.path.expandvars(kit_info["liberty"]))
+    header["driver_waveform"] = driver_waveform(kit_info, shape, header)
     netlist = os.path.join(root, cell_info["netlists"][flavour])
     models = cells_json["models"]
     cache = VectorCache(cache_dir or os.path.join(out, "cache"))
@@ -411,7 +462,7 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
     per_supply = {vdd: {"pins": {}, "caps": {}} for vdd in supplies}
 
     deck = CellDeck(cell, cell_info, netlist, models["lib"], models["section"], header, temperature, cache,
-                    kit_info["vdd"])
+                    kit_info["vdd"], shape)
     deck.progress = lambda count: log(f"{kit} {cell} {temperature:g} C: {count} points done")
     for arc in cell_info["arcs"]:
         index_1, index_2 = arc_grid(arc, grids, kit, cell)
@@ -424,6 +475,7 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
             tables, caps, _ = characterize_group(deck, arc, function, states, vdd, index_1, index_2, rows)
             timing = {"related_pin": arc["related_pin"], "timing_sense": arc["timing_sense"],
                       "timing_type": arc["timing_type"], "when": arc.get("when"),
+                      "sdf_cond": sdf_condition(arc, cell_info["arcs"], function, cell_info["inputs"]),
                       "index_1": list(index_1), "index_2": list(index_2), **tables}
             pin_entry = per_supply[vdd]["pins"].setdefault(arc["pin"], {
                 "direction": "output", "function": function, "timing": []})
@@ -436,9 +488,10 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
         corner_name = corners.corner_name("tt", temperature, vdd)
         comments = ["Generated by lojit scale from our own ngspice runs; do not edit.",
                     f"Netlist flavour {flavour}; device models {os.path.basename(models['lib'])} section "
-                    f"{models['section']}; straight input ramps, 20-80% time = index slew x slew derate; "
+                    f"{models['section']}; input edges of the driver shape {DRIVER_NAME} measured on "
+                    f"{shape['cell']} (grids/{kit}_driver.json), 20-80% time = index slew x slew derate; "
                     "every input edge is its own transient from the DC state.",
-                    f"Pin capacitance: charge drawn over the input ramp / VDD, at index slew about "
+                    f"Pin capacitance: charge drawn over the whole input edge / VDD, at index slew about "
                     f"{CAP_SLEW_NS} ns and the smallest load. max_capacitance: largest load whose output slew "
                     f"at the largest index slew stays within default_max_transition."]
         note = corners.extrapolation_note(temperature)
@@ -457,9 +510,10 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
                          "fall_capacitance": caps["fall"] * 1e12}
             pin_rows.append({"pin": pin, "arc": caps["arc"], "state": caps["state"], "vdd": vdd,
                              "temp": float(temperature), "index_slew_ns": caps["index_slew_ns"],
-                             "load_pf": caps["load_pf"], "ramp_ns": f"{caps['ramp_ns']:.9g}",
+                             "load_pf": caps["load_pf"], "edge_2080_ns": f"{caps['edge_2080_ns']:.9g}",
+                             "edge_ns": f"{caps['edge_ns']:.9g}",
                              "window_start_ns": f"{START * 1e9:.9g}",
-                             "window_end_ns": f"{START * 1e9 + caps['ramp_ns']:.9g}",
+                             "window_end_ns": f"{START * 1e9 + caps['edge_ns']:.9g}",
                              "cap_rise_pf": f"{caps['rise'] * 1e12:.9g}", "cap_fall_pf": f"{caps['fall'] * 1e12:.9g}"})
         for name, entry in per_supply[vdd]["pins"].items():
             entry["max_capacitance"] = max_capacitance(entry["timing"], header["default_max_transition"])

@@ -51,6 +51,12 @@ def refine(argv):
     return refine_module.main(argv)
 
 
+def driver(argv):
+    """measure each kit's driver shape into grids/KIT_driver.json"""
+    from . import driver as driver_module
+    return driver_module.main(argv)
+
+
 def libs(argv):
     """merge each corner's single-cell libraries into one library"""
     from . import scale as scale_module
@@ -93,12 +99,12 @@ def spice(argv):
     return spice_module.main(argv)
 
 
-COMMANDS = {"cells": cells, "scale": scale, "refine": refine, "libs": libs, "chain": chain, "sta": sta,
+COMMANDS = {"cells": cells, "scale": scale, "driver": driver, "refine": refine, "libs": libs, "chain": chain, "sta": sta,
             "pathcheck": pathcheck, "spice": spice, "pincap": pincap, "formats": formats}
 
 
 def usage():
-    lines = ["usage: lojit {cells,scale,refine,libs,chain,sta,pathcheck,spice,pincap,formats} ...", ""]
+    lines = ["usage: lojit {cells,scale,driver,refine,libs,chain,sta,pathcheck,spice,pincap,formats} ...", ""]
     lines += [f"  {name:7s} {function.__doc__}" for name, function in COMMANDS.items()]
     lines += ["", "lojit COMMAND --help describes the options of a command."]
     return "\n".join(lines)

@@ -2,7 +2,6 @@
 
 import gzip
 import re
-import textwrap
 
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
@@ -98,16 +97,6 @@ def group_end(text, brace):
     raise KitLibError(f"unbalanced braces from offset {brace}")
 
 
-def _group_text(text, opening):
-    """Dedented text of the first group whose opening line matches the pattern, or None."""
-    match = re.search(opening, text, re.M)
-    if match is None:
-        return None
-    line_start = text.rfind("\n", 0, match.start()) + 1
-    brace = text.index("{", match.start())
-    return textwrap.dedent(text[line_start:group_end(text, brace)])
-
-
 def _plain(value):
     if isinstance(value, EscapedString):
         return str(value.value)
@@ -157,64 +146,9 @@ def read_header(path):
         raise KitLibError(f"{path}: capacitive_load_unit is {load_unit!r}")
     header["capacitive_load_unit"] = [float(load_unit[0]), str(load_unit[1])]
 
-    header["driver_model"] = str(required("driver_model"))
-    header["driver_text"] = _driver_text(text, path, header)
+    # the kit's driver model is not carried over: our input edge is our own measured shape
     header["define_lines"] = [line.strip() for line in DEFINE_LINE.findall(text)]
     return header
-
-
-def _ramp_waveform(waveform, header, path):
-    """The kit's normalized_driver_waveform group with its values worked out again for the
-    straight ramp that our decks drive, on the kit's own index."""
-    group = _parse("library (x) {\n" + waveform + "\n}\n", f"the driver waveform of {path}")
-    found = group.get_groups("normalized_driver_waveform")
-    if len(found) != 1:
-        raise KitLibError(f"{path}: cannot read the normalized_driver_waveform group")
-    found = found[0]
-    slews = [float(value) for value in found.get_array("index_1").flatten()]
-    levels = [float(value) for value in found.get_array("index_2").flatten()]
-    if levels[0] != 0.0 or levels[-1] != 1.0:
-        raise KitLibError(f"{path}: driver waveform levels run {levels[0]} to {levels[-1]}, not 0 to 1")
-    span = (header["slew_upper_threshold_pct_rise"] - header["slew_lower_threshold_pct_rise"]) / 100.0
-    derate = header["slew_derate_from_library"]
-    template = found.args[0] if found.args else ""
-    name = _plain(found["driver_waveform_name"]) if found["driver_waveform_name"] is not None else None
-    rows = [", ".join(f"{level * slew * derate / span:.10f}" for level in levels) for slew in slews]
-    lines = [f'normalized_driver_waveform ("{_plain(template)}") {{',
-             '    index_1("' + ", ".join(f"{slew:.10f}" for slew in slews) + '");',
-             '    index_2("' + ", ".join(f"{level:.10f}" for level in levels) + '");']
-    if name:
-        lines.append(f'    driver_waveform_name : "{name}";')
-    lines.append('    values("' + '", \\\n        "'.join(rows) + '");')
-    lines.append("}")
-    return "\n".join(lines) + "\n"
-
-
-def _driver_text(text, path, header):
-    pieces = []
-
-    # waveform group and its template
-    waveform = _group_text(text, r"^[ \t]*normalized_driver_waveform[ \t]*\(")
-    if waveform is not None:
-        template = re.match(r'normalized_driver_waveform[ \t]*\([ \t]*"?([^"\s)]*)"?', waveform).group(1)
-        if template:
-            template_group = _group_text(
-                text, rf'^[ \t]*lu_table_template[ \t]*\([ \t]*"?{re.escape(template)}"?[ \t]*\)')
-            if template_group is None:
-                raise KitLibError(f"{path}: normalized_driver_waveform names template {template}, "
-                                  "which the header lacks")
-            pieces.append(template_group)
-        pieces.append(_ramp_waveform(waveform, header, path))
-
-    # driver attributes
-    # Our decks drive a straight ramp, so only a "ramp" driver model is written. The hdll
-    # header names snps_predriver, which would tell a reader that a predriver shaped the edge.
-    model_line = re.search(r"^[ \t]*driver_model[ \t]*:[^;\n]*;", text, re.M)
-    if model_line is None:
-        raise KitLibError(f"{path}: header has no driver_model line")
-    if header["driver_model"] == "ramp":
-        pieces.append(model_line.group().strip())
-    return "\n".join(piece.rstrip("\n") for piece in pieces) + "\n"
 
 
 # CELLS

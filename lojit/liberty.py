@@ -40,7 +40,7 @@ HEADER_KEYS = UNIT_KEYS + THRESHOLD_KEYS + (
     "default_max_transition",
     "slew_derate_from_library",
     "delay_model",
-    "driver_text",
+    "driver_waveform",
     "define_lines",
 )
 
@@ -51,10 +51,12 @@ TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 TIMING_TYPES = ("combinational", "combinational_rise", "combinational_fall",
                 "rising_edge", "falling_edge", "preset", "clear")
 
-CELL_KEYS = {"name", "area", "pg_pins", "pins", "comments"}
+CELL_KEYS = {"name", "area", "pg_pins", "pins", "comments", "driver_waveform_rise", "driver_waveform_fall"}
 INPUT_KEYS = {"direction", "rise_capacitance", "fall_capacitance", "capacitance"}
 OUTPUT_KEYS = {"direction", "function", "max_capacitance", "max_transition", "timing"}
-TIMING_KEYS = {"related_pin", "timing_sense", "timing_type", "when", "index_1", "index_2"} | set(TABLE_NAMES)
+TIMING_KEYS = {"related_pin", "timing_sense", "timing_type", "when", "sdf_cond", "index_1", "index_2"} | set(TABLE_NAMES)
+DRIVER_KEYS = {"name", "index_1", "index_2", "values"}
+DRIVER_TEMPLATE = "driver_waveform_template"
 CORNER_KEYS = {"name", "process", "voltage", "temperature", "kit_prefix", "comments"}
 
 _NAME_PATTERN = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -184,8 +186,39 @@ def _check_header(header):
     if not 0 < derate <= 1:
         raise LibertyError(f"slew_derate_from_library is {derate!r}, must lie in (0, 1]")
     _positive(header["default_max_transition"], "default_max_transition")
-    return {"driver_text": _raw_lines(header["driver_text"], "driver_text"),
+    return {"driver": _check_driver(header["driver_waveform"]),
             "define_lines": _raw_lines(header["define_lines"], "define_lines")}
+
+
+def _check_driver(driver):
+    """Our driver shape as normalized_driver_waveform: at each index slew, the time of each level."""
+    if not isinstance(driver, dict) or set(driver) != DRIVER_KEYS:
+        raise LibertyError(f"driver_waveform must be a dict with the keys {sorted(DRIVER_KEYS)}")
+    name = _name(driver["name"], "driver waveform name")
+    slews = _axis(driver["index_1"], "driver waveform index_1", allow_zero=False)
+    levels = _axis(driver["index_2"], "driver waveform index_2", allow_zero=True)
+    if levels[0] != 0.0 or levels[-1] != 1.0:
+        raise LibertyError(f"driver waveform levels run {levels[0]!r} to {levels[-1]!r}, not 0 to 1")
+    values = _table(driver["values"], len(slews), len(levels), "driver waveform values")
+    for slew, row in zip(slews, values):
+        if row[0] != 0.0 or any(later <= earlier for earlier, later in zip(row, row[1:])):
+            raise LibertyError(f"driver waveform at slew {slew!r} must start at time 0 and rise with each level")
+    return {"name": name, "index_1": slews, "index_2": levels, "values": values}
+
+
+def _driver_lines(driver):
+    inner = INDENT * 2
+    lines = [f'{INDENT}lu_table_template ("{DRIVER_TEMPLATE}") {{',
+             f'{inner}variable_1 : "input_net_transition";',
+             f'{inner}variable_2 : "normalized_voltage";',
+             f'{inner}index_1("1, 2");',
+             f'{inner}index_2("1, 2");',
+             f"{INDENT}}}",
+             f'{INDENT}normalized_driver_waveform ("{DRIVER_TEMPLATE}") {{',
+             f'{inner}driver_waveform_name : "{driver["name"]}";']
+    lines += _values_lines(driver["index_1"], driver["index_2"], driver["values"], inner)
+    lines.append(f"{INDENT}}}")
+    return lines
 
 
 def _raw_lines(value, what):
@@ -269,7 +302,7 @@ def _header_lines(header, raw, corner, voltage, temperature, sizes):
     ]
     for rows, columns in sizes:
         lines += _template_lines(rows, columns)
-    lines += raw["driver_text"]
+    lines += _driver_lines(raw["driver"])
     for net in ("VPWR", "VGND", "VNB", "VPB"):
         level = voltage if net in POWER_NETS else 0.0
         lines.append(f'{INDENT}voltage_map("{net}", {_number(level)});')
@@ -340,6 +373,9 @@ def _check_timing(cell_name, pin_name, arc, inputs):
     if when is not None:
         _expression(when, f"{where}: when")
         where = f"{where} when {when}"
+    sdf_cond = arc.get("sdf_cond")
+    if sdf_cond is not None:
+        _expression(sdf_cond, f"{where}: sdf_cond")
     index_1 = _axis(arc.get("index_1", []), f"{where}: index_1", allow_zero=False)
     index_2 = _axis(arc.get("index_2", []), f"{where}: index_2", allow_zero=True)
 
@@ -364,7 +400,7 @@ def _check_timing(cell_name, pin_name, arc, inputs):
     if not tables:
         raise LibertyError(f"{where}: no tables")
     return {"related_pin": related, "timing_sense": arc["timing_sense"], "timing_type": arc["timing_type"],
-            "when": when, "index_1": index_1, "index_2": index_2, "tables": tables}
+            "when": when, "sdf_cond": sdf_cond, "index_1": index_1, "index_2": index_2, "tables": tables}
 
 
 def _check_cell(cell):
@@ -430,11 +466,15 @@ def _check_cell(cell):
 
 def _table_lines(name, arc, indent):
     rows, columns = len(arc["index_1"]), len(arc["index_2"])
-    inner = indent + INDENT
-    lines = [f'{indent}{name} ("del_1_{rows}_{columns}") {{',
-             f'{inner}index_1("{", ".join(_number(v) for v in arc["index_1"])}");',
-             f'{inner}index_2("{", ".join(_number(v) for v in arc["index_2"])}");']
-    rows_text = ['"' + ", ".join(_number(v) for v in row) + '"' for row in arc["tables"][name]]
+    return ([f'{indent}{name} ("del_1_{rows}_{columns}") {{']
+            + _values_lines(arc["index_1"], arc["index_2"], arc["tables"][name], indent + INDENT)
+            + [f"{indent}}}"])
+
+
+def _values_lines(index_1, index_2, table, inner):
+    lines = [f'{inner}index_1("{", ".join(_number(v) for v in index_1)}");',
+             f'{inner}index_2("{", ".join(_number(v) for v in index_2)}");']
+    rows_text = ['"' + ", ".join(_number(v) for v in row) + '"' for row in table]
     if len(rows_text) == 1:
         lines.append(f"{inner}values({rows_text[0]});")
     else:
@@ -442,15 +482,15 @@ def _table_lines(name, arc, indent):
         for row in rows_text[1:-1]:
             lines.append(f"{inner}{INDENT}{row}, \\")
         lines.append(f"{inner}{INDENT}{rows_text[-1]});")
-    lines.append(f"{indent}}}")
     return lines
 
 
-def _cell_lines(cell):
+def _cell_lines(cell, driver_name):
     pad2, pad3, pad4 = INDENT * 2, INDENT * 3, INDENT * 4
     lines = [f'{INDENT}cell ("{cell["name"]}") {{']
     lines += _comment_block(cell["comments"], pad2)
     lines.append(f"{pad2}area : {_number(cell['area'])};")
+    lines += [f'{pad2}driver_waveform_fall : "{driver_name}";', f'{pad2}driver_waveform_rise : "{driver_name}";']
     lines += _pg_pin_lines(cell["pg_pins"])
     for pin_name, pin in cell["pins"].items():
         lines.append(f'{pad2}pin ("{pin_name}") {{')
@@ -476,6 +516,8 @@ def _cell_lines(cell):
                 lines.append(f'{pad4}related_pin : "{arc["related_pin"]}";')
                 lines.append(f'{pad4}timing_sense : "{arc["timing_sense"]}";')
                 lines.append(f'{pad4}timing_type : "{arc["timing_type"]}";')
+                if arc["sdf_cond"] is not None:
+                    lines.append(f'{pad4}sdf_cond : "{arc["sdf_cond"]}";')
                 if arc["when"] is not None:
                     lines.append(f'{pad4}when : "{arc["when"]}";')
                 for name in TABLE_NAMES:
@@ -510,6 +552,11 @@ def write_library(path, header, corner, cells):
     if not isinstance(cells, (list, tuple)) or not cells:
         raise LibertyError("no cells to write")
     checked = [_check_cell(cell) for cell in cells]
+    for cell in cells:
+        for key in ("driver_waveform_rise", "driver_waveform_fall"):
+            if cell.get(key) not in (None, raw["driver"]["name"]):
+                raise LibertyError(f"cell {cell['name']}: {key} {cell[key]!r} is not the library's driver waveform "
+                                   f"{raw['driver']['name']!r}")
     names = [cell["name"] for cell in checked]
     duplicates = sorted({name for name in names if names.count(name) > 1})
     if duplicates:
@@ -520,7 +567,7 @@ def write_library(path, header, corner, cells):
     lines = _header_lines(header, raw, corner, voltage, temperature, sizes)
     for cell in checked:
         lines.append("")
-        lines += _cell_lines(cell)
+        lines += _cell_lines(cell, raw["driver"]["name"])
     lines.append("}")
     _write_text(path, "\n".join(lines) + "\n")
 
@@ -691,7 +738,7 @@ def _read_timing(group, templates, where):
     arc = {"related_pin": _plain(group.get("related_pin")),
            "timing_sense": _plain(group.get("timing_sense")),
            "timing_type": _plain(group.get("timing_type")),
-           "when": _plain(group.get("when"))}
+           "when": _plain(group.get("when")), "sdf_cond": _plain(group.get("sdf_cond"))}
     where = f"{where} arc from {arc['related_pin']}"
     for name in TABLE_NAMES:
         tables = group.get_groups(name)
@@ -749,6 +796,17 @@ def read_library(path):
         _plain(group.args[0]): {attribute.name: _plain(attribute.value) for attribute in group.attributes}
         for group in library.get_groups("operating_conditions")}
     templates = {_plain(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    waveforms = library.get_groups("normalized_driver_waveform")
+    if len(waveforms) > 1:
+        raise LibertyError(f"{path}: {len(waveforms)} normalized_driver_waveform groups, lojit writes one")
+    if waveforms:
+        waveform = waveforms[0]
+        values = waveform.get_array("values")
+        header["driver_waveform"] = {
+            "name": _plain(waveform.get("driver_waveform_name")),
+            "index_1": [float(value) for value in waveform.get_array("index_1").flatten()],
+            "index_2": [float(value) for value in waveform.get_array("index_2").flatten()],
+            "values": values.tolist()}
 
     cells = {}
     for group in library.get_groups("cell"):
@@ -756,7 +814,9 @@ def read_library(path):
         pg_pins = [(_plain(pg.args[0]), _plain(pg.get("pg_type"))) for pg in group.get_groups("pg_pin")]
         pins = {_plain(pin.args[0]): _read_pin(pin, templates, f"cell {name}") for pin in group.get_groups("pin")}
         cells[name] = {"name": name, "area": _plain(group.get("area")), "pg_pins": pg_pins, "pins": pins,
-                       "comments": cell_comments.get(name, [])}
+                       "comments": cell_comments.get(name, []),
+                       "driver_waveform_rise": _plain(group.get("driver_waveform_rise")),
+                       "driver_waveform_fall": _plain(group.get("driver_waveform_fall"))}
 
     return {"name": _plain(library.args[0]), "header": header, "comments": _comments_in(text[:header_end]),
             "cells": cells}

@@ -102,17 +102,6 @@ def edge_figures(time, v_in, v_out, vdd, header, input_rising, output_rising, af
     return {"delay": t_out - t_in, "slew": slew, "t_in": t_in, "t_out": t_out}
 
 
-def ramp_time(index_slew, header, rising=True):
-    """Full 0-100% time of a straight input ramp whose measured slew equals the index slew."""
-    if not index_slew > 0:
-        raise MeasureError(f"index slew must be positive, got {index_slew}")
-    sense = "rise" if rising else "fall"
-    span = (header[f"slew_upper_threshold_pct_{sense}"] - header[f"slew_lower_threshold_pct_{sense}"]) / 100.0
-    if not 0 < span <= 1:
-        raise MeasureError(f"slew thresholds give a span of {span}")
-    return index_slew * header["slew_derate_from_library"] / span
-
-
 def charge(time, current, start, stop):
     """Integral of current over [start, stop] by the trapezoid rule on the samples and the cut ends."""
     time, current = check_waveform(time, current)

@@ -8,6 +8,9 @@ import re
 import numpy as np
 
 
+COMMAND_LIMIT = 1024      # bytes; libngspice cuts a longer command without a message
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -133,8 +136,13 @@ class NgSpice:
             raise SpiceError(f"{what}: " + " | ".join(bad[:5]))
 
     def command(self, text):
+        encoded = text.encode()
+        # an alter cut short would leave the source at another value and the point would be measured
+        if len(encoded) >= COMMAND_LIMIT:
+            raise SpiceError(f"command of {len(encoded)} bytes refused: libngspice cuts commands of "
+                             f"{COMMAND_LIMIT} bytes or more without a message ({text[:60]!r}...)")
         mark = len(self.lines)
-        status = self._lib.ngSpice_Command(text.encode())
+        status = self._lib.ngSpice_Command(encoded)
         if status != 0:
             raise SpiceError(f"command {text!r} returned {status}: " + " | ".join(self.lines[mark:][-5:]))
         self._check(mark, f"command {text!r}")

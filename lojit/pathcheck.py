@@ -1,6 +1,5 @@
 """Own checks of a timed chain: OpenSTA path delay and DC jitter against DC transients of chain.sp."""
 
-import argparse
 import json
 import math
 import os
@@ -9,6 +8,7 @@ import sys
 from pathlib import Path
 
 from . import measure, pool
+from .cli import ArgumentParser, job_count, parse_or_status
 
 PATH_BOUND = 0.10          # timed path, of the transient delay
 JITTER_BOUND = 0.10        # DC jitter, of the transient figure
@@ -45,7 +45,7 @@ def jitter_passes(sta_ps, spice_ps):
 # DECK
 
 def deck_at(text, parameters, supply):
-    """chain.sp with every stage supply and the clock swing set to one DC value."""
+    """chain.sp with every stage supply, and so the clock swing, set to one DC value."""
     lines = text.splitlines()
     for name in parameters:
         pattern = re.compile(rf"^(\s*\.param\s+){re.escape(name)}\s*=\s*\S+\s*$", re.I)
@@ -59,29 +59,40 @@ def deck_at(text, parameters, supply):
     return "\n".join(body) + "\n.end\n"
 
 
-def edge_delays(time, v_in, v_out, supply, first_rise, first_fall, inverting, nominal_ns):
-    """Delay of the first rising and the first falling input edge to the output edge it causes.
+def clean_source(text, chain, swing):
+    """The deck with the clock swing held at a DC value in place of the copy of VPWR_1."""
+    line = chain["clock"]["swing_source"]
+    lines = text.splitlines()
+    found = [k for k, item in enumerate(lines) if item.strip() == line]
+    if len(found) != 1:
+        raise CheckError(f"chain.sp holds {len(found)} lines {line!r}, not one")
+    lines[found[0]] = f"VSWING {chain['clock']['swing_net']} 0 {swing!r}"
+    return "\n".join(lines) + "\n"
+
+
+def edge_delays(time, v_in, v_out, input_level, output_level, first_rise, first_fall, inverting, nominal_ns):
+    """Delay of the first rising and the first falling input edge to the output edge it causes, each
+    taken where clk_in crosses input_level and clk_out crosses output_level.
 
     Each output crossing is the one nearest the input crossing plus the nominal STA delay, so a path
     longer than a clock period still pairs the right edges."""
-    half = supply / 2
     delays = {}
     for edge, start in (("rise", first_rise), ("fall", first_fall)):
-        t_in = measure.crossing(time, v_in, half, edge == "rise", start, None)
+        t_in = measure.crossing(time, v_in, input_level, edge == "rise", start, None)
         output_rising = (edge == "rise") != inverting
         expected = t_in + nominal_ns[edge] * 1e-9
         candidates = []
         after = t_in
         while True:
             try:
-                t_out = measure.crossing(time, v_out, half, output_rising, after, None)
+                t_out = measure.crossing(time, v_out, output_level, output_rising, after, None)
             except measure.MeasureError:
                 break
             candidates.append(t_out)
             after = t_out + 1e-15
         if not candidates:
-            raise CheckError(f"clk_out has no {'rising' if output_rising else 'falling'} crossing after the "
-                             f"{edge} input edge at {supply} V")
+            raise CheckError(f"clk_out has no {'rising' if output_rising else 'falling'} crossing of "
+                             f"{output_level:g} V after the {edge} input edge")
         t_out = min(candidates, key=lambda value: abs(value - expected))
         delays[edge] = float(t_out - t_in) * 1e9
     return delays
@@ -98,28 +109,33 @@ def _transient(deck_text, run_dir, stop, probes):
     return {name: [float(value) for value in vector] for name, vector in vectors.items()}
 
 
-def simulate(chain, chain_dir, supplies, run_root):
-    """Vectors of clk_in and clk_out at each supply, every stage on the same DC value."""
+def simulate(chain, chain_dir, supplies, run_root, jobs=None):
+    """Vectors of clk_in and clk_out at each supply, every stage on the same DC value; under "chain" with
+    the clock swinging to that supply, under "clean" with it swinging to the nominal VDD."""
     text = (Path(chain_dir) / chain["files"]["spice"]).read_text()
     period = chain["period_ns"] * 1e-9
     stop = 2.5 * period + 3 * chain.get("nominal_delay_ns", 0.0) * 1e-9
-    tasks = []
+    plans, tasks = [], []
     for supply in supplies:
         deck = deck_at(text, chain["spice_parameters"], supply)
-        tasks.append((f"pathcheck__{Path(chain_dir).name}__{supply:.2f}", (deck, None, stop, ["clk_in", "clk_out"])))
-    results = pool.run_all(_transient, tasks, min(len(tasks), pool.default_jobs()), run_root)
+        for kind, suffix, body in (("chain", "", deck), ("clean", "_clean", clean_source(deck, chain, chain["vdd"]))):
+            plans.append((kind, supply))
+            tasks.append((f"pathcheck__{Path(chain_dir).name}__{supply:.2f}{suffix}",
+                          (body, None, stop, ["clk_in", "clk_out"])))
+    results = pool.run_all(_transient, tasks, min(len(tasks), jobs or pool.default_jobs()), run_root)
     vectors = {}
-    for (name, result), supply in zip(results, supplies):
+    for (name, result), plan in zip(results, plans):
         if not result["ok"]:
             raise CheckError(f"{name}: {result['error']}")
-        vectors[supply] = result["value"]
+        vectors[plan] = result["value"]
     return vectors
 
 
 # CHECK
 
-def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print):
-    """Both gates at every amplitude of sta.json (25 C); returns the rows and the count of misses."""
+def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print, jobs=None):
+    """Both gates at every amplitude of sta.json (25 C), and the clean-source figure beside them; returns
+    the rows and the count of misses."""
     chain_dir = Path(chain_dir)
     chain = json.loads((chain_dir / "chain.json").read_text())
     sta = json.loads((chain_dir / "sta.json").read_text())
@@ -141,21 +157,21 @@ def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print):
     if set(nominal) != {"rise", "fall"}:
         raise CheckError(f"{chain_dir}/sta.json does not hold both input edges")
     chain = dict(chain, nominal_delay_ns=max(nominal.values()))
-    vectors = simulate(chain, chain_dir, supplies, run_root)
+    starts = edge_starts(chain)
+    vectors = simulate(chain, chain_dir, supplies, run_root, jobs)
 
-    period = chain["period_ns"] * 1e-9
-    spice = {}
-    for supply, vector in vectors.items():
-        first_rise = 0.0
-        first_fall = chain_first_fall(chain)
-        spice[supply] = edge_delays(vector["time"], vector["clk_in"], vector["clk_out"], supply, first_rise,
-                                    first_fall, path_inverts(chain), nominal)
+    # input edges at half the source's own swing, output edges at half the last stage's supply
+    delays = {}
+    for (kind, supply), vector in vectors.items():
+        swing = supply if kind == "chain" else chain["vdd"]
+        delays[kind, supply] = edge_delays(vector["time"], vector["clk_in"], vector["clk_out"], swing / 2,
+                                           supply / 2, *starts, path_inverts(chain), nominal)
 
     results = []
     misses = 0
     for row in sorted(rows, key=lambda item: (item["amplitude"], item["edge"])):
         edge = row["edge"]
-        low, high = spice[row["vmin"]][edge], spice[row["vmax"]][edge]
+        low, high = delays["chain", row["vmin"]][edge], delays["chain", row["vmax"]][edge]
         spice_jitter = (low - high) * 1e3
         checks = [("path", row["vmin"], row["delay_vmin_ns"], low, path_passes(row["delay_vmin_ns"], low)),
                   ("path", row["vmax"], row["delay_vmax_ns"], high, path_passes(row["delay_vmax_ns"], high))]
@@ -175,6 +191,19 @@ def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print):
         results.append({"check": "DC jitter", "edge": edge, "amplitude": row["amplitude"],
                         "sta_ps": row["jitter_ps"], "spice_ps": spice_jitter,
                         "error_ps": row["jitter_ps"] - spice_jitter, "passed": jitter_ok})
+
+        # A library at Vmin assumes an input swinging to Vmin. A source held at VDD drives the first
+        # stage harder on the rising input only, so this figure may sit about 1 ps over the budget.
+        clean_low, clean_high = delays["clean", row["vmin"]][edge], delays["clean", row["vmax"]][edge]
+        clean = (clean_low - clean_high) * 1e3
+        log(f"{chain_dir.name} {edge} input at a = {row['amplitude']:.2f} V: DC jitter with a clean "
+            f"{chain['vdd']:.2f} V source {clean:.2f} ps, {clean - row['jitter_ps']:+.2f} ps over the OpenSTA "
+            f"budget (information, no gate)")
+        results.append({"check": "clean source", "edge": edge, "amplitude": row["amplitude"],
+                        "swing_v": chain["vdd"], "vmin": row["vmin"], "vmax": row["vmax"],
+                        "delay_vmin_ns": clean_low, "delay_vmax_ns": clean_high, "spice_ps": clean,
+                        "budget_ps": row["jitter_ps"], "excess_ps": clean - row["jitter_ps"],
+                        "informational": True})
     return results, misses
 
 
@@ -183,25 +212,36 @@ def path_inverts(chain):
     return bool(chain["inverting"]) and chain["stages"] % 2 == 1
 
 
-def chain_first_fall(chain):
-    """The clock source's first falling edge starts half a period after its first rising one."""
-    return chain["period_ns"] * 1e-9 / 2
+def edge_starts(chain):
+    """Where the source's first rising and first falling edge begin, in s. Each crossing search starts
+    there, before the edge's 50% point."""
+    clock = chain.get("clock")
+    if not isinstance(clock, dict):
+        raise CheckError("chain.json has no clock record; run lojit chain again")
+    for key in ("rise_start_ns", "fall_start_ns", "rise_50_ns", "fall_50_ns", "swing_source", "swing_net"):
+        if key not in clock:
+            raise CheckError(f"chain.json has no clock {key}; run lojit chain again")
+    if not clock["rise_start_ns"] < clock["rise_50_ns"] < clock["fall_start_ns"] < clock["fall_50_ns"]:
+        raise CheckError("chain.json gives clock edges out of order; run lojit chain again")
+    return clock["rise_start_ns"] * 1e-9, clock["fall_start_ns"] * 1e-9
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="lojit pathcheck")
+    parser = ArgumentParser(prog="lojit pathcheck",
+                            description="Hold the OpenSTA path delay and DC jitter of timed chains to DC "
+                                        "transients of their own decks.")
     parser.add_argument("chains", nargs="+", help="chain folders written by lojit chain and timed by lojit sta")
     parser.add_argument("--amplitude", action="append", type=float, help="check only this amplitude (repeatable)")
-    parser.add_argument("--out", default="build")
-    try:
-        args = parser.parse_args(argv)
-    except SystemExit as stop:
-        return int(stop.code or 0)
+    parser.add_argument("--out", default="build", help="folder that holds run/ (default build)")
+    parser.add_argument("--jobs", type=job_count, help="transients at a time (default one per core)")
+    args, status = parse_or_status(parser, argv)
+    if args is None:
+        return status
     total = 0
     failed = []
     for folder in args.chains:
         try:
-            results, misses = check_chain(folder, args.amplitude, os.path.join(args.out, "run"))
+            results, misses = check_chain(folder, args.amplitude, os.path.join(args.out, "run"), jobs=args.jobs)
             report = Path(folder) / "pathcheck.json"
             pool.write_text(report, json.dumps(results, indent=1) + "\n")
         except (CheckError, OSError, ValueError, KeyError, measure.MeasureError) as error:

@@ -11,21 +11,21 @@ import sys
 from importlib import resources
 from pathlib import Path
 
-from . import corners, kitlib, liberty
+from . import corners, driver, kitlib, liberty
 from .characterize import IDLE_LOAD, load_cells, net_of
 from .netlists import PROJECT_ROOT
 from .ngspice import is_error_line
 
 BOUND = 0.005             # of the simulated value, for each edge
 MAX_STEP = 0.25e-12
-STEPS_PER_RAMP = 200
+STEPS_PER_EDGE = 120      # per 20-80% time
 TAIL_STEPS = 10           # simulated past the window end
 RUN_TIMEOUT = 1800        # seconds for one ngspice run
 CSV_DIGITS = 9            # significant digits of the capacitance in the conditions file
 EDGES = ("rise", "fall")
 
-COLUMNS = ("pin", "arc", "state", "vdd", "temp", "index_slew_ns", "load_pf", "ramp_ns", "window_start_ns",
-           "window_end_ns", "cap_rise_pf", "cap_fall_pf")
+COLUMNS = ("pin", "arc", "state", "vdd", "temp", "index_slew_ns", "load_pf", "edge_2080_ns", "edge_ns",
+           "window_start_ns", "window_end_ns", "cap_rise_pf", "cap_fall_pf")
 NUMBER_COLUMNS = COLUMNS[3:]
 
 _ARC = re.compile(r"^\s*([A-Za-z_]\w*)->([A-Za-z_]\w*)\b")
@@ -138,15 +138,16 @@ def read_conditions(path, pin, vdd, temperature, info):
         row[column] = _number(text[column], f"{where} {column}")
     if abs(row["temp"] - temperature) > 1e-9:
         raise PincapError(f"{where}: temperature {row['temp']:g} C, not {temperature:g} C")
-    for column in ("index_slew_ns", "load_pf", "ramp_ns", "window_start_ns", "cap_rise_pf", "cap_fall_pf"):
+    for column in ("index_slew_ns", "load_pf", "edge_2080_ns", "edge_ns", "window_start_ns", "cap_rise_pf",
+                   "cap_fall_pf"):
         if row[column] <= 0:
             raise PincapError(f"{where}: {column} is {text[column]}, must be greater than zero")
 
     # 0.1% leaves room for the digits printed
     span = row["window_end_ns"] - row["window_start_ns"]
-    if not math.isclose(span, row["ramp_ns"], rel_tol=1e-3):
+    if not math.isclose(span, row["edge_ns"], rel_tol=1e-3):
         raise PincapError(f"{where}: window {text['window_start_ns']} to {text['window_end_ns']} ns is not "
-                          f"the {text['ramp_ns']} ns ramp")
+                          f"the {text['edge_ns']} ns input edge")
 
     found = _ARC.match(row["arc"])
     if found is None or found.group(1) != pin or found.group(2) not in info["outputs"]:
@@ -234,10 +235,19 @@ def _spice(value):
 
 
 def time_step(row):
-    return min(row["ramp_ns"] * 1e-9 / STEPS_PER_RAMP, MAX_STEP)
+    return min(row["edge_2080_ns"] * 1e-9 / STEPS_PER_EDGE, MAX_STEP)
 
 
-def deck_text(cell, info, netlist, models, section, row, rising, temperature):
+def check_shape(row, shape):
+    """The conditions row must describe an edge of this shape."""
+    if not math.isclose(row["edge_ns"], shape["span"] * row["edge_2080_ns"], rel_tol=1e-3):
+        raise PincapError(f"{row['where']}: an edge of {row['edge_2080_ns']} ns from 20 to 80% spans "
+                          f"{shape['span'] * row['edge_2080_ns']:.6g} ns with the driver shape, not {row['edge_ns']} ns")
+
+
+def deck_text(cell, info, netlist, models, section, row, rising, temperature, shape):
+    """The pin's edge is a plain PWL through the shape's points at absolute times, so this deck shares
+    no stretch code with the characterisation's B-source."""
     vdd = row["vdd"]
     start, end = row["window_start_ns"] * 1e-9, row["window_end_ns"] * 1e-9
     step = time_step(row)
@@ -249,8 +259,12 @@ def deck_text(cell, info, netlist, models, section, row, rising, temperature):
     sources = []
     for name in info["inputs"]:
         if name == row["pin"]:
-            points = (0.0, before, start, before, end, after, stop, after)
-            sources.append(f"VIN_{name} {net_of(name)} vgnd pwl({' '.join(_spice(value) for value in points)})")
+            points = [0.0, before]
+            for time, share in driver.stretched(shape, row["edge_2080_ns"] * 1e-9, start):
+                points += [time, before + (after - before) * share]
+            points += [stop, after]
+            pairs = [f"{_spice(points[k])} {_spice(points[k + 1])}" for k in range(0, len(points), 2)]
+            sources.append(f"VIN_{name} {net_of(name)} vgnd pwl(\n+ " + "\n+ ".join(pairs) + ")")
         else:
             sources.append(f"VIN_{name} {net_of(name)} vgnd dc {_spice(vdd if row['state'][name] else 0.0)}")
     loads = []
@@ -314,12 +328,12 @@ def measured_charge(log_text, start, end):
     return charge
 
 
-def simulate(cell, info, netlist, models, section, row, temperature, folder):
+def simulate(cell, info, netlist, models, section, row, temperature, folder, shape):
     """Capacitance of each input edge in pF, positive when the source charges the pin."""
     simulated = {}
     for edge in EDGES:
         rising = edge == "rise"
-        text = deck_text(cell, info, netlist, models, section, row, rising, temperature)
+        text = deck_text(cell, info, netlist, models, section, row, rising, temperature, shape)
         log = run_ngspice(folder, edge, text)
         charge = measured_charge(log, row["window_start_ns"] * 1e-9, row["window_end_ns"] * 1e-9)
         # the source current is negative while it charges the pin
@@ -341,6 +355,8 @@ def parse_arguments(argv):
     parser.add_argument("--cells", default="build/cells.json", help="written by lojit cells")
     parser.add_argument("--flavour", default="extracted", choices=["extracted", "plain"])
     parser.add_argument("--out", default="build", help="folder that lojit scale wrote (default build)")
+    parser.add_argument("--shapes", default=os.path.join(PROJECT_ROOT, "grids"),
+                        help="folder of the driver shapes KIT_driver.json (default the project's grids)")
     return parser.parse_args(argv)
 
 
@@ -389,6 +405,10 @@ def prepare(args):
     if not os.path.isfile(kit_liberty):
         raise PincapError(f"kit Liberty {kit_liberty} is missing")
     kit_caps = kit_capacitance(kit_liberty, cell, args.pin)
+    try:
+        shape = driver.load_kit(args.shapes, args.lib)
+    except driver.ShapeError as error:
+        raise PincapError(str(error)) from None
 
     points = []
     for vdd in supplies:
@@ -396,12 +416,13 @@ def prepare(args):
         tag = corner.split("_")[1]
         conditions = Path(args.out) / "results" / args.lib / f"{cell}__{tag}_pins.csv"
         row = read_conditions(conditions, args.pin, vdd, temperature, info)
+        check_shape(row, shape)
         library = Path(args.out) / "lib" / args.lib / corner / f"{cell}.lib"
         written = written_capacitance(library, cell, args.pin, vdd, row)
         folder = Path(args.out) / "run" / "pincap" / f"{args.lib}__{cell}__{args.pin}__{corner}"
         points.append({"kit": args.lib, "cell": cell, "info": info, "row": row, "written": written,
                        "kit_caps": kit_caps, "folder": folder, "netlist": netlist, "models": models,
-                       "section": data["models"]["section"], "temperature": temperature})
+                       "section": data["models"]["section"], "temperature": temperature, "shape": shape})
     return points
 
 
@@ -435,7 +456,7 @@ def main(argv=None):
         points = prepare(args)
         for point in points:
             simulated = simulate(point["cell"], point["info"], point["netlist"], point["models"], point["section"],
-                                 point["row"], point["temperature"], point["folder"])
+                                 point["row"], point["temperature"], point["folder"], point["shape"])
             point["result"] = compare(point["written"], simulated)
     except (PincapError, ValueError, OSError) as error:
         print(f"lojit pincap: {error}", file=sys.stderr)

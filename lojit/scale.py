@@ -6,7 +6,7 @@ import sys
 import time as clock
 from pathlib import Path
 
-from . import characterize, corners, netlists, pool
+from . import characterize, corners, driver, netlists, pool
 from .cli import ArgumentParser, job_count, parse_or_status
 
 CELLS_FILE = "build/cells.json"
@@ -150,7 +150,8 @@ def targets(args, data):
         kit_info = data["kits"][kit]
         check_netlist(args.cells, cell, kit_info["cells"][cell], args.flavour)
         if kit not in per_kit:
-            per_kit[kit] = (supplies_for(args, kit_info["vdd"]), load_grids(args.grids, kit))
+            per_kit[kit] = (supplies_for(args, kit_info["vdd"]), load_grids(args.grids, kit),
+                            driver.load_kit(shape_folder(args), kit))
         for temperature in temperatures:
             chosen.append((kit, cell, temperature, *per_kit[kit]))
     return chosen
@@ -180,11 +181,11 @@ def main(argv):
         if note:
             pool.log(f"lojit scale: {note}")
     tasks, labels = [], {}
-    for kit, cell, temperature, supplies, grids in work:
+    for kit, cell, temperature, supplies, grids, shape in work:
         name = f"{kit}__{cell}__{temperature_tag(temperature)}"
         labels[name] = f"{kit} {cell} {temperature:g} C"
         tasks.append((name, (data, kit, cell, temperature, supplies, grids, os.path.abspath(args.out),
-                             args.flavour)))
+                             args.flavour, shape)))
 
     def finished(name, result):
         if result["ok"]:
@@ -220,9 +221,14 @@ def main(argv):
     return 1 if misses else 0
 
 
-def _target(data, kit, cell, temperature, supplies, grids, out, flavour):
+def _target(data, kit, cell, temperature, supplies, grids, out, flavour, shape):
     return characterize.run_target(data, kit, cell, temperature, supplies, grids=grids, out=out,
-                                   flavour=flavour, log=pool.log, root=str(netlists.PROJECT_ROOT))
+                                   flavour=flavour, log=pool.log, root=str(netlists.PROJECT_ROOT), shape=shape)
+
+
+def shape_folder(args):
+    """The driver shapes lie beside the refined grids; with --grids none, in the project's grids folder."""
+    return Path(netlists.PROJECT_ROOT) / "grids" if args.grids == "none" else Path(args.grids)
 
 
 # MERGE

@@ -116,7 +116,8 @@ def prediction(rows, arrivals, chain, noise_hz):
 # DECKS
 
 def noisy_deck(text, chain, noise, phase):
-    """chain.sp at nominal VDD with a sine on every stage supply; the clock stays clean."""
+    """chain.sp at nominal VDD with a sine on every stage supply. The clock swings to VPWR_1, so it
+    carries the first stage's noise as a driver on that supply would."""
     deck = pathcheck.deck_at(text, chain["spice_parameters"], chain["vdd"])
     spice = chain["spice"]
     for source, net, parameter in zip(spice["stage_sources"], spice["stage_supply_nets"], spice["stage_parameters"]):
@@ -127,7 +128,13 @@ def noisy_deck(text, chain, noise, phase):
         line = (f"{source} {net} 0 SIN({chain['vdd']!r} {noise['amplitude_v']!r} {noise['frequency_hz']!r} "
                 f"0 0 {phase!r})")
         deck = pattern.sub(line, deck)
-    return saved(deck, ["clk_in", "clk_out", spice["stage_supply_nets"][-1]])
+    return saved(deck, probe_nets(chain))
+
+
+def probe_nets(chain):
+    """clk_in and clk_out, and the first and last stage supplies whose halves they are read at."""
+    supplies = chain["spice"]["stage_supply_nets"]
+    return ["clk_in", "clk_out"] + list(dict.fromkeys([supplies[0], supplies[-1]]))
 
 
 def saved(deck, nets):
@@ -171,12 +178,14 @@ def checked(vectors, names):
 
 
 def run_figures(vectors, chain, noise, nominal, length):
-    """Figures per input edge of one noise run; sinks at half the last stage's own supply."""
+    """Figures per input edge of one noise run; inputs at half the first stage's supply and sinks at half
+    the last stage's, each at that instant."""
     period = chain["period_ns"]
-    vectors = checked(vectors, ["clk_in", "clk_out", chain["spice"]["stage_supply_nets"][-1]])
+    supplies = chain["spice"]["stage_supply_nets"]
+    vectors = checked(vectors, probe_nets(chain))
     time_s = vectors["time"]
-    clock = vectors["clk_in"] - chain["vdd"] / 2
-    sink = vectors["clk_out"] - vectors[chain["spice"]["stage_supply_nets"][-1]] / 2
+    clock = vectors["clk_in"] - vectors[supplies[0]] / 2
+    sink = vectors["clk_out"] - vectors[supplies[-1]] / 2
     inputs = {"rise": crossings(time_s, clock, True), "fall": crossings(time_s, clock, False)}
     sinks = {"rise": crossings(time_s, sink, True), "fall": crossings(time_s, sink, False)}
     paired = jitter.paired_by_edge(inputs, sinks, pathcheck.path_inverts(chain), period, nominal,
@@ -225,9 +234,10 @@ def main(argv):
     started = time.monotonic()
     try:
         chain = sta.read_chain(args.verilog)
-        for key in ("spice", "spice_parameters", "temperature", "name"):
+        for key in ("spice", "spice_parameters", "temperature", "name", "clock"):
             if key not in chain:
                 raise InputError(f"chain.json has no {key}; run lojit chain again")
+        pathcheck.edge_starts(chain)
         folder = Path(args.verilog).parent
         noise = jitter.parse_noise(args.noise, chain["vdd"])
         rows, arrivals = read_timing(folder, chain, noise["amplitude_v"])
@@ -301,7 +311,7 @@ def main(argv):
 def simulate(chain, name, noise, decks, dc_deck, length, predicted, args):
     """Every noise run at the full step, the first again at half the step, and one DC run at nominal VDD."""
     period = chain["period_ns"]
-    probes = ["clk_in", "clk_out", chain["spice"]["stage_supply_nets"][-1]]
+    probes = probe_nets(chain)
     stop = length["stop_ns"] * 1e-9
     first = next(iter(decks))
     plans = [(phase, STEP_PS) for phase in decks] + [(first, FINE_STEP_PS)]
@@ -320,8 +330,9 @@ def simulate(chain, name, noise, decks, dc_deck, length, predicted, args):
     dc = results[-1][1]["value"]
     sta_delay = {edge: predicted[edge]["sta_delay_ns"] for edge in EDGES}
     vectors = dc["vectors"]
-    latency = pathcheck.edge_delays(vectors["time"], vectors["clk_in"], vectors["clk_out"], chain["vdd"], 0.0,
-                                    pathcheck.chain_first_fall(chain), pathcheck.path_inverts(chain), sta_delay)
+    half = chain["vdd"] / 2
+    latency = pathcheck.edge_delays(vectors["time"], vectors["clk_in"], vectors["clk_out"], half, half,
+                                    *pathcheck.edge_starts(chain), pathcheck.path_inverts(chain), sta_delay)
     nominal = {"label": "DC run at nominal VDD", "step_ps": STEP_PS, "stop_ns": dc_stop_ns, "cpu_s": dc["cpu_s"],
                "setup_cpu_s": dc["setup_cpu_s"],
                "seconds_per_ns_stage": dc["cpu_s"] / (dc_stop_ns * chain["stages"]), "latency_ns": latency}

@@ -9,8 +9,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import corners, liberty, netlists
-from .characterize import evaluate, side_states
+from . import corners, netlists
+from .characterize import evaluate
 from .cli import ArgumentParser, parse_or_status
 
 TCL = netlists.PROJECT_ROOT / "tcl" / "chain_sta.tcl"
@@ -19,7 +19,6 @@ TEMPERATURES = "25"
 SDF_TEMPERATURE = 25.0
 STA_TIMEOUT = 300           # seconds for one OpenSTA run
 SDF_TOLERANCE_NS = 1e-4     # SDF path delay against Liberty and SPEF
-PULSE_SLEWS = 2.0           # a phase must last this many output transitions
 EDGES = ("rise", "fall")
 OUTPUTS = ("sta.json", "chain_jitter.sdc", "chain_vmin.sdf", "chain_vmax.sdf")
 
@@ -34,7 +33,6 @@ _FOUND = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.
 _SDF_ANNOTATION = re.compile(r"^LOJIT sdf_annotation (.*)$")
 _SDF_ROW = re.compile(r"^(cell arcs|internal net arcs|net arcs from primary inputs|net arcs to primary outputs|)"
                       r"\s*(\d+)\s+(\d+)\s+(\d+)$")
-_TIMING = re.compile(r"^([ \t]*)timing[ \t]*\([ \t]*\)[ \t]*\{[ \t]*$", re.M)
 _SDF_HEADER = re.compile(r"^(Not|Delay type\s+Total\s+Annotated\s+Annotated|-+)$")
 
 
@@ -279,10 +277,14 @@ def check_arcs(result, info, where):
 # PULSE RULE
 
 def phases(result, info):
-    """High and low phase at every stage output, each against twice the slower output transition there.
+    """High and low phase at every stage output, each against pulse_transitions of the slower output
+    transition there (chain.json takes the count from the driver shape).
 
     The transition is the library's own, as OpenSTA reports it. In hdll that is the 20-80% time
     divided by the 0.75 slew derate, the stricter of the two readings."""
+    count = info.get("pulse_transitions")
+    if isinstance(count, bool) or not isinstance(count, (int, float)) or not count >= 2:
+        raise InputError(f"chain.json gives no pulse_transitions of 2 or more ({count!r}); run lojit chain again")
     half = info["period_ns"] / 2
     rows = []
     for index in range(1, info["stages"] + 1):
@@ -293,7 +295,7 @@ def phases(result, info):
         rows.append({"stage": index, "net": stage["net"], "high_ns": half + fall - rise, "low_ns": half + rise - fall,
                      "rise_delay_ns": rise, "fall_delay_ns": fall, "slew_rise_ns": stage["rise"]["slew_ns"],
                      "slew_fall_ns": stage["fall"]["slew_ns"], "transition_ns": transition,
-                     "limit_ns": PULSE_SLEWS * transition})
+                     "limit_ns": count * transition})
     return rows
 
 
@@ -413,55 +415,6 @@ def table(rows):
     return ["  " + "  ".join(text.rjust(width) for text, width in zip(line, widths)) for line in [header] + body]
 
 
-def sdf_conditions(read):
-    """The sdf_cond of every timing group of a library, in file order; None where none is needed."""
-    conditions = []
-    for cell in read["cells"].values():
-        inputs = [name for name, pin in cell["pins"].items() if pin["direction"] == "input"]
-        for pin in cell["pins"].values():
-            groups = pin.get("timing", [])
-            for group in groups:
-                shared = sum(other["related_pin"] == group["related_pin"] for other in groups) > 1
-                condition = group.get("when")
-                if condition is None and shared:
-                    states = side_states(pin["function"], inputs, group["related_pin"], None, group["timing_sense"])
-                    if len(states) == 1:
-                        condition = "(" + "&".join(("" if level else "!") + name
-                                                   for name, level in sorted(states[0].items())) + ")"
-                conditions.append(condition)
-    return conditions
-
-
-def sdf_library(library, folder):
-    """A copy of the library with an sdf_cond in every timing group that shares its pin pair or has a
-    when, and whether one was added.
-
-    write_sdf names a group's condition only through sdf_cond, and read_sdf puts an IOPATH without
-    COND on every group of its pin pair. Our libraries carry no sdf_cond, so a chain through hdll
-    mux2_1 (groups by when) or hd mux2_1 S (groups by sense) would read back the wrong group's
-    delays. The copy takes the when, or else the one side state the group's sense allows; it times
-    exactly as the library does, which the caller checks."""
-    text = Path(library).read_text()
-    if re.search(r"^\s*sdf_cond\s*:", text, re.M):
-        return Path(library), False
-    conditions = sdf_conditions(liberty.read_library(str(library)))
-    if not any(conditions):
-        return Path(library), False
-    openings = list(_TIMING.finditer(text))
-    if len(openings) != len(conditions):
-        raise StaError(f"{library}: {len(openings)} timing groups in the text, {len(conditions)} read")
-    pieces, position = [], 0
-    for opening, condition in zip(openings, conditions):
-        pieces.append(text[position:opening.end()])
-        if condition:
-            pieces.append(f'\n{opening.group(1)}    sdf_cond : "{condition}";')
-        position = opening.end()
-    pieces.append(text[position:])
-    copy = Path(folder) / Path(library).name
-    copy.write_text("".join(pieces))
-    return copy, True
-
-
 def check_sdf_delay(name, edge, reference, read_back):
     if abs(read_back - reference) > SDF_TOLERANCE_NS:
         raise StaError(f"{name}: the {edge} path reads {read_back:.6f} ns from the SDF against {reference:.6f} ns "
@@ -570,7 +523,7 @@ def run(args, info, folder, temperatures, vdd, timed, libraries):
     sdf_rows = []
     with tempfile.TemporaryDirectory(prefix="sdf_", dir=folder) as scratch:
         for name, supply in (("chain_vmin.sdf", vmin), ("chain_vmax.sdf", vmax)):
-            library, conditions = sdf_library(libraries[(sdf_temperature, supply)], scratch)
+            library = libraries[(sdf_temperature, supply)]
             sdf = Path(scratch) / name
             written = time_chain(folder, info, library, sdf_out=sdf, run_folder=scratch)
             annotated = time_chain(folder, info, library, spef=False, sdf_in=sdf, run_folder=scratch)
@@ -579,10 +532,10 @@ def run(args, info, folder, temperatures, vdd, timed, libraries):
                 reference = written["paths"][edge]["delay_ns"]
                 read_back = annotated["paths"][edge]["delay_ns"]
                 sdf_rows.append({"file": name, "vdd": supply, "edge": edge, "liberty_spef_ns": reference,
-                                 "sdf_ns": read_back, "sdf_cond_added": conditions})
+                                 "sdf_ns": read_back})
                 if reference != direct:
-                    raise StaError(f"{name}: the library with sdf_cond times the {edge} path at {reference:.6f} ns, "
-                                   f"the library itself at {direct:.6f} ns")
+                    raise StaError(f"{name}: the run that wrote the SDF times the {edge} path at {reference:.6f} ns, "
+                                   f"the first run at {direct:.6f} ns")
                 check_sdf_delay(name, edge, reference, read_back)
         for name in ("chain_vmin.sdf", "chain_vmax.sdf"):
             os.replace(Path(scratch) / name, folder / name)

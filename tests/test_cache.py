@@ -4,8 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lojit import characterize, measure, pool
+from lojit import characterize, driver, pool
 from lojit.cache import VectorCache, deck_for_key, point_key
+
+SHAPE = driver.load_kit(Path(__file__).parent.parent / "grids", "hd")
 
 
 def deck_text(path):
@@ -80,6 +82,7 @@ class CachedDeck:
 
     def __init__(self, header):
         self.header = header
+        self.shape = SHAPE
         self.cell = "cached"
         self.reruns = 0
         self.runs = 0
@@ -89,12 +92,15 @@ class CachedDeck:
         self.points = 0
         self.progress = None
 
-    def simulate(self, related_pin, vdd, ramp, window, load, pin, state, max_step, rising):
-        points, stop = characterize.pwl_points(vdd, ramp, window, rising)
+    def simulate(self, related_pin, vdd, t2080, window, load, pin, state, max_step, rising):
+        _, stop = characterize.edge_timing(self.shape, t2080, window)
+        points = driver.stretched(self.shape, t2080, characterize.START)
+        times = [t for t, _ in points]
+        levels = [vdd * (s if rising else 1.0 - s) for _, s in points]
         time = np.linspace(0.0, stop, 20001)
-        v_in = np.interp(time, points[0::2], points[1::2])
-        # output: the input 40 ps later, with a 3x slower edge
-        v_out = np.interp(time - 40e-12, points[0::2], points[1::2], left=points[1])
+        v_in = np.interp(time, times, levels)
+        # output: the input 40 ps later, smoothed over three samples
+        v_out = np.interp(time - 40e-12, times, levels)
         v_out = np.convolve(np.pad(v_out, 1, mode="edge"), np.ones(3) / 3, mode="valid")
         return {"time": time, "input": v_in, "output": v_out, "current": np.zeros_like(time)}, stop
 
@@ -128,7 +134,7 @@ def _cached_point(cache_dir, output_threshold):
     header["output_threshold_pct_rise"] = output_threshold
     deck = characterize.CellDeck("lojit_test__rcbuf_1", BUFFER, os.path.join(CASES, "cell_rc.spice"),
                                  os.path.join(CASES, "models_none.lib"), "tt", header, 25.0,
-                                 VectorCache(cache_dir), 1.8)
+                                 VectorCache(cache_dir), 1.8, SHAPE)
     point = characterize.measure_point(deck, "A", 1.8, 0.1, 0.01, "X", "(A)", {}, 1.0)
     return {"runs": deck.runs, "hits": deck.hits, "rise": point["edges"]["rise"]["delay"],
             "fall": point["edges"]["fall"]["delay"], "files": len(list(Path(cache_dir).rglob("*.npz")))}

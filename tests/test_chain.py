@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import shutil
@@ -6,9 +7,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from lojit import chain, netlists, scale, sta
+from lojit import chain, driver, netlists, scale, sta
 from lojit.characterize import evaluate
 
 CASES = Path(__file__).parent / "cases"
@@ -17,8 +19,20 @@ import chain_fixture  # noqa: E402
 
 REAL_CELLS = netlists.PROJECT_ROOT / "build" / "cells.json"
 REAL_BUILD = netlists.PROJECT_ROOT / "build"
-# The fixture tests cover every rule, and the real_build tests repeat some on the libraries of make scale.
-real_build = pytest.mark.skipif(not REAL_CELLS.is_file(), reason="build/cells.json is not built yet")
+SHAPES = netlists.PROJECT_ROOT / "grids"
+# The fixture tests cover every rule, and the ci_sample tests repeat some on the libraries of make libs.
+# The real_cells tests run our made-up libraries with the extracted netlists of make cells.
+real_cells = pytest.mark.skipif(not REAL_CELLS.is_file(), reason="build/cells.json is not built yet")
+
+
+def built(kit, base, supplies=(1.8,)):
+    cell = f"sky130_fd_sc_{kit}__{base}"
+    return REAL_CELLS.is_file() and all(sta.find_library(REAL_BUILD, kit, cell, 25.0, vdd) for vdd in supplies)
+
+
+def ci_sample(*cells):
+    return pytest.mark.skipif(not all(built(kit, base) for kit, base in cells),
+                              reason="the CI sample is not built yet (make libs SET=ci)")
 
 
 @pytest.fixture(scope="module")
@@ -143,7 +157,7 @@ def test_a_net_without_resistors_is_refused(made, capsys, tmp_path):
 def test_spice_deck(made, capsys, tmp_path):
     cells, build = made
     status, _, err = run_chain(capsys, cells, build, tmp_path / "c", "--lib", "hdll", "--cell", "mux2_1",
-                               "--stages", "2", "--clk", "1.25ns", "--tr", "50ps", "--wire-c", "10fF")
+                               "--stages", "2", "--clk", "2.5ns", "--tr", "50ps", "--wire-c", "10fF")
     assert status == 0, err
     info = written(tmp_path / "c")
     deck = (tmp_path / "c" / "chain.sp").read_text().splitlines()
@@ -155,8 +169,10 @@ def test_spice_deck(made, capsys, tmp_path):
     assert ".param vdd=1.8" in deck
     assert ".param vdd_1={vdd}" in deck and ".param vdd_2={vdd}" in deck
     assert info["spice_parameters"] == ["vdd", "vdd_1", "vdd_2"]
-    assert ".param period=1.25n tr=0.05n" in deck
-    assert "VCLK clk_in 0 PULSE(0 {vdd} 0 {tr} {tr} {period/2-tr} {period})" in deck
+    assert "ESWING clk_swing 0 vpwr_1 0 1" in deck and info["clock"]["swing_source"] == "ESWING clk_swing 0 vpwr_1 0 1"
+    sources = [line for line in deck if line.startswith("BCLK ")]
+    assert len(sources) == 1 and sources[0].startswith("BCLK clk_in 0 V = v(clk_swing) * (pwl(")
+    assert "floor(time*1e9/2.5)" in sources[0] and not any(line.startswith("VCLK") for line in deck)
     assert not any(line.lower().startswith((".tran", ".control")) for line in deck)
     # A1 and S are tied to the stage's own supply or to ground (ports A0 A1 S VGND VNB VPB VPWR X)
     ties = info["ties"]
@@ -169,7 +185,46 @@ def test_spice_deck(made, capsys, tmp_path):
         assert f"Xstage_{index} {' '.join(nets)} sky130_fd_sc_hdll__mux2_1" in deck
         assert f"Cwire_{index} {sink} 0 0.01p" in deck
     assert info["spice"]["stage_sources"] == ["VPWR_1", "VPWR_2"]
-    assert info["spice"]["clock_parameter"] == "vdd"
+    assert info["spice"]["clock_source"] == "BCLK"
+
+
+def clock_value(line, seconds, swing=1.0):
+    """The BCLK expression evaluated in Python, where pwl is a linear interpolation clamped at its ends."""
+    expression = line.split(" V = ", 1)[1].replace("v(clk_swing)", "swing")
+
+    def pwl(x, *pairs):
+        return float(np.interp(x, pairs[0::2], pairs[1::2]))
+
+    return eval(expression, {"pwl": pwl, "floor": math.floor, "time": seconds, "swing": swing})
+
+
+@pytest.mark.parametrize("kit, clock, tr", [("hd", "800MHz", "60ps"), ("hdll", "400MHz", "150ps")])
+def test_clock_source_is_the_stretched_shape(made, capsys, tmp_path, kit, clock, tr):
+    cells, build = made
+    status, _, err = run_chain(capsys, cells, build, tmp_path / "c", "--lib", kit, "--cell", "clkbuf_8",
+                               "--stages", "2", "--clk", clock, "--tr", tr)
+    assert status == 0, err
+    info = written(tmp_path / "c")
+    shape = driver.load_kit(SHAPES, kit)
+    line = next(line for line in (tmp_path / "c" / "chain.sp").read_text().splitlines() if line.startswith("BCLK"))
+    period, ramp = info["period_ns"], 0.6 * info["tr_ns"]
+    found = info["clock"]
+    assert found["ramp_2080_ns"] == pytest.approx(ramp, rel=1e-12)
+    assert found["rise_50_ns"] == pytest.approx(-shape["first"] * ramp, rel=1e-12)
+    assert found["fall_50_ns"] == pytest.approx(found["rise_50_ns"] + period / 2, rel=1e-12)
+    assert info["pulse_transitions"] == shape["pulse_transitions"]
+
+    # every level of the shape on both edges of the second period, the falling one mirrored
+    for cycle in (0, 1):
+        for t, share in shape["points"]:
+            for start, level in ((found["rise_50_ns"], share), (found["fall_50_ns"], 1 - share)):
+                at = (cycle * period + start + t * ramp) * 1e-9
+                assert clock_value(line, at) == pytest.approx(level, abs=1e-9)
+    # flat at 0 and at the full swing between the edges, which scale with the swing
+    edge = shape["span"] * ramp
+    for u in (0.0, edge + 0.001, period / 2 - 0.001, period / 2 + edge + 0.001, period - 0.001):
+        expected = 1.0 if edge < u < period / 2 else 0.0
+        assert clock_value(line, (period + u) * 1e-9, 1.76) == pytest.approx(1.76 * expected, abs=1e-12)
 
 
 # ARGUMENTS, LIMITS AND MISSING INPUTS
@@ -186,8 +241,8 @@ def test_spice_deck(made, capsys, tmp_path):
     (["--lib", "hd", "--cell", "clkbuf_8", "--stages", "3", "--clk", "0MHz"], "greater than zero"),
     (["--lib", "hd", "--cell", "clkbuf_8", "--stages", "3", "--clk", "20fF"], "frequency or a period"),
     (["--lib", "hd", "--cell", "clkbuf_8", "--stages", "3", "--tr", "60"], "not a number with a unit"),
-    (["--lib", "hd", "--cell", "clkbuf_8", "--stages", "3", "--tr", "625ps"], "half the clock period"),
-    (["--lib", "hd", "--cell", "clkbuf_8", "--stages", "3", "--clk", "400MHz", "--tr", "1.25ns"], "half"),
+    (["--lib", "hd", "--cell", "clkbuf_8", "--stages", "3", "--tr", "625ps"], "overlap"),
+    (["--lib", "hd", "--cell", "clkbuf_8", "--stages", "3", "--clk", "400MHz", "--tr", "1.25ns"], "overlap"),
     (["--lib", "hd", "--cell", "clkbuf_8", "--stages", "3", "--pin", "B"], "no input B"),
     (["--lib", "hd", "--cell", "clkbuf_8", "--stages", "3", "--temp", "25,85"], "one temperature"),
 ])
@@ -199,14 +254,57 @@ def test_bad_arguments_write_nothing(made, capsys, tmp_path, options, message):
     assert not (tmp_path / "c").exists()
 
 
-@pytest.mark.parametrize("options", [
-    ["--stages", "1"], ["--stages", "2", "--wire-c", "0fF"], ["--stages", "2", "--tr", "624ps"],
-])
+@pytest.mark.parametrize("options", [["--stages", "1"], ["--stages", "2", "--wire-c", "0fF"]])
 def test_just_inside_the_limits(made, capsys, tmp_path, options):
     cells, build = made
     status, _, err = run_chain(capsys, cells, build, tmp_path / "c", "--lib", "hd", "--cell", "clkbuf_8", *options)
     assert status == 0, err
     assert (tmp_path / "c" / "chain.json").is_file()
+
+
+@pytest.mark.parametrize("kit, clock", [("hd", "800MHz"), ("hdll", "3ns")])
+def test_source_edges_just_apart_and_just_overlapping(made, capsys, tmp_path, kit, clock):
+    cells, build = made
+    period = {"800MHz": 1.25, "3ns": 3.0}[clock]
+    # span x 0.6 x tr = period / 2 at the limit
+    limit_ps = period / 2 / (0.6 * driver.load_kit(SHAPES, kit)["span"]) * 1000
+    for share, out in ((0.9999, "inside"), (1.0001, "past")):
+        status, _, err = run_chain(capsys, cells, build, tmp_path / out, "--lib", kit, "--cell", "clkbuf_8",
+                                   "--stages", "2", "--clk", clock, "--tr", f"{limit_ps * share:.6f}ps")
+        if out == "inside":
+            assert status == 0, err
+            assert written(tmp_path / out)["clock"]["edge_ns"] <= period / 2
+        else:
+            assert status == 2 and "overlap" in one_line(err)
+            assert not (tmp_path / out).exists()
+
+
+def shape_folder(folder, kit, change):
+    data = json.loads(driver.shape_path(SHAPES, kit).read_text())
+    folder.mkdir()
+    text = change(data)
+    driver.shape_path(folder, kit).write_text(text if isinstance(text, str) else json.dumps(text))
+    return folder
+
+
+@pytest.mark.parametrize("change, message", [
+    (None, "missing"),
+    (lambda data: json.dumps(data)[:200], "cannot be read"),
+    (lambda data: dict(data, points=data["points"][:-1]), "truncated"),
+    (lambda data: dict(data, points=data["points"][:5] + data["points"][4:]), "not monotonic"),
+    (lambda data: {key: value for key, value in data.items() if key != "pulse_transitions"}, "pulse_transitions"),
+])
+def test_a_missing_or_garbled_shape_writes_nothing(made, capsys, tmp_path, change, message):
+    cells, build = made
+    shapes = tmp_path / "shapes"
+    if change is None:
+        shapes.mkdir()
+    else:
+        shape_folder(shapes, "hd", change)
+    status, _, err = run_chain(capsys, cells, build, tmp_path / "c", "--lib", "hd", "--cell", "clkbuf_8",
+                               "--stages", "2", "--shapes", str(shapes))
+    assert status == 2 and message in one_line(err)
+    assert not (tmp_path / "c").exists()
 
 
 def test_a_library_that_is_not_built(made, capsys, tmp_path):
@@ -275,6 +373,8 @@ def test_a_wrong_inversion_is_caught(made, capsys, tmp_path):
 
 # PULSE RULE
 
+MUX_CLOCK = {"hd": "3ns", "hdll": "4ns"}     # as the Makefile runs six mux2_1 stages
+
 @pytest.mark.parametrize("kit", ["hd", "hdll"])
 def test_pulse_rule_on_six_mux_stages(made, capsys, tmp_path, kit):
     cells, build = made
@@ -286,7 +386,7 @@ def test_pulse_rule_on_six_mux_stages(made, capsys, tmp_path, kit):
     assert not (tmp_path / "fast").exists()
 
     status, out, err = run_chain(capsys, cells, build, tmp_path / "slow", "--lib", kit, "--cell", "mux2_1",
-                                 "--stages", "6", "--clk", "400MHz")
+                                 "--stages", "6", "--clk", MUX_CLOCK[kit])
     assert status == 0, err
     rows = written(tmp_path / "slow")["phases"]
     assert [row["stage"] for row in rows] == [1, 2, 3, 4, 5, 6]
@@ -299,12 +399,43 @@ def stage(rise_delay, fall_delay, rise_launch=0.0, fall_launch=0.625, slew=0.1):
 
 
 def test_phases_follow_the_output_edges():
-    info = {"period_ns": 1.25, "stages": 2, "slew_derate": 0.75}
+    info = {"period_ns": 1.25, "stages": 2, "slew_derate": 0.75, "pulse_transitions": 3}
     result = {"stages": {1: stage(0.2, 0.3, rise_launch=0.625, fall_launch=0.0), 2: stage(0.4, 0.7, slew=0.2)}}
     rows = sta.phases(result, info)
     assert rows[0]["high_ns"] == pytest.approx(0.725) and rows[0]["low_ns"] == pytest.approx(0.525)
     assert rows[1]["high_ns"] == pytest.approx(0.925) and rows[1]["low_ns"] == pytest.approx(0.325)
-    assert rows[1]["limit_ns"] == pytest.approx(2 * 0.2)
+    assert rows[1]["limit_ns"] == pytest.approx(3 * 0.2)
+
+
+@pytest.mark.parametrize("low, refused", [(0.2999, True), (0.3001, False)])
+@pytest.mark.parametrize("slower", ["rise", "fall"])
+def test_phase_just_either_side_of_three_transitions(low, refused, slower):
+    # a 1.3 ns period, so the low phase is 0.65 ns + rise delay - fall delay
+    transitions = {"rise": 0.1, "fall": 0.05} if slower == "rise" else {"rise": 0.05, "fall": 0.1}
+    one = {"net": "n1", "rise": {"arrival_ns": 0.2, "launch_ns": 0.0, "slew_ns": transitions["rise"]},
+           "fall": {"arrival_ns": 0.65 + 0.2 + 0.65 - low, "launch_ns": 0.65, "slew_ns": transitions["fall"]}}
+    rows = sta.phases({"stages": {1: one}}, {"period_ns": 1.3, "stages": 1, "pulse_transitions": 3})
+    assert rows[0]["low_ns"] == pytest.approx(low, abs=1e-12) and rows[0]["limit_ns"] == pytest.approx(0.3)
+    assert bool(sta.too_short(rows)) is refused
+
+
+@pytest.mark.parametrize("count", [None, 1.9, "3", True])
+def test_phases_need_the_count_of_transitions(count):
+    info = {"period_ns": 1.25, "stages": 1} | ({} if count is None else {"pulse_transitions": count})
+    with pytest.raises(sta.InputError, match="pulse_transitions"):
+        sta.phases({"stages": {1: stage(0.2, 0.3)}}, info)
+
+
+def test_the_count_of_transitions_comes_from_the_shape(made, capsys, tmp_path):
+    cells, build = made
+    shapes = shape_folder(tmp_path / "shapes", "hd", lambda data: dict(data, pulse_transitions=7))
+    status, _, err = run_chain(capsys, cells, build, tmp_path / "c", "--lib", "hd", "--cell", "clkbuf_8",
+                               "--stages", "2", "--clk", "400MHz", "--shapes", str(shapes))
+    assert status == 0, err
+    info = written(tmp_path / "c")
+    assert info["pulse_transitions"] == 7
+    for row in info["phases"]:
+        assert row["limit_ns"] == pytest.approx(7 * row["transition_ns"])
 
 
 @pytest.mark.parametrize("low, refused", [(0.2999, True), (0.3001, False)])
@@ -407,9 +538,7 @@ def test_help_runs_from_another_folder(tmp_path):
 
 # REAL LIBRARIES
 
-MUX_CLOCK = {"hd": "400MHz", "hdll": "3ns"}
-
-@real_build
+@ci_sample(("hd", "mux2_1"), ("hdll", "mux2_1"))
 @pytest.mark.parametrize("kit", ["hd", "hdll"])
 def test_real_mux2_1_pulse_rule(capsys, tmp_path, kit):
     status, out, err = run_chain(capsys, REAL_CELLS, REAL_BUILD, tmp_path / "fast", "--lib", kit, "--cell",
@@ -422,7 +551,7 @@ def test_real_mux2_1_pulse_rule(capsys, tmp_path, kit):
     assert status == 0, err
 
 
-@real_build
+@ci_sample(("hd", "mux2_1"))
 def test_real_hd_mux2_1_ties_the_slowest_state_of_the_results(capsys, tmp_path):
     status, _, err = run_chain(capsys, REAL_CELLS, REAL_BUILD, tmp_path / "c", "--lib", "hd", "--cell", "mux2_1",
                                "--stages", "2", "--clk", "400MHz")
@@ -440,24 +569,37 @@ def test_real_hd_mux2_1_ties_the_slowest_state_of_the_results(capsys, tmp_path):
                             (item.split("=") for item in arc["state"].split())}
 
 
-@real_build
+@real_cells
 @pytest.mark.spice
-def test_real_deck_runs_at_one_dc_supply(capsys, tmp_path):
+def test_real_deck_at_one_dc_supply_swings_to_it(capsys, tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
-    status, _, err = run_chain(capsys, REAL_CELLS, REAL_BUILD, tmp_path / "c", "--lib", "hd", "--cell", "clkbuf_2",
+    _, build = chain_fixture.make_build(tmp_path / "f", kits=("hd",), bases=("clkbuf_8",))
+    status, _, err = run_chain(capsys, REAL_CELLS, build, tmp_path / "c", "--lib", "hd", "--cell", "clkbuf_8",
                                "--stages", "2", "--clk", "400MHz")
     assert status == 0, err
-    deck = (tmp_path / "c" / "chain.sp").read_text().replace("\n.end\n", "\n")
-    deck += "\n".join([".param vdd=1.76",
-                       ".tran 5p 6n",
+    clock = written(tmp_path / "c")["clock"]
+    deck = (tmp_path / "c" / "chain.sp").read_text()
+    assert deck.count("\n.param vdd=1.8\n") == 1
+    deck = deck.replace("\n.param vdd=1.8\n", "\n.param vdd=1.76\n").replace("\n.end\n", "\n")
+    deck += "\n".join([".tran 1p 6n 0 1p",
                        ".meas tran supply AVG v(vpwr_2) FROM=1n TO=6n",
+                       ".meas tran high MAX v(clk_in) FROM=2.5n TO=6n",
+                       ".meas tran low MIN v(clk_in) FROM=2.5n TO=6n",
+                       ".meas tran rise50 WHEN v(clk_in)=0.88 RISE=2",
+                       ".meas tran fall50 WHEN v(clk_in)=0.88 FALL=2",
                        ".meas tran delay TRIG v(clk_in) VAL=0.88 RISE=2 TARG v(clk_out) VAL=0.88 RISE=2",
                        ".end", ""])
     (tmp_path / "run.sp").write_text(deck)
     done = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600,
                           env={**os.environ, "OMP_NUM_THREADS": "1"})
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    values = dict(re.findall(r"^(supply|delay)\s*=\s*(\S+)", done.stdout, re.M))
-    assert float(values["supply"]) == pytest.approx(1.76, abs=1e-6)
-    assert 0 < float(values["delay"]) < 2.5e-9
+    values = {name: float(value) for name, value in
+              re.findall(r"^(supply|high|low|rise50|fall50|delay)\s*=\s*(\S+)", done.stdout, re.M)}
+    assert sorted(values) == ["delay", "fall50", "high", "low", "rise50", "supply"], done.stdout[-2000:]
+    assert values["supply"] == pytest.approx(1.76, abs=1e-6)
+    assert values["high"] == pytest.approx(1.76, abs=1e-6) and values["low"] == pytest.approx(0.0, abs=1e-6)
+    # the second period's 50% points where chain.json puts them
+    assert values["rise50"] == pytest.approx((2.5 + clock["rise_50_ns"]) * 1e-9, abs=0.05e-12)
+    assert values["fall50"] == pytest.approx((2.5 + clock["fall_50_ns"]) * 1e-9, abs=0.05e-12)
+    assert 0 < values["delay"] < 2.5e-9

@@ -1,13 +1,15 @@
 import math
 import os
+from pathlib import Path
 
 import pytest
 from scipy.optimize import brentq
 
-from lojit import characterize, pool
+from lojit import characterize, driver, pool
 from lojit.ngspice import is_error_line
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+GRIDS = Path(__file__).parent.parent / "grids"
 HEADER = {"slew_derate_from_library": 1.0}
 for _sense in ("rise", "fall"):
     HEADER.update({f"input_threshold_pct_{_sense}": 50.0, f"output_threshold_pct_{_sense}": 50.0,
@@ -76,7 +78,7 @@ def test_ordinary_lines_pass(line):
 
 def _point(netlist, cell, slew, load, vdd):
     deck = characterize.CellDeck(cell, BUFFER, netlist, os.path.join(CASES, "models_none.lib"), "tt", HEADER,
-                                 25.0, None, vdd)
+                                 25.0, None, vdd, driver.load_kit(GRIDS, "hd"))
     point = characterize.measure_point(deck, "A", vdd, slew, load, "X", "(A)", {}, 1.0)
     return {"cap_rise": point["cap_rise"], "cap_fall": point["cap_fall"],
             "rise": point["edges"]["rise"], "fall": point["edges"]["fall"]}
@@ -91,29 +93,51 @@ def run_point(tmp_path, netlist, cell, slew, load, vdd=1.8):
 def test_pin_capacitance_is_charge_over_swing(tmp_path):
     result = run_point(tmp_path, "cell_capacitor.spice", "lojit_test__capbuf_1", 0.05, 0.002)
     assert result["ok"], result.get("error")
-    # 5 fF by hand: Q = C V
+    # 5 fF by hand: Q = C V, whatever the edge shape, as the window holds the whole edge
     assert result["value"]["cap_rise"] == pytest.approx(5e-15, rel=0.01)
     assert result["value"]["cap_fall"] == pytest.approx(5e-15, rel=0.01)
 
 
-def rc_ramp_response(time, full, tau):
-    """Output of an RC low pass driven by a 0-1 ramp of the given full time, from the ramp start."""
-    if time <= full:
-        return (time - tau * (1 - math.exp(-time / tau))) / full
-    return 1 - tau / full * (math.exp(full / tau) - 1) * math.exp(-time / tau)
+def rc_response(points, tau):
+    """Output of an RC low pass from rest, driven by the piecewise-linear (time, share) points.
+
+    Each straight piece u = a + b t has the exact answer y = u - b tau + (y0 - u0 + b tau) exp(-t / tau),
+    so the pieces are chained without a numerical integrator."""
+    starts = [(points[0][0], 0.0)]
+    for (t0, u0), (t1, u1) in zip(points, points[1:]):
+        slope = (u1 - u0) / (t1 - t0)
+        y0 = starts[-1][1]
+        starts.append((t1, u1 - slope * tau + (y0 - u0 + slope * tau) * math.exp(-(t1 - t0) / tau)))
+
+    def output(time):
+        if time <= points[0][0]:
+            return 0.0
+        if time >= points[-1][0]:
+            end, y_end = starts[-1]
+            return 1.0 + (y_end - 1.0) * math.exp(-(time - end) / tau)
+        k = max(index for index, (t, _) in enumerate(points[:-1]) if t <= time)
+        (t0, u0), (t1, u1) = points[k], points[k + 1]
+        slope = (u1 - u0) / (t1 - t0)
+        y0 = starts[k][1]
+        return u0 + slope * (time - t0) - slope * tau + (y0 - u0 + slope * tau) * math.exp(-(time - t0) / tau)
+
+    return output
 
 
 def test_delay_and_slew_against_the_rc_solution(tmp_path):
     slew, load = 0.1, 0.01                   # ns, pF: tau = 10 kohm x 10 fF = 100 ps
-    tau, full = 100e-12, 0.1e-9 / 0.6
+    tau, t2080 = 100e-12, 0.1e-9
+    points = driver.stretched(driver.load_kit(GRIDS, "hd"), t2080, characterize.START)
     result = run_point(tmp_path, "cell_rc.spice", "lojit_test__rcbuf_1", slew, load)
     assert result["ok"], result.get("error")
 
-    def when(level):
-        return brentq(lambda t: rc_ramp_response(t, full, tau) - level, 1e-15, 20 * tau + full)
+    output = rc_response(points, tau)
 
-    delay = when(0.5) - full / 2
-    transition = (when(0.8) - when(0.2))
+    def when(level):
+        return brentq(lambda t: output(t) - level, points[0][0], points[-1][0] + 20 * tau, xtol=1e-18)
+
+    delay = when(0.5) - driver.time_at(points, 0.5)
+    transition = when(0.8) - when(0.2)
     for edge in ("rise", "fall"):
         assert result["value"][edge]["delay"] == pytest.approx(delay, rel=2e-3)
         assert result["value"][edge]["slew"] == pytest.approx(transition, rel=2e-3)
@@ -134,7 +158,7 @@ def _temperature_point(netlist, deck_temperature, run_temperature):
     info = kitlib.read_cell(kit.liberty, "sky130_fd_sc_hd__clkbuf_8")
     cell = {"ports": ["A", "VGND", "VNB", "VPB", "VPWR", "X"], "inputs": info["inputs"], "outputs": info["outputs"]}
     deck = characterize.CellDeck("sky130_fd_sc_hd__clkbuf_8", cell, netlist, kit.models, "tt", header,
-                                 deck_temperature, None, 1.8)
+                                 deck_temperature, None, 1.8, driver.load_kit(GRIDS, "hd"))
     deck.temperature = run_temperature
     point = characterize.measure_point(deck, "A", 1.8, 0.1, 0.02, "X", "(A)", {}, 1.0)
     return {edge: point["edges"][edge]["delay"] for edge in ("rise", "fall")}

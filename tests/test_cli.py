@@ -1,5 +1,6 @@
 import json
 import os
+import shutil
 import signal
 import subprocess
 import sys
@@ -11,6 +12,7 @@ import pytest
 from lojit import cli, pool
 
 CASES = Path(__file__).parent / "cases"
+GRIDS = Path(__file__).parent.parent / "grids"
 DRIVER = CASES / "stub_run.py"
 
 
@@ -20,8 +22,9 @@ DRIVER = CASES / "stub_run.py"
 def test_help_goes_to_stdout(capsys, flag):
     assert cli.main([flag]) == 0
     captured = capsys.readouterr()
-    assert captured.out.startswith("usage: lojit {cells,scale,refine,libs,chain,sta,pathcheck,spice,pincap,formats}")
-    assert all(f"  {name}" in captured.out for name in ("cells", "scale", "refine", "libs"))
+    assert captured.out.startswith(
+        "usage: lojit {cells,scale,driver,refine,libs,chain,sta,pathcheck,spice,pincap,formats}")
+    assert all(f"  {name}" in captured.out for name in ("cells", "scale", "driver", "refine", "libs"))
     assert captured.err == ""
 
 
@@ -142,6 +145,10 @@ def test_interrupt_stops_the_workers(tmp_path, command, how):
     marks = tmp_path / "marks"
     marks.mkdir()
     path = stub_cells(tmp_path, 60)
+    # refine reads its driver shape from the grids folder it writes
+    if command == "refine":
+        (tmp_path / "grids").mkdir()
+        shutil.copy(GRIDS / "hd_driver.json", tmp_path / "grids")
     arguments = [command, "--cells", str(path), "--lib", "hd", "--jobs", "2", "--out", str(tmp_path / "build"),
                  "--grids", "none" if command == "scale" else str(tmp_path / "grids")]
     if command == "scale":
@@ -157,7 +164,10 @@ def test_interrupt_stops_the_workers(tmp_path, command, how):
                                                              "sky130_fd_sc_hd__buf_4.started"]
     assert_gone(marks)
     assert not (tmp_path / "build" / "scale_misses.txt").exists()
-    assert not (tmp_path / "grids").exists()
+    if command == "refine":
+        assert sorted(path.name for path in (tmp_path / "grids").iterdir()) == ["hd_driver.json"]
+    else:
+        assert not (tmp_path / "grids").exists()
 
 
 @pytest.mark.parametrize("how", ["SIGINT", "SIGTERM"])

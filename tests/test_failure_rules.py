@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lojit import characterize
+from lojit import characterize, driver
 
 HEADER = {"slew_derate_from_library": 1.0}
 for _sense in ("rise", "fall"):
@@ -10,41 +10,52 @@ for _sense in ("rise", "fall"):
 VDD = 1.8
 ARC = {"related_pin": "A", "pin": "Y", "timing_sense": "negative_unate", "when": None}
 FUNCTION = "!(A&B)"
+# lopsided on purpose: a long top tail, as a real inverter edge has
+SHAPE = driver.check_shape({"cell": "sky130_fd_sc_hd__clkinv_4", "points": [[-1.0, 0.0], [-0.5, 0.2], [0.0, 0.5], [0.5, 0.8], [2.0, 1.0]],
+                            "ratio_10_90_to_20_80": 2.0, "rise_fall_difference": 0.0, "deck_sha256": "0" * 64,
+                            "pulse_transitions": 3}, "the stub shape")
 
 
 class StubDeck:
     """Stands in for CellDeck: a smooth output edge whose delay and end level are set per test."""
 
     def __init__(self, delay=lambda state, step: 20e-12, final=1.0, start=0.0, settle_after=0.0,
-                 cap=2e-15, function=FUNCTION):
+                 cap=2e-15, function=FUNCTION, input_miss=(0.0, 0.0)):
         self.cell = "stub"
         self.function = function
         self.header = HEADER
+        self.shape = SHAPE
         self.temperature = 25.0
         self.delay = delay
         self.final = final                 # share of the swing the output reaches
         self.start = start                 # share of the swing away from its rail in the DC state
         self.settle_after = settle_after   # windows shorter than this end before the output arrives
         self.cap = cap
+        self.input_miss = input_miss       # volts off the input's start and end levels
         self.calls = []
         self.runs = self.hits = self.reruns = self.doublings = self.step_retries = self.points = 0
         self.progress = None
 
-    def simulate(self, related_pin, vdd, ramp, window, load, pin, state, max_step, rising):
+    def simulate(self, related_pin, vdd, t2080, window, load, pin, state, max_step, rising):
         self.calls.append((window, max_step, rising, dict(state)))
-        stop = characterize.START + ramp + window
+        t50, stop = characterize.edge_timing(self.shape, t2080, window)
+        edge_end = characterize.START + self.shape["span"] * t2080
         time = np.linspace(0.0, stop, 4001)
-        ramp_share = np.clip((time - characterize.START) / ramp, 0.0, 1.0)
-        v_in = vdd * (ramp_share if rising else 1.0 - ramp_share)
-        centre = characterize.START + ramp / 2 + self.delay(state, max_step)
+
+        # input through the shape, the pin a plain capacitor on it
+        points = driver.stretched(self.shape, t2080, characterize.START)
+        input_share = np.interp(time, [t for t, _ in points], [s for _, s in points])
+        v_in = vdd * (input_share if rising else 1.0 - input_share)
+        v_in = v_in + self.input_miss[0] * (1.0 - input_share) + self.input_miss[1] * input_share
+        current = -self.cap * np.gradient(v_in, time)
+
+        centre = t50 + self.delay(state, max_step)
         share = 0.5 * (1.0 + np.tanh((time - centre) / 10e-12))
         if window < self.settle_after:
-            share = np.where(time > characterize.START + ramp + 0.5 * window, 0.3, share)
+            share = np.where(time > edge_end + 0.5 * window, 0.3, share)
         share = self.start + (self.final - self.start) * share
         output_rising = characterize.output_rises_with_input(self.function, related_pin, state) == rising
         v_out = vdd * (share if output_rising else 1.0 - share)
-        inside = (time >= characterize.START) & (time <= characterize.START + ramp)
-        current = np.where(inside, self.cap * vdd / ramp, 0.0) * (-1.0 if rising else 1.0)
         self.runs += 1
         return {"time": time, "input": v_in, "output": v_out, "current": current}, stop
 
@@ -88,12 +99,25 @@ def test_an_output_that_does_not_start_at_its_rail_fails_the_point():
 
 
 def test_a_short_window_doubles_until_the_output_settles():
-    ramp = 0.05e-9 / 0.6
-    first = characterize.first_window(ramp, 0.001)
+    first = characterize.first_window(driver.edge_2080(0.05e-9, HEADER), 0.001)
     deck = StubDeck(settle_after=3 * first)
     point = characterize.measure_point(deck, "A", VDD, 0.05, 0.001, "Y", FUNCTION, {"B": True}, 1.0)
     assert point["edges"]["fall"]["window"] == pytest.approx(4 * first)
     assert deck.doublings == 4      # two for each input edge
+
+
+# INPUT LEVELS
+
+@pytest.mark.parametrize("miss, passes", [(0.17e-3, True), (0.19e-3, False), (-0.19e-3, False)])
+@pytest.mark.parametrize("where", [0, 1])
+def test_an_input_off_its_levels_fails_the_point(miss, passes, where):
+    # the limit is 1e-4 of 1.8 V, 0.18 mV, at time 0 and at the stop time
+    deck = StubDeck(input_miss=(miss, 0.0) if where == 0 else (0.0, miss))
+    if passes:
+        characterize.measure_point(deck, "A", VDD, 0.05, 0.001, "Y", FUNCTION, {"B": True}, 1.0)
+    else:
+        with pytest.raises(characterize.PointError, match="did not take the point's levels"):
+            characterize.measure_point(deck, "A", VDD, 0.05, 0.001, "Y", FUNCTION, {"B": True}, 1.0)
 
 
 # TIMESTEP

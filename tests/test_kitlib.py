@@ -34,10 +34,8 @@ def test_header_of_case():
     assert header["slew_upper_threshold_pct_rise"] == 80.0
     assert header["delay_model"] == "table_lookup"
     assert header["define_lines"] == ["define(driver_model,library,string);", "define(sim_opt,timing,string);"]
-    text = header["driver_text"]
-    assert text.index('lu_table_template ("ramp_template")') < text.index("normalized_driver_waveform")
-    assert "del_1_2_2" not in text
-    assert text.rstrip().endswith('driver_model : "ramp";')
+    # the kit's driver is not ours, so none of it is carried over
+    assert not any(key.startswith("driver") for key in header)
 
 
 def test_header_from_gzip(tmp_path):
@@ -56,18 +54,6 @@ def test_header_repeated_attribute(tmp_path):
     path = variant(tmp_path, "    nom_voltage : 1.8000000000;\n",
                    "    nom_voltage : 1.8000000000;\n    nom_voltage : 1.6000000000;\n")
     with pytest.raises(kitlib.KitLibError, match="nom_voltage 2 times"):
-        kitlib.read_header(path)
-
-
-def test_header_missing_waveform_template(tmp_path):
-    path = variant(tmp_path, 'normalized_driver_waveform ("ramp_template")', 'normalized_driver_waveform ("other")')
-    with pytest.raises(kitlib.KitLibError, match="names template other"):
-        kitlib.read_header(path)
-
-
-def test_header_missing_driver_model(tmp_path):
-    path = variant(tmp_path, '    driver_model : "ramp";\n', "")
-    with pytest.raises(kitlib.KitLibError, match="driver_model"):
         kitlib.read_header(path)
 
 
@@ -191,13 +177,8 @@ def test_kit_headers(pdk_root):
     assert hd["slew_derate_from_library"] == 1.0
     assert hdll["slew_derate_from_library"] == 0.75
     assert hd["default_max_transition"] == 1.5
-    assert 'lu_table_template ("driver_waveform_template")' in hd["driver_text"]
-    assert 'normalized_driver_waveform ("driver_waveform_template")' in hd["driver_text"]
-    assert "normalized_driver_waveform" not in hdll["driver_text"]
-    # the predriver model does not describe our straight ramp, so it is not carried over
-    assert hdll["driver_model"] == "snps_predriver"
-    assert hdll["driver_text"].strip() == ""
-    assert hd["driver_text"].rstrip().endswith('driver_model : "ramp";')
+    # neither the hd ramp nor the hdll predriver describes our input edge
+    assert not any(key.startswith("driver") for key in list(hd) + list(hdll))
     assert any("snps_predriver_ratio" in line for line in hdll["define_lines"])
 
 
@@ -216,19 +197,3 @@ def test_kit_cells(pdk_root):
         kitlib.read_cell(hd.liberty, "sky130_fd_sc_hd__nothing_1")
 
 
-def test_driver_waveform_is_worked_out_for_our_ramp(tmp_path):
-    # the case's values row is deliberately wrong: the reader must not copy it
-    path = variant(tmp_path, '"0.0000000000, 2.5000000000"', '"0.0000000000, 9.9000000000"')
-    text = kitlib.read_header(path)["driver_text"]
-    assert "9.9" not in text
-    assert '"0.0000000000, 2.5000000000"' in text          # 1.5 ns x 1.0 / 0.6
-    (tmp_path / "derated").mkdir()
-    derated = variant(tmp_path / "derated", "slew_derate_from_library : 1.0000000000",
-                      "slew_derate_from_library : 0.7500000000")
-    assert '"0.0000000000, 1.8750000000"' in kitlib.read_header(derated)["driver_text"]
-
-
-def test_driver_waveform_levels_must_span_0_to_1(tmp_path):
-    path = variant(tmp_path, 'index_2("0.0000000000, 1.0000000000");', 'index_2("0.0000000000, 0.9000000000");')
-    with pytest.raises(kitlib.KitLibError, match="levels"):
-        kitlib.read_header(path)

@@ -97,21 +97,6 @@ def test_inverting_edge_is_measured_on_the_falling_output():
         measure.edge_figures(time, v_in, 1.8 - v_out, 1.8, HEADER, True, True, 0.5e-9, 3e-9)
 
 
-# INPUT RAMP
-
-def test_ramp_follows_the_derate():
-    header = dict(HEADER, slew_derate_from_library=0.75)
-    full = measure.ramp_time(0.282e-9, header)
-    assert 0.6 * full == pytest.approx(0.75 * 0.282e-9, rel=1e-12)
-    assert 0.6 * measure.ramp_time(0.282e-9, HEADER) == pytest.approx(0.282e-9, rel=1e-12)
-
-
-@pytest.mark.parametrize("slew", [0.0, -1e-12, float("nan")])
-def test_ramp_refuses_a_slew_that_is_not_positive(slew):
-    with pytest.raises(MeasureError):
-        measure.ramp_time(slew, HEADER)
-
-
 # CONVERGENCE
 
 def test_convergence_limit_is_the_larger_of_0p1_ps_and_0p1_percent():

@@ -1,3 +1,4 @@
+import copy
 import json
 import math
 import re
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from lojit import corners, liberty, pincap
+from lojit import corners, driver, liberty, pincap
 from lojit.pincap import BOUND, PincapError, compare
 
 CASES = Path(__file__).parent / "cases"
@@ -14,6 +15,11 @@ CELL = "lojit_test__leakbuf_1"
 LEAKY = {"base": "leakbuf_1", "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "X"], "inputs": ["A"],
          "outputs": {"X": "(A)"}, "netlists": {"extracted": str(CASES / "pincap_leakbuf.spice")}}
 SIMULATED = {"rise": 0.0025, "fall": 0.0023}
+# lopsided on purpose, so a falling edge that is not the mirror of the rising one shows
+SHAPE_DATA = {"cell": "sky130_fd_sc_hd__clkinv_4", "points": [[-1.0, 0.0], [-0.5, 0.2], [0.0, 0.5], [0.5, 0.8], [2.0, 1.0]],
+              "ratio_10_90_to_20_80": 2.0, "rise_fall_difference": 0.0, "deck_sha256": "0" * 64,
+              "pulse_transitions": 3}
+SHAPE = driver.check_shape(SHAPE_DATA, "the test shape")
 
 
 # COMPARISON
@@ -79,8 +85,9 @@ def write_liberty(path, vdd, rise, fall):
     liberty.write_library(str(path), header, corner, [cell])
 
 
-def workspace(tmp_path, rise=0.00475, fall=0.00525, conditions=None, supplies=(1.76, 1.84)):
-    """cells.json, conditions file and our Liberty as lojit cells and lojit scale would leave them."""
+def workspace(tmp_path, rise=0.00467, fall=0.00557, conditions=None, supplies=(1.76, 1.84), shape=SHAPE_DATA):
+    """cells.json, conditions file, driver shape and our Liberty as lojit cells, driver and scale would
+    leave them."""
     cells = {"generator": "lojit cells", "models": {"lib": str(CASES / "models_none.lib"), "section": "tt"},
              "kits": {"hd": {"liberty": str(CASES / "pincap_kit.lib"), "vdd": 1.8, "cells": {CELL: LEAKY}}}}
     tmp_path.mkdir(parents=True, exist_ok=True)
@@ -91,8 +98,12 @@ def workspace(tmp_path, rise=0.00475, fall=0.00525, conditions=None, supplies=(1
     results.write_text(conditions or (CASES / "pincap_leakbuf__025C_pins.csv").read_text())
     for vdd in supplies:
         write_liberty(out / "lib" / "hd" / corners.corner_name("tt", 25, vdd) / f"{CELL}.lib", vdd, rise, fall)
+    shapes = tmp_path / "shapes"
+    shapes.mkdir()
+    if shape is not None:
+        (shapes / "hd_driver.json").write_text(json.dumps(shape))
     return ["--lib", "hd", "--cell", "leakbuf_1", "--pin", "A", "--supplies", ",".join(map(str, supplies)),
-            "--cells", str(tmp_path / "cells.json"), "--out", str(out)]
+            "--cells", str(tmp_path / "cells.json"), "--out", str(out), "--shapes", str(shapes)]
 
 
 @pytest.mark.parametrize("missing", ["results", "lib"])
@@ -111,8 +122,9 @@ def test_a_supply_without_a_row_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old, new", [
-    (",0.00475,", ",0.0O475,"),
-    (",0.15,", ",0.16,"),
+    (",0.00467,", ",0.0O467,"),
+    (",0.23,", ",0.24,"),
+    (",0.18,", ",0.19,"),
     (",-,", ",B=1,"),
 ])
 def test_a_garbled_conditions_row_fails(tmp_path, old, new):
@@ -121,18 +133,18 @@ def test_a_garbled_conditions_row_fails(tmp_path, old, new):
 
 
 def test_a_liberty_that_disagrees_with_its_conditions_fails(tmp_path, capsys):
-    assert pincap.main(workspace(tmp_path, rise=0.00476)) == 2
+    assert pincap.main(workspace(tmp_path, rise=0.00468)) == 2
     assert "does not agree" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("listed, rise, agrees", [
     ("0.00209046111", 0.0020904611111, True),
     ("0.00209046112", 0.0020904611111, False),
-    ("0.00475", 0.00475, True),
-    ("0.00475", 0.0047500001, False),
+    ("0.00467", 0.00467, True),
+    ("0.00467", 0.0046700001, False),
 ])
 def test_liberty_and_conditions_agree_to_the_digits_printed(tmp_path, listed, rise, agrees):
-    text = (CASES / "pincap_leakbuf__025C_pins.csv").read_text().replace(",0.00475,", f",{listed},")
+    text = (CASES / "pincap_leakbuf__025C_pins.csv").read_text().replace(",0.00467,", f",{listed},")
     workspace(tmp_path, rise=rise, conditions=text)
     row = pincap.read_conditions(tmp_path / "build" / "results" / "hd" / f"{CELL}__025C_pins.csv", "A", 1.76, 25.0,
                                  LEAKY)
@@ -142,6 +154,40 @@ def test_liberty_and_conditions_agree_to_the_digits_printed(tmp_path, listed, ri
     else:
         with pytest.raises(PincapError, match="does not agree"):
             pincap.written_capacitance(library, CELL, "A", 1.76, row)
+
+
+@pytest.mark.parametrize("edge_ns, fits", [
+    (0.18017, True), (0.18019, False), (0.17983, True), (0.17981, False)])
+def test_the_row_must_describe_an_edge_of_the_shape(edge_ns, fits):
+    # the shape spans three 20-80% times, so a 60 ps edge takes 180 ps
+    row = {"edge_2080_ns": 0.06, "edge_ns": edge_ns, "where": "row"}
+    if fits:
+        pincap.check_shape(row, SHAPE)
+    else:
+        with pytest.raises(PincapError, match="driver shape"):
+            pincap.check_shape(row, SHAPE)
+
+
+def symmetric(data):
+    data["points"][-1] = [1.0, 1.0]
+
+
+def short_of_the_rail(data):
+    data["points"][-1][1] = 0.99
+
+
+@pytest.mark.parametrize("change, message", [
+    (None, "hd_driver.json is missing"),
+    (symmetric, "with the driver shape"),
+    (short_of_the_rail, "truncated"),
+])
+def test_a_missing_or_other_shape_fails(tmp_path, capsys, change, message):
+    data = None
+    if change is not None:
+        data = copy.deepcopy(SHAPE_DATA)
+        change(data)
+    assert pincap.main(workspace(tmp_path, shape=data)) == 2
+    assert message in capsys.readouterr().err
 
 
 def test_ngspice_missing_from_the_path_fails(tmp_path, monkeypatch):
@@ -191,44 +237,56 @@ def test_deck_starts_at_the_dc_level_and_measures_over_the_row_window(tmp_path, 
     workspace(tmp_path)
     conditions = tmp_path / "build" / "results" / "hd" / f"{CELL}__025C_pins.csv"
     row = pincap.read_conditions(conditions, "A", 1.84, 25.0, LEAKY)
-    text = pincap.deck_text(CELL, LEAKY, "cell.spice", "models.lib", "tt", row, rising, 25.0)
+    text = pincap.deck_text(CELL, LEAKY, "cell.spice", "models.lib", "tt", row, rising, 25.0, SHAPE)
     assert text.startswith("* ")
 
-    pwl = [float(value) for value in re.search(r"^VIN_A n_a vgnd pwl\(([^)]*)\)", text, re.M).group(1).split()]
+    body = re.search(r"^VIN_A n_a vgnd pwl\(\n((?:\+ [^\n]*\n)*\+ [^\n]*)\)$", text, re.M).group(1)
+    pairs = [tuple(float(value) for value in line[2:].split()) for line in body.splitlines()]
+    assert all(len(pair) == 2 for pair in pairs)
     before, after = (0.0, 1.84) if rising else (1.84, 0.0)
-    assert pwl[:2] == [0.0, before]
-    assert pwl[2:6] == pytest.approx([0.05e-9, before, 0.15e-9, after], rel=1e-12)
+    assert pairs[0] == (0.0, before)
+
+    # the shape's points, 60 ps from 20 to 80%, from the window start to its end
+    expected = [(0.05e-9 + (t + 1.0) * 0.06e-9, before + (after - before) * share) for t, share in SHAPE["points"]]
+    assert len(pairs) == len(expected) + 2
+    for pair, point in zip(pairs[1:-1], expected):
+        assert pair == pytest.approx(point, rel=1e-11, abs=1e-15)
+    assert pairs[-2][0] == pytest.approx(row["window_end_ns"] * 1e-9, rel=1e-12)
+    assert pairs[-1][1] == after and pairs[-1][0] > pairs[-2][0]
 
     found = re.search(r"^\.meas tran charge integ i\(VIN_A\) from=(\S+) to=(\S+)$", text, re.M)
     assert float(found.group(1)) == pytest.approx(row["window_start_ns"] * 1e-9, rel=1e-12)
     assert float(found.group(2)) == pytest.approx(row["window_end_ns"] * 1e-9, rel=1e-12)
-    step = float(re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", text, re.M).group(3))
-    assert step <= min(row["ramp_ns"] * 1e-9 / 200, 0.25e-12)
+    tran = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", text, re.M)
+    assert float(tran.group(3)) <= min(row["edge_2080_ns"] * 1e-9 / 120, 0.25e-12)
+    assert float(tran.group(2)) > pairs[-2][0]
 
 
 # NGSPICE
 
 @pytest.mark.spice
-def test_capacitor_charge_over_the_ramp_is_c_times_v(tmp_path):
+def test_capacitor_charge_over_the_edge_is_c_times_v(tmp_path):
     info = {"ports": ["A", "VGND", "VNB", "VPB", "VPWR", "X"], "inputs": ["A"], "outputs": {"X": "(A)"}}
-    row = {"pin": "A", "output": "X", "state": {}, "vdd": 1.8, "load_pf": 0.002, "ramp_ns": 0.1,
-           "window_start_ns": 0.05, "window_end_ns": 0.15}
+    row = {"pin": "A", "output": "X", "state": {}, "vdd": 1.8, "load_pf": 0.002, "edge_2080_ns": 0.05,
+           "edge_ns": 0.15, "window_start_ns": 0.05, "window_end_ns": 0.2}
     simulated = pincap.simulate("lojit_test__capbuf_1", info, str(CASES / "cell_capacitor.spice"),
-                                str(CASES / "models_none.lib"), "tt", row, 25.0, tmp_path)
-    # 5 fF by hand: Q = C V = 9 fC over the ramp, drawn on the rising edge and returned on the falling one
+                                str(CASES / "models_none.lib"), "tt", row, 25.0, tmp_path, SHAPE)
+    # 5 fF by hand: Q = C V = 9 fC whatever the shape, because the window holds the whole edge
     for edge in pincap.EDGES:
         assert simulated[edge] == pytest.approx(0.005, rel=BOUND)
 
 
 @pytest.mark.spice
 def test_leaky_pin_passes_and_its_swap_fails(tmp_path, capsys):
-    # R to VPWR takes (VDD - v)/R off the source over the ramp T, so by hand rise = C - T/2R and
-    # fall = C + T/2R, which is 4.75 fF and 5.25 fF for 5 fF, 200 kohm and 100 ps.
+    # R to VPWR takes (VDD - v)/R off the source during the edge. With s the shape's share of the swing
+    # and the 20-80% time T, by hand rise = C - T/R x integral of (1 - s) and fall = C + T/R x integral
+    # of s, in units of T over the shape. The test shape gives 1.1 and 1.9, so 5 fF, 200 kohm and 60 ps
+    # give 4.67 fF and 5.57 fF.
     assert pincap.main(workspace(tmp_path)) == 0
     table = capsys.readouterr().out
     assert table.count(" pass") == 2
     assert (tmp_path / "build" / "run" / "pincap" / f"hd__{CELL}__A__tt_025C_1v84" / "fall.log").is_file()
 
-    swapped = (CASES / "pincap_leakbuf__025C_pins.csv").read_text().replace("0.00475,0.00525", "0.00525,0.00475")
-    assert pincap.main(workspace(tmp_path / "swapped", rise=0.00525, fall=0.00475, conditions=swapped)) == 1
+    swapped = (CASES / "pincap_leakbuf__025C_pins.csv").read_text().replace("0.00467,0.00557", "0.00557,0.00467")
+    assert pincap.main(workspace(tmp_path / "swapped", rise=0.00557, fall=0.00467, conditions=swapped)) == 1
     assert capsys.readouterr().out.count(" miss") == 2

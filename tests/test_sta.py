@@ -1,6 +1,7 @@
 import json
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -15,7 +16,10 @@ import chain_fixture  # noqa: E402
 
 REAL_CELLS = netlists.PROJECT_ROOT / "build" / "cells.json"
 REAL_BUILD = netlists.PROJECT_ROOT / "build"
-real_build = pytest.mark.skipif(not REAL_CELLS.is_file(), reason="build/cells.json is not built yet")
+real_build = pytest.mark.skipif(
+    not REAL_CELLS.is_file() or not all(sta.find_library(REAL_BUILD, kit, f"sky130_fd_sc_{kit}__clkbuf_8", 25.0, vdd)
+                                        for kit in ("hd", "hdll") for vdd in (1.76, 1.8, 1.84)),
+    reason="the CI sample is not built yet (make libs SET=ci)")
 
 
 @pytest.fixture(scope="module")
@@ -316,7 +320,19 @@ def test_supplies_the_wrong_way_round_fail(tmp_path, capsys):
     assert not (tmp_path / "c" / "sta.json").exists()
 
 
-def test_sdf_round_trip_of_conditional_groups(tmp_path, capsys, monkeypatch):
+def without_sdf_cond(build, target):
+    """A copy of a build folder whose libraries carry no sdf_cond."""
+    shutil.copytree(build, target)
+    count = 0
+    for path in Path(target).glob("lib/**/*.lib"):
+        text, removed = re.subn(r"^[ \t]*sdf_cond : \"[^\"]*\";\n", "", path.read_text(), flags=re.M)
+        path.write_text(text)
+        count += removed
+    assert count
+    return Path(target)
+
+
+def test_sdf_round_trip_of_conditional_groups(tmp_path, capsys):
     cells, build = chain_fixture.make_build(tmp_path / "f", kits=("hdll",), bases=("mux2_1",))
     make_chain(capsys, cells, build, tmp_path / "c", "--lib", "hdll", "--cell", "mux2_1", "--stages", "3",
                "--clk", "400MHz")
@@ -326,8 +342,8 @@ def test_sdf_round_trip_of_conditional_groups(tmp_path, capsys, monkeypatch):
     assert "(COND" in (tmp_path / "c" / "chain_vmin.sdf").read_text()
 
     # without sdf_cond, read_sdf puts the other group's delays on the timed arc, and the check says so
-    monkeypatch.setattr(sta, "sdf_library", lambda library, folder: (Path(library), False))
-    status, _, err = run_sta(capsys, verilog, "--build", str(build))
+    bare = without_sdf_cond(build, tmp_path / "bare")
+    status, _, err = run_sta(capsys, verilog, "--build", str(bare))
     assert status == 1 and "from the SDF against" in one_line(err)
 
 
@@ -340,14 +356,20 @@ def test_sdf_delay_just_either_side_of_the_bound():
         sta.check_sdf_delay("x.sdf", "rise", 1.0 + 1.01e-4, 1.0)
 
 
+def sdf_conditions(library):
+    cell = next(iter(liberty.read_library(str(library))["cells"].values()))
+    return [group["sdf_cond"] for pin in cell["pins"].values() for group in pin.get("timing", [])]
+
+
 def test_sdf_conditions_tell_groups_of_one_pin_pair_apart(made):
     _, build = made
-    library = build / "lib" / "hd" / "tt_025C_1v80" / "sky130_fd_sc_hd__mux2_1.lib"
-    assert sta.sdf_conditions(liberty.read_library(str(library))) == [None, None, "(!A0&A1)", "(A0&!A1)"]
-    library = build / "lib" / "hdll" / "tt_025C_1v80" / "sky130_fd_sc_hdll__mux2_1.lib"
-    assert sta.sdf_conditions(liberty.read_library(str(library)))[:2] == ["(!A1&!S)", "(A1&!S)"]
-    library = build / "lib" / "hd" / "tt_025C_1v80" / "sky130_fd_sc_hd__clkbuf_8.lib"
-    assert sta.sdf_conditions(liberty.read_library(str(library))) == [None]
+    folder = build / "lib" / "hd" / "tt_025C_1v80"
+    assert sdf_conditions(folder / "sky130_fd_sc_hd__mux2_1.lib") == [None, None, "(!A0&A1)", "(A0&!A1)"]
+    folder = build / "lib" / "hdll" / "tt_025C_1v80"
+    assert sdf_conditions(folder / "sky130_fd_sc_hdll__mux2_1.lib") == [
+        "(!A1&!S)", "(A1&!S)", "(!A0&S)", "(A0&S)", "(!A0&A1)", "(A0&!A1)"]
+    folder = build / "lib" / "hd" / "tt_025C_1v80"
+    assert sdf_conditions(folder / "sky130_fd_sc_hd__clkbuf_8.lib") == [None]
 
 
 def test_sdf_round_trip_through_groups_of_both_senses(made, capsys, tmp_path):
@@ -357,7 +379,13 @@ def test_sdf_round_trip_through_groups_of_both_senses(made, capsys, tmp_path):
     status, _, err = run_sta(capsys, tmp_path / "c" / "chain.v", "--build", str(build))
     assert status == 0, err
     report = json.loads((tmp_path / "c" / "sta.json").read_text())
-    assert all(item["sdf_cond_added"] for item in report["sdf"]["rows"])
+    assert len(report["sdf"]["rows"]) == 4
+    assert all(abs(item["sdf_ns"] - item["liberty_spef_ns"]) <= sta.SDF_TOLERANCE_NS for item in report["sdf"]["rows"])
+    assert "(COND (A0&!A1)" in (tmp_path / "c" / "chain_vmin.sdf").read_text()
+
+    bare = without_sdf_cond(build, tmp_path / "bare")
+    status, _, err = run_sta(capsys, tmp_path / "c" / "chain.v", "--build", str(bare))
+    assert status == 1 and "from the SDF against" in one_line(err)
 
 
 # HAND CHECK

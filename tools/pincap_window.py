@@ -1,4 +1,4 @@
-"""Input pin capacitance over the input ramp and over the whole run, at every index slew.
+"""Input pin capacitance over the whole input edge and over the whole run, at every index slew.
 
 Run from the project root after lojit cells:  .venv/bin/python tools/pincap_window.py --vdd 1.80
 """
@@ -11,7 +11,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from lojit import characterize, kitlib, pool  # noqa: E402
+from lojit import characterize, driver, kitlib, pool  # noqa: E402
 
 
 def kit_capacitance(liberty_path, cell, pin):
@@ -34,7 +34,7 @@ def survey(data, kit, cell, vdd, grids):
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     deck = characterize.CellDeck(cell, info, os.path.join(root, info["netlists"]["extracted"]),
                                  data["models"]["lib"], data["models"]["section"], header, 25.0, None,
-                                 kit_info["vdd"])
+                                 kit_info["vdd"], driver.load_kit(os.path.join(root, "grids"), kit))
     lines = []
     done = set()
     for arc in info["arcs"]:
@@ -73,7 +73,7 @@ def main():
         for cell, info in data["kits"][kit]["cells"].items():
             if not args.cell or info["base"] in args.cell:
                 tasks.append((f"pincap__{kit}__{info['base']}", (data, kit, cell, args.vdd, grids)))
-    print(f"kit  cell      pin slew_ns ramp_rise_fF ramp_fall_fF run_rise_fF run_fall_fF kit_rise_fF kit_fall_fF "
+    print(f"kit  cell      pin slew_ns edge_rise_fF edge_fall_fF run_rise_fF run_fall_fF kit_rise_fF kit_fall_fF "
           f"at {args.vdd} V, smallest load")
     for name, result in pool.run_all(survey, tasks, args.jobs, "build/run"):
         if not result["ok"]:

@@ -12,25 +12,26 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from lojit import characterize, kitlib, measure, pool  # noqa: E402
+from lojit import characterize, driver, kitlib, pool  # noqa: E402
 
 LONG = 2e-9              # added to the longest window we would need
 LONG_PER_PF = 200e-9
 
 
 def needed_window(deck, arc, function, state, vdd, slew, load, rising):
-    """Time from the end of the input ramp until the output stays within 1% of its rail."""
-    ramp = measure.ramp_time(slew * 1e-9, deck.header)
-    window = ramp + LONG + LONG_PER_PF * load
-    vectors, _ = deck.simulate(arc["related_pin"], vdd, ramp, window, load, arc["pin"], state,
-                               characterize.base_step(ramp, window), rising)
+    """Time from the last point of the input edge until the output stays within 1% of its rail."""
+    t2080 = driver.edge_2080(slew * 1e-9, deck.header)
+    window = t2080 + LONG + LONG_PER_PF * load
+    vectors, _ = deck.simulate(arc["related_pin"], vdd, t2080, window, load, arc["pin"], state,
+                               characterize.base_step(t2080, window), rising)
     output_rising = characterize.output_rises_with_input(function, arc["related_pin"], state) == rising
     final = vdd if output_rising else 0.0
     time, output = vectors["time"], vectors["output"]
     away = np.where(abs(output - final) > characterize.SETTLE_TOLERANCE * vdd)[0]
     if len(away) == 0 or away[-1] + 1 >= len(time):
         raise RuntimeError(f"{deck.cell} {arc['related_pin']} at slew {slew}, load {load}: output never settles")
-    return time[away[-1] + 1] - characterize.START - ramp, characterize.first_window(ramp, load)
+    edge_end = characterize.START + deck.shape["span"] * t2080
+    return time[away[-1] + 1] - edge_end, characterize.first_window(t2080, load)
 
 
 def survey(data, kit, cell, vdd, grids):
@@ -39,7 +40,7 @@ def survey(data, kit, cell, vdd, grids):
     header = kitlib.read_header(os.path.expandvars(kit_info["liberty"]))
     deck = characterize.CellDeck(cell, info, os.path.join(ROOT, info["netlists"]["extracted"]),
                                  data["models"]["lib"], data["models"]["section"], header, 25.0, None,
-                                 kit_info["vdd"])
+                                 kit_info["vdd"], driver.load_kit(os.path.join(ROOT, "grids"), kit))
     lines = []
     for arc in info["arcs"]:
         function = info["outputs"][arc["pin"]]

@@ -14,7 +14,7 @@ VVGND vgnd 0 dc 0
 XDUT {port_nets} {cell}
 {loads}
 
-* CHARGE OVER THE INPUT RAMP
+* CHARGE OVER THE WHOLE INPUT EDGE
 .option temp={temp}
 .tran {step} {stop} 0 {step}
 .meas tran charge integ i(VIN_{pin}) from={start} to={end}

@@ -5,6 +5,7 @@ import json
 from pathlib import Path
 
 from lojit import corners, liberty
+from lojit.characterize import sdf_condition
 
 CASES = Path(__file__).parent
 PG_PINS = [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")]
@@ -73,7 +74,18 @@ def cell_entry(kit, base, scale, slow_when):
         pins = {"A0": input_pin(base), "A1": input_pin(base), "S": input_pin(base),
                 "X": {"direction": "output", "function": "(A0&!S) | (A1&S)", "max_capacitance": 0.12,
                       "timing": mux_groups(kit, scale, slow_when)}}
+    with_conditions(pins)
     return {"name": name, "area": 10.0, "pg_pins": list(PG_PINS), "pins": pins}
+
+
+def with_conditions(pins):
+    """Every timing group with the sdf_cond that lojit scale writes."""
+    inputs = [pin for pin, data in pins.items() if data["direction"] == "input"]
+    for name, data in pins.items():
+        groups = data.get("timing", [])
+        arcs = [dict(group, pin=name) for group in groups]
+        for group, arc in zip(groups, arcs):
+            group["sdf_cond"] = sdf_condition(arc, arcs, data["function"], inputs)
 
 
 def cells_info(kit, base, netlist):

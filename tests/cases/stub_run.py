@@ -19,7 +19,9 @@ def mark(cell, event, pid=None):
 
 
 def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="build", flavour="extracted",
-               cache_dir=None, log=print, root="."):
+               cache_dir=None, log=print, root=".", shape=None):
+    if shape is None or not shape["points"]:
+        raise ValueError("the target was given no driver shape")
     info = cells_json["kits"][kit]["cells"][cell]
     mark(cell, "started")
     netlist = os.path.join(root, info["netlists"][flavour])
@@ -35,8 +37,10 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
 
 
 class Deck:
-    def __init__(self, cell, cell_info, netlist, models, section, header, temperature, cache, vdd_nominal):
+    def __init__(self, cell, cell_info, netlist, models, section, header, temperature, cache, vdd_nominal, shape):
         mark(cell, "started")
+        if not shape["points"]:
+            raise ValueError("the deck was given no driver shape")
         if not os.path.isfile(netlist):
             raise FileNotFoundError(f"netlist {netlist} is missing")
         time.sleep(cell_info.get("stub_nap", 0))

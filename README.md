@@ -44,8 +44,14 @@ OpenSTA and Yosys, simulates the cells again and compares. Only a run whose last
 
 `make release` characterises all eleven supplies from 1.70 to 1.90 V, runs sign-off on them with
 `-D set=release`, and builds, times and checks the chain of every twin in both kits at every
-amplitude, with noise transients at 0.02 and 0.04 V. `make refine` rebuilds the committed index grids
-in `grids/`, and `make samples` copies the nominal corner's libraries into `libs/`.
+amplitude, with noise transients at 0.02 and 0.04 V. `make refine` measures each kit's driver shape and
+rebuilds the committed index grids in `grids/`, and `make samples` copies the nominal corner's libraries
+into `libs/`.
+
+Every measured input is driven by the kit's driver shape, the input edge of stage 3 of a chain of six
+clkinv_4 with 20 fF a stage, stretched so that its 20-80% time is the index slew times
+`slew_derate_from_library`. Each library writes it as `normalized_driver_waveform`, and the sign-off
+configurations include it as `[models] waveform`.
 
 ## Commands
 
@@ -54,6 +60,7 @@ in `grids/`, and `make samples` copies the nominal corner's libraries into `libs
 | `lojit cells --lib hd,hdll clkbuf_2 clkbuf_8 clkinv_4 buf_4 nand2_2 mux2_1` | `build/cells.json`, `build/misses.txt`, `build/netlists/KIT/extracted/CELL.spice` |
 | `lojit scale --vdd-noise 0.02:0.1:0.02 --temp 25` | `build/lib/KIT/CORNER/CELL.lib`, `build/results/KIT/CELL__TEMP.csv`, `build/results/KIT/CELL__TEMP_pins.csv` |
 | `lojit libs --cell CELL ... --supplies ...` | `build/lib/KIT/lojit_KIT__CORNER.lib`, with the named cells only |
+| `lojit driver --lib hd,hdll` | `grids/KIT_driver.json`, `signoff/KIT_driver.toml` |
 | `lojit refine` | `grids/KIT.json` |
 | `lojit chain --lib hdll --cell clkbuf_8 --stages 6 --wire-c 0.02pF --clk 800MHz --tr 60ps` | `build/chain/NAME/`: `chain.v`, `chain.sdc`, `chain.spef`, `chain.sp`, `chain.json` |
 | `lojit sta build/chain/NAME/chain.v [--amplitude 0.04]` | `sta.json`, `chain_jitter.sdc`, `chain_vmin.sdf`, `chain_vmax.sdf` beside it |
