@@ -22,7 +22,10 @@ Run
   and the largest figure over the phases is kept (row R2-2). At 800 MHz with 100 MHz noise that is two
   runs (0 and 22.5 degrees), at 400 MHz four.
 - The maximum timestep is 1 ps. The first run of each command is repeated at 0.5 ps, and every figure
-  must move by less than 0.2 ps, or the command fails.
+  must move by less than 0.2 ps, or the command fails. Every chain deck sets ``reltol`` to 1e-4. At the
+  default of 1e-3 the buffer chains of the release of 2026-12-20 moved by up to 0.27 ps at half the step,
+  and by as much between 0.5 and 0.25 ps, so the move came from the Newton tolerance and not from the
+  step (design review row B-9).
 - One DC transient at nominal VDD gives the nominal latency L_nom of each edge.
 
 Measurement
@@ -51,7 +54,7 @@ falling input edges apart and from the edges after the warm-up, are these.
    * - cycle-to-cycle
      - C_k = P_k+1 − P_k, RMS and largest magnitude
 
-Beside the period p-p the relation 2·|sin(πf/F)|·TIE p-p is printed. Everything goes to the report
+Beside the period p-p the relation ``2·|sin(πf/F)|·TIE p-p`` is printed. Everything goes to the report
 (``jitter.json`` beside ``chain.v``, or the name given by ``--report``).
 
 Gates
@@ -60,7 +63,7 @@ Gates
 The stages of a long path see the noise at different phases, so the plain DC figure is an upper bound
 of the TIE. The prediction weights each stage's own DC jitter kᵢ (its delay at VDD − A less its delay at
 VDD + A, from ``sta.json``) by the noise phase at its STA arrival aᵢ:
-DC × |Σ kᵢ·exp(j2πf·aᵢ)| / Σ kᵢ. Two gates, both fixed before anything was measured (row R2-4):
+``DC × |Σ kᵢ·exp(j2πf·aᵢ)| / Σ kᵢ``. Two gates, both fixed before anything was measured (row R2-4):
 
 .. list-table::
    :header-rows: 1

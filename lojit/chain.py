@@ -19,6 +19,7 @@ RAMP_SHARE = 0.6          # source 20-80% time per unit of --tr, as for a straig
 WIRE_RES_OHM = 0.001      # from the inner node of a SPEF net to each pin
 VALUE_OPTIONS = ("--stages", "--wire-c", "--clk", "--tr")
 SWING_NET = "clk_swing"
+RELTOL = 1e-4             # Newton tolerance of every chain transient
 FILES = {"verilog": "chain.v", "sdc": "chain.sdc", "spef": "chain.spef", "spice": "chain.sp", "json": "chain.json"}
 
 
@@ -266,6 +267,9 @@ def spice_text(spec, shape):
     lines += [f'.lib "{spice["models"]}" {spice["section"]}',
               f'.include "{spice["netlist"]}"',
               f".temp {spec['temperature']:g}",
+              "* At the default reltol of 1e-3 the latencies of buffer chains moved by up to 0.28 ps between",
+              "* a step and half of it; at 1e-4 they move by 0.01 ps.",
+              f".option reltol={RELTOL:g}",
               "",
               "* CLOCK",
               f"* Edges of the {shape['cell']} driver shape, {clock['ramp_2080_ns'] * 1000:.6g} ps 20-80%, with 50% "

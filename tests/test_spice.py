@@ -173,10 +173,11 @@ def fake_simulation(tie_scale=1.0, latency_scale=1.0, moved=()):
     def simulate(chain_info, name, noise, decks, dc_deck, length, predicted, args):
         figures = {edge: figures_at(predicted[edge]["predicted_tie_ps"] * tie_scale,
                                     predicted[edge]["sta_delay_ns"] * latency_scale) for edge in ("rise", "fall")}
-        runs = [{"label": f"phase {phase:g} degrees at 1 ps", "phase_deg": phase, "step_ps": 1.0,
+        runs = [{"label": f"phase {phase:g} degrees at {spice.STEP_PS:g} ps", "phase_deg": phase,
+                 "step_ps": spice.STEP_PS,
                  "stop_ns": length["stop_ns"], "cpu_s": 1.0, "setup_cpu_s": 1.0, "seconds_per_ns_stage": 0.01,
                  "figures": figures} for phase in decks]
-        nominal = {"label": "DC run at nominal VDD", "step_ps": 1.0, "stop_ns": 4.0, "cpu_s": 1.0,
+        nominal = {"label": "DC run at nominal VDD", "step_ps": spice.STEP_PS, "stop_ns": 4.0, "cpu_s": 1.0,
                    "setup_cpu_s": 1.0, "seconds_per_ns_stage": 0.1, "latency_ns": {"rise": 0.4, "fall": 0.45}}
         return runs, nominal, {"phase_deg": 0.0, "bound_ps": 0.2, "moved": list(moved), "all": list(moved)}
     return simulate

@@ -1,6 +1,9 @@
 Clock chains at 25 C
 ====================
 
+These figures were made with straight-ramp inputs and a clock source of fixed swing. The release with
+the driver shape, which replaces them, is reported in ``doc/results/shaped_release_25C.rst``.
+
 These figures come from ``make chains SET=release`` on 2026-12-20 on an 8-core machine of the
 project's kind, run on the libraries of the release set at 25 C (``doc/results/release_25C.rst``), and
 from ``lojit pathcheck`` on its twelve chain folders, which was run again on its own after the

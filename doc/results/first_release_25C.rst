@@ -1,6 +1,9 @@
 First release at 25 C
 =====================
 
+These figures were made with straight-ramp inputs and a clock source of fixed swing. The release with
+the driver shape, which replaces them, is reported in ``doc/results/shaped_release_25C.rst``.
+
 The first release holds the characterisation, the clock chains with their DC jitter budget, and the
 transient jitter that checks the budget against ngspice, for the six twin cells of both kits at 25 C.
 The figures come from one ``make release JOBS=6`` run on 2026-12-20 at commit 3387e99, restricted to six

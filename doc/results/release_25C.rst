@@ -1,6 +1,9 @@
 Release set at 25 C
 ===================
 
+These figures were made with straight-ramp inputs and a clock source of fixed swing. The release with
+the driver shape, which replaces them, is reported in ``doc/results/shaped_release_25C.rst``.
+
 These figures come from one ``make release JOBS=8`` run on 2026-12-20 on an 8-core machine of the
 project's kind, with the code of commit e343397 and the grids of commit e2ff041, and from the sign-off
 that followed it. The run built all six twin cells of both kits (clkbuf_2, clkbuf_8, clkinv_4, buf_4,
