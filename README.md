@@ -64,7 +64,7 @@ configurations include it as `[models] waveform`.
 | `lojit refine` | `grids/KIT.json` |
 | `lojit chain --lib hdll --cell clkbuf_8 --stages 6 --wire-c 0.02pF --clk 800MHz --tr 60ps` | `build/chain/NAME/`: `chain.v`, `chain.sdc`, `chain.spef`, `chain.sp`, `chain.json` |
 | `lojit sta build/chain/NAME/chain.v [--amplitude 0.04]` | `sta.json`, `chain_jitter.sdc`, `chain_vmin.sdf`, `chain_vmax.sdf` beside it |
-| `lojit pathcheck build/chain/NAME [--amplitude 0.04]` | `pathcheck.json`: OpenSTA against DC transients of `chain.sp` |
+| `lojit pathcheck build/chain/NAME [--amplitude 0.04]` | `pathcheck.json`: OpenSTA against DC transients of `chain.sp`, and beside them the DC jitter with the clock source's swing held at nominal VDD |
 | `lojit spice build/chain/NAME/chain.v --noise sine:100MHz:0.04` | `jitter.json`: TIE, period and cycle-to-cycle jitter under sine noise, against the DC prediction |
 | `lojit pincap --lib hd --cell buf_4 --pin A --supplies 1.76,1.84` | a comparison of the written pin capacitance with an own `.meas` deck |
 | `lojit formats --lib hd,hdll` | `build/run/formats/NAME/`: each merged library maps a small design in Yosys, and OpenSTA reads both |
