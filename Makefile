@@ -52,7 +52,10 @@ SPICE_PARALLEL := $(shell n=$$(( $(JOBS) / 2 )); [ $$n -ge 1 ] && echo $$n || ec
 
 STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/stamp/$(SET)/$(k)__$(c)__$(t).done)))
 
-.PHONY: all venv cells scale libs refine chains spice signoff pincap formats test check release samples clean
+SIGNOFF_RUNS := $(addprefix signoff-,$(CONFIGS))
+
+.PHONY: all venv cells scale libs refine chains spice signoff pincap formats test check release samples clean \
+    $(SIGNOFF_RUNS)
 
 all: libs
 
@@ -105,8 +108,12 @@ spice:
 	    $(LOJIT) spice $$chain/chain.v --noise sine:100MHz:$$a --jobs 2 --report jitter_$$a.json' RUN
 
 # SIGN-OFF AND OWN CHECKS
+# the configurations run side by side, each printed whole when it ends; -k lets every verdict be written
 signoff: libs
-	$(foreach config,$(CONFIGS),signoff run signoff/$(config).toml -D set=$(SET) &&) true
+	$(MAKE) --no-print-directory -j$(JOBS) -k -O $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	signoff run signoff/$*.toml -D set=$(SET)
 
 # written pin capacitance against an own .meas deck, at the CI sample's outer supplies
 pincap: scale

@@ -35,7 +35,8 @@ First review
        ``tests/test_measure.py::test_slew_is_divided_by_the_derate``,
        ``tests/test_chain.py::test_sdc_input_transition_follows_the_derate``;
        ``signoff run signoff/sky130hdll.toml`` (arcs) in CI, and its ``[[fault]]`` ramp_ignores_derate, now
-       a stretch of the driver shape without the derate, which signoff's arcs check must catch.
+       a stretch of the driver shape without the derate, which signoff's arcs check caught in the CI of
+       commit f378b84 (hdll clkbuf_2 rise delay at 1.76 V, +7.8% against an allowance of 6.31 ps).
    * - 2
      - serious
      - A SPEF net with only ``*CAP`` leaves OpenSTA's drivers partly unannotated and drops the receiver pin

@@ -314,7 +314,8 @@ def simulate(chain, name, noise, decks, dc_deck, length, predicted, args):
     probes = probe_nets(chain)
     stop = length["stop_ns"] * 1e-9
     first = next(iter(decks))
-    plans = [(phase, STEP_PS) for phase in decks] + [(first, FINE_STEP_PS)]
+    # the half-step run is the longest, so it starts first and the others fill the remaining workers
+    plans = [(first, FINE_STEP_PS)] + [(phase, STEP_PS) for phase in decks]
     dc_stop_ns = 2.5 * period + 3 * max(predicted[edge]["sta_delay_ns"] for edge in EDGES)
     # one run folder per transient, apart for every noise a chain is run with
     tag = f"{name}__{noise['frequency_hz'] / 1e6:g}MHz_{noise['amplitude_v'] * 1e3:g}mV"
