@@ -535,3 +535,15 @@ These ran in the test suite on the release build.
   late tail against a mirrored shape.
 - ``tests/test_pathcheck.py::test_clean_source_jitter_against_a_deck_of_our_own``: the clean-source DC
   jitter against an ``ngspice -b`` deck of our own with an explicit PWL source, within 0.2 ps.
+
+CI
+--
+
+``.ci/run`` on a clean clone of commit 451b0f1 with an empty HOME, restricted to two cores by
+``taskset -c 0,1``, ended green in 2948 s (49.1 min) on 2026-12-20: 70 s of set-up, 18.0 min for the CI
+sample's characterisation (cells and netlists included), 4.2 min of pytest (873 tests), 2.3 min for the
+pin capacitance, formats and chain checks, 6 min for the two noise transients and 17 min for sign-off,
+whose four planted faults ran two configurations at a time. That is past the 45-minute target and
+inside the 60-minute limit, and it stands on ``signoff/pending`` as ``lojit:ci:time``. A run of commit
+f378b84, with the other six cores busy with the release for its first half, took 2868 s.
+

@@ -6,12 +6,13 @@ offsets around the nominal 1.80 V and writes one Liberty file per cell and corne
 Yosys read. Every number in those files comes from our own ngspice runs on netlists that Magic extracts
 from the kits' GDS.
 
-This release holds the characterisation core (`lojit cells`, `lojit scale`, `lojit refine` and
-`make libs`) on the six twin cells clkbuf_2, clkbuf_8, clkinv_4, buf_4, nand2_2 and mux2_1 of both kits
+This release holds the characterisation core (`lojit cells`, `lojit driver`, `lojit scale`, `lojit refine`
+and `make libs`) on the six twin cells clkbuf_2, clkbuf_8, clkinv_4, buf_4, nand2_2 and mux2_1 of both kits
 at 25 C, the clock chain with its DC jitter budget (`lojit chain`, `lojit sta` and the checks of
 `lojit pathcheck`), and the transient jitter under supply noise that holds it to ngspice
-(`lojit spice`). The jitter model comes later; `signoff/pending` lists every part that is not built yet
-and every chain left out of the budget.
+(`lojit spice`). Every chain of the release at 25 C passes both its DC and its transient gates
+(`doc/results/shaped_release_25C.rst`). The jitter model comes later; `signoff/pending` lists every
+part that is not built yet.
 
 ## Set-up and use
 
