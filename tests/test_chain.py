@@ -574,10 +574,8 @@ def test_real_hd_mux2_1_ties_the_slowest_state_of_the_results(capsys, tmp_path):
 def test_real_deck_at_one_dc_supply_swings_to_it(capsys, tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
-    _, build = chain_fixture.make_build(tmp_path / "f", kits=("hd",), bases=("clkbuf_8",))
-    status, _, err = run_chain(capsys, REAL_CELLS, build, tmp_path / "c", "--lib", "hd", "--cell", "clkbuf_8",
-                               "--stages", "2", "--clk", "400MHz")
-    assert status == 0, err
+    chain_fixture.real_chain(tmp_path, REAL_CELLS, "--clk", "400MHz")
+    capsys.readouterr()
     clock = written(tmp_path / "c")["clock"]
     deck = (tmp_path / "c" / "chain.sp").read_text()
     assert deck.count("\n.param vdd=1.8\n") == 1

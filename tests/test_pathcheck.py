@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lojit import chain, driver, netlists, pathcheck, sta
+from lojit import driver, netlists, pathcheck, sta
 
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))
@@ -291,10 +291,7 @@ def own_delays(ngspice, folder, text, info, shape, supply):
 def test_clean_source_jitter_against_a_deck_of_our_own(tmp_path, capsys):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
-    _, build = chain_fixture.make_build(tmp_path / "f", kits=("hd",), bases=("clkbuf_8",))
-    folder = tmp_path / "c"
-    assert chain.main(["--cells", str(REAL_CELLS), "--build", str(build), "--out", str(folder), "--lib", "hd",
-                       "--cell", "clkbuf_8", "--stages", "2"]) == 0
+    folder, build = chain_fixture.real_chain(tmp_path, REAL_CELLS)
     assert sta.main([str(folder / "chain.v"), "--build", str(build), "--amplitude", "0.04"]) == 0
     capsys.readouterr()
     info = json.loads((folder / "chain.json").read_text())

@@ -303,10 +303,7 @@ def test_a_missing_or_garbled_vector_fails():
 def test_noise_on_vpwr_1_reaches_the_clock(tmp_path, capsys):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
-    _, build = chain_fixture.make_build(tmp_path / "f", kits=("hd",), bases=("clkbuf_8",))
-    folder = tmp_path / "c"
-    assert chain.main(["--cells", str(REAL_CELLS), "--build", str(build), "--out", str(folder), "--lib", "hd",
-                       "--cell", "clkbuf_8", "--stages", "2"]) == 0
+    folder, _ = chain_fixture.real_chain(tmp_path, REAL_CELLS)
     capsys.readouterr()
     info = json.loads((folder / "chain.json").read_text())
     deck = spice.noisy_deck((folder / "chain.sp").read_text(), info, jitter.parse_noise("sine:500MHz:0.1", 1.8), 0.0)

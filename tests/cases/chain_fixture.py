@@ -168,3 +168,17 @@ def make_build(root, kits=("hd", "hdll"), bases=("clkbuf_8", "clkinv_4", "mux2_1
     cells_path = root / "cells.json"
     cells_path.write_text(json.dumps(data, indent=1))
     return cells_path, build
+
+
+def real_chain(root, real_cells, *extra):
+    """A 2-stage hd clkbuf_8 chain on the real extracted netlist, timed by made-up libraries: (folder, build)."""
+    from lojit import chain
+
+    _, build = make_build(Path(root) / "f", kits=("hd",), bases=("clkbuf_8",))
+    folder = Path(root) / "c"
+    status = chain.main(["--cells", str(real_cells), "--build", str(build), "--out", str(folder), "--lib", "hd",
+                         "--cell", "clkbuf_8", "--stages", "2", *extra])
+    if status != 0:
+        raise RuntimeError(f"lojit chain ended with status {status}")
+    return folder, build
+
