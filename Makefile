@@ -14,7 +14,7 @@ TWINS  := clkbuf_2 clkbuf_8 clkinv_4 buf_4 nand2_2 mux2_1
 CELLS  := mux2_1 nand2_2 clkbuf_8 clkinv_4 buf_4 clkbuf_2
 TEMPS  := 25
 AMPLITUDES := 0.02:0.1:0.02
-SOURCES := $(wildcard lojit/*.py) $(wildcard lojit/decks/*.sp) pyproject.toml
+SOURCES := $(wildcard lojit/*.py lojit/*/*.py) $(wildcard lojit/decks/*.sp) pyproject.toml
 
 # CI SAMPLE AND RELEASE SET
 # mux2_1 costs about twelve CPU-minutes a supply, so CI takes it at 1.80 V only, under
@@ -70,7 +70,7 @@ $(VENV): pyproject.toml
 # CELLS, CHARACTERISATION AND MERGED LIBRARIES
 cells: build/cells.json
 
-build/cells.json: $(VENV) lojit/cells.py lojit/kits.py lojit/kitlib.py lojit/netlists.py tcl/extract.tcl
+build/cells.json: $(VENV) $(addprefix lojit/library/,cells.py kits.py kitlib.py netlists.py) tcl/extract.tcl
 	$(LOJIT) cells --lib $(KIT_LIST) $(TWINS)
 
 # A stamp is older than any package source, deck template or grid it was built with.

@@ -397,7 +397,7 @@ Review of the landed core
        (``doc/characterisation.rst``).
    * - C-3
      - serious
-     - Three changes to ``lojit/characterize.py`` left all 351 tests passing: a point that never converges
+     - Three changes to ``lojit/library/characterize.py`` left all 351 tests passing: a point that never converges
        returning its last coarse result, both settle checks deleted, and the fastest side state kept. The
        cache test used no ``VectorCache``.
      - Stub-deck tests of every failure rule, and a real round trip through ``VectorCache``.

@@ -1,101 +1,75 @@
 """The lojit command."""
 
-import argparse
 import signal
 import sys
 import threading
-
-
-class ArgumentParser(argparse.ArgumentParser):
-    """Argument errors as one line on stderr with status 2; --help still goes to stdout."""
-
-    def error(self, message):
-        self.exit(2, f"{self.prog}: {message}\n")
-
-
-def job_count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        value = 0
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"needs a whole number of 1 or more, not {text!r}")
-    return value
-
-
-def parse_or_status(parser, argv):
-    """Parsed arguments, or the exit status when argparse stops (--help, an argument error)."""
-    try:
-        return parser.parse_args(argv), None
-    except SystemExit as stop:
-        return None, stop.code if isinstance(stop.code, int) else 2
 
 
 # COMMANDS
 
 def cells(argv):
     """confirm twin cells in each kit and extract their netlists"""
-    from . import cells as cells_module
+    from .library import cells as cells_module
     return cells_module.main(argv)
 
 
 def scale(argv):
     """characterise cells at DC supply offsets and write Liberty"""
-    from . import scale as scale_module
+    from .library import scale as scale_module
     return scale_module.main(argv)
 
 
 def refine(argv):
     """add index points where bilinear interpolation misses, into grids/KIT.json"""
-    from . import refine as refine_module
+    from .library import refine as refine_module
     return refine_module.main(argv)
 
 
 def driver(argv):
     """measure each kit's driver shape into grids/KIT_driver.json"""
-    from . import driver as driver_module
+    from .library import driver as driver_module
     return driver_module.main(argv)
 
 
 def libs(argv):
     """merge each corner's single-cell libraries into one library"""
-    from . import scale as scale_module
+    from .library import scale as scale_module
     return scale_module.merge_main(argv)
 
 
 def pincap(argv):
     """check the written input pin capacitance against an own .meas deck"""
-    from . import pincap as pincap_module
+    from .library import pincap as pincap_module
     return pincap_module.main(argv)
 
 
 def formats(argv):
     """map a small design onto each merged library in Yosys and read both in OpenSTA"""
-    from . import formats as formats_module
+    from .clock import formats as formats_module
     return formats_module.main(argv)
 
 
 def chain(argv):
     """write a chain of one cell (Verilog, SDC, SPEF, SPICE) and check its pulses"""
-    from . import chain as chain_module
+    from .clock import chain as chain_module
     return chain_module.main(argv)
 
 
 def sta(argv):
     """time a chain in OpenSTA at Vmin, VDD and Vmax and write its DC jitter"""
-    from . import sta as sta_module
+    from .clock import sta as sta_module
     return sta_module.main(argv)
 
 
 def pathcheck(argv):
     """hold a timed chain's path delay and DC jitter to DC transients of its deck"""
-    from . import pathcheck as pathcheck_module
+    from .clock import pathcheck as pathcheck_module
     return pathcheck_module.main(argv)
 
 
 def spice(argv):
     """run a timed chain in ngspice under sine supply noise and hold it to its DC figure"""
-    from . import spice as spice_module
+    from .clock import spice as spice_module
     return spice_module.main(argv)
 
 

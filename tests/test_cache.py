@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lojit import characterize, driver, pool
-from lojit.cache import VectorCache, deck_for_key, point_key
+from lojit.engine import pool
+from lojit.library import characterize, driver
+from lojit.engine.cache import VectorCache, deck_for_key, point_key
 
 SHAPE = driver.load_kit(Path(__file__).parent.parent / "grids", "hd")
 
@@ -43,7 +44,7 @@ def test_changed_include_misses(tmp_path):
     cache = VectorCache(tmp_path / "cache")
     cache.put(key_of(include), {"time": np.array([0.0, 1.0])})
     include.write_text("R1 a 0 2k\n")
-    from lojit import cache as cache_module
+    from lojit.engine import cache as cache_module
     cache_module._file_hashes.clear()
     assert cache.get(key_of(include)) is None
 
@@ -55,7 +56,7 @@ def test_nested_include_change_misses(tmp_path):
     outer.write_text(".include inner.spice\n")
     before = key_of(outer)
     inner.write_text("R1 a 0 3k\n")
-    from lojit import cache as cache_module
+    from lojit.engine import cache as cache_module
     cache_module._file_hashes.clear()
     assert key_of(outer) != before
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from lojit import cells, kits, netlists
+from lojit.library import cells, kits, netlists
 
 LEF = Path(__file__).parent / "cases" / "cells_lef_macros.lef"
 

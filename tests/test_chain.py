@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lojit import chain, driver, netlists, scale, sta
-from lojit.characterize import evaluate
+from lojit.clock import chain, sta
+from lojit.library import driver, netlists, scale
+from lojit.library.characterize import evaluate
 
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))
@@ -530,7 +531,7 @@ def test_a_pin_with_groups_of_both_senses(made, capsys, tmp_path):
 
 
 def test_help_runs_from_another_folder(tmp_path):
-    for module in ("lojit.chain", "lojit.sta"):
+    for module in ("lojit.clock.chain", "lojit.clock.sta"):
         done = subprocess.run([sys.executable, "-m", module, "--help"], cwd=tmp_path, capture_output=True, text=True,
                               timeout=60)
         assert done.returncode == 0 and "usage" in done.stdout

@@ -5,8 +5,9 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
-from lojit import characterize, driver, pool
-from lojit.ngspice import is_error_line
+from lojit.engine import pool
+from lojit.library import characterize, driver
+from lojit.engine.ngspice import is_error_line
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 GRIDS = Path(__file__).parent.parent / "grids"
@@ -152,7 +153,7 @@ def test_ngspice_error_fails_the_point(tmp_path):
 # TEMPERATURE BY ALTER
 
 def _temperature_point(netlist, deck_temperature, run_temperature):
-    from lojit import kitlib, kits
+    from lojit.library import kitlib, kits
     kit = kits.get_kit("hd")
     header = kitlib.read_header(kit.liberty)
     info = kitlib.read_cell(kit.liberty, "sky130_fd_sc_hd__clkbuf_8")
@@ -165,7 +166,7 @@ def _temperature_point(netlist, deck_temperature, run_temperature):
 
 
 def test_altered_temperature_matches_a_fresh_session(tmp_path):
-    from lojit import netlists
+    from lojit.library import netlists
     netlist = netlists.plain_netlist("hd", "sky130_fd_sc_hd__clkbuf_8", out_root=str(tmp_path))
     results = dict(pool.run_all(_temperature_point, [("altered", (netlist, 25.0, 125.0)),
                                                      ("fresh", (netlist, 125.0, 125.0)),

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from lojit import cli, pool
+from lojit import cli
+from lojit.engine import pool
 
 CASES = Path(__file__).parent / "cases"
 GRIDS = Path(__file__).parent.parent / "grids"

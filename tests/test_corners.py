@@ -1,6 +1,6 @@
 import pytest
 
-from lojit.corners import (
+from lojit.library.corners import (
     CornerError,
     corner_name,
     extrapolation_note,

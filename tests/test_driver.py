@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lojit import driver, liberty, scale
-from lojit.cache import deck_for_key
+from lojit.library import driver, liberty, scale
+from lojit.engine.cache import deck_for_key
 
 ROOT = Path(__file__).resolve().parents[1]
 KITS = {"hd": 1.0, "hdll": 0.75}
@@ -279,8 +279,9 @@ def test_one_waveform_row_by_hand(kit):
 
 EDGE_SCRIPT = """
 import json, sys
-from lojit import characterize, driver, kitlib, measure
-from lojit.cache import VectorCache
+from lojit.engine import measure
+from lojit.library import characterize, driver, kitlib
+from lojit.engine.cache import VectorCache
 kit, slew = sys.argv[1], float(sys.argv[2])
 data = json.load(open("build/cells.json"))
 info = data["kits"][kit]
@@ -322,7 +323,7 @@ def test_the_input_edge_by_hand(kit):
 
 def test_commands_of_1024_bytes_are_refused():
     script = (
-        "from lojit.ngspice import NgSpice, SpiceError\n"
+        "from lojit.engine.ngspice import NgSpice, SpiceError\n"
         "spice = NgSpice()\n"
         "lines = spice.command('echo ' + 'x' * 1018)\n"
         "assert any(len(line) == 1018 for line in lines), lines\n"

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lojit import characterize, driver
+from lojit.library import characterize, driver
 
 HEADER = {"slew_derate_from_library": 1.0}
 for _sense in ("rise", "fall"):

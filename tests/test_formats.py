@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from lojit import formats
-from lojit.formats import FormatsError, check_instances, check_stat, check_sta_output, check_yosys_log, parse_stat
+from lojit.clock import formats
+from lojit.clock.formats import FormatsError, check_instances, check_stat, check_sta_output, check_yosys_log, parse_stat
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -346,7 +346,7 @@ def test_missing_tool_fails(tmp_path, capsys, monkeypatch, tool):
 
 
 def test_module_entry(tmp_path):
-    command = [sys.executable, "-m", "lojit.formats", "--out", str(tmp_path), str(tmp_path / "absent.lib")]
+    command = [sys.executable, "-m", "lojit.clock.formats", "--out", str(tmp_path), str(tmp_path / "absent.lib")]
     result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True, timeout=60)
     assert result.returncode == 2
     assert "missing Liberty files" in result.stderr

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from lojit import jitter
+from lojit.clock import jitter
 
 PERIOD = 1.25
 LATENCY = 0.9

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from lojit import kitlib, kits
+from lojit.library import kitlib, kits
 
 TINY = Path(__file__).parent / "cases" / "cells_tiny.lib"
 

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from lojit import kits
+from lojit.library import kits
 
 
 @pytest.fixture

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from lojit.liberty import LibertyError, main, merge_libraries, merge_main, read_library, write_library
+from lojit.library.liberty import LibertyError, main, merge_libraries, merge_main, read_library, write_library
 
 CASES = Path(__file__).parent / "cases"
 REPOSITORY = Path(__file__).parent.parent
@@ -535,7 +535,7 @@ def test_merge_command(tmp_path, capsys):
 def test_merge_module_entry(tmp_path):
     first = single(tmp_path, "buf.lib", buffer_cell())
     merged = tmp_path / "merged.lib"
-    run = subprocess.run([sys.executable, "-m", "lojit.liberty", "merge", str(merged), str(first),
+    run = subprocess.run([sys.executable, "-m", "lojit.library.liberty", "merge", str(merged), str(first),
                           str(tmp_path / "absent.lib")], cwd=REPOSITORY, capture_output=True, text=True)
     assert run.returncode == 1
     assert "missing Liberty files" in run.stderr

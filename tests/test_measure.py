@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from lojit import measure
-from lojit.measure import MeasureError
+from lojit.engine import measure
+from lojit.engine.measure import MeasureError
 
 HEADER = {"slew_derate_from_library": 1.0}
 for sense in ("rise", "fall"):

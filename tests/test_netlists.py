@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from lojit import kits, netlists
+from lojit.library import kits, netlists
 
 CASES = Path(__file__).parent / "cases"
 CDL = CASES / "netlist_cdl_cells.cdl"

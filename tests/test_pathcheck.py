@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lojit import driver, netlists, pathcheck, sta
+from lojit.clock import pathcheck, sta
+from lojit.library import driver, netlists
 
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))

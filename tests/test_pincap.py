@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from lojit import corners, driver, liberty, pincap
-from lojit.pincap import BOUND, PincapError, compare
+from lojit.library import corners, driver, liberty, pincap
+from lojit.library.pincap import BOUND, PincapError, compare
 
 CASES = Path(__file__).parent / "cases"
 CELL = "lojit_test__leakbuf_1"

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from lojit import refine
+from lojit.library import refine
 
 # corners all differ, and the surface is not bilinear, so each cell interpolates differently
 INDEX_1 = [0.01, 0.05, 0.2, 1.0]

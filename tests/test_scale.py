@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from lojit import cli, liberty, netlists, scale
+from lojit import cli
+from lojit.library import liberty, netlists, scale
 
 CASES = Path(__file__).parent / "cases"
 GRIDS = Path(__file__).parent.parent / "grids"

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lojit import chain, jitter, netlists, spice, sta
+from lojit.clock import chain, jitter, spice, sta
+from lojit.library import netlists
 
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))

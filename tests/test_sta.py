@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from lojit import chain, kitlib, liberty, netlists, sta
-from lojit.refine import bilinear
+from lojit.clock import chain, sta
+from lojit.library import kitlib, liberty, netlists
+from lojit.library.refine import bilinear
 
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from lojit import units
-from lojit.units import UnitError
+from lojit.engine import units
+from lojit.engine.units import UnitError
 
 
 def close(a, b):

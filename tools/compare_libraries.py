@@ -8,7 +8,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from lojit import liberty  # noqa: E402
+from lojit.library import liberty  # noqa: E402
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 

@@ -11,7 +11,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from lojit import characterize, driver, kitlib, pool  # noqa: E402
+from lojit.engine import pool  # noqa: E402
+from lojit.library import characterize, driver, kitlib
 
 
 def kit_capacitance(liberty_path, cell, pin):

@@ -12,7 +12,8 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from lojit import characterize, driver, kitlib, pool  # noqa: E402
+from lojit.engine import pool  # noqa: E402
+from lojit.library import characterize, driver, kitlib
 
 LONG = 2e-9              # added to the longest window we would need
 LONG_PER_PF = 200e-9

@@ -13,7 +13,7 @@ All runs were made on 2026-12-20 on an 8-core machine of the project's kind. The
 sign-off and formats ran with the code of commit 79bc51f, the chains and noise transients with that of
 commit f378b84, which sets ``reltol`` to 1e-4 in every chain deck (design review row B-9) and changes
 nothing that characterisation uses. Before the final chains, ``make -j8 scale SET=release`` found the
-stamps older than ``lojit/chain.py`` and measured all twelve targets again from the vector cache: 0
+stamps older than ``lojit/clock/chain.py`` and measured all twelve targets again from the vector cache: 0
 transients simulated, and the tt_025C_1v80 libraries equal to the committed samples byte for byte.
 
 .. list-table::

@@ -4,8 +4,8 @@ import csv
 import json
 from pathlib import Path
 
-from lojit import corners, liberty
-from lojit.characterize import sdf_condition
+from lojit.library import corners, liberty
+from lojit.library.characterize import sdf_condition
 
 CASES = Path(__file__).parent
 PG_PINS = [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")]
@@ -172,7 +172,7 @@ def make_build(root, kits=("hd", "hdll"), bases=("clkbuf_8", "clkinv_4", "mux2_1
 
 def real_chain(root, real_cells, *extra):
     """A 2-stage hd clkbuf_8 chain on the real extracted netlist, timed by made-up libraries: (folder, build)."""
-    from lojit import chain
+    from lojit.clock import chain
 
     _, build = make_build(Path(root) / "f", kits=("hd",), bases=("clkbuf_8",))
     folder = Path(root) / "c"

@@ -8,7 +8,8 @@ import time
 from pathlib import Path
 from types import SimpleNamespace
 
-from lojit import characterize, cli, kitlib, netlists
+from lojit import cli
+from lojit.library import characterize, kitlib, netlists
 
 
 def mark(cell, event, pid=None):

@@ -7,8 +7,8 @@ import re
 import sys
 from pathlib import Path
 
-from . import measure, pool
-from .cli import ArgumentParser, job_count, parse_or_status
+from ..args import ArgumentParser, job_count, parse_or_status
+from ..engine import measure, pool
 
 PATH_BOUND = 0.10          # timed path, of the transient delay
 JITTER_BOUND = 0.10        # DC jitter, of the transient figure
@@ -101,7 +101,7 @@ def edge_delays(time, v_in, v_out, input_level, output_level, first_rise, first_
 # ONE CHAIN AT ONE SUPPLY
 
 def _transient(deck_text, run_dir, stop, probes):
-    from .ngspice import NgSpice
+    from ..engine.ngspice import NgSpice
     spice = NgSpice()
     spice.circuit(deck_text)
     spice.run_tran(STEP, stop, STEP)

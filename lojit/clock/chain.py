@@ -9,9 +9,11 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import corners, driver, liberty, netlists, scale, sta, units
-from .characterize import output_rises_with_input, side_states, state_text
-from .cli import ArgumentParser, parse_or_status
+from ..args import ArgumentParser, parse_or_status
+from ..engine import units
+from ..library import corners, driver, liberty, netlists, scale
+from ..library.characterize import output_rises_with_input, side_states, state_text
+from . import sta
 
 CELLS_FILE = "build/cells.json"
 FLAVOUR = "extracted"

@@ -10,10 +10,11 @@ import time as clock
 from importlib import resources
 from pathlib import Path
 
-from . import driver, measure
-from .cache import VectorCache, deck_for_key, point_key
-from .measure import MeasureError
-from .ngspice import NgSpice, SpiceError
+from ..engine import measure
+from ..engine.cache import VectorCache, deck_for_key, point_key
+from ..engine.measure import MeasureError
+from ..engine.ngspice import NgSpice, SpiceError
+from . import driver
 
 SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 START = 50e-12            # first input edge

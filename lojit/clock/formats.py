@@ -10,8 +10,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from . import kits
-from .netlists import PROJECT_ROOT
+from ..library import kits
+from ..library.netlists import PROJECT_ROOT
 
 DESIGN = PROJECT_ROOT / "tests" / "cases" / "formats_design.v"
 TOP = "formats_design"

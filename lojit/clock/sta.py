@@ -9,9 +9,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import corners, netlists
-from .characterize import evaluate
-from .cli import ArgumentParser, parse_or_status
+from ..args import ArgumentParser, parse_or_status
+from ..library import corners, netlists
+from ..library.characterize import evaluate
 
 TCL = netlists.PROJECT_ROOT / "tcl" / "chain_sta.tcl"
 AMPLITUDES = "0.02:0.1:0.02"

@@ -10,9 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, pool
-from .cache import deck_for_key
-from .cli import ArgumentParser, job_count, parse_or_status
+from ..args import ArgumentParser, job_count, parse_or_status
+from ..engine import measure, pool
+from ..engine.cache import deck_for_key
 
 # share of the swing at which the edge is sampled; the end levels are where the tails come
 # within RAIL_TOLERANCE of the rails, and the shape meets the rail there
@@ -243,7 +243,7 @@ def chain_deck(cell, info, netlist, models, section, vdd):
 
 def measure_edges(deck_text, vdd):
     """Normalised times of the rising and the mirrored falling input edge of the measured stage."""
-    from .ngspice import NgSpice
+    from ..engine.ngspice import NgSpice
     spice = NgSpice()
     spice.circuit(deck_text)
     spice.run_tran(STEP_NS * 1e-9, STOP_NS * 1e-9, STEP_NS * 1e-9)

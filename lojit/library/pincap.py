@@ -11,10 +11,10 @@ import sys
 from importlib import resources
 from pathlib import Path
 
+from ..engine.ngspice import is_error_line
 from . import corners, driver, kitlib, liberty
 from .characterize import IDLE_LOAD, load_cells, net_of
 from .netlists import PROJECT_ROOT
-from .ngspice import is_error_line
 
 BOUND = 0.005             # of the simulated value, for each edge
 MAX_STEP = 0.25e-12

@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import jitter, measure, pathcheck, pool, sta
-from .cli import ArgumentParser, job_count, parse_or_status
+from ..args import ArgumentParser, job_count, parse_or_status
+from ..engine import measure, pool
+from . import jitter, pathcheck, sta
 
 STEP_PS = 1.0               # maximum timestep of every transient
 FINE_STEP_PS = 0.5          # the first run again, for convergence
@@ -144,7 +145,7 @@ def saved(deck, nets):
 
 
 def _transient(deck_text, step, stop, probes):
-    from .ngspice import NgSpice
+    from ..engine.ngspice import NgSpice
     started = time.process_time()
     spice = NgSpice()
     spice.circuit(deck_text)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import kits
 
-PROJECT_ROOT = Path(__file__).resolve().parents[1]
+PROJECT_ROOT = Path(__file__).resolve().parents[2]
 EXTRACT_TCL = PROJECT_ROOT / "tcl" / "extract.tcl"
 MAGIC_TIMEOUT = 600  # seconds for one Magic run over a list of cells
 MODEL_PREFIX = "sky130_fd_pr__"

@@ -6,8 +6,9 @@ import sys
 import time as clock
 from pathlib import Path
 
-from . import characterize, corners, driver, netlists, pool
-from .cli import ArgumentParser, job_count, parse_or_status
+from ..args import ArgumentParser, job_count, parse_or_status
+from ..engine import pool
+from . import characterize, corners, driver, netlists
 
 CELLS_FILE = "build/cells.json"
 AMPLITUDES = "0.02:0.1:0.02"

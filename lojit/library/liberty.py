@@ -9,7 +9,7 @@ import sys
 import tempfile
 import textwrap
 
-from lojit.corners import CornerError, parse_corner_name
+from .corners import CornerError, parse_corner_name
 
 INDENT = "    "
 
@@ -679,7 +679,7 @@ def _template_size(line):
 
 
 def merge_main(argv):
-    parser = argparse.ArgumentParser(prog="python -m lojit.liberty merge",
+    parser = argparse.ArgumentParser(prog="python -m lojit.library.liberty merge",
                                      description="Merge single-cell Liberty files of one corner.")
     parser.add_argument("out", help="merged Liberty file to write")
     parser.add_argument("inputs", nargs="+", help="single-cell Liberty files, in cell order")
@@ -687,7 +687,7 @@ def merge_main(argv):
     try:
         merge_libraries(options.inputs, options.out)
     except LibertyError as error:
-        print(f"lojit.liberty merge: error: {error}", file=sys.stderr)
+        print(f"lojit.library.liberty merge: error: {error}", file=sys.stderr)
         return 1
     return 0
 
@@ -824,7 +824,7 @@ def read_library(path):
 
 def main(argv):
     if not argv or argv[0] != "merge":
-        print("usage: python -m lojit.liberty merge OUT IN...", file=sys.stderr)
+        print("usage: python -m lojit.library.liberty merge OUT IN...", file=sys.stderr)
         return 2
     return merge_main(argv[1:])
 

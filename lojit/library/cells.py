@@ -6,8 +6,9 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import kitlib, kits, netlists, pool
-from .cli import ArgumentParser
+from ..args import ArgumentParser
+from ..engine import pool
+from . import kitlib, kits, netlists
 
 BASE_NAME = re.compile(r"^[a-z][a-z0-9]*_[0-9]+$")
 AREA_TOLERANCE = 1e-3  # um2 between LEF SIZE and Liberty area
