@@ -157,3 +157,47 @@ def test_a_warm_cache_serves_vectors_and_the_figures_are_measured_again(tmp_path
     # only vectors were cached: the 40% threshold moves the rising delay and leaves the falling one
     assert warm["rise"] < cold["rise"] - 5e-12
     assert warm["fall"] == pytest.approx(cold["fall"], abs=1e-15)
+
+
+# WHOLE-DECK TRANSIENTS (lojit spice and lojit pathcheck)
+
+RC_DECK = "* rc\nV1 in 0 PWL(0 0 0.1n 1)\nR1 in out {resistance}\nC1 out 0 1p\n.end\n"
+
+
+def _whole_deck(cache_dir, resistance, probes, refuse_simulation):
+    from lojit.engine import ngspice
+    if refuse_simulation:
+        def refused(self, text):
+            raise AssertionError("the deck was simulated, not read back")
+        ngspice.NgSpice.circuit = refused
+    result = ngspice.transient(RC_DECK.format(resistance=resistance), 1e-11, 4e-9, probes, cache_dir)
+    return {"cached": result["cached"], "cpu_s": result["cpu_s"], "names": sorted(result["vectors"]),
+            "out_end": float(result["vectors"]["out"][-1]), "length": len(result["vectors"]["time"]),
+            "files": len(list(Path(cache_dir).rglob("*.npz")))}
+
+
+def whole_deck(tmp_path, resistance="1k", probes=("in", "out"), refuse_simulation=False):
+    task = ("rc", (str(tmp_path / "cache"), resistance, list(probes), refuse_simulation))
+    [(_, result)] = pool.run_all(_whole_deck, [task], 1, str(tmp_path / "run"))
+    assert result["ok"], result.get("error")
+    return result["value"]
+
+
+@pytest.mark.spice
+def test_a_whole_deck_transient_is_read_back_from_the_cache(tmp_path):
+    cold = whole_deck(tmp_path)
+    warm = whole_deck(tmp_path, refuse_simulation=True)
+    assert (cold["cached"], warm["cached"]) == (False, True)
+    assert cold["files"] == warm["files"] == 1
+    assert warm["cpu_s"] == cold["cpu_s"] and warm["length"] == cold["length"]
+    assert warm["names"] == ["in", "out", "time"]
+    # four time constants of 1 ns: the output is within 2% of the step
+    assert warm["out_end"] == pytest.approx(cold["out_end"]) == pytest.approx(1 - np.exp(-3.9), abs=0.01)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("change", [{"resistance": "2k"}, {"probes": ("out",)}])
+def test_another_deck_or_probe_list_is_simulated_again(tmp_path, change):
+    whole_deck(tmp_path)
+    again = whole_deck(tmp_path, **change)
+    assert again["cached"] is False and again["files"] == 2

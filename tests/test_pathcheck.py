@@ -195,7 +195,7 @@ def timed_folder(folder, budget):
     return folder
 
 
-def fake_simulate(chain_info, chain_dir, supplies, run_root, jobs=None):
+def fake_simulate(chain_info, chain_dir, supplies, run_root, jobs=None, cache_root=None):
     return {(kind, supply): fake_run(1.8 if kind == "clean" else supply, supply, DELAYS[kind, supply])
             for kind in ("chain", "clean") for supply in supplies}
 

@@ -177,9 +177,9 @@ def fake_simulation(tie_scale=1.0, latency_scale=1.0, moved=()):
         runs = [{"label": f"phase {phase:g} degrees at {spice.STEP_PS:g} ps", "phase_deg": phase,
                  "step_ps": spice.STEP_PS,
                  "stop_ns": length["stop_ns"], "cpu_s": 1.0, "setup_cpu_s": 1.0, "seconds_per_ns_stage": 0.01,
-                 "figures": figures} for phase in decks]
+                 "cached": False, "figures": figures} for phase in decks]
         nominal = {"label": "DC run at nominal VDD", "step_ps": spice.STEP_PS, "stop_ns": 4.0, "cpu_s": 1.0,
-                   "setup_cpu_s": 1.0, "seconds_per_ns_stage": 0.1, "latency_ns": {"rise": 0.4, "fall": 0.45}}
+                   "setup_cpu_s": 1.0, "cached": True, "seconds_per_ns_stage": 0.1, "latency_ns": {"rise": 0.4, "fall": 0.45}}
         return runs, nominal, {"phase_deg": 0.0, "bound_ps": 0.2, "moved": list(moved), "all": list(moved)}
     return simulate
 
@@ -191,6 +191,8 @@ def test_a_passing_run_writes_jitter_json(timed, tmp_path, capsys, monkeypatch):
     assert status == 0, err
     assert "noise phases run 0, 22.5 degrees (edge-to-edge step 45 degrees)" in out
     assert "misses" not in out
+    assert "to read the deck, read back from the vector cache" in out.splitlines()[-2]
+    assert "from the vector cache" not in out.split("DC run at nominal VDD")[0]
     report = json.loads((folder / "jitter.json").read_text())
     for key in ("noise", "phases_deg", "phase_step_deg", "run", "runs", "kept", "prediction", "gates",
                 "convergence", "nominal_latency_ns", "wall_s", "cpu_s"):

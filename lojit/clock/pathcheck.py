@@ -100,16 +100,13 @@ def edge_delays(time, v_in, v_out, input_level, output_level, first_rise, first_
 
 # ONE CHAIN AT ONE SUPPLY
 
-def _transient(deck_text, run_dir, stop, probes):
-    from ..engine.ngspice import NgSpice
-    spice = NgSpice()
-    spice.circuit(deck_text)
-    spice.run_tran(STEP, stop, STEP)
-    vectors = {name: spice.vector(name) for name in ["time"] + probes}
+def _transient(deck_text, run_dir, stop, probes, cache_root=None):
+    from ..engine.ngspice import transient
+    vectors = transient(deck_text, STEP, stop, probes, cache_root)["vectors"]
     return {name: [float(value) for value in vector] for name, vector in vectors.items()}
 
 
-def simulate(chain, chain_dir, supplies, run_root, jobs=None):
+def simulate(chain, chain_dir, supplies, run_root, jobs=None, cache_root=None):
     """Vectors of clk_in and clk_out at each supply, every stage on the same DC value; under "chain" with
     the clock swinging to that supply, under "clean" with it swinging to the nominal VDD."""
     text = (Path(chain_dir) / chain["files"]["spice"]).read_text()
@@ -121,7 +118,7 @@ def simulate(chain, chain_dir, supplies, run_root, jobs=None):
         for kind, suffix, body in (("chain", "", deck), ("clean", "_clean", clean_source(deck, chain, chain["vdd"]))):
             plans.append((kind, supply))
             tasks.append((f"pathcheck__{Path(chain_dir).name}__{supply:.2f}{suffix}",
-                          (body, None, stop, ["clk_in", "clk_out"])))
+                          (body, None, stop, ["clk_in", "clk_out"], cache_root)))
     results = pool.run_all(_transient, tasks, min(len(tasks), jobs or pool.default_jobs()), run_root)
     vectors = {}
     for (name, result), plan in zip(results, plans):
@@ -133,7 +130,7 @@ def simulate(chain, chain_dir, supplies, run_root, jobs=None):
 
 # CHECK
 
-def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print, jobs=None):
+def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print, jobs=None, cache_root=None):
     """Both gates at every amplitude of sta.json (25 C), and the clean-source figure beside them; returns
     the rows and the count of misses."""
     chain_dir = Path(chain_dir)
@@ -158,7 +155,7 @@ def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print, job
         raise CheckError(f"{chain_dir}/sta.json does not hold both input edges")
     chain = dict(chain, nominal_delay_ns=max(nominal.values()))
     starts = edge_starts(chain)
-    vectors = simulate(chain, chain_dir, supplies, run_root, jobs)
+    vectors = simulate(chain, chain_dir, supplies, run_root, jobs, cache_root)
 
     # input edges at half the source's own swing, output edges at half the last stage's supply
     delays = {}
@@ -232,7 +229,7 @@ def main(argv=None):
                                         "transients of their own decks.")
     parser.add_argument("chains", nargs="+", help="chain folders written by lojit chain and timed by lojit sta")
     parser.add_argument("--amplitude", action="append", type=float, help="check only this amplitude (repeatable)")
-    parser.add_argument("--out", default="build", help="folder that holds run/ (default build)")
+    parser.add_argument("--out", default="build", help="folder that holds run/ and the vector cache cache/ (default build)")
     parser.add_argument("--jobs", type=job_count, help="transients at a time (default one per core)")
     args, status = parse_or_status(parser, argv)
     if args is None:
@@ -241,7 +238,8 @@ def main(argv=None):
     failed = []
     for folder in args.chains:
         try:
-            results, misses = check_chain(folder, args.amplitude, os.path.join(args.out, "run"), jobs=args.jobs)
+            results, misses = check_chain(folder, args.amplitude, os.path.join(args.out, "run"), jobs=args.jobs,
+                                           cache_root=os.path.join(args.out, "cache"))
             report = Path(folder) / "pathcheck.json"
             pool.write_text(report, json.dumps(results, indent=1) + "\n")
         except (CheckError, OSError, ValueError, KeyError, measure.MeasureError) as error:

@@ -40,7 +40,7 @@ def parse(argv):
     parser.add_argument("verilog", help="chain.v written by lojit chain and timed by lojit sta")
     parser.add_argument("--noise", required=True, help="sine:FREQUENCY:AMPLITUDE, for example sine:100MHz:0.04")
     parser.add_argument("--phases", default="auto", help="noise phases in degrees, comma list, or auto (default)")
-    parser.add_argument("--out", default="build", help="folder that holds run/ (default build)")
+    parser.add_argument("--out", default="build", help="folder that holds run/ and the vector cache cache/ (default build)")
     parser.add_argument("--jobs", type=job_count, help="transients at a time (default one per core)")
     parser.add_argument("--report", default="jitter.json", help="report file written beside chain.v")
     return parse_or_status(parser, argv)
@@ -144,15 +144,9 @@ def saved(deck, nets):
     return "\n".join(lines[:-1] + [".save " + " ".join(f"v({net})" for net in nets), lines[-1]]) + "\n"
 
 
-def _transient(deck_text, step, stop, probes):
-    from ..engine.ngspice import NgSpice
-    started = time.process_time()
-    spice = NgSpice()
-    spice.circuit(deck_text)
-    loaded = time.process_time()
-    spice.run_tran(step, stop, step)
-    vectors = {name: spice.vector(name) for name in ["time"] + probes}
-    return {"vectors": vectors, "cpu_s": time.process_time() - loaded, "setup_cpu_s": loaded - started}
+def _transient(deck_text, step, stop, probes, cache_root):
+    from ..engine.ngspice import transient
+    return transient(deck_text, step, stop, probes, cache_root)
 
 
 # EDGES
@@ -291,9 +285,10 @@ def main(argv):
     print(f"lojit spice: at {FINE_STEP_PS:g} ps the figures move by {largest_move:.3f} ps at most "
           f"(bound {jitter.CONVERGENCE_PS:g} ps)")
     for run in runs + [nominal]:
+        source = ", read back from the vector cache" if run["cached"] else ""
         print(f"lojit spice: {run['label']}: {run['cpu_s']:.1f} CPU s for {run['stop_ns']:.2f} ns "
               f"({run['seconds_per_ns_stage']:.3f} s per simulated ns per stage) after {run['setup_cpu_s']:.1f} s "
-              "to read the deck")
+              f"to read the deck{source}")
     print(f"lojit spice: {wall:.1f} s wall, {cpu:.1f} CPU s; wrote {folder / args.report}")
 
     if converged["moved"]:
@@ -320,9 +315,10 @@ def simulate(chain, name, noise, decks, dc_deck, length, predicted, args):
     dc_stop_ns = 2.5 * period + 3 * max(predicted[edge]["sta_delay_ns"] for edge in EDGES)
     # one run folder per transient, apart for every noise a chain is run with
     tag = f"{name}__{noise['frequency_hz'] / 1e6:g}MHz_{noise['amplitude_v'] * 1e3:g}mV"
-    tasks = [(f"spice__{tag}__{phase:g}deg__{step:g}ps", (decks[phase], step * 1e-12, stop, probes))
+    cache = str(Path(args.out) / "cache")
+    tasks = [(f"spice__{tag}__{phase:g}deg__{step:g}ps", (decks[phase], step * 1e-12, stop, probes, cache))
              for phase, step in plans]
-    tasks.append((f"spice__{tag}__dc", (dc_deck, STEP_PS * 1e-12, dc_stop_ns * 1e-9, ["clk_in", "clk_out"])))
+    tasks.append((f"spice__{tag}__dc", (dc_deck, STEP_PS * 1e-12, dc_stop_ns * 1e-9, ["clk_in", "clk_out"], cache)))
     jobs = args.jobs or min(len(tasks), pool.default_jobs())
     results = pool.run_all(_transient, tasks, jobs, str(Path(args.out) / "run"))
     for task, result in results:
@@ -336,7 +332,7 @@ def simulate(chain, name, noise, decks, dc_deck, length, predicted, args):
     latency = pathcheck.edge_delays(vectors["time"], vectors["clk_in"], vectors["clk_out"], half, half,
                                     *pathcheck.edge_starts(chain), pathcheck.path_inverts(chain), sta_delay)
     nominal = {"label": "DC run at nominal VDD", "step_ps": STEP_PS, "stop_ns": dc_stop_ns, "cpu_s": dc["cpu_s"],
-               "setup_cpu_s": dc["setup_cpu_s"],
+               "setup_cpu_s": dc["setup_cpu_s"], "cached": dc["cached"],
                "seconds_per_ns_stage": dc["cpu_s"] / (dc_stop_ns * chain["stages"]), "latency_ns": latency}
 
     runs = []
@@ -344,7 +340,7 @@ def simulate(chain, name, noise, decks, dc_deck, length, predicted, args):
         value = result["value"]
         runs.append({"label": f"phase {phase:g} degrees at {step:g} ps", "phase_deg": phase, "step_ps": step,
                      "stop_ns": length["stop_ns"], "cpu_s": value["cpu_s"], "setup_cpu_s": value["setup_cpu_s"],
-                     "seconds_per_ns_stage": value["cpu_s"] / (length["stop_ns"] * chain["stages"]),
+                     "cached": value["cached"], "seconds_per_ns_stage": value["cpu_s"] / (length["stop_ns"] * chain["stages"]),
                      "figures": run_figures(value["vectors"], chain, noise, latency, length)})
 
     coarse = next(run for run in runs if run["phase_deg"] == first and run["step_ps"] == STEP_PS)

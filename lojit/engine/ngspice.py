@@ -177,3 +177,35 @@ class NgSpice:
 
     def destroy_plots(self):
         self._lib.ngSpice_Command(b"destroy all")
+
+
+# WHOLE-DECK TRANSIENTS
+
+def transient(deck_text, step, stop, probes, cache_root=None):
+    """Vectors of one transient of a whole deck and the CPU time it took. With a cache folder, a run of
+    the same deck, analysis, probes and ngspice version is read back in place of simulating again."""
+    import time
+
+    from .cache import VectorCache, deck_for_key, point_key
+
+    names = ["time"] + list(probes)
+    spice = NgSpice()
+    cache = key = None
+    if cache_root is not None:
+        cache = VectorCache(cache_root)
+        key = point_key(deck_for_key(deck_text), [f"tran {step!r} {stop!r} 0 {step!r}", "probes " + " ".join(names)],
+                        None, step, spice.version)
+        found = cache.get(key)
+        if found is not None:
+            return {"vectors": {name: found[name] for name in names}, "cpu_s": float(found["cpu_s"]),
+                    "setup_cpu_s": float(found["setup_cpu_s"]), "cached": True}
+    started = time.process_time()
+    spice.circuit(deck_text)
+    loaded = time.process_time()
+    spice.run_tran(step, stop, step)
+    vectors = {name: spice.vector(name) for name in names}
+    result = {"vectors": vectors, "cpu_s": time.process_time() - loaded, "setup_cpu_s": loaded - started,
+              "cached": False}
+    if cache is not None:
+        cache.put(key, dict(vectors, cpu_s=np.array(result["cpu_s"]), setup_cpu_s=np.array(result["setup_cpu_s"])))
+    return result
