@@ -27,8 +27,10 @@ MERGED_CELLS := $(filter-out mux2_1,$(CELLS))
 MERGE_ARG := --supplies $(CI_SUPPLIES)
 CONFIGS := sky130hd sky130hdll sky130hd_mux2_1 sky130hdll_mux2_1
 CHAIN_CELLS := clkbuf_8
-AMPLITUDE_ARG := --amplitude 0.04
+AMPLITUDE_ARG := --amplitude 0.03,0.04
+PATHCHECK_ARG := --amplitude 0.03 --amplitude 0.04
 NOISE_AMPLITUDES := 0.04
+AT_SUPPLIES := 1.77,1.78,1.82,1.83
 else ifeq ($(SET),release)
 supply_arg =
 MERGED_CELLS := $(CELLS)
@@ -36,7 +38,9 @@ MERGE_ARG :=
 CONFIGS := sky130hd sky130hdll
 CHAIN_CELLS := $(CELLS)
 AMPLITUDE_ARG :=
+PATHCHECK_ARG :=
 NOISE_AMPLITUDES := 0.02 0.04
+AT_SUPPLIES := 1.71,1.73,1.75,1.77,1.79,1.81,1.83,1.85,1.87,1.89
 else
 $(error SET must be ci or release)
 endif
@@ -83,9 +87,13 @@ build/stamp/$(SET)/%.done: build/cells.json $(wildcard grids/*.json) $(SOURCES)
 
 scale: $(STAMPS)
 
+# the merged libraries, then those between characterised supplies (amplitude midpoints, and 1.77 and
+# 1.83 V for a = 0.03 V in CI) by interpolation in supply
 libs: scale
 	$(LOJIT) libs --lib $(KIT_LIST) $(addprefix --cell ,$(MERGED_CELLS)) --temp $(subst $(space),$(comma),$(TEMPS)) \
 	    --vdd-noise $(AMPLITUDES) $(MERGE_ARG)
+	$(LOJIT) scale --at $(AT_SUPPLIES) --lib $(KIT_LIST) $(addprefix --cell ,$(MERGED_CELLS)) \
+	    --temp $(subst $(space),$(comma),$(TEMPS)) --vdd-noise $(AMPLITUDES) $(MERGE_ARG)
 
 # the driver shape first, because every refinement transient is driven with it
 refine: build/cells.json
@@ -98,7 +106,7 @@ chains: libs
 	$(foreach k,$(KITS),$(foreach c,$(CHAIN_CELLS),$(LOJIT) chain --lib $(k) --cell $(c) --stages 6 \
 	    --wire-c 0.02pF --clk $(call chain_clock,$(k),$(c)) --tr 60ps --out build/chain/$(k)_$(c) && \
 	    $(LOJIT) sta build/chain/$(k)_$(c)/chain.v $(AMPLITUDE_ARG) &&)) true
-	$(LOJIT) pathcheck $(CHAINS) $(AMPLITUDE_ARG)
+	$(LOJIT) pathcheck $(CHAINS) $(PATHCHECK_ARG)
 
 # each timed chain under 100 MHz sine noise on every stage supply, held to its DC figure;
 # xargs runs them all and fails when one fails

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
+from lojit import cli
 from lojit.clock import chain, sta
 from lojit.library import kitlib, liberty, netlists
-from lojit.library.refine import bilinear
+from lojit.library.interpolation import bilinear
 
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))
@@ -250,6 +251,12 @@ def test_amplitude_and_supply_options(tmp_path, capsys):
     report = json.loads((tmp_path / "c" / "sta.json").read_text())
     assert {item["amplitude"] for item in report["rows"]} == {0.04}
 
+    status, _, err = run_sta(capsys, verilog, "--build", str(build), "--amplitude", "0.08,0.04")
+    assert status == 0, err
+    report = json.loads((tmp_path / "c" / "sta.json").read_text())
+    assert sorted({item["amplitude"] for item in report["rows"]}) == [0.04, 0.08]
+    assert report["uncertainty"]["amplitude"] == 0.08
+
     status, _, err = run_sta(capsys, verilog, "--build", str(build), "--vmin", "1.72", "--vmax", "1.88")
     assert status == 0, err
     report = json.loads((tmp_path / "c" / "sta.json").read_text())
@@ -261,6 +268,51 @@ def test_amplitude_and_supply_options(tmp_path, capsys):
     assert status == 2
     assert "lojit scale --lib hd --cell clkbuf_8 --supplies 1.74,1.86" in one_line(err)
     assert (tmp_path / "c" / "sta.json").read_text() == before
+
+
+def test_an_amplitude_between_characterised_supplies_uses_at_libraries(tmp_path, capsys):
+    cells, build = chain_fixture.make_build(tmp_path / "f", kits=("hd",), bases=("clkbuf_8",))
+    data = json.loads(cells.read_text())
+    data["kits"]["hd"]["liberty"] = str(CASES / "cells_tiny.lib")
+    cells.write_text(json.dumps(data))
+    make_chain(capsys, cells, build, tmp_path / "c", "--lib", "hd", "--cell", "clkbuf_8", "--stages", "2")
+    verilog = tmp_path / "c" / "chain.v"
+
+    status, _, err = run_sta(capsys, verilog, "--build", str(build), "--amplitude", "0.03")
+    assert status == 2
+    assert one_line(err).endswith("no library at 1.77 V 25 C, 1.83 V 25 C in " f"{build / 'lib'}; run lojit scale "
+                                  "--at 1.77,1.83 --lib hd --cell clkbuf_8")
+    status = cli.main(["scale", "--cells", str(cells), "--out", str(build), "--lib", "hd", "--supplies",
+                       "1.76,1.80,1.84", "--at", "1.77,1.83"])
+    capsys.readouterr()
+    assert status == 0
+
+    status, out, err = run_sta(capsys, verilog, "--build", str(build), "--amplitude", "0.03")
+    assert status == 0, err
+    report = json.loads((tmp_path / "c" / "sta.json").read_text())
+    assert [row["interpolated"] for row in report["rows"]] == [[1.77, 1.83], [1.77, 1.83]]
+    assert report["uncertainty"]["interpolated"] == [1.77, 1.83]
+    assert len([line for line in out.splitlines() if line.rstrip().endswith("--at 1.77,1.83")]) == 2
+    sdc = (tmp_path / "c" / "chain_jitter.sdc").read_text()
+    assert "# The libraries at 1.77, 1.83 V are interpolated in supply by lojit scale --at" in sdc
+
+    # characterised libraries say so
+    status, out, err = run_sta(capsys, verilog, "--build", str(build), "--amplitude", "0.04")
+    assert status == 0, err
+    assert "interpolated" not in (tmp_path / "c" / "chain_jitter.sdc").read_text()
+    assert len([line for line in out.splitlines() if line.rstrip().endswith("characterised")]) == 2
+
+
+@pytest.mark.parametrize("amplitude, message", [
+    ("0.11", "1.69, 1.91 V lie outside the characterised supplies (1.70 to 1.90 V)"),
+    ("0.05", "run lojit scale --at 1.75,1.85 --lib hd --cell clkbuf_8"),
+])
+def test_an_amplitude_without_libraries(made, capsys, tmp_path, amplitude, message):
+    cells, build = made
+    make_chain(capsys, cells, build, tmp_path / "c", "--lib", "hd", "--cell", "clkbuf_8", "--stages", "2")
+    status, _, err = run_sta(capsys, tmp_path / "c" / "chain.v", "--build", str(build), "--amplitude", amplitude)
+    assert status == 2
+    assert message in one_line(err)
 
 
 @pytest.mark.parametrize("options, message", [

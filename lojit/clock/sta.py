@@ -10,7 +10,7 @@ import tempfile
 from pathlib import Path
 
 from ..args import ArgumentParser, parse_or_status
-from ..library import corners, netlists
+from ..library import corners, netlists, scale
 from ..library.characterize import evaluate
 
 TCL = netlists.PROJECT_ROOT / "tcl" / "chain_sta.tcl"
@@ -59,12 +59,19 @@ def find_library(build, kit, cell, temperature, vdd):
     return None
 
 
-def scale_command(kit, base, temperature, supplies):
-    words = ["lojit scale", f"--lib {kit}", f"--cell {base}"]
+def scale_command(kit, base, temperature, supplies, at=False):
+    words = ["lojit scale"] + ([f"--at {','.join(f'{vdd:.2f}' for vdd in sorted(supplies))}"] if at else [])
+    words += [f"--lib {kit}", f"--cell {base}"]
     if temperature != float(TEMPERATURES):
         words.append(f"--temp {temperature:g}")
-    words.append("--supplies " + ",".join(f"{vdd:.2f}" for vdd in sorted(supplies)))
+    if not at:
+        words.append("--supplies " + ",".join(f"{vdd:.2f}" for vdd in sorted(supplies)))
     return " ".join(words)
+
+
+def interpolated(path):
+    """True for a library that lojit scale --at wrote between two characterised ones."""
+    return scale.interpolated_from(path) is not None
 
 
 # OPENSTA
@@ -312,7 +319,8 @@ def parse(argv):
     parser.add_argument("verilog", help="chain.v written by lojit chain (chain.json is read beside it)")
     parser.add_argument("--vdd-noise", default=AMPLITUDES,
                         help=f"amplitudes START:STOP:STEP or one value in V (default {AMPLITUDES})")
-    parser.add_argument("--amplitude", help="time this amplitude only (V); its libraries must exist")
+    parser.add_argument("--amplitude", help="time these amplitudes only (V, one or a comma list); their "
+                                            "libraries, characterised or written by lojit scale --at, must exist")
     parser.add_argument("--vmin", help="lowest supply in V, with --vmax, in place of an amplitude")
     parser.add_argument("--vmax", help="highest supply in V, with --vmin")
     parser.add_argument("--temp", default=TEMPERATURES, help="comma list of temperatures in C (default 25)")
@@ -365,9 +373,12 @@ def supply_sets(args, vdd):
             corners.corner_name("tt", 25, value)
         return [(round((vmax - vmin) / 2, 6), vmin, vmax)], True
     if chosen[0]:
-        amplitudes = corners.parse_amplitudes(args.amplitude, vdd)
-        if len(amplitudes) != 1:
-            raise InputError(f"--amplitude {args.amplitude!r} must be one value")
+        amplitudes = []
+        for item in args.amplitude.split(","):
+            values = corners.parse_amplitudes(item, vdd)
+            if len(values) != 1:
+                raise InputError(f"--amplitude {args.amplitude!r} must be one value or a comma list of values")
+            amplitudes += [value for value in values if value not in amplitudes]
         required = True
     else:
         amplitudes = corners.parse_amplitudes(args.vdd_noise, vdd)
@@ -399,6 +410,10 @@ def jitter_sdc(row, libraries, temperatures, amplitude_note):
              f"# {amplitude_note}",
              "# Libraries: " + ", ".join(libraries),
              f"# Temperatures timed: {', '.join(f'{value:g} C' for value in temperatures)}."]
+    if row["interpolated"]:
+        lines.append(f"# The libraries at {', '.join(f'{value:.2f}' for value in row['interpolated'])} V are "
+                     "interpolated in supply by lojit scale --at between characterised neighbours; no ngspice run "
+                     "was made at those supplies.")
     if only_25:
         lines.append("# Only 25 C is characterised and timed, so this figure holds at 25 C only.")
     lines.append(f"set_clock_uncertainty -setup {row['jitter_ps'] / 1000:.6f} [get_clocks clk]")
@@ -407,10 +422,12 @@ def jitter_sdc(row, libraries, temperatures, amplitude_note):
 
 def table(rows):
     header = ("temp", "amplitude", "edge", "vmin", "vdd", "vmax", "delay_vmin_ns", "delay_vdd_ns", "delay_vmax_ns",
-              "jitter_ps")
+              "jitter_ps", "libraries")
     body = [(f"{row['temp']:g}", f"{row['amplitude']:g}", row["edge"], f"{row['vmin']:.2f}", f"{row['vdd']:.2f}",
              f"{row['vmax']:.2f}", f"{row['delay_vmin_ns']:.6f}", f"{row['delay_vdd_ns']:.6f}",
-             f"{row['delay_vmax_ns']:.6f}", f"{row['jitter_ps']:.3f}") for row in rows]
+             f"{row['delay_vmax_ns']:.6f}", f"{row['jitter_ps']:.3f}",
+             "--at " + ",".join(f"{value:.2f}" for value in row["interpolated"]) if row["interpolated"]
+             else "characterised") for row in rows]
     widths = [max(len(line[column]) for line in [header] + body) for column in range(len(header))]
     return ["  " + "  ".join(text.rjust(width) for text, width in zip(line, widths)) for line in [header] + body]
 
@@ -442,6 +459,7 @@ def plan(args, info):
     temperatures = corners.parse_temperatures(args.temp)
     vdd = round(float(info["vdd"]), 6)
     sets, required = supply_sets(args, vdd)
+    characterised = corners.supplies(vdd, corners.parse_amplitudes(scale.AMPLITUDES, vdd))
     libraries, timed, notes = {}, [], []
     for amplitude, vmin, vmax in sets:
         missing = {}
@@ -455,8 +473,25 @@ def plan(args, info):
         if not missing:
             timed.append((amplitude, vmin, vmax))
             continue
-        commands = "; ".join(scale_command(info["kit"], info["base"], temperature, supplies)
-                             for temperature, supplies in missing.items())
+        outside = sorted({supply for supplies in missing.values() for supply in supplies
+                          if not characterised[0] <= supply <= characterised[-1]})
+        if outside:
+            text = (f"{', '.join(f'{supply:.2f}' for supply in outside)} V {'lies' if len(outside) == 1 else 'lie'} outside the characterised supplies "
+                    f"({characterised[0]:.2f} to {characterised[-1]:.2f} V), so amplitude {amplitude:g} V has no "
+                    "library there")
+            if required:
+                raise InputError(text)
+            notes.append(f"amplitude {amplitude:g} V skipped: {text}")
+            continue
+        commands = []
+        for temperature, supplies in missing.items():
+            on_grid = [supply for supply in supplies if any(abs(supply - value) < 1e-9 for value in characterised)]
+            between = [supply for supply in supplies if supply not in on_grid]
+            if on_grid:
+                commands.append(scale_command(info["kit"], info["base"], temperature, on_grid))
+            if between:
+                commands.append(scale_command(info["kit"], info["base"], temperature, between, at=True))
+        commands = "; ".join(commands)
         text = (f"{info['kit']} {info['base']} has no library at "
                 + ", ".join(f"{supply:.2f} V {temperature:g} C" for temperature, supplies in missing.items()
                             for supply in supplies)
@@ -506,9 +541,11 @@ def run(args, info, folder, temperatures, vdd, timed, libraries):
         for amplitude, vmin, vmax in timed:
             for edge in EDGES:
                 delays = [results[(temperature, supply)]["paths"][edge]["delay_ns"] for supply in (vmin, vdd, vmax)]
+                between = [supply for supply in (vmin, vdd, vmax) if interpolated(libraries[(temperature, supply)])]
                 rows.append({"temp": temperature, "amplitude": amplitude, "edge": edge, "vmin": vmin, "vdd": vdd,
                              "vmax": vmax, "delay_vmin_ns": delays[0], "delay_vdd_ns": delays[1],
-                             "delay_vmax_ns": delays[2], "jitter_ps": (delays[0] - delays[2]) * 1000})
+                             "delay_vmax_ns": delays[2], "jitter_ps": (delays[0] - delays[2]) * 1000,
+                             "interpolated": between})
     for row in rows:
         if not row["jitter_ps"] > 0:
             raise StaError(f"the {row['edge']} path at {row['temp']:g} C is no slower at {row['vmin']:.2f} V "
@@ -558,6 +595,7 @@ def run(args, info, folder, temperatures, vdd, timed, libraries):
         "libraries": used,
         "uncertainty": {"amplitude": chosen, "vmin": vmin, "vmax": vmax, "temp": worst_row["temp"],
                         "edge": worst_row["edge"], "jitter_ps": worst_row["jitter_ps"],
+                        "interpolated": worst_row["interpolated"],
                         "libraries": chosen_libraries, "sdc": "chain_jitter.sdc"},
         "sdf": {"temperature": sdf_temperature, "tolerance_ns": SDF_TOLERANCE_NS, "rows": sdf_rows},
     }

@@ -2,13 +2,14 @@
 
 import json
 import os
+import re
 import sys
 import time as clock
 from pathlib import Path
 
 from ..args import ArgumentParser, job_count, parse_or_status
 from ..engine import pool
-from . import characterize, corners, driver, netlists
+from . import characterize, corners, driver, interpolation, netlists
 
 CELLS_FILE = "build/cells.json"
 AMPLITUDES = "0.02:0.1:0.02"
@@ -46,6 +47,9 @@ def parse(argv):
     parser.add_argument("--out", default="build", help="output folder (default build)")
     parser.add_argument("--jobs", type=job_count, default=pool.default_jobs(),
                         help="worker processes, one target each (default: one per core)")
+    parser.add_argument("--at", help="comma list of supplies in V: write and merge libraries there by linear "
+                                     "interpolation in supply between the two neighbouring characterised "
+                                     "libraries, with no ngspice run")
     return parse_or_status(parser, argv)
 
 
@@ -169,6 +173,8 @@ def main(argv):
     args, status = parse(argv)
     if args is None:
         return status
+    if args.at is not None:
+        return at_main(args)
     try:
         data = load_cells(args.cells)
         work = targets(args, data)
@@ -305,5 +311,152 @@ def merge_main(argv):
         return 1
     finally:
         for temporary, _, _ in staged:
+            temporary.unlink(missing_ok=True)
+    return 0
+
+
+# LIBRARIES BETWEEN CHARACTERISED SUPPLIES
+
+INTERPOLATED = "Interpolated in supply by lojit scale --at between {low} and {high}"
+_INTERPOLATED = re.compile(r"Interpolated in supply by lojit scale --at between (\w+) and (\w+)")
+
+
+def at_supplies(text):
+    values = []
+    for item in text.split(","):
+        try:
+            value = round(float(item), 6)
+        except ValueError:
+            raise SelectionError(f"--at {text!r}: {item!r} is not a supply in volts") from None
+        corners.corner_name("tt", 25, value)
+        if value not in values:
+            values.append(value)
+    return values
+
+
+def interpolated_from(path):
+    """The two corners a library written by lojit scale --at lies between, or None for a characterised one."""
+    with open(path) as handle:
+        head = handle.read(4096)
+    found = _INTERPOLATED.search(head)
+    return found.groups() if found else None
+
+
+def at_plan(args, data):
+    """Every library to write, as (kit, temperature, vdd, low, high, cells); checked whole before any is written."""
+    wanted = at_supplies(args.at)
+    chosen = select_cells(data, args)
+    temperatures = corners.parse_temperatures(args.temp)
+    plan, returned = [], []
+    for kit in dict.fromkeys(kit for kit, _ in chosen):
+        cells = [cell for key, cell in chosen if key == kit]
+        characterised = supplies_for(args, data["kits"][kit]["vdd"])
+        for vdd in wanted:
+            try:
+                low, high = interpolation.neighbours(characterised, vdd)
+            except ValueError as error:
+                raise SelectionError(f"{kit}: {error}, so lojit scale --at cannot write it") from None
+            for temperature in temperatures:
+                if low == high:
+                    returned.append((kit, temperature, vdd))
+                    continue
+                missing = []
+                for supply in (low, high):
+                    corner = corners.corner_name("tt", temperature, supply)
+                    for cell in cells:
+                        path = Path(args.out) / "lib" / kit / corner / f"{cell}.lib"
+                        if not path.is_file():
+                            missing.append((cell, supply, path))
+                if missing:
+                    cell, supply, path = missing[0]
+                    base = data["kits"][kit]["cells"][cell]["base"]
+                    raise SelectionError(f"{kit} {base} has no library at {supply:.2f} V and {temperature:g} C "
+                                         f"({path}), a neighbour of {vdd:.2f} V; run "
+                                         f"{scale_command(args, kit, base, temperature, [supply])}")
+                plan.append((kit, temperature, vdd, low, high, cells))
+    return plan, returned
+
+
+def interpolated_library(args, data, kit, temperature, vdd, low, high, cell):
+    """One cell's library at vdd from its libraries at low and high."""
+    from . import kitlib, liberty
+
+    corner_low, corner, corner_high = (corners.corner_name("tt", temperature, supply) for supply in (low, vdd, high))
+    root = Path(args.out) / "lib" / kit
+    below = liberty.read_library(str(root / corner_low / f"{cell}.lib"))
+    above = liberty.read_library(str(root / corner_high / f"{cell}.lib"))
+    where = f"{kit} {cell} at {vdd:.2f} V"
+    if below["header"].get("driver_waveform") != above["header"].get("driver_waveform"):
+        raise SelectionError(f"{where}: the libraries at {low:.2f} and {high:.2f} V hold other driver waveforms; "
+                             "characterise both again")
+    for name, library in ((corner_low, below), (corner_high, above)):
+        if cell not in library["cells"] or len(library["cells"]) != 1:
+            raise SelectionError(f"{where}: {root / name / (cell + '.lib')} does not hold {cell} alone")
+    header = kitlib.read_header(os.path.expandvars(data["kits"][kit]["liberty"]))
+    header["driver_waveform"] = below["header"]["driver_waveform"]
+    share = (vdd - low) / (high - low)
+    try:
+        entry = interpolation.interpolate_cell(
+            below["cells"][cell], above["cells"][cell], share,
+            lambda timings: characterize.max_capacitance(timings, header["default_max_transition"]), where)
+    except (ValueError, characterize.PointError) as error:
+        raise SelectionError(str(error)) from None
+    comments = [INTERPOLATED.format(low=corner_low, high=corner_high) + "; do not edit.",
+                f"Every table value and pin capacitance lies {share:.6g} of the way from the {low:.2f} V "
+                f"library to the {high:.2f} V one, and no ngspice run was made at {vdd:.2f} V. "
+                "max_capacitance is derived again from the interpolated tables."]
+    note = corners.extrapolation_note(temperature)
+    if note:
+        comments.append(note)
+    corner_entry = {"name": corner, "process": "tt", "voltage": vdd, "temperature": float(temperature),
+                    "kit_prefix": cell[: cell.index("__") + 2], "comments": comments}
+    return header, corner_entry, entry
+
+
+def at_main(args):
+    from . import liberty
+
+    try:
+        data = load_cells(args.cells)
+        plan, returned = at_plan(args, data)
+        written = []
+        for kit, temperature, vdd, low, high, cells in plan:
+            parts = [interpolated_library(args, data, kit, temperature, vdd, low, high, cell) for cell in cells]
+            written.append((kit, temperature, vdd, low, high, cells, parts))
+    except (ValueError, OSError, liberty.LibertyError) as error:
+        print(f"lojit scale: {error}", file=sys.stderr)
+        return 2
+
+    for kit, temperature, vdd in returned:
+        corner = corners.corner_name("tt", temperature, vdd)
+        pool.log(f"lojit scale: {vdd:.2f} V is characterised, so {kit} keeps its own library "
+                 f"{Path(args.out) / 'lib' / kit / f'lojit_{kit}__{corner}.lib'}")
+    if not written:
+        return 0
+
+    # single-cell libraries first, then each corner merged into NAME.tmp and renamed
+    staged = []
+    try:
+        for kit, temperature, vdd, low, high, cells, parts in written:
+            corner = corners.corner_name("tt", temperature, vdd)
+            folder = Path(args.out) / "lib" / kit / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            paths = []
+            for cell, (header, corner_entry, entry) in zip(cells, parts):
+                path = folder / f"{cell}.lib"
+                liberty.write_library(str(path), header, corner_entry, [entry])
+                paths.append(str(path))
+            target = Path(args.out) / "lib" / kit / f"lojit_{kit}__{corner}.lib"
+            temporary = target.with_name(target.name + ".tmp")
+            staged.append((temporary, target, len(paths), low, high))
+            liberty.merge_libraries(paths, str(temporary))
+        for temporary, target, count, low, high in staged:
+            os.replace(temporary, target)
+            pool.log(f"lojit scale: {target} ({count} cells), interpolated between {low:.2f} and {high:.2f} V")
+    except liberty.LibertyError as error:
+        print(f"lojit scale: {error}", file=sys.stderr)
+        return 1
+    finally:
+        for temporary, *_ in staged:
             temporary.unlink(missing_ok=True)
     return 0
