@@ -58,7 +58,7 @@ STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/st
 
 SIGNOFF_RUNS := $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv cells scale libs refine chains spice signoff pincap formats test check release samples clean \
+.PHONY: all venv cells scale libs refine chains spice signoff pincap formats unseen test check release samples clean \
     $(SIGNOFF_RUNS)
 
 all: libs
@@ -123,6 +123,10 @@ signoff: libs
 $(SIGNOFF_RUNS): signoff-%:
 	signoff run signoff/$*.toml -D set=$(SET)
 
+# the --at libraries read by OpenSTA at the committed unseen points, against ngspice
+unseen: libs
+	$(LOJIT) unseen grids/unseen_$(SET).json --jobs $(JOBS)
+
 # written pin capacitance against an own .meas deck, at the CI sample's outer supplies
 pincap: scale
 	$(LOJIT) pincap --lib hd --cell buf_4 --pin A --supplies 1.76,1.84
@@ -147,17 +151,19 @@ check: $(VENV)
 	$(MAKE) test
 	$(MAKE) pincap SET=ci
 	$(MAKE) formats SET=ci
+	$(MAKE) unseen SET=ci
 	$(MAKE) chains SET=ci
 	$(MAKE) spice SET=ci
 	$(MAKE) signoff SET=ci
 
-# sign-off comes before the chains, and the noise transients run even when a chain misses a DC
-# gate, so that every verdict is written; the release fails at the end if any step failed
+# sign-off comes first, and the unseen points, the chains and the noise transients each run even when
+# an earlier one misses, so that every verdict is written; the release fails at the end if any step failed
 release: $(VENV)
 	$(MAKE) -j$(JOBS) scale SET=release
 	$(MAKE) formats SET=release
 	$(MAKE) signoff SET=release
-	status=0; $(MAKE) chains SET=release || status=1; $(MAKE) spice SET=release || status=1; exit $$status
+	status=0; $(MAKE) unseen SET=release || status=1; $(MAKE) chains SET=release || status=1; \
+	    $(MAKE) spice SET=release || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -43,6 +43,12 @@ def pincap(argv):
     return pincap_module.main(argv)
 
 
+def unseen(argv):
+    """hold the lojit scale --at libraries to ngspice at points that no table saw"""
+    from .library import unseen as unseen_module
+    return unseen_module.main(argv)
+
+
 def formats(argv):
     """map a small design onto each merged library in Yosys and read both in OpenSTA"""
     from .clock import formats as formats_module
@@ -74,11 +80,11 @@ def spice(argv):
 
 
 COMMANDS = {"cells": cells, "scale": scale, "driver": driver, "refine": refine, "libs": libs, "chain": chain, "sta": sta,
-            "pathcheck": pathcheck, "spice": spice, "pincap": pincap, "formats": formats}
+            "pathcheck": pathcheck, "spice": spice, "pincap": pincap, "unseen": unseen, "formats": formats}
 
 
 def usage():
-    lines = ["usage: lojit {cells,scale,driver,refine,libs,chain,sta,pathcheck,spice,pincap,formats} ...", ""]
+    lines = ["usage: lojit {cells,scale,driver,refine,libs,chain,sta,pathcheck,spice,pincap,unseen,formats} ...", ""]
     lines += [f"  {name:7s} {function.__doc__}" for name, function in COMMANDS.items()]
     lines += ["", "lojit COMMAND --help describes the options of a command."]
     return "\n".join(lines)

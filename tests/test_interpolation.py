@@ -204,16 +204,22 @@ REAL = Path(__file__).parent.parent / "build" / "lib" / "hd"
 
 
 def test_an_at_table_value_against_a_hand_interpolation():
-    """hd buf_4 cell_fall at 1.77 V, third slew and second load, from the CI sample's --at library:
-    a quarter of the way from 1.76 V to 1.80 V. Swapped neighbours would give the three-quarter point,
-    which lies 1% or more away at this point."""
-    paths = {vdd: REAL / f"tt_025C_1v{vdd}" / "sky130_fd_sc_hd__buf_4.lib" for vdd in (76, 77, 80)}
-    missing = [str(path) for path in paths.values() if not path.is_file()]
+    """hd buf_4 cell_fall at 1.77 V, third slew and second load, from the --at library of the last make libs,
+    against a hand interpolation. Its upper neighbour is 1.80 V in the CI sample and 1.78 V in the release,
+    where 1.78 V is characterised. A neighbour returned as it is, or swapped neighbours in CI, lie 0.1% or
+    more away at this point."""
+    paths = {vdd: REAL / f"tt_025C_1v{vdd}" / "sky130_fd_sc_hd__buf_4.lib" for vdd in (76, 77, 78, 80)}
+    upper = 78 if paths[78].is_file() and scale.interpolated_from(paths[78]) is None else 80
+    missing = [str(paths[vdd]) for vdd in (76, 77, upper) if not paths[vdd].is_file()]
     assert not missing, f"run make libs first: {missing}"
-    tables = {vdd: liberty.read_library(path)["cells"]["sky130_fd_sc_hd__buf_4"]["pins"]["X"]["timing"][0]["cell_fall"]
-              for vdd, path in paths.items()}
-    at_176, at_180 = tables[76][2][1], tables[80][2][1]
-    by_hand = at_176 + (1.77 - 1.76) / (1.80 - 1.76) * (at_180 - at_176)
-    assert tables[77][2][1] == pytest.approx(by_hand, rel=1e-8)
-    assert abs(at_180 - at_176) > 0.01 * at_176
-    assert not math.isclose(tables[77][2][1], at_176 + 0.75 * (at_180 - at_176), rel_tol=1e-3)
+    tables = {vdd: liberty.read_library(paths[vdd])["cells"]["sky130_fd_sc_hd__buf_4"]["pins"]["X"]["timing"][0]
+              ["cell_fall"] for vdd in (76, 77, upper)}
+    low, high = tables[76][2][1], tables[upper][2][1]
+    share = (1.77 - 1.76) / (upper / 100 + 1 - 1.76)
+    assert share == pytest.approx(0.25 if upper == 80 else 0.5)
+    value = tables[77][2][1]
+    assert value == pytest.approx(low + share * (high - low), rel=1e-8)
+    assert abs(high - low) > 0.005 * low
+    assert not math.isclose(value, low, rel_tol=1e-3) and not math.isclose(value, high, rel_tol=1e-3)
+    if share != 0.5:
+        assert not math.isclose(value, high + share * (low - high), rel_tol=1e-3)
