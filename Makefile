@@ -58,7 +58,7 @@ STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/st
 
 SIGNOFF_RUNS := $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv cells scale libs refine chains spice signoff pincap formats unseen test check release samples clean \
+.PHONY: all venv cells scale libs refine points chains spice signoff pincap formats unseen test check release samples clean \
     $(SIGNOFF_RUNS)
 
 all: libs
@@ -100,6 +100,13 @@ refine: build/cells.json
 	$(LOJIT) driver --lib $(KIT_LIST) --out grids --jobs $(JOBS)
 	$(LOJIT) refine --lib $(KIT_LIST) $(addprefix --cell ,$(CELLS)) --vdd-noise $(AMPLITUDES) --grids grids \
 	    --jobs $(JOBS)
+	$(MAKE) points
+
+# the unseen-point lists follow the refined grids and are committed before any point is measured
+points: build/cells.json
+	$(LOJIT) unseen grids/unseen_ci.json --write-points --lib $(KIT_LIST) \
+	    $(addprefix --cell ,$(filter-out mux2_1,$(TWINS))) --supplies 1.76,1.80,1.84
+	$(LOJIT) unseen grids/unseen_release.json --write-points --lib $(KIT_LIST) $(addprefix --cell ,$(TWINS))
 
 # each chain timed at Vmin, VDD and Vmax, then held to DC transients of its own deck
 chains: libs
