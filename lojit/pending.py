@@ -8,6 +8,7 @@ import sys
 GATE_KEYS = [
     re.compile(r"^[^:]+:(arcs|reference)(:|$)"),
     re.compile(r"^lojit:gate:"),
+    re.compile(r"^lojit:(unseen|pathcheck|spice)(:|$)"),
 ]
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
