@@ -64,9 +64,12 @@ STA
 ---
 
 ``lojit sta build/chain/NAME/chain.v`` runs ``tcl/chain_sta.tcl`` in OpenSTA for every amplitude of the
-characterised grid whose three libraries are built (``--amplitude`` picks one, and then a missing
-library is an error that names the ``lojit scale`` run to make it) and every characterised
-temperature. It reads the path delay from ``clk_in`` to ``clk_out`` for the rising and the falling
+characterised grid whose three libraries are built and every characterised temperature.
+``--amplitude`` picks one amplitude or a comma list. Any amplitude whose supplies lie inside the
+characterised range can be timed, on libraries that ``lojit scale --at`` wrote where the grid has none. A
+missing library is then an error that names the ``lojit scale`` or ``lojit scale --at`` run that makes
+it, and a supply outside the range is refused. The table's last column and a comment of
+``chain_jitter.sdc`` say which supplies were interpolated. It reads the path delay from ``clk_in`` to ``clk_out`` for the rising and the falling
 input edge at VDD − a, VDD and VDD + a at full precision. The DC jitter is delay(VDD − a) − delay(VDD +
 a) of the same edge. The table is printed and written to ``sta.json``.
 
@@ -112,7 +115,8 @@ keeps the STA figure, because a budget must come from STA alone. The test
 ``tests/test_pathcheck.py::test_clean_source_jitter_against_a_deck_of_our_own`` compares this figure
 once with an ``ngspice -b`` deck of our own that drives an explicit PWL of the shape.
 
-``make check`` runs the gates on the default chain of both kits at a = 0.04 V, and
+``make check`` runs the gates on the default chain of both kits at a = 0.04 V and at a = 0.03 V, where
+OpenSTA reads the ``--at`` libraries of 1.77 and 1.83 V and ngspice runs the deck at those supplies, and
 ``make release`` on the chain of every twin in both kits at every amplitude. ``lojit formats`` maps a
 small design of ours (``tests/cases/formats_design.v``) with Yosys and ABC onto every merged library;
 ``stat -liberty`` must count only cells of that library, and OpenSTA must read the library and the

@@ -10,7 +10,8 @@ This release holds the characterisation core (`lojit cells`, `lojit driver`, `lo
 and `make libs`) on the six twin cells clkbuf_2, clkbuf_8, clkinv_4, buf_4, nand2_2 and mux2_1 of both kits
 at 25 C, the clock chain with its DC jitter budget (`lojit chain`, `lojit sta` and the checks of
 `lojit pathcheck`), and the transient jitter under supply noise that holds it to ngspice
-(`lojit spice`). Every chain of the release at 25 C passes both its DC and its transient gates
+(`lojit spice`). `lojit scale --at` writes libraries at any supply between characterised ones, and
+`lojit unseen` holds them to ngspice at points that no table holds. Every chain of the release at 25 C passes both its DC and its transient gates
 (`doc/results/shaped_release_25C.rst`). The jitter model comes later; `signoff/pending` lists every
 part that is not built yet.
 
@@ -24,8 +25,8 @@ make libs
 ```
 
 The tests (the CI sample's characterisation, pytest, the pin capacitance and file format checks, the
-default chain of both kits with its timed-path, DC jitter and transient gates, and `signoff run` on
-every configuration):
+unseen-point gate on the `--at` libraries, the default chain of both kits with its timed-path, DC jitter
+and transient gates, and `signoff run` on every configuration):
 
 ```
 make check
@@ -61,10 +62,12 @@ configurations include it as `[models] waveform`.
 | `lojit cells --lib hd,hdll clkbuf_2 clkbuf_8 clkinv_4 buf_4 nand2_2 mux2_1` | `build/cells.json`, `build/misses.txt`, `build/netlists/KIT/extracted/CELL.spice` |
 | `lojit scale --vdd-noise 0.02:0.1:0.02 --temp 25` | `build/lib/KIT/CORNER/CELL.lib`, `build/results/KIT/CELL__TEMP.csv`, `build/results/KIT/CELL__TEMP_pins.csv` |
 | `lojit libs --cell CELL ... --supplies ...` | `build/lib/KIT/lojit_KIT__CORNER.lib`, with the named cells only |
+| `lojit scale --at 1.77,1.83 --cell CELL ... --supplies ...` | the same two files at supplies between characterised ones, interpolated linearly in supply |
+| `lojit unseen grids/unseen_ci.json` | `build/unseen/unseen_ci.json`: the `--at` libraries, read by OpenSTA at the committed points, against ngspice |
 | `lojit driver --lib hd,hdll` | `grids/KIT_driver.json`, `signoff/KIT_driver.toml` |
 | `lojit refine` | `grids/KIT.json` |
 | `lojit chain --lib hdll --cell clkbuf_8 --stages 6 --wire-c 0.02pF --clk 800MHz --tr 60ps` | `build/chain/NAME/`: `chain.v`, `chain.sdc`, `chain.spef`, `chain.sp`, `chain.json` |
-| `lojit sta build/chain/NAME/chain.v [--amplitude 0.04]` | `sta.json`, `chain_jitter.sdc`, `chain_vmin.sdf`, `chain_vmax.sdf` beside it |
+| `lojit sta build/chain/NAME/chain.v [--amplitude 0.03,0.04]` | `sta.json`, `chain_jitter.sdc`, `chain_vmin.sdf`, `chain_vmax.sdf` beside it |
 | `lojit pathcheck build/chain/NAME [--amplitude 0.04]` | `pathcheck.json`: OpenSTA against DC transients of `chain.sp`, and beside them the DC jitter with the clock source's swing held at nominal VDD |
 | `lojit spice build/chain/NAME/chain.v --noise sine:100MHz:0.04` | `jitter.json`: TIE, period and cycle-to-cycle jitter under sine noise, against the DC prediction |
 | `lojit pincap --lib hd --cell buf_4 --pin A --supplies 1.76,1.84` | a comparison of the written pin capacitance with an own `.meas` deck |
