@@ -138,6 +138,15 @@ def test_a_library_between_two_supplies(project, capsys):
         assert 0.01 < pin["max_capacitance"] < 0.1
         capacitance = written["cells"]["sky130_fd_sc_hd__clkbuf_1"]["pins"]["A"]["rise_capacitance"]
         assert capacitance == pytest.approx(0.0023 * (0.75 * 1.10 + 0.25 * 1.00), rel=1e-8)
+    # the last interval, three quarters of the way from 1.80 to 1.84 V
+    top = liberty.read_library(folder / "tt_025C_1v84" / "sky130_fd_sc_hd__clkbuf_1.lib")
+    last = liberty.read_library(folder / "lojit_hd__tt_025C_1v83.lib")
+    arc = last["cells"]["sky130_fd_sc_hd__clkbuf_1"]["pins"]["X"]["timing"][0]
+    below = high["cells"]["sky130_fd_sc_hd__clkbuf_1"]["pins"]["X"]["timing"][0]
+    above = top["cells"]["sky130_fd_sc_hd__clkbuf_1"]["pins"]["X"]["timing"][0]
+    for name in ("cell_fall", "rise_transition"):
+        assert arc[name][1][2] == pytest.approx(0.25 * below[name][1][2] + 0.75 * above[name][1][2], rel=1e-8)
+        assert arc[name][1][2] != pytest.approx(below[name][1][2], rel=1e-3)
     assert "lojit_hd__tt_025C_1v77.lib (1 cells), interpolated between 1.76 and 1.80 V" in out
     assert "lojit_hd__tt_025C_1v83.lib (1 cells), interpolated between 1.80 and 1.84 V" in out
     assert scale.interpolated_from(folder / "tt_025C_1v80" / "sky130_fd_sc_hd__clkbuf_1.lib") is None
