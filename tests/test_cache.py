@@ -201,3 +201,34 @@ def test_another_deck_or_probe_list_is_simulated_again(tmp_path, change):
     whole_deck(tmp_path)
     again = whole_deck(tmp_path, **change)
     assert again["cached"] is False and again["files"] == 2
+
+
+def test_a_relative_cache_folder_is_refused(tmp_path):
+    from lojit.engine import ngspice
+    with pytest.raises(ValueError, match="absolute path"):
+        ngspice.transient(RC_DECK.format(resistance="1k"), 1e-11, 4e-9, ["out"], "build/cache")
+
+
+@pytest.mark.parametrize("command", ["spice", "pathcheck"])
+def test_the_commands_give_workers_an_absolute_cache_folder(tmp_path, monkeypatch, command):
+    from lojit.clock import pathcheck, spice
+    seen = []
+
+    def record(function, tasks, jobs, run_root, done=None):
+        seen.extend(arguments[-1] for _, arguments in tasks)
+        raise KeyboardInterrupt
+    monkeypatch.setattr(pool, "run_all", record)
+    monkeypatch.chdir(tmp_path)
+    args = type("Args", (), {"out": "build", "jobs": 1})()
+    with pytest.raises(KeyboardInterrupt):
+        if command == "spice":
+            spice.simulate({"period_ns": 1.25, "spice": {"stage_supply_nets": ["vpwr_1"]}}, "c",
+                           {"frequency_hz": 1e8, "amplitude_v": 0.04}, {0.0: "deck"}, "dc",
+                           {"stop_ns": 10.0}, {"rise": {"sta_delay_ns": 0.5}, "fall": {"sta_delay_ns": 0.5}}, args)
+        else:
+            def check(folder, amplitudes, run_root, jobs=None, cache_root=None):
+                seen.append(cache_root)
+                raise KeyboardInterrupt
+            monkeypatch.setattr(pathcheck, "check_chain", check)
+            pathcheck.main(["build/chain/none"])
+    assert seen and all(Path(path).is_absolute() and Path(path) == tmp_path / "build" / "cache" for path in seen)

@@ -239,7 +239,7 @@ def main(argv=None):
     for folder in args.chains:
         try:
             results, misses = check_chain(folder, args.amplitude, os.path.join(args.out, "run"), jobs=args.jobs,
-                                           cache_root=os.path.join(args.out, "cache"))
+                                           cache_root=os.path.abspath(os.path.join(args.out, "cache")))
             report = Path(folder) / "pathcheck.json"
             pool.write_text(report, json.dumps(results, indent=1) + "\n")
         except (CheckError, OSError, ValueError, KeyError, measure.MeasureError) as error:

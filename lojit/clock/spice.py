@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import re
 import sys
 import time
@@ -315,7 +316,8 @@ def simulate(chain, name, noise, decks, dc_deck, length, predicted, args):
     dc_stop_ns = 2.5 * period + 3 * max(predicted[edge]["sta_delay_ns"] for edge in EDGES)
     # one run folder per transient, apart for every noise a chain is run with
     tag = f"{name}__{noise['frequency_hz'] / 1e6:g}MHz_{noise['amplitude_v'] * 1e3:g}mV"
-    cache = str(Path(args.out) / "cache")
+    # workers run in their own folders, so the cache path must not be relative
+    cache = os.path.abspath(Path(args.out) / "cache")
     tasks = [(f"spice__{tag}__{phase:g}deg__{step:g}ps", (decks[phase], step * 1e-12, stop, probes, cache))
              for phase, step in plans]
     tasks.append((f"spice__{tag}__dc", (dc_deck, STEP_PS * 1e-12, dc_stop_ns * 1e-9, ["clk_in", "clk_out"], cache)))

@@ -189,6 +189,8 @@ def transient(deck_text, step, stop, probes, cache_root=None):
     from .cache import VectorCache, deck_for_key, point_key
 
     names = ["time"] + list(probes)
+    if cache_root is not None and not os.path.isabs(cache_root):
+        raise ValueError(f"the vector cache {cache_root} must be an absolute path, as workers run in their own folders")
     spice = NgSpice()
     cache = key = None
     if cache_root is not None:

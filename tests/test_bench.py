@@ -1,0 +1,64 @@
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from lojit.engine import pool
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import bench  # noqa: E402
+
+LABEL = bench.TRANSIENT[1]
+RC_DECK = "* rc\nV1 in 0 PWL(0 0 0.1n 1)\nR1 in out 1k\nC1 out 0 1p\n.end\n"
+
+
+# RUSAGE LINES
+
+@pytest.mark.parametrize("line, seconds", [("Transient analysis time = 0.215142", 0.215142),
+                                           ("Transient analysis time = 0", 0.0),
+                                           ("Transient analysis time= 9.5795E-05 ", 9.5795e-05)])
+def test_a_good_line_is_read(line, seconds):
+    assert bench.rusage_seconds([line], LABEL) == seconds
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["Total analysis time (seconds) = 0.215402"],
+    ["Transient analysis time = 0.21x5"],
+    ["Transient analysis time = "],
+    ["Transient analysis time = nan"],
+    ["Transient analysis time = 0.215142", "Transient analysis time = 0.215142"],
+    ["Transient analysis time = 0.215142", "Total analysis time (seconds) = 0.215402"],
+], ids=["missing", "other figure", "garbled", "no number", "not a number", "repeated", "extra line"])
+def test_anything_but_one_good_line_is_refused(lines):
+    with pytest.raises(bench.BenchError):
+        bench.rusage_seconds(lines, LABEL)
+
+
+# A REAL RC DECK
+
+def _rc_transients(count):
+    from lojit.engine.ngspice import NgSpice
+    record = bench.new_record()
+    bench.install(record)
+    spice = NgSpice()
+    spice.circuit(RC_DECK)
+    cpu = []
+    for _ in range(count):
+        started = time.process_time()
+        spice.run_tran(1e-12, 4e-9, 1e-12)
+        cpu.append(time.process_time() - started)
+        spice.destroy_plots()
+    return {"analysis": record["analysis"], "cpu": cpu, "loads": len(record["loads"])}
+
+
+@pytest.mark.spice
+def test_each_transient_gets_its_own_analysis_time(tmp_path):
+    [(_, result)] = pool.run_all(_rc_transients, [("rc", (3,))], 1, str(tmp_path / "run"))
+    assert result["ok"], result.get("error")
+    value = result["value"]
+    assert value["loads"] == 1 and len(value["analysis"]) == len(value["cpu"]) == 3
+    # ngspice's figure adds up over the session, so a later run read whole would exceed its own CPU time
+    for analysis, cpu in zip(value["analysis"], value["cpu"]):
+        assert 0 < analysis < cpu
