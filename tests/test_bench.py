@@ -44,13 +44,13 @@ def _rc_transients(count):
     bench.install(record)
     spice = NgSpice()
     spice.circuit(RC_DECK)
-    cpu = []
+    wall = []
     for _ in range(count):
-        started = time.process_time()
+        started = time.perf_counter()
         spice.run_tran(1e-12, 4e-9, 1e-12)
-        cpu.append(time.process_time() - started)
+        wall.append(time.perf_counter() - started)
         spice.destroy_plots()
-    return {"analysis": record["analysis"], "cpu": cpu, "loads": len(record["loads"])}
+    return {"analysis": record["analysis"], "wall": wall, "loads": len(record["loads"])}
 
 
 @pytest.mark.spice
@@ -58,7 +58,9 @@ def test_each_transient_gets_its_own_analysis_time(tmp_path):
     [(_, result)] = pool.run_all(_rc_transients, [("rc", (3,))], 1, str(tmp_path / "run"))
     assert result["ok"], result.get("error")
     value = result["value"]
-    assert value["loads"] == 1 and len(value["analysis"]) == len(value["cpu"]) == 3
-    # ngspice's figure adds up over the session, so a later run read whole would exceed its own CPU time
-    for analysis, cpu in zip(value["analysis"], value["cpu"]):
-        assert 0 < analysis < cpu
+    assert value["loads"] == 1 and len(value["analysis"]) == len(value["wall"]) == 3
+    # ngspice 45 times its analysis by the clock on the wall, so the bound is the run's wall time
+    # (its CPU time falls short of it whenever the worker waits for a core). The figure adds up
+    # over the session, so a later run read whole would exceed that bound.
+    for analysis, wall in zip(value["analysis"], value["wall"]):
+        assert 0 < analysis < wall

@@ -1,5 +1,6 @@
 import json
 import math
+import shutil
 from pathlib import Path
 
 import pytest
@@ -118,7 +119,8 @@ def test_a_library_between_two_supplies(project, capsys):
     assert status == 0, err
     low = liberty.read_library(folder / "tt_025C_1v76" / "sky130_fd_sc_hd__clkbuf_1.lib")
     high = liberty.read_library(folder / "tt_025C_1v80" / "sky130_fd_sc_hd__clkbuf_1.lib")
-    for path in (folder / "tt_025C_1v77" / "sky130_fd_sc_hd__clkbuf_1.lib", folder / "lojit_hd__tt_025C_1v77.lib"):
+    for path in (folder / "at" / "tt_025C_1v77" / "sky130_fd_sc_hd__clkbuf_1.lib",
+                 folder / "at" / "lojit_hd__tt_025C_1v77.lib"):
         written = liberty.read_library(path)
         assert written["name"] == "lojit_sky130_fd_sc_hd__tt_025C_1v77"
         assert written["header"]["nom_voltage"] == 1.77
@@ -140,7 +142,7 @@ def test_a_library_between_two_supplies(project, capsys):
         assert capacitance == pytest.approx(0.0023 * (0.75 * 1.10 + 0.25 * 1.00), rel=1e-8)
     # the last interval, three quarters of the way from 1.80 to 1.84 V
     top = liberty.read_library(folder / "tt_025C_1v84" / "sky130_fd_sc_hd__clkbuf_1.lib")
-    last = liberty.read_library(folder / "lojit_hd__tt_025C_1v83.lib")
+    last = liberty.read_library(folder / "at" / "lojit_hd__tt_025C_1v83.lib")
     arc = last["cells"]["sky130_fd_sc_hd__clkbuf_1"]["pins"]["X"]["timing"][0]
     below = high["cells"]["sky130_fd_sc_hd__clkbuf_1"]["pins"]["X"]["timing"][0]
     above = top["cells"]["sky130_fd_sc_hd__clkbuf_1"]["pins"]["X"]["timing"][0]
@@ -150,6 +152,43 @@ def test_a_library_between_two_supplies(project, capsys):
     assert "lojit_hd__tt_025C_1v77.lib (1 cells), interpolated between 1.76 and 1.80 V" in out
     assert "lojit_hd__tt_025C_1v83.lib (1 cells), interpolated between 1.80 and 1.84 V" in out
     assert scale.interpolated_from(folder / "tt_025C_1v80" / "sky130_fd_sc_hd__clkbuf_1.lib") is None
+
+
+def test_each_cell_names_its_neighbours_by_hash(project, capsys):
+    arguments, folder = project
+    assert run(arguments + ["--at", "1.78"], capsys)[0] == 0
+    path = folder / "at" / "lojit_hd__tt_025C_1v78.lib"
+    assert scale.stale_neighbours(path) == []
+    comments = liberty.read_library(path)["cells"]["sky130_fd_sc_hd__clkbuf_1"]["comments"]
+    assert [line.split(" sha256 ")[0] for line in comments if line.startswith("Neighbour")] == [
+        "Neighbour tt_025C_1v76/sky130_fd_sc_hd__clkbuf_1.lib", "Neighbour tt_025C_1v80/sky130_fd_sc_hd__clkbuf_1.lib"]
+    neighbour = folder / "tt_025C_1v80" / "sky130_fd_sc_hd__clkbuf_1.lib"
+    neighbour.write_text(neighbour.read_text().replace("Made up at 1.80 V.", "Made up again at 1.80 V."))
+    assert scale.stale_neighbours(path) == [f"{neighbour} changed"]
+    neighbour.unlink()
+    assert scale.stale_neighbours(path) == [f"{neighbour} is missing"]
+
+
+def test_a_characterised_library_at_that_supply_is_left_as_it_is(project, capsys):
+    arguments, folder = project
+    characterised = write(folder.parent.parent, 1.78, 1.05)
+    before = characterised.read_text()
+    status, out, err = run(arguments + ["--at", "1.78"], capsys)
+    assert status == 0, err
+    assert characterised.read_text() == before
+    assert (folder / "at" / "tt_025C_1v78" / "sky130_fd_sc_hd__clkbuf_1.lib").is_file()
+    assert f"{characterised} is characterised" in out
+
+
+def test_an_interpolated_neighbour_is_refused(project, capsys):
+    arguments, folder = project
+    assert run(arguments + ["--at", "1.82"], capsys)[0] == 0
+    shutil.copy(folder / "at" / "tt_025C_1v82" / "sky130_fd_sc_hd__clkbuf_1.lib",
+                folder / "tt_025C_1v80" / "sky130_fd_sc_hd__clkbuf_1.lib")
+    before = files(folder)
+    status, _, err = run(arguments + ["--at", "1.78"], capsys)
+    assert status == 2 and "is itself interpolated" in err
+    assert files(folder) == before
 
 
 def test_a_characterised_supply_keeps_its_library(project, capsys):
@@ -217,9 +256,13 @@ def test_an_at_table_value_against_a_hand_interpolation():
     against a hand interpolation. Its upper neighbour is 1.80 V in the CI sample and 1.78 V in the release,
     where 1.78 V is characterised. A neighbour returned as it is, or swapped neighbours in CI, lie 0.1% or
     more away at this point."""
-    paths = {vdd: REAL / f"tt_025C_1v{vdd}" / "sky130_fd_sc_hd__buf_4.lib" for vdd in (76, 77, 78, 80)}
-    upper = 78 if paths[78].is_file() and scale.interpolated_from(paths[78]) is None else 80
-    missing = [str(paths[vdd]) for vdd in (76, 77, upper) if not paths[vdd].is_file()]
+    paths = {vdd: REAL / f"tt_025C_1v{vdd}" / "sky130_fd_sc_hd__buf_4.lib" for vdd in (76, 78, 80)}
+    paths[77] = REAL / "at" / "tt_025C_1v77" / "sky130_fd_sc_hd__buf_4.lib"
+    assert paths[77].is_file(), f"run make libs first: {paths[77]}"
+    low_corner, high_corner = scale.interpolated_from(paths[77])
+    assert low_corner == "tt_025C_1v76" and high_corner in ("tt_025C_1v78", "tt_025C_1v80")
+    upper = int(high_corner[-2:])
+    missing = [str(paths[vdd]) for vdd in (76, upper) if not paths[vdd].is_file()]
     assert not missing, f"run make libs first: {missing}"
     tables = {vdd: liberty.read_library(paths[vdd])["cells"]["sky130_fd_sc_hd__buf_4"]["pins"]["X"]["timing"][0]
               ["cell_fall"] for vdd in (76, 77, upper)}

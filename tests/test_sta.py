@@ -280,12 +280,13 @@ def test_an_amplitude_between_characterised_supplies_uses_at_libraries(tmp_path,
 
     status, _, err = run_sta(capsys, verilog, "--build", str(build), "--amplitude", "0.03")
     assert status == 2
-    assert one_line(err).endswith("no library at 1.77 V 25 C, 1.83 V 25 C in " f"{build / 'lib'}; run lojit scale "
-                                  "--at 1.77,1.83 --lib hd --cell clkbuf_8")
-    status = cli.main(["scale", "--cells", str(cells), "--out", str(build), "--lib", "hd", "--supplies",
-                       "1.76,1.80,1.84", "--at", "1.77,1.83"])
+    suggested = one_line(err).split("; run lojit ")[1]
+    assert suggested == "scale --at 1.77,1.83 --lib hd --cell clkbuf_8 --supplies 1.76,1.80,1.84"
+    status = cli.main(suggested.split() + ["--cells", str(cells), "--out", str(build)])
     capsys.readouterr()
     assert status == 0
+    assert (build / "lib" / "hd" / "at" / "lojit_hd__tt_025C_1v77.lib").is_file()
+    assert not (build / "lib" / "hd" / "tt_025C_1v77").exists()
 
     status, out, err = run_sta(capsys, verilog, "--build", str(build), "--amplitude", "0.03")
     assert status == 0, err
@@ -302,10 +303,19 @@ def test_an_amplitude_between_characterised_supplies_uses_at_libraries(tmp_path,
     assert "interpolated" not in (tmp_path / "c" / "chain_jitter.sdc").read_text()
     assert len([line for line in out.splitlines() if line.rstrip().endswith("characterised")]) == 2
 
+    # a neighbour characterised again after the --at run leaves the --at library stale
+    neighbour = build / "lib" / "hd" / "tt_025C_1v84" / "sky130_fd_sc_hd__clkbuf_8.lib"
+    neighbour.write_text(neighbour.read_text() + "\n")
+    status, _, err = run_sta(capsys, verilog, "--build", str(build), "--amplitude", "0.03")
+    assert status == 2
+    assert f"is older than its neighbours ({neighbour} changed)" in one_line(err)
+
 
 @pytest.mark.parametrize("amplitude, message", [
-    ("0.11", "1.69, 1.91 V lie outside the characterised supplies (1.70 to 1.90 V)"),
-    ("0.05", "run lojit scale --at 1.75,1.85 --lib hd --cell clkbuf_8"),
+    ("0.11", "1.69 V lies outside the characterised supplies of hd clkbuf_8 at 25 C in"),
+    ("0.05", "1.75 V lies outside the characterised supplies of hd clkbuf_8 at 25 C in"),
+    ("0.03", "run lojit scale --at 1.77,1.83 --lib hd --cell clkbuf_8 --supplies 1.76,1.80,1.84"),
+    ("0.06", "run lojit scale --lib hd --cell clkbuf_8 --supplies 1.74,1.86"),
 ])
 def test_an_amplitude_without_libraries(made, capsys, tmp_path, amplitude, message):
     cells, build = made

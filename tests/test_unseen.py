@@ -52,25 +52,33 @@ def test_worst_row_per_cell_and_supply(order):
 
 # POINT LIST
 
-def test_points_lie_halfway_in_the_first_a_middle_and_the_last_interval():
+def test_points_lie_off_the_midpoints_in_the_first_a_middle_and_the_last_interval():
     points = unseen.group_points(SLEWS, LOADS)
-    assert points == [[0.03, 0.003], [0.125, 0.0125], [1.05, 0.06]]
+    assert points == [[0.023333, 0.003667], [0.023333, 0.073333], [0.1, 0.015], [0.9, 0.003667], [0.9, 0.073333]]
     unseen.check_group("g", SLEWS, LOADS, points)
+    # never one of the midpoints that lojit refine simulated
+    for slew, load in points:
+        index = unseen.interval_of(SLEWS, slew)
+        assert abs(slew - (SLEWS[index] + SLEWS[index + 1]) / 2) > 0.1 * (SLEWS[index + 1] - SLEWS[index])
+        index = unseen.interval_of(LOADS, load)
+        assert abs(load - (LOADS[index] + LOADS[index + 1]) / 2) > 0.1 * (LOADS[index + 1] - LOADS[index])
 
 
 def test_a_two_point_axis_has_one_interval():
     points = unseen.group_points(SLEWS, [0.001, 0.1])
-    assert [load for _, load in points] == [0.0505, 0.0505, 0.0505]
+    assert points == [[0.023333, 0.067], [0.1, 0.067], [0.9, 0.067]]
     unseen.check_group("g", SLEWS, [0.001, 0.1], points)
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda points: points[:2], "no point in the last slew interval"),
-    (lambda points: points[1:], "no point in the first slew interval"),
-    (lambda points: [points[0], points[2]], "no point in a middle slew interval"),
-    (lambda points: [[slew, 0.003] for slew, _ in points], "no point in the last load interval"),
+    (lambda points: [point for point in points if point[0] != 0.023333], "no point in the first slew interval"),
+    (lambda points: [point for point in points if point[0] != 0.1], "no point in a middle slew interval"),
+    (lambda points: [point for point in points if point[1] != 0.073333], "no point in the last load interval"),
+    (lambda points: [[0.1, 0.003667] if point == [0.1, 0.015] else point for point in points],
+     "no point in a middle load interval"),
     (lambda points: points + [[0.2, 0.01]], "slew 0.2 does not lie strictly between index points"),
-    (lambda points: points + [[0.1, 0.2]], "load 0.2 does not lie strictly between index points"),
+    (lambda points: points + [[0.1, 0.1]], "load 0.1 does not lie strictly between index points"),
     (lambda points: [], "holds no point"),
 ])
 def test_a_point_list_that_misses_an_interval_fails(change, message):
@@ -232,7 +240,7 @@ def project(tmp_path):
                                                                     "cells": cells}}}))
     assert cli.main(["scale", "--cells", str(cells_path), "--out", str(build), "--lib", "hd", "--supplies",
                      "1.76,1.80", "--at", "1.78"]) == 0
-    library = liberty.read_library(str(build / "lib" / "hd" / "lojit_hd__tt_025C_1v78.lib"))
+    library = liberty.read_library(str(build / "lib" / "hd" / "at" / "lojit_hd__tt_025C_1v78.lib"))
     groups = unseen.library_groups(library)
     document = {"generated": "made up", "temperature": 25.0,
                 "kits": {"hd": {"characterised": [1.76, 1.80], "supplies": [1.78],
@@ -265,6 +273,8 @@ def rewrite(project, change):
      "A1->X positive_unate: the point list leaves this timing group"),
     (lambda document: document["kits"]["hd"]["cells"]["sky130_fd_sc_hd__mux2_1"]["A1->X positive_unate"]
      .update(points=[[0.03, 0.003], [0.125, 0.0125]]), "no point in the last slew interval"),
+    (lambda document: document["kits"]["hd"]["cells"]["sky130_fd_sc_hd__mux2_1"]["A1->X positive_unate"]["points"]
+     [0].__setitem__(0, 0.010001), "the listed points are not those of the library's index grid"),
     (lambda document: document["kits"]["hd"].update(characterised=[1.76, 1.80, 1.84]),
      "leaves out the amplitude midpoint 1.82 V"),
 ])
@@ -290,7 +300,7 @@ def test_a_missing_point_list_fails(project, capsys):
 
 
 def test_a_missing_garbled_or_characterised_library_fails(project, capsys):
-    path = project["build"] / "lib" / "hd" / "lojit_hd__tt_025C_1v78.lib"
+    path = project["build"] / "lib" / "hd" / "at" / "lojit_hd__tt_025C_1v78.lib"
     text = path.read_text()
     path.write_text(text[: len(text) // 2])
     status, _, err = run(project["arguments"], capsys)
@@ -317,3 +327,57 @@ def test_an_unread_opensta_line_fails_the_gate(project, capsys, monkeypatch):
     monkeypatch.setattr(unseen, "run_opensta", lambda folder, verilog, tcl: output() + ["Warning: x"])
     status, _, err = run(project["arguments"], capsys)
     assert status == 1 and "OpenSTA" in err
+
+
+def test_a_stale_library_fails(project, capsys):
+    neighbour = project["build"] / "lib" / "hd" / "tt_025C_1v80" / "sky130_fd_sc_hd__mux2_1.lib"
+    neighbour.write_text(neighbour.read_text() + "\n")
+    status, _, err = run(project["arguments"], capsys)
+    assert status == 2 and f"is older than its neighbours ({neighbour} changed)" in err
+
+
+def fake_ngspice(project, factor):
+    """ngspice figures equal to the library's own at every point, but for A1 to X cell_rise at the last
+    listed point, which reads the library's figure / factor."""
+    library = liberty.read_library(str(project["build"] / "lib" / "hd" / "at" / "lojit_hd__tt_025C_1v78.lib"))
+    groups = unseen.library_groups(library)
+
+    def run_all(function, tasks, jobs, run_root, done=None):
+        results = []
+        for name, (data, kit, cell, key, temperature, supplies, points, *_) in tasks:
+            _, arc = groups[(cell, key)]
+            figures = {}
+            for vdd in supplies:
+                for k, (slew, load) in enumerate(points):
+                    values = {figure: interpolation.bilinear(arc["index_1"], arc["index_2"], arc[figure], slew, load)
+                              for figure in unseen.FIGURES}
+                    if key == "A1->X positive_unate" and k == len(points) - 1:
+                        values["cell_rise"] /= factor
+                    figures[f"{vdd:.2f}/{k}"] = values
+            results.append((name, {"ok": True, "value": {"figures": figures, "runs": 1, "hits": 0}}))
+        return results
+    return run_all
+
+
+def test_a_figure_just_inside_the_bound_passes(project, capsys, monkeypatch):
+    monkeypatch.setattr(unseen.pool, "run_all", fake_ngspice(project, 1.0499))
+    status, out, err = run(project["arguments"], capsys)
+    assert status == 0, err
+    report = json.loads((project["build"] / "unseen" / "points.json").read_text())
+    worst = max(report["rows"], key=lambda row: row["share"])
+    assert (worst["group"], worst["figure"], worst["share"]) == ("A1->X positive_unate", "cell_rise",
+                                                                  pytest.approx(0.998, abs=0.001))
+    assert len(report["rows"]) == 4 * 5 * 5
+    assert (project["build"] / "lib" / "hd" / "at" / "lojit_hd__tt_025C_1v78.lib").is_file()
+
+
+def test_a_figure_just_past_the_bound_fails_and_leaves_the_cell_out(project, capsys, monkeypatch):
+    monkeypatch.setattr(unseen.pool, "run_all", fake_ngspice(project, 1.0501))
+    status, out, err = run(project["arguments"], capsys)
+    assert status == 1
+    assert "sky130_fd_sc_hd__mux2_1 at 1.78 V A1->X positive_unate cell_rise at 0.9 ns and 0.073333 pF" in out
+    assert "+5.01% misses the bound" in out
+    assert "hd sky130_fd_sc_hd__mux2_1 left out of" in out
+    at = project["build"] / "lib" / "hd" / "at"
+    assert not (at / "lojit_hd__tt_025C_1v78.lib").exists()
+    assert not (at / "tt_025C_1v78" / "sky130_fd_sc_hd__mux2_1.lib").exists()

@@ -47,25 +47,41 @@ class InputError(ValueError):
 # LIBRARIES
 
 def find_library(build, kit, cell, temperature, vdd):
-    """The merged library of the corner when it holds the cell, else the cell's own library, else None."""
+    """The merged library of the corner when it holds the cell, else the cell's own library; a characterised
+    library before one that lojit scale --at wrote; else None."""
     corner = corners.corner_name("tt", temperature, vdd)
-    root = Path(build) / "lib" / kit
-    merged = root / f"lojit_{kit}__{corner}.lib"
-    if merged.is_file() and re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', merged.read_text(), re.M):
-        return merged
-    single = root / corner / f"{cell}.lib"
-    if single.is_file():
-        return single
+    for root in (Path(build) / "lib" / kit, scale.at_root(build, kit)):
+        merged = root / f"lojit_{kit}__{corner}.lib"
+        if merged.is_file() and re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', merged.read_text(),
+                                          re.M):
+            return merged
+        single = root / corner / f"{cell}.lib"
+        if single.is_file():
+            return single
     return None
 
 
-def scale_command(kit, base, temperature, supplies, at=False):
+def characterised_supplies(build, kit, cell, temperature):
+    """Supplies at which the cell has a characterised library of its own at that temperature."""
+    found = []
+    for folder in (Path(build) / "lib" / kit).glob("tt_*"):
+        try:
+            _, corner_temperature, vdd = corners.parse_corner_name(folder.name)
+        except corners.CornerError:
+            continue
+        if corner_temperature == temperature and (folder / f"{cell}.lib").is_file():
+            found.append(vdd)
+    return sorted(found)
+
+
+def scale_command(kit, base, temperature, supplies, at=False, characterised=()):
     words = ["lojit scale"] + ([f"--at {','.join(f'{vdd:.2f}' for vdd in sorted(supplies))}"] if at else [])
     words += [f"--lib {kit}", f"--cell {base}"]
     if temperature != float(TEMPERATURES):
         words.append(f"--temp {temperature:g}")
-    if not at:
-        words.append("--supplies " + ",".join(f"{vdd:.2f}" for vdd in sorted(supplies)))
+    listed = characterised if at else supplies
+    if listed:
+        words.append("--supplies " + ",".join(f"{vdd:.2f}" for vdd in sorted(listed)))
     return " ".join(words)
 
 
@@ -459,7 +475,7 @@ def plan(args, info):
     temperatures = corners.parse_temperatures(args.temp)
     vdd = round(float(info["vdd"]), 6)
     sets, required = supply_sets(args, vdd)
-    characterised = corners.supplies(vdd, corners.parse_amplitudes(scale.AMPLITUDES, vdd))
+    grid = corners.supplies(vdd, corners.parse_amplitudes(scale.AMPLITUDES, vdd))
     libraries, timed, notes = {}, [], []
     for amplitude, vmin, vmax in sets:
         missing = {}
@@ -473,24 +489,28 @@ def plan(args, info):
         if not missing:
             timed.append((amplitude, vmin, vmax))
             continue
-        outside = sorted({supply for supplies in missing.values() for supply in supplies
-                          if not characterised[0] <= supply <= characterised[-1]})
+        commands, outside = [], []
+        for temperature, supplies in missing.items():
+            on_grid = [supply for supply in supplies if any(abs(supply - value) < 1e-9 for value in grid)]
+            between = [supply for supply in supplies if supply not in on_grid]
+            if on_grid:
+                commands.append(scale_command(info["kit"], info["base"], temperature, on_grid))
+            known = characterised_supplies(args.build, info["kit"], info["cell"], temperature)
+            outside += [(supply, temperature, known) for supply in between
+                        if len(known) < 2 or not known[0] < supply < known[-1]]
+            if between and not outside:
+                commands.append(scale_command(info["kit"], info["base"], temperature, between, at=True,
+                                              characterised=known))
         if outside:
-            text = (f"{', '.join(f'{supply:.2f}' for supply in outside)} V {'lies' if len(outside) == 1 else 'lie'} outside the characterised supplies "
-                    f"({characterised[0]:.2f} to {characterised[-1]:.2f} V), so amplitude {amplitude:g} V has no "
-                    "library there")
+            supply, temperature, known = outside[0]
+            span = f"{known[0]:.2f} to {known[-1]:.2f} V" if len(known) >= 2 else "none"
+            text = (f"{supply:.2f} V lies outside the characterised supplies of {info['kit']} {info['base']} at "
+                    f"{temperature:g} C in {Path(args.build) / 'lib'} ({span}), so amplitude {amplitude:g} V has "
+                    "no library there")
             if required:
                 raise InputError(text)
             notes.append(f"amplitude {amplitude:g} V skipped: {text}")
             continue
-        commands = []
-        for temperature, supplies in missing.items():
-            on_grid = [supply for supply in supplies if any(abs(supply - value) < 1e-9 for value in characterised)]
-            between = [supply for supply in supplies if supply not in on_grid]
-            if on_grid:
-                commands.append(scale_command(info["kit"], info["base"], temperature, on_grid))
-            if between:
-                commands.append(scale_command(info["kit"], info["base"], temperature, between, at=True))
         commands = "; ".join(commands)
         text = (f"{info['kit']} {info['base']} has no library at "
                 + ", ".join(f"{supply:.2f} V {temperature:g} C" for temperature, supplies in missing.items()
@@ -501,6 +521,12 @@ def plan(args, info):
         notes.append(f"amplitude {amplitude:g} V skipped: {text}")
     if not timed:
         raise InputError("no amplitude can be timed: " + " | ".join(notes))
+    for path in sorted({str(path) for path in libraries.values()}):
+        if interpolated(path):
+            changed = scale.stale_neighbours(path)
+            if changed:
+                raise InputError(f"{path} is older than its neighbours ({changed[0]}); run make libs or lojit "
+                                 "scale --at again")
     return temperatures, vdd, timed, libraries, notes
 
 

@@ -22,6 +22,8 @@ STA_TIMEOUT = 300         # seconds for one OpenSTA run
 FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TOLERANCE_NS = 1e-5       # report_dcalc and arc_delays differ by about a femtosecond
 AXIS_TOLERANCE = 5e-7     # of the slew (ns) and load (pF) that report_dcalc looked up
+SLEW_SHARE = 1 / 3        # of an index interval
+LOAD_SHARE = 2 / 3
 
 
 class InputError(ValueError):
@@ -55,16 +57,19 @@ def intervals(axis):
     return sorted({0, last // 2, last})
 
 
-def axis_points(axis):
-    """Interval midpoints to six decimals, as report_dcalc prints the point it looked the tables up at."""
-    return [round((axis[index] + axis[index + 1]) / 2, 6) for index in intervals(axis)]
+def axis_points(axis, share):
+    """A point share of the way along the first, a middle and the last interval, to six decimals, as
+    report_dcalc prints the point it looked the tables up at."""
+    return [round(axis[index] + share * (axis[index + 1] - axis[index]), 6) for index in intervals(axis)]
 
 
 def group_points(index_1, index_2):
-    """Slews and loads halfway between index points, paired first with first, middle with middle and
-    last with last, so both axes are met in each of their three intervals."""
-    slews, loads = axis_points(index_1), axis_points(index_2)
-    return [[slews[min(k, len(slews) - 1)], loads[min(k, len(loads) - 1)]] for k in range(max(len(slews), len(loads)))]
+    """Slews a third and loads two thirds of the way along their intervals, never the midpoints that lojit
+    refine simulated: the four pairs of first and last intervals, and the middle with the middle."""
+    slews, loads = axis_points(index_1, SLEW_SHARE), axis_points(index_2, LOAD_SHARE)
+    pairs = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[len(slews) // 2], loads[len(loads) // 2]),
+             (slews[-1], loads[0]), (slews[-1], loads[-1])]
+    return [list(pair) for pair in dict.fromkeys(pairs)]
 
 
 def interval_of(axis, value):
@@ -169,11 +174,14 @@ def plan(document, temperature, build):
                              f"{', '.join(f'{value:.2f}' for value in left_out)} V")
         for vdd in listed:
             corner = corners.corner_name("tt", temperature, vdd)
-            path = Path(build) / "lib" / kit / f"lojit_{kit}__{corner}.lib"
+            path = scale.at_root(build, kit) / f"lojit_{kit}__{corner}.lib"
             if not path.is_file():
                 raise InputError(f"{path} is missing; run make libs (lojit scale --at {vdd:.2f})")
             if scale.interpolated_from(path) is None:
                 raise InputError(f"{path} was not written by lojit scale --at, so no point of it is unseen")
+            changed = scale.stale_neighbours(path)
+            if changed:
+                raise InputError(f"{path} is older than its neighbours ({changed[0]}); run make libs")
             try:
                 library = liberty.read_library(str(path))
             except liberty.LibertyError as error:
@@ -185,7 +193,12 @@ def plan(document, temperature, build):
             for cell, key in sorted(listed_groups - set(groups)):
                 raise InputError(f"{kit} {cell} {key}: listed, but {path.name} holds no such timing group")
             for (cell, key), (pin, arc) in sorted(groups.items()):
-                check_group(f"{kit} {cell} {key}", arc["index_1"], arc["index_2"], entry["cells"][cell][key]["points"])
+                where = f"{kit} {cell} {key}"
+                points = entry["cells"][cell][key]["points"]
+                check_group(where, arc["index_1"], arc["index_2"], points)
+                if points != group_points(arc["index_1"], arc["index_2"]):
+                    raise InputError(f"{where}: the listed points are not those of the library's index grid; "
+                                     "run make points")
             work.append((kit, vdd, path, library, groups))
     return work
 
@@ -484,6 +497,33 @@ def table(rows):
             for line in [header] + body]
 
 
+def leave_out(misses, temperature, build):
+    """Every cell that missed at a supply leaves that --at library: its own library is removed and the
+    corner merged again from the others."""
+    worst = {}
+    for row in misses:
+        key = (row["kit"], row["vdd"], row["cell"])
+        if key not in worst or row["share"] > worst[key]["share"]:
+            worst[key] = row
+    lines = []
+    for kit, vdd in sorted({(kit, vdd) for kit, vdd, _ in worst}):
+        corner = corners.corner_name("tt", temperature, vdd)
+        root = scale.at_root(build, kit)
+        merged = root / f"lojit_{kit}__{corner}.lib"
+        gone = sorted(cell for key_kit, key_vdd, cell in worst if (key_kit, key_vdd) == (kit, vdd))
+        for cell in gone:
+            (root / corner / f"{cell}.lib").unlink(missing_ok=True)
+            row = worst[(kit, vdd, cell)]
+            lines.append(f"{kit} {cell} left out of {merged}: {row['group']} {row['figure']} "
+                         f"{row['error_pct']:+.2f}% ({row['error_ps']:+.2f} ps)")
+        kept = sorted(str(path) for path in (root / corner).glob("*.lib"))
+        if kept:
+            liberty.merge_libraries(kept, str(merged))
+        else:
+            merged.unlink(missing_ok=True)
+    return lines
+
+
 # RUN
 
 def parse(argv):
@@ -617,6 +657,8 @@ def main(argv):
           f"{max(row['share'] for row in rows):.2f}; {runs} transients and {hits} cache hits, "
           f"{clock.time() - started:.0f} s; wrote {report_path}")
     if misses:
+        for line in leave_out(misses, temperature, args.build):
+            print(f"lojit unseen: {line}")
         for row in misses:
             print(f"lojit unseen: {row['kit']} {row['cell']} at {row['vdd']:.2f} V {row['group']} {row['figure']} "
                   f"at {row['slew_ns']:g} ns and {row['load_pf']:g} pF: library {row['library_ps']:.2f} ps, ngspice "
