@@ -336,18 +336,25 @@ Libraries between characterised supplies
 A user's droop is rarely a grid value. ``lojit scale --at 1.77,1.83`` writes, for each chosen kit, cell
 and temperature, a library at each named supply by linear interpolation in supply between the two
 neighbouring characterised libraries, table point by table point, and merges the cells of each such
-corner into ``build/lib/KIT/lojit_KIT__CORNER.lib`` as ``lojit libs`` does. Pin capacitances are
-interpolated in the same way, and ``max_capacitance`` is derived again from the interpolated tables by the
-rule above. The header carries the new supply in ``operating_conditions``, ``voltage_map`` and
-``nom_voltage``, and its first comment names the two corners it lies between and says that it is
-interpolated. No ngspice run is made at that supply.
+corner as ``lojit libs`` does. Pin capacitances are interpolated in the same way, and
+``max_capacitance`` is derived again from the interpolated tables by the rule above. The header carries
+the new supply in ``operating_conditions``, ``voltage_map`` and ``nom_voltage``. Its first comment names
+the two corners it lies between and says that it is interpolated, and the neighbours' own comments on
+netlist flavour, models and driver shape follow. Each cell names its two neighbour libraries with their
+SHA-256. No ngspice run is made at that supply.
+
+The libraries go to a tree of their own, ``build/lib/KIT/at/CORNER/CELL.lib`` and
+``build/lib/KIT/at/lojit_KIT__CORNER.lib``, so an interpolated library never replaces a characterised one
+(the CI set interpolates 1.78 V, which the release characterises). ``lojit sta`` takes a characterised
+library first, and it and ``lojit unseen`` refuse an ``--at`` library whose neighbours have changed or
+gone since it was written.
 
 The characterised supplies are those of ``--vdd-noise`` or ``--supplies``, as for ``lojit libs``. A supply
-outside their range, a neighbour whose single-cell library is missing, and two neighbours whose cells,
-pins, timing groups or index grids differ each stop the run with one line and exit status 2 before
-anything is written; the missing neighbour's message names the ``lojit scale`` run that writes it. A
-supply that is characterised keeps its own library. ``make libs`` writes the CI set's 1.77, 1.78, 1.82 and
-1.83 V and the release's ten amplitude midpoints from 1.71 to 1.89 V.
+outside their range, a neighbour whose single-cell library is missing or is itself interpolated, and two
+neighbours whose cells, pins, timing groups or index grids differ each stop the run with one line and
+exit status 2 before anything is written; the missing neighbour's message names the ``lojit scale`` run
+that writes it. A supply that is characterised keeps its own library. ``make libs`` writes the CI set's
+1.77, 1.78, 1.82 and 1.83 V and the release's ten amplitude midpoints from 1.71 to 1.89 V.
 
 The error of interpolation in supply alone is small on this grid. In a one-off comparison of
 2026-12-20 that is not kept as a check, the 1.78 V libraries interpolated between the release's 1.76 and
@@ -364,11 +371,14 @@ ngspice, and ``make check`` and ``make release`` fail when one does not.
 The points are fixed before anything is measured and committed as ``grids/unseen_ci.json`` and
 ``grids/unseen_release.json``, which ``make points`` writes from the refined grids after ``make refine``.
 The supplies are the amplitude midpoints of the characterised supplies (1.78 and 1.82 V in CI, 1.71 to
-1.89 V in the release). For every timing group, slews and loads lie halfway along the first, a middle
-and the last interval of each index axis, paired first with first, middle with middle and last with
-last, and rounded to six decimals, which is how ``report_dcalc`` prints the point it looked up. Before
-anything runs, ``lojit unseen`` refuses a list that leaves out a midpoint supply, a timing group of the
-library, or an interval of either axis, and a point that sits on an index value.
+1.89 V in the release). For every timing group, slews lie a third and loads two thirds of the way along
+the first, a middle and the last interval of their index axis, so that no point is one of the interval
+midpoints that ``lojit refine`` simulated when it chose the grid. Five pairs are taken: first slew with
+first and with last load, middle with middle, and last slew with first and with last load. Values are
+rounded to six decimals, which is how ``report_dcalc`` prints the point it looked up. Before anything
+runs, ``lojit unseen`` refuses a list that leaves out a midpoint supply, a timing group of the library or
+an interval of either axis, a point that sits on an index value, and points that are not those of the
+library's own index grid.
 
 The library figure is the consumer's view. One OpenSTA run per kit and supply reads the ``--at`` library
 and a netlist with one instance of the cell for every group and point, each with ports of its own, sets
@@ -385,11 +395,14 @@ interval, with two groups of one pin pair told apart by their condition.
 The reference is a direct ngspice run of the same extracted netlist at that supply, slew and load, with
 the driver shape, from the DC state and with the half-step check of a table corner, through the deck and
 measurements of ``lojit scale``. The slowest side state that the group's ``when`` and sense allow is
-kept, as in the tables. A point that fails in ngspice, a missing, garbled or characterised library, an
-unread OpenSTA line and a missing figure each fail the gate and never count as a pass. The report
-``build/unseen/NAME.json`` holds every figure with its error and its share of the bound, and the
-command prints the worst figure of every kit, cell and supply.
+kept, as in the tables. A point that fails in ngspice, a missing, garbled, stale or characterised
+library, an unread OpenSTA line and a missing figure each fail the gate and never count as a pass. The
+report ``build/unseen/NAME.json`` holds every figure with its error and its share of the bound, and the
+command prints the worst figure of every kit, cell and supply. A cell that misses at a supply is removed
+from that ``--at`` library, which is merged again from the other cells, and the command names it with
+its error and exits 1.
 
-The CI list holds 36 points a supply over the five cells of the merged CI libraries. A whole path is
+The CI list holds 60 points a supply over the twelve timing groups of the five cells of the merged CI
+libraries, and the release list 110. A whole path is
 held to ngspice on the 1.77 and 1.83 V libraries by the chain gates at a = 0.03 V, described in the note
 on the clock chain.

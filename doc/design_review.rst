@@ -8,7 +8,9 @@ held. Rows B-1 onwards were found while the characterisation was built. Rows C-1
 from a review of the landed characterisation core and a run of it as a new user would make it; rows 17
 and 18 keep the numbers of the plan's own review table. Rows 23 to 27 come from the plan's third
 review, of the change from straight input ramps to a measured driver waveform and of the clock source
-that swings with the first stage's supply. A row whose part is not built yet names the row of
+that swings with the first stage's supply. Rows U-1 to U-4, S-1, D-1 and C-8 come from a reviewer's read
+of the package split, the cached whole-deck transients, ``lojit scale --at``, amplitudes between
+characterised supplies and the unseen-point gate. A row whose part is not built yet names the row of
 ``signoff/pending`` that carries it until then.
 
 First review
@@ -55,9 +57,10 @@ First review
        alters, temperature, timestep, analysis line and ngspice version. Every figure is measured again.
      - ``tests/test_cache.py`` (same deck hits, changed include misses, nested include, every key part,
        ``test_figures_are_measured_again_from_cached_vectors`` and
-       ``test_a_warm_cache_serves_vectors_and_the_figures_are_measured_again``). ``lojit spice`` keeps no
-       cache at all; its sink-late ``[[fault]]`` entry in the hd CI set runs in a copy of the built project
-       and is caught by the mean-latency gate.
+       ``test_a_warm_cache_serves_vectors_and_the_figures_are_measured_again``). ``lojit spice`` and
+       ``lojit pathcheck`` cache only the vectors of their whole-deck transients in the same way (row
+       B-10); the sink-late ``[[fault]]`` entry in the hd CI set reads them back in a copy of the built
+       project, pairs the edges again with the patched pairing and is caught by the mean-latency gate.
    * - 4
      - serious
      - A 1.76 V library simulated at 1.80 V is only 3.4 to 4.7% off, inside the arcs and path bounds, so the
@@ -283,6 +286,21 @@ Found while building
      - Every chain deck sets ``reltol`` to 1e-4. hdll clkbuf_8 at 0.02 V then moves by 0.006 ps at half
        the step, at twice the CPU time per simulated ns. The step stays 1 ps and the bound 0.2 ps.
      - The half-step check of every ``lojit spice`` run in CI and the release.
+   * - B-10
+     - minor
+     - CI took 49.1 min on 2 cores against the 45-minute target. Sign-off's fault check runs each fault's
+       command clean and patched in copies of the built project, so the two clean noise transients, the
+       sink-late fault and the pathcheck DC transients were simulated again, about 3 minutes each on
+       2 cores, although their decks had not changed.
+     - The whole-deck transients of ``lojit spice`` and ``lojit pathcheck`` are kept in the vector cache,
+       keyed by the deck as sent with include contents hashed, the analysis line, the probes and the
+       ngspice version, as characterisation points are. Figures are measured again from the vectors. The
+       cache folder is made absolute, because workers run in folders of their own, and a relative one is
+       refused.
+     - ``tests/test_cache.py::test_a_whole_deck_transient_is_read_back_from_the_cache``,
+       ``test_another_deck_or_probe_list_is_simulated_again``,
+       ``test_a_relative_cache_folder_is_refused`` and
+       ``test_the_commands_give_workers_an_absolute_cache_folder``; the CI time in the closing run.
 
 Chain and STA plan
 ------------------
@@ -521,3 +539,80 @@ Third review: a real input edge
      - ``tests/test_pathcheck.py::test_clean_source_rows_beside_the_gates``, ``test_clean_source_excess_is_no_miss``
        and ``test_clean_source_jitter_against_a_deck_of_our_own`` (against a second simulation with an
        explicit PWL source); the clean-source column of the release report.
+
+Review of libraries at any supply
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - U-1
+     - serious
+     - The unseen points sat halfway along index intervals, which are the very midpoints that ``lojit
+       refine`` simulated at 1.80 and 1.70 V and held to 2.5% or 1 ps when it chose the grid, so only the
+       supply was unseen. The three diagonal pairs never met a large slew with a small load.
+     - Slews a third and loads two thirds of the way along their intervals, in five pairs: first slew with
+       first and last load, middle with middle, last slew with first and last load. ``make points`` wrote
+       both lists again.
+     - ``tests/test_unseen.py::test_points_lie_off_the_midpoints_in_the_first_a_middle_and_the_last_interval``
+       and ``test_a_point_list_that_misses_an_interval_fails``; the CI gate and the release report.
+   * - U-2
+     - serious
+     - ``lojit scale --at`` wrote into ``build/lib/KIT/CORNER/``, where characterised libraries live. CI
+       interpolates 1.78 V, which the release characterises, so ``make check`` after ``make release``
+       would replace the release's 1.78 V libraries while its stamps stayed valid, and a later ``--at``
+       would interpolate an interpolation.
+     - ``--at`` libraries go to ``build/lib/KIT/at/``. A neighbour that is itself interpolated is
+       refused, and ``lojit sta`` takes a characterised library first.
+     - ``tests/test_interpolation.py::test_a_characterised_library_at_that_supply_is_left_as_it_is`` and
+       ``test_an_interpolated_neighbour_is_refused``.
+   * - U-3
+     - minor
+     - The gate took any point strictly between index points, so a list edited to sit 1 fs beside an
+       index value, where interpolation error vanishes, would pass.
+     - The listed points must equal those that the library's own index grid gives.
+     - ``tests/test_unseen.py::test_a_point_list_that_leaves_something_out_fails`` (a point moved to
+       0.010001 ns).
+   * - U-4
+     - minor
+     - No test held the wiring of library and ngspice figures in ``lojit unseen`` or its verdict, and a
+       cell that missed stayed in the written library.
+     - A cell that misses at a supply is removed from that ``--at`` library, which is merged again, and
+       named with its error.
+     - ``tests/test_unseen.py::test_a_figure_just_inside_the_bound_passes`` (4.99%) and
+       ``test_a_figure_just_past_the_bound_fails_and_leaves_the_cell_out`` (5.01%).
+   * - C-8
+     - minor
+     - ``lojit spice`` and ``lojit pathcheck`` gave their workers the relative path ``build/cache``, and
+       a worker runs in its own run folder, so the vectors went under ``build/run/NAME/build/cache``.
+     - Row B-10: an absolute cache folder, and a relative one refused.
+     - See row B-10.
+   * - S-1
+     - minor
+     - ``lojit sta`` took the characterised range from the default grid of 1.70 to 1.90 V, so in CI
+       ``--amplitude 0.05`` proposed a ``lojit scale --at 1.75,1.85`` that ``lojit scale`` refuses.
+     - The range is that of the cell's characterised libraries on disk, and the proposed ``--at`` run
+       names them with ``--supplies``.
+     - ``tests/test_sta.py::test_an_amplitude_without_libraries`` and
+       ``test_an_amplitude_between_characterised_supplies_uses_at_libraries``, which runs the proposed
+       command as printed.
+   * - D-1
+     - minor
+     - An ``--at`` library dropped its neighbours' record of flavour, models and driver shape, and a
+       neighbour characterised again later left it stale without a sign.
+     - The neighbours' comments are kept, each cell names its neighbours with their SHA-256, and
+       ``lojit sta`` and ``lojit unseen`` refuse a library whose neighbours changed or went missing.
+     - ``tests/test_interpolation.py::test_each_cell_names_its_neighbours_by_hash``,
+       ``tests/test_sta.py::test_an_amplitude_between_characterised_supplies_uses_at_libraries`` and
+       ``tests/test_unseen.py::test_a_stale_library_fails``.
+
+The same read found the package split to be moves only, with the engine importing nothing above it, the
+library never importing the clock path and nothing importing ``lojit/cli.py``. ``lojit/library/driver.py``
+still imports ``lojit/library/scale.py`` inside a function while ``scale`` imports ``driver`` at the top;
+that loop inside the library was left as it was.
