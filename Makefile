@@ -58,7 +58,7 @@ STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/st
 
 SIGNOFF_RUNS := $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv cells scale libs refine points chains spice signoff pincap formats unseen test check release samples clean \
+.PHONY: all venv cells scale libs refine points chains spice signoff pincap formats unseen test check release samples clean bench \
     $(SIGNOFF_RUNS)
 
 all: libs
@@ -150,6 +150,10 @@ samples: scale
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q
+
+# speed of one cell and corner, cold from an empty cache of its own and then warm (a report, not a gate)
+bench: build/cells.json
+	$(PYTHON) tools/bench.py --lib hd --cell clkbuf_2 --temp 25 --supply 1.80
 
 # the tests that read built libraries run after the CI sample is characterised and merged
 check: $(VENV)

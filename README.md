@@ -44,6 +44,10 @@ Sign-off needs the `signoff` command on PATH. It is the project's sign-off tool:
 OpenSTA and Yosys, simulates the cells again and compares. Only a run whose last line is
 `SIGNOFF PASS` is signed off.
 
+`make bench` times one characterisation target (hd clkbuf_2 at 25 C and 1.80 V) cold from an empty
+cache of its own and then warm, and prints ngspice's own analysis time per transient beside lojit's wall
+time (`doc/results/bench.rst`); it is a report, not a gate.
+
 `make release` characterises all eleven supplies from 1.70 to 1.90 V, runs sign-off on them with
 `-D set=release`, and builds, times and checks the chain of every twin in both kits at every
 amplitude, with noise transients at 0.02 and 0.04 V. `make refine` measures each kit's driver shape and
