@@ -180,13 +180,15 @@ def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print, job
             misses += not passed
             results.append({"check": "timed path", "edge": edge, "supply": supply, "sta_ns": sta_ns,
                             "spice_ns": spice_ns, "error_pct": error, "passed": passed})
-        log(f"{chain_dir.name} {edge} input at a = {row['amplitude']:.2f} V: DC jitter OpenSTA "
+        between = row.get("interpolated") or []
+        source = f" on the --at libraries of {', '.join(f'{value:.2f}' for value in between)} V" if between else ""
+        log(f"{chain_dir.name} {edge} input at a = {row['amplitude']:.2f} V: DC jitter OpenSTA{source} "
             f"{row['jitter_ps']:.2f} ps, ngspice {spice_jitter:.2f} ps, difference "
             f"{row['jitter_ps'] - spice_jitter:+.2f} ps (bound {jitter_limit_ps(spice_jitter):.2f} ps) "
             f"{'pass' if jitter_ok else 'MISS'}")
         misses += not jitter_ok
         results.append({"check": "DC jitter", "edge": edge, "amplitude": row["amplitude"],
-                        "sta_ps": row["jitter_ps"], "spice_ps": spice_jitter,
+                        "sta_ps": row["jitter_ps"], "spice_ps": spice_jitter, "interpolated": between,
                         "error_ps": row["jitter_ps"] - spice_jitter, "passed": jitter_ok})
 
         # A library at Vmin assumes an input swinging to Vmin. A source held at VDD drives the first
