@@ -300,7 +300,10 @@ Found while building
      - ``tests/test_cache.py::test_a_whole_deck_transient_is_read_back_from_the_cache``,
        ``test_another_deck_or_probe_list_is_simulated_again``,
        ``test_a_relative_cache_folder_is_refused`` and
-       ``test_the_commands_give_workers_an_absolute_cache_folder``; the CI time in the closing run.
+       ``test_the_commands_give_workers_an_absolute_cache_folder``. ``.ci/run`` on a clean clone of
+       dc7552d with an empty HOME under ``taskset -c 0,1`` took 2349 s (39.2 min), the unseen-point gate
+       and the chains at a = 0.03 V included; sign-off's faults took 59 s (hd) and 230 s (hdll) against
+       998 s and 976 s before.
 
 Chain and STA plan
 ------------------
