@@ -58,8 +58,8 @@ STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/st
 
 SIGNOFF_RUNS := $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv cells scale libs refine points chains spice signoff pincap formats unseen test check release samples clean bench \
-    $(SIGNOFF_RUNS)
+.PHONY: all venv cells scale libs refine points chains spice signoff pincap formats unseen gates test check release samples clean \
+    bench $(SIGNOFF_RUNS)
 
 all: libs
 
@@ -81,7 +81,7 @@ build/cells.json: $(VENV) $(addprefix lojit/library/,cells.py kits.py kitlib.py 
 build/stamp/$(SET)/%.done: build/cells.json $(wildcard grids/*.json) $(SOURCES)
 	@mkdir -p $(dir $@)
 	$(LOJIT) scale --lib $(word 1,$(subst __, ,$*)) --cell $(word 2,$(subst __, ,$*)) \
-	    --temp $(word 3,$(subst __, ,$*)) --vdd-noise $(AMPLITUDES) \
+	    --temp=$(word 3,$(subst __, ,$*)) --vdd-noise $(AMPLITUDES) \
 	    $(call supply_arg,$(word 2,$(subst __, ,$*))) --jobs 1
 	@touch $@
 
@@ -90,10 +90,10 @@ scale: $(STAMPS)
 # the merged libraries, then those between characterised supplies (amplitude midpoints, and 1.77 and
 # 1.83 V for a = 0.03 V in CI) by interpolation in supply
 libs: scale
-	$(LOJIT) libs --lib $(KIT_LIST) $(addprefix --cell ,$(MERGED_CELLS)) --temp $(subst $(space),$(comma),$(TEMPS)) \
+	$(LOJIT) libs --lib $(KIT_LIST) $(addprefix --cell ,$(MERGED_CELLS)) --temp=$(subst $(space),$(comma),$(TEMPS)) \
 	    --vdd-noise $(AMPLITUDES) $(MERGE_ARG)
 	$(LOJIT) scale --at $(AT_SUPPLIES) --lib $(KIT_LIST) $(addprefix --cell ,$(MERGED_CELLS)) \
-	    --temp $(subst $(space),$(comma),$(TEMPS)) --vdd-noise $(AMPLITUDES) $(MERGE_ARG)
+	    --temp=$(subst $(space),$(comma),$(TEMPS)) --vdd-noise $(AMPLITUDES) $(MERGE_ARG)
 
 # the driver shape first, because every refinement transient is driven with it
 refine: build/cells.json
@@ -156,16 +156,20 @@ bench: build/cells.json
 	$(PYTHON) tools/bench.py --lib hd --cell clkbuf_2 --temp 25 --supply 1.80
 
 # the tests that read built libraries run after the CI sample is characterised and merged
+# pytest keeps one core busy, so the own checks run beside it
 check: $(VENV)
 	$(MAKE) -j$(JOBS) scale SET=ci
 	$(MAKE) libs SET=ci
-	$(MAKE) test
-	$(MAKE) pincap SET=ci
-	$(MAKE) formats SET=ci
-	$(MAKE) unseen SET=ci
-	$(MAKE) chains SET=ci
-	$(MAKE) spice SET=ci
+	$(MAKE) -j2 -O test gates SET=ci
 	$(MAKE) signoff SET=ci
+
+# the own checks of a set, in order
+gates:
+	$(MAKE) pincap SET=$(SET)
+	$(MAKE) formats SET=$(SET)
+	$(MAKE) unseen SET=$(SET)
+	$(MAKE) chains SET=$(SET)
+	$(MAKE) spice SET=$(SET)
 
 # sign-off comes first, and the unseen points, the chains and the noise transients each run even when
 # an earlier one misses, so that every verdict is written; the release fails at the end if any step failed

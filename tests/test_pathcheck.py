@@ -195,7 +195,7 @@ def timed_folder(folder, budget):
     return folder
 
 
-def fake_simulate(chain_info, chain_dir, supplies, run_root, jobs=None, cache_root=None):
+def fake_simulate(chain_info, chain_dir, supplies, run_root, jobs=None, cache_root=None, temperature=None):
     return {(kind, supply): fake_run(1.8 if kind == "clean" else supply, supply, DELAYS[kind, supply])
             for kind in ("chain", "clean") for supply in supplies}
 
@@ -314,3 +314,35 @@ def test_clean_source_jitter_against_a_deck_of_our_own(tmp_path, capsys):
     # so would a swapped edge
     for supply in (1.76, 1.84):
         assert abs(own[supply]["rise"] - own[supply]["fall"]) * 1e3 > 0.4
+
+
+def test_a_deck_at_another_temperature():
+    text = ".title chain\n.param vdd_1=1.8\n.temp 25\nV1 a 0 {vdd_1}\n.end\n"
+    deck = pathcheck.deck_at(text, ["vdd_1"], 1.76, -40.0)
+    assert ".temp -40\n" in deck and ".temp 25" not in deck and ".param vdd_1=1.76" in deck
+    assert ".temp 25\n" in pathcheck.deck_at(text, ["vdd_1"], 1.76)
+    for broken in (text.replace(".temp 25\n", ""), text.replace(".temp 25\n", ".temp 25\n.temp 27\n")):
+        with pytest.raises(pathcheck.CheckError, match=".temp lines, not one"):
+            pathcheck.deck_at(broken, ["vdd_1"], 1.76, 125.0)
+
+
+def test_another_temperature_takes_its_own_rows_and_report(tmp_path, monkeypatch, capsys):
+    seen = []
+
+    def simulate(chain_info, chain_dir, supplies, run_root, jobs=None, cache_root=None, temperature=None):
+        seen.append(temperature)
+        return fake_simulate(chain_info, chain_dir, supplies, run_root)
+    monkeypatch.setattr(pathcheck, "simulate", simulate)
+    folder = timed_folder(tmp_path / "c", {"rise": 10.0, "fall": 12.0})
+    status = pathcheck.main([str(folder), "--out", str(tmp_path / "b"), "--temp=-40"])
+    assert status == 2 and "has no row at -40 C to check" in capsys.readouterr().err
+
+    sta = json.loads((folder / "sta.json").read_text())
+    sta["rows"] += [dict(row, temp=-40.0) for row in sta["rows"]]
+    (folder / "sta.json").write_text(json.dumps(sta))
+    assert pathcheck.main([str(folder), "--out", str(tmp_path / "b"), "--temp=-40"]) == 0
+    out = capsys.readouterr().out
+    assert "c at -40 C rise input at 1.76 V" in out
+    assert seen == [-40.0]
+    rows = json.loads((folder / "pathcheck_n40C.json").read_text())
+    assert {row["temp"] for row in rows} == {-40.0} and not (folder / "pathcheck.json").exists()

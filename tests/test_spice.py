@@ -149,13 +149,17 @@ def test_missing_or_garbled_sta_json_stops_the_command(timed, tmp_path, capsys):
     assert status == 2 and "cannot be read" in err
 
     report = json.loads((timed / "sta.json").read_text())
-    (folder / "sta.json").write_text(json.dumps(dict(report, arrivals={})))
+    (folder / "sta.json").write_text(json.dumps(dict(report, arrivals={}, arrivals_by_temperature={"25": {}})))
     status, _, err = run(capsys, folder, "--noise", "sine:100MHz:0.04")
     assert status == 2 and "no arrival at every stage at 1.76 V" in err
 
-    (folder / "sta.json").write_text(json.dumps({key: value for key, value in report.items() if key != "arrivals"}))
+    (folder / "sta.json").write_text(json.dumps({key: value for key, value in report.items()
+                                                 if key not in ("arrivals", "arrivals_by_temperature")}))
     status, _, err = run(capsys, folder, "--noise", "sine:100MHz:0.04")
     assert status == 2 and "no stage arrivals" in err
+
+    status, _, err = run(capsys, folder, "--noise", "sine:100MHz:0.04", "--temp=-40")
+    assert status == 2 and "no row for both input edges at amplitude 0.04 V and -40 C" in err
 
     (folder / "sta.json").write_text(json.dumps(report))
     status, _, err = run(capsys, folder, "--noise", "sine:100MHz:0.06")

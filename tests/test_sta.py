@@ -234,6 +234,30 @@ def test_uncertainty_is_the_largest_over_temperatures(tmp_path, capsys, slower):
     assert f"largest at {slower:g} C" in sdc and "holds at 25 C only" not in sdc
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_characterised_temperature_is_timed_by_default(tmp_path, capsys, order):
+    """Three temperatures of unequal jitter in both orders; 150 C lies outside the models' range."""
+    temperatures = (-40.0, 25.0, 150.0)[::order]
+    exponents = dict(zip(temperatures, (2.0, 3.0, 4.0)))
+    cells, build = chain_fixture.make_build(tmp_path / "f", kits=("hd",), bases=("clkbuf_8",),
+                                            temperatures=temperatures, exponents=exponents)
+    make_chain(capsys, cells, build, tmp_path / "c", "--lib", "hd", "--cell", "clkbuf_8", "--stages", "2")
+    status, out, err = run_sta(capsys, tmp_path / "c" / "chain.v", "--build", str(build), "--amplitude", "0.04")
+    assert status == 0, err
+    report = json.loads((tmp_path / "c" / "sta.json").read_text())
+    assert report["temperatures"] == [-40.0, 25.0, 150.0]
+    assert sorted(report["arrivals_by_temperature"]) == ["-40", "150", "25"]
+    largest = max(report["rows"], key=lambda item: item["jitter_ps"])
+    assert report["uncertainty"]["temp"] == largest["temp"] == temperatures[-1]
+    assert report["uncertainty"]["extrapolated"] is (largest["temp"] == 150.0)
+    assert [row["extrapolated"] for row in report["rows"] if row["temp"] == 150.0] == [True, True]
+    flagged = [line for line in out.splitlines() if line.rstrip().endswith("extrapolated")]
+    assert len(flagged) == 2 and all(line.split()[0] == "150" for line in flagged)
+    sdc = (tmp_path / "c" / "chain_jitter.sdc").read_text()
+    assert "# Temperature 150 C is outside the -40 C to 125 C range, so the device models are extrapolated." in sdc
+    assert f"largest at {temperatures[-1]:g} C" in sdc and "holds at 25 C only" not in sdc
+
+
 def test_amplitude_and_supply_options(tmp_path, capsys):
     cells, build = chain_fixture.make_build(tmp_path / "f", kits=("hd",), bases=("clkbuf_8",),
                                             supplies=(1.72, 1.76, 1.8, 1.84, 1.88))
@@ -293,7 +317,7 @@ def test_an_amplitude_between_characterised_supplies_uses_at_libraries(tmp_path,
     report = json.loads((tmp_path / "c" / "sta.json").read_text())
     assert [row["interpolated"] for row in report["rows"]] == [[1.77, 1.83], [1.77, 1.83]]
     assert report["uncertainty"]["interpolated"] == [1.77, 1.83]
-    assert len([line for line in out.splitlines() if line.rstrip().endswith("--at 1.77,1.83")]) == 2
+    assert len([line for line in out.splitlines() if line.rstrip().endswith("--at 1.77,1.83  in range")]) == 2
     sdc = (tmp_path / "c" / "chain_jitter.sdc").read_text()
     assert "# The libraries at 1.77, 1.83 V are interpolated in supply by lojit scale --at" in sdc
 
@@ -301,7 +325,7 @@ def test_an_amplitude_between_characterised_supplies_uses_at_libraries(tmp_path,
     status, out, err = run_sta(capsys, verilog, "--build", str(build), "--amplitude", "0.04")
     assert status == 0, err
     assert "interpolated" not in (tmp_path / "c" / "chain_jitter.sdc").read_text()
-    assert len([line for line in out.splitlines() if line.rstrip().endswith("characterised")]) == 2
+    assert len([line for line in out.splitlines() if line.rstrip().endswith("characterised  in range")]) == 2
 
     # a neighbour characterised again after the --at run leaves the --at library stale
     neighbour = build / "lib" / "hd" / "tt_025C_1v84" / "sky130_fd_sc_hd__clkbuf_8.lib"

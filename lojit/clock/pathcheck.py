@@ -9,6 +9,7 @@ from pathlib import Path
 
 from ..args import ArgumentParser, job_count, parse_or_status
 from ..engine import measure, pool
+from ..library import corners
 
 PATH_BOUND = 0.10          # timed path, of the transient delay
 JITTER_BOUND = 0.10        # DC jitter, of the transient figure
@@ -44,9 +45,15 @@ def jitter_passes(sta_ps, spice_ps):
 
 # DECK
 
-def deck_at(text, parameters, supply):
-    """chain.sp with every stage supply, and so the clock swing, set to one DC value."""
+def deck_at(text, parameters, supply, temperature=None):
+    """chain.sp with every stage supply, and so the clock swing, set to one DC value, and at another
+    temperature when one is given."""
     lines = text.splitlines()
+    if temperature is not None:
+        found = [k for k, line in enumerate(lines) if re.match(r"^\s*\.temp\s+\S+\s*$", line, re.I)]
+        if len(found) != 1:
+            raise CheckError(f"chain.sp holds {len(found)} .temp lines, not one")
+        lines[found[0]] = f".temp {temperature:g}"
     for name in parameters:
         pattern = re.compile(rf"^(\s*\.param\s+){re.escape(name)}\s*=\s*\S+\s*$", re.I)
         found = [k for k, line in enumerate(lines) if pattern.match(line)]
@@ -106,18 +113,19 @@ def _transient(deck_text, run_dir, stop, probes, cache_root=None):
     return {name: [float(value) for value in vector] for name, vector in vectors.items()}
 
 
-def simulate(chain, chain_dir, supplies, run_root, jobs=None, cache_root=None):
+def simulate(chain, chain_dir, supplies, run_root, jobs=None, cache_root=None, temperature=None):
     """Vectors of clk_in and clk_out at each supply, every stage on the same DC value; under "chain" with
     the clock swinging to that supply, under "clean" with it swinging to the nominal VDD."""
     text = (Path(chain_dir) / chain["files"]["spice"]).read_text()
     period = chain["period_ns"] * 1e-9
     stop = 2.5 * period + 3 * chain.get("nominal_delay_ns", 0.0) * 1e-9
+    tag = "" if temperature is None else f"__{temperature:g}C"
     plans, tasks = [], []
     for supply in supplies:
-        deck = deck_at(text, chain["spice_parameters"], supply)
+        deck = deck_at(text, chain["spice_parameters"], supply, temperature)
         for kind, suffix, body in (("chain", "", deck), ("clean", "_clean", clean_source(deck, chain, chain["vdd"]))):
             plans.append((kind, supply))
-            tasks.append((f"pathcheck__{Path(chain_dir).name}__{supply:.2f}{suffix}",
+            tasks.append((f"pathcheck__{Path(chain_dir).name}{tag}__{supply:.2f}{suffix}",
                           (body, None, stop, ["clk_in", "clk_out"], cache_root)))
     results = pool.run_all(_transient, tasks, min(len(tasks), jobs or pool.default_jobs()), run_root)
     vectors = {}
@@ -130,20 +138,23 @@ def simulate(chain, chain_dir, supplies, run_root, jobs=None, cache_root=None):
 
 # CHECK
 
-def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print, jobs=None, cache_root=None):
-    """Both gates at every amplitude of sta.json (25 C), and the clean-source figure beside them; returns
-    the rows and the count of misses."""
+def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print, jobs=None, cache_root=None,
+                temperature=None):
+    """Both gates at every amplitude of sta.json at the chain's temperature or the one given, and the
+    clean-source figure beside them; returns the rows and the count of misses."""
     chain_dir = Path(chain_dir)
     chain = json.loads((chain_dir / "chain.json").read_text())
     sta = json.loads((chain_dir / "sta.json").read_text())
-    rows = [row for row in sta["rows"] if math.isclose(row["temp"], TEMPERATURE)]
+    at = float(chain.get("temperature", TEMPERATURE)) if temperature is None else float(temperature)
+    rows = [row for row in sta["rows"] if math.isclose(row["temp"], at)]
     if amplitudes is not None:
         rows = [row for row in rows if any(math.isclose(row["amplitude"], a) for a in amplitudes)]
         missing = [a for a in amplitudes if not any(math.isclose(row["amplitude"], a) for row in rows)]
         if missing:
-            raise CheckError(f"{chain_dir}/sta.json has no row at amplitude {missing[0]} V and 25 C")
+            raise CheckError(f"{chain_dir}/sta.json has no row at amplitude {missing[0]} V and {at:g} C")
     if not rows:
-        raise CheckError(f"{chain_dir}/sta.json has no row at 25 C to check")
+        raise CheckError(f"{chain_dir}/sta.json has no row at {at:g} C to check; run lojit sta with --temp "
+                         f"including {at:g}")
     for row in rows:
         for key in ("amplitude", "edge", "vmin", "vmax", "delay_vmin_ns", "delay_vmax_ns", "jitter_ps"):
             if key not in row:
@@ -155,7 +166,11 @@ def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print, job
         raise CheckError(f"{chain_dir}/sta.json does not hold both input edges")
     chain = dict(chain, nominal_delay_ns=max(nominal.values()))
     starts = edge_starts(chain)
-    vectors = simulate(chain, chain_dir, supplies, run_root, jobs, cache_root)
+    moved = None if math.isclose(at, float(chain.get("temperature", TEMPERATURE))) else at
+    vectors = simulate(chain, chain_dir, supplies, run_root, jobs, cache_root, moved)
+    name = chain_dir.name + ("" if moved is None else f" at {at:g} C")
+    if corners.is_extrapolated(at):
+        name += " (models extrapolated)"
 
     # input edges at half the source's own swing, output edges at half the last stage's supply
     delays = {}
@@ -175,14 +190,14 @@ def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print, job
         jitter_ok = jitter_passes(row["jitter_ps"], spice_jitter)
         for _, supply, sta_ns, spice_ns, passed in checks:
             error = 100 * path_error(sta_ns, spice_ns)
-            log(f"{chain_dir.name} {edge} input at {supply:.2f} V: OpenSTA {sta_ns * 1e3:.2f} ps, ngspice "
+            log(f"{name} {edge} input at {supply:.2f} V: OpenSTA {sta_ns * 1e3:.2f} ps, ngspice "
                 f"{spice_ns * 1e3:.2f} ps, {error:+.2f}% (bound 10%) {'pass' if passed else 'MISS'}")
             misses += not passed
             results.append({"check": "timed path", "edge": edge, "supply": supply, "sta_ns": sta_ns,
                             "spice_ns": spice_ns, "error_pct": error, "passed": passed})
         between = row.get("interpolated") or []
         source = f" on the --at libraries of {', '.join(f'{value:.2f}' for value in between)} V" if between else ""
-        log(f"{chain_dir.name} {edge} input at a = {row['amplitude']:.2f} V: DC jitter OpenSTA{source} "
+        log(f"{name} {edge} input at a = {row['amplitude']:.2f} V: DC jitter OpenSTA{source} "
             f"{row['jitter_ps']:.2f} ps, ngspice {spice_jitter:.2f} ps, difference "
             f"{row['jitter_ps'] - spice_jitter:+.2f} ps (bound {jitter_limit_ps(spice_jitter):.2f} ps) "
             f"{'pass' if jitter_ok else 'MISS'}")
@@ -195,7 +210,7 @@ def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print, job
         # stage harder on the rising input only, so this figure may sit about 1 ps over the budget.
         clean_low, clean_high = delays["clean", row["vmin"]][edge], delays["clean", row["vmax"]][edge]
         clean = (clean_low - clean_high) * 1e3
-        log(f"{chain_dir.name} {edge} input at a = {row['amplitude']:.2f} V: DC jitter with a clean "
+        log(f"{name} {edge} input at a = {row['amplitude']:.2f} V: DC jitter with a clean "
             f"{chain['vdd']:.2f} V source {clean:.2f} ps, {clean - row['jitter_ps']:+.2f} ps over the OpenSTA "
             f"budget (information, no gate)")
         results.append({"check": "clean source", "edge": edge, "amplitude": row["amplitude"],
@@ -203,6 +218,8 @@ def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print, job
                         "delay_vmin_ns": clean_low, "delay_vmax_ns": clean_high, "spice_ps": clean,
                         "budget_ps": row["jitter_ps"], "excess_ps": clean - row["jitter_ps"],
                         "informational": True})
+    for result in results:
+        result["temp"] = at
     return results, misses
 
 
@@ -233,16 +250,31 @@ def main(argv=None):
     parser.add_argument("--amplitude", action="append", type=float, help="check only this amplitude (repeatable)")
     parser.add_argument("--out", default="build", help="folder that holds run/ and the vector cache cache/ (default build)")
     parser.add_argument("--jobs", type=job_count, help="transients at a time (default one per core)")
+    parser.add_argument("--temp", help="temperature in C of the transients and of the sta.json rows they are "
+                                       "held to (default the chain's)")
     args, status = parse_or_status(parser, argv)
     if args is None:
         return status
+    temperature = None
+    if args.temp is not None:
+        try:
+            temperatures = corners.parse_temperatures(args.temp)
+        except corners.CornerError as error:
+            print(f"lojit pathcheck: --temp: {error}", file=sys.stderr)
+            return 2
+        if len(temperatures) != 1:
+            print("lojit pathcheck: --temp takes one temperature", file=sys.stderr)
+            return 2
+        temperature = temperatures[0]
     total = 0
     failed = []
     for folder in args.chains:
         try:
             results, misses = check_chain(folder, args.amplitude, os.path.join(args.out, "run"), jobs=args.jobs,
-                                           cache_root=os.path.abspath(os.path.join(args.out, "cache")))
-            report = Path(folder) / "pathcheck.json"
+                                           cache_root=os.path.abspath(os.path.join(args.out, "cache")),
+                                           temperature=temperature)
+            tag = "" if temperature is None else "_" + corners.corner_name("tt", temperature, 1.0).split("_")[1]
+            report = Path(folder) / f"pathcheck{tag}.json"
             pool.write_text(report, json.dumps(results, indent=1) + "\n")
         except (CheckError, OSError, ValueError, KeyError, measure.MeasureError) as error:
             print(f"lojit pathcheck: {folder}: {error}", file=sys.stderr)
@@ -250,7 +282,8 @@ def main(argv=None):
         total += misses
         for check in ("timed path", "DC jitter"):
             if any(result["check"] == check and not result["passed"] for result in results):
-                failed.append(f"{check} misses its bound on {Path(folder).name}")
+                failed.append(f"{check} misses its bound on {Path(folder).name}"
+                              + ("" if temperature is None else f" at {temperature:g} C"))
     if total:
         for line in failed:
             print(f"lojit pathcheck: {line}")

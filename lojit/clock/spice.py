@@ -12,6 +12,7 @@ import numpy as np
 
 from ..args import ArgumentParser, job_count, parse_or_status
 from ..engine import measure, pool
+from ..library import corners
 from . import jitter, pathcheck, sta
 
 STEP_PS = 1.0               # maximum timestep of every transient
@@ -44,6 +45,8 @@ def parse(argv):
     parser.add_argument("--out", default="build", help="folder that holds run/ and the vector cache cache/ (default build)")
     parser.add_argument("--jobs", type=job_count, help="transients at a time (default one per core)")
     parser.add_argument("--report", default="jitter.json", help="report file written beside chain.v")
+    parser.add_argument("--temp", help="temperature in C of the transients and of the sta.json rows they are "
+                                       "held to (default the chain's)")
     return parse_or_status(parser, argv)
 
 
@@ -63,8 +66,10 @@ def phase_list(text):
 
 # INPUTS
 
-def read_timing(folder, chain, amplitude):
-    """The sta.json rows at the noise amplitude and chain temperature, and the stage arrivals by supply."""
+def read_timing(folder, chain, amplitude, temperature=None):
+    """The sta.json rows at the noise amplitude and temperature (default the chain's), and the stage arrivals
+    by supply."""
+    temperature = chain["temperature"] if temperature is None else temperature
     path = Path(folder) / "sta.json"
     command = f"lojit sta {Path(folder) / chain['files']['verilog']} --amplitude {amplitude:g}"
     if not path.is_file():
@@ -72,15 +77,17 @@ def read_timing(folder, chain, amplitude):
     try:
         report = json.loads(path.read_text())
         rows = {row["edge"]: row for row in report["rows"]
-                if math.isclose(row["temp"], chain["temperature"]) and math.isclose(row["amplitude"], amplitude)}
+                if math.isclose(row["temp"], temperature) and math.isclose(row["amplitude"], amplitude)}
     except (ValueError, KeyError, TypeError) as error:
         raise InputError(f"{path} cannot be read ({error}); run {command}") from None
     if set(rows) != set(EDGES):
         raise InputError(f"{path} has no row for both input edges at amplitude {amplitude:g} V and "
-                         f"{chain['temperature']:g} C; run {command}")
-    arrivals = report.get("arrivals")
-    if not isinstance(arrivals, dict) or report.get("arrivals_temperature") != chain["temperature"]:
-        raise InputError(f"{path} holds no stage arrivals by supply at {chain['temperature']:g} C; run {command}")
+                         f"{temperature:g} C; run {command}")
+    arrivals = (report.get("arrivals_by_temperature") or {}).get(f"{temperature:g}")
+    if arrivals is None and report.get("arrivals_temperature") == temperature:
+        arrivals = report.get("arrivals")
+    if not isinstance(arrivals, dict):
+        raise InputError(f"{path} holds no stage arrivals by supply at {temperature:g} C; run {command}")
     by_supply = {}
     for name, supply in (("vmin", rows["rise"]["vmin"]), ("vdd", rows["rise"]["vdd"]), ("vmax", rows["rise"]["vmax"])):
         found = [value for key, value in arrivals.items() if math.isclose(float(key), supply, abs_tol=1e-6)]
@@ -117,10 +124,10 @@ def prediction(rows, arrivals, chain, noise_hz):
 
 # DECKS
 
-def noisy_deck(text, chain, noise, phase):
+def noisy_deck(text, chain, noise, phase, temperature=None):
     """chain.sp at nominal VDD with a sine on every stage supply. The clock swings to VPWR_1, so it
     carries the first stage's noise as a driver on that supply would."""
-    deck = pathcheck.deck_at(text, chain["spice_parameters"], chain["vdd"])
+    deck = pathcheck.deck_at(text, chain["spice_parameters"], chain["vdd"], temperature)
     spice = chain["spice"]
     for source, net, parameter in zip(spice["stage_sources"], spice["stage_supply_nets"], spice["stage_parameters"]):
         pattern = re.compile(rf"^\s*{re.escape(source)}\s+{re.escape(net)}\s+0\s+\{{{re.escape(parameter)}\}}\s*$",
@@ -236,23 +243,31 @@ def main(argv):
         pathcheck.edge_starts(chain)
         folder = Path(args.verilog).parent
         noise = jitter.parse_noise(args.noise, chain["vdd"])
-        rows, arrivals = read_timing(folder, chain, noise["amplitude_v"])
+        temperature = chain["temperature"]
+        if args.temp is not None:
+            temperatures = corners.parse_temperatures(args.temp)
+            if len(temperatures) != 1:
+                raise InputError("--temp takes one temperature")
+            temperature = temperatures[0]
+        moved = None if math.isclose(temperature, chain["temperature"]) else temperature
+        rows, arrivals = read_timing(folder, chain, noise["amplitude_v"], temperature)
         predicted = prediction(rows, arrivals, chain, noise["frequency_hz"])
         period = chain["period_ns"]
         length = jitter.run_length(period, noise["frequency_hz"], max(rows[edge]["delay_vdd_ns"] for edge in EDGES))
         step = jitter.phase_step(noise["frequency_hz"], 1e9 / period)
         phases = phase_list(args.phases) or jitter.run_phases(step, int(length["window_ns"] // period))
         text = (folder / chain["files"]["spice"]).read_text()
-        decks = {phase: noisy_deck(text, chain, noise, phase) for phase in phases}
-        dc_deck = saved(pathcheck.deck_at(text, chain["spice_parameters"], chain["vdd"]), ["clk_in", "clk_out"])
+        decks = {phase: noisy_deck(text, chain, noise, phase, moved) for phase in phases}
+        dc_deck = saved(pathcheck.deck_at(text, chain["spice_parameters"], chain["vdd"], moved), ["clk_in", "clk_out"])
     except (InputError, sta.InputError, jitter.NoiseError, jitter.RunLengthError, pathcheck.CheckError, ValueError,
-            KeyError, OSError) as error:
+            KeyError, OSError, corners.CornerError) as error:
         print(f"lojit spice: {error}", file=sys.stderr)
         return 2
 
     name = folder.name
+    flag = " (models extrapolated)" if corners.is_extrapolated(temperature) else ""
     print(f"lojit spice: {chain['name']}, sine of {noise['frequency_hz'] / 1e6:g} MHz and {noise['amplitude_v']:g} V "
-          f"on every stage supply, {1e3 / period:g} MHz clock")
+          f"on every stage supply, {1e3 / period:g} MHz clock, {temperature:g} C{flag}")
     print(f"lojit spice: noise phases run {', '.join(f'{phase:g}' for phase in phases)} degrees (edge-to-edge "
           f"step {step:g} degrees), {length['warmup_ns']:.3f} ns warm-up and {length['window_ns']:.3f} ns measured")
     try:
@@ -270,6 +285,7 @@ def main(argv):
     cpu = sum(run["cpu_s"] + run["setup_cpu_s"] for run in runs + [nominal])
     report = {
         "generator": "lojit spice", "chain": chain["name"], "stages": chain["stages"], "vdd": chain["vdd"],
+        "temperature": temperature, "extrapolated": corners.is_extrapolated(temperature),
         "noise": noise, "period_ns": period, "phase_step_deg": step, "phases_deg": phases,
         "phase_gap_deg": jitter.PHASE_GAP_DEG, "run": dict(length, max_step_ps=STEP_PS, fine_step_ps=FINE_STEP_PS),
         "nominal_latency_ns": nominal["latency_ns"], "runs": runs, "nominal_run": nominal,
@@ -316,6 +332,8 @@ def simulate(chain, name, noise, decks, dc_deck, length, predicted, args):
     dc_stop_ns = 2.5 * period + 3 * max(predicted[edge]["sta_delay_ns"] for edge in EDGES)
     # one run folder per transient, apart for every noise a chain is run with
     tag = f"{name}__{noise['frequency_hz'] / 1e6:g}MHz_{noise['amplitude_v'] * 1e3:g}mV"
+    if getattr(args, "temp", None) is not None:
+        tag += f"__{args.temp}C"
     # workers run in their own folders, so the cache path must not be relative
     cache = os.path.abspath(Path(args.out) / "cache")
     tasks = [(f"spice__{tag}__{phase:g}deg__{step:g}ps", (decks[phase], step * 1e-12, stop, probes, cache))

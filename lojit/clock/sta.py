@@ -61,6 +61,19 @@ def find_library(build, kit, cell, temperature, vdd):
     return None
 
 
+def characterised_temperatures(build, kit, cell, vdd):
+    """Temperatures at which the cell has a characterised library of its own at vdd."""
+    found = []
+    for folder in (Path(build) / "lib" / kit).glob("tt_*"):
+        try:
+            _, temperature, corner_vdd = corners.parse_corner_name(folder.name)
+        except corners.CornerError:
+            continue
+        if abs(corner_vdd - vdd) < 1e-9 and (folder / f"{cell}.lib").is_file():
+            found.append(temperature)
+    return sorted(found)
+
+
 def characterised_supplies(build, kit, cell, temperature):
     """Supplies at which the cell has a characterised library of its own at that temperature."""
     found = []
@@ -78,7 +91,7 @@ def scale_command(kit, base, temperature, supplies, at=False, characterised=()):
     words = ["lojit scale"] + ([f"--at {','.join(f'{vdd:.2f}' for vdd in sorted(supplies))}"] if at else [])
     words += [f"--lib {kit}", f"--cell {base}"]
     if temperature != float(TEMPERATURES):
-        words.append(f"--temp {temperature:g}")
+        words.append(f"--temp={temperature:g}")
     listed = characterised if at else supplies
     if listed:
         words.append("--supplies " + ",".join(f"{vdd:.2f}" for vdd in sorted(listed)))
@@ -339,7 +352,8 @@ def parse(argv):
                                             "libraries, characterised or written by lojit scale --at, must exist")
     parser.add_argument("--vmin", help="lowest supply in V, with --vmax, in place of an amplitude")
     parser.add_argument("--vmax", help="highest supply in V, with --vmin")
-    parser.add_argument("--temp", default=TEMPERATURES, help="comma list of temperatures in C (default 25)")
+    parser.add_argument("--temp", help="comma list of temperatures in C (default every temperature at which the "
+                                       "cell has a characterised library at VDD)")
     parser.add_argument("--build", default="build", help="folder that holds lib/ (default build)")
     return parse_or_status(parser, argv)
 
@@ -426,24 +440,30 @@ def jitter_sdc(row, libraries, temperatures, amplitude_note):
              f"# {amplitude_note}",
              "# Libraries: " + ", ".join(libraries),
              f"# Temperatures timed: {', '.join(f'{value:g} C' for value in temperatures)}."]
+    for temperature in temperatures:
+        note = corners.extrapolation_note(temperature)
+        if note:
+            lines.append(f"# {note}" + (" The figure below is from that temperature." if temperature == row["temp"]
+                                         else ""))
     if row["interpolated"]:
         lines.append(f"# The libraries at {', '.join(f'{value:.2f}' for value in row['interpolated'])} V are "
                      "interpolated in supply by lojit scale --at between characterised neighbours; no ngspice run "
                      "was made at those supplies.")
     if only_25:
-        lines.append("# Only 25 C is characterised and timed, so this figure holds at 25 C only.")
+        lines.append("# Only 25 C is timed, so this figure holds at 25 C only.")
     lines.append(f"set_clock_uncertainty -setup {row['jitter_ps'] / 1000:.6f} [get_clocks clk]")
     return "\n".join(lines) + "\n"
 
 
 def table(rows):
     header = ("temp", "amplitude", "edge", "vmin", "vdd", "vmax", "delay_vmin_ns", "delay_vdd_ns", "delay_vmax_ns",
-              "jitter_ps", "libraries")
+              "jitter_ps", "libraries", "models")
     body = [(f"{row['temp']:g}", f"{row['amplitude']:g}", row["edge"], f"{row['vmin']:.2f}", f"{row['vdd']:.2f}",
              f"{row['vmax']:.2f}", f"{row['delay_vmin_ns']:.6f}", f"{row['delay_vdd_ns']:.6f}",
              f"{row['delay_vmax_ns']:.6f}", f"{row['jitter_ps']:.3f}",
              "--at " + ",".join(f"{value:.2f}" for value in row["interpolated"]) if row["interpolated"]
-             else "characterised") for row in rows]
+             else "characterised",
+             "extrapolated" if corners.is_extrapolated(row["temp"]) else "in range") for row in rows]
     widths = [max(len(line[column]) for line in [header] + body) for column in range(len(header))]
     return ["  " + "  ".join(text.rjust(width) for text, width in zip(line, widths)) for line in [header] + body]
 
@@ -472,8 +492,14 @@ def remove_outputs(folder):
 
 def plan(args, info):
     """Libraries per temperature and supply, and the amplitudes that can be timed at every temperature."""
-    temperatures = corners.parse_temperatures(args.temp)
     vdd = round(float(info["vdd"]), 6)
+    if args.temp is None:
+        temperatures = characterised_temperatures(args.build, info["kit"], info["cell"], vdd)
+        if not temperatures:
+            raise InputError(f"{info['kit']} {info['base']} has no characterised library at {vdd:.2f} V in "
+                             f"{Path(args.build) / 'lib'}; run {scale_command(info['kit'], info['base'], 25.0, [vdd])}")
+    else:
+        temperatures = corners.parse_temperatures(args.temp)
     sets, required = supply_sets(args, vdd)
     grid = corners.supplies(vdd, corners.parse_amplitudes(scale.AMPLITUDES, vdd))
     libraries, timed, notes = {}, [], []
@@ -571,7 +597,7 @@ def run(args, info, folder, temperatures, vdd, timed, libraries):
                 rows.append({"temp": temperature, "amplitude": amplitude, "edge": edge, "vmin": vmin, "vdd": vdd,
                              "vmax": vmax, "delay_vmin_ns": delays[0], "delay_vdd_ns": delays[1],
                              "delay_vmax_ns": delays[2], "jitter_ps": (delays[0] - delays[2]) * 1000,
-                             "interpolated": between})
+                             "interpolated": between, "extrapolated": corners.is_extrapolated(temperature)})
     for row in rows:
         if not row["jitter_ps"] > 0:
             raise StaError(f"the {row['edge']} path at {row['temp']:g} C is no slower at {row['vmin']:.2f} V "
@@ -618,8 +644,13 @@ def run(args, info, folder, temperatures, vdd, timed, libraries):
         "arrivals": {f"{supply:.2f}": arrival_rows(result)
                      for (temperature, supply), result in sorted(results.items()) if temperature == sdf_temperature},
         "arrivals_temperature": sdf_temperature,
+        "arrivals_by_temperature": {f"{temperature:g}": {f"{supply:.2f}": arrival_rows(result)
+                                                         for (other, supply), result in sorted(results.items())
+                                                         if other == temperature}
+                                    for temperature in temperatures},
         "libraries": used,
         "uncertainty": {"amplitude": chosen, "vmin": vmin, "vmax": vmax, "temp": worst_row["temp"],
+                        "extrapolated": worst_row["extrapolated"],
                         "edge": worst_row["edge"], "jitter_ps": worst_row["jitter_ps"],
                         "interpolated": worst_row["interpolated"],
                         "libraries": chosen_libraries, "sdc": "chain_jitter.sdc"},
@@ -630,8 +661,9 @@ def run(args, info, folder, temperatures, vdd, timed, libraries):
 
     for line in table(rows):
         print(line)
+    flag = ", models extrapolated" if worst_row["extrapolated"] else ""
     print(f"lojit sta: set_clock_uncertainty -setup {worst_row['jitter_ps']:.3f} ps (amplitude {chosen:g} V, "
-          f"{worst_row['temp']:g} C, {worst_row['edge']} input edge) in {folder / 'chain_jitter.sdc'}")
+          f"{worst_row['temp']:g} C{flag}, {worst_row['edge']} input edge) in {folder / 'chain_jitter.sdc'}")
     return 0
 
 

@@ -244,7 +244,7 @@ def scale_command(args, kit, base, temperature, supplies):
     """The lojit scale run that writes the given single-cell libraries."""
     words = ["lojit scale", f"--lib {kit}", f"--cell {base}"]
     if temperature != float(TEMPERATURES):
-        words.append(f"--temp {temperature:g}")
+        words.append(f"--temp={temperature:g}")
     if args.vdd_noise != AMPLITUDES:
         words.append(f"--vdd-noise {args.vdd_noise}")
     words.append("--supplies " + ",".join(f"{vdd:.2f}" for vdd in supplies))
