@@ -12,7 +12,6 @@ KIT_LIST := $(subst $(space),$(comma),$(KITS))
 TWINS  := clkbuf_2 clkbuf_8 clkinv_4 buf_4 nand2_2 mux2_1
 # slowest first, so that make -j keeps every core busy to the end
 CELLS  := mux2_1 nand2_2 clkbuf_8 clkinv_4 buf_4 clkbuf_2
-TEMPS  := 25
 AMPLITUDES := 0.02:0.1:0.02
 SOURCES := $(wildcard lojit/*.py lojit/*/*.py) $(wildcard lojit/decks/*.sp) pyproject.toml
 
@@ -21,25 +20,39 @@ SOURCES := $(wildcard lojit/*.py lojit/*/*.py) $(wildcard lojit/decks/*.sp) pypr
 # its own sign-off configuration.
 SET ?= ci
 ifeq ($(SET),ci)
+TEMPS := 25
 CI_SUPPLIES := 1.76,1.80,1.84
-supply_arg = --supplies $(if $(filter mux2_1,$(1)),1.80,$(CI_SUPPLIES))
+# cell, temperature: the cold and hot corners and hd's second kit anchor at 1.80 V only
+supply_arg = --supplies $(if $(filter mux2_1,$(1)),1.80,$(if $(filter 25,$(2)),$(CI_SUPPLIES),1.80))
 MERGED_CELLS := $(filter-out mux2_1,$(CELLS))
 MERGE_ARG := --supplies $(CI_SUPPLIES)
-CONFIGS := sky130hd sky130hdll sky130hd_mux2_1 sky130hdll_mux2_1
+# clkbuf_8 at -40 and 125 C in both kits and at 100 C in hd, under their own sign-off
+EXTRA_STAMPS := $(foreach t,-40 125,$(foreach k,$(KITS),build/stamp/ci/$(k)__clkbuf_8__$(t).done)) \
+    build/stamp/ci/hd__clkbuf_8__100.done
+EXTRA_MERGES :=
+CONFIGS := sky130hd sky130hdll sky130hd_mux2_1 sky130hdll_mux2_1 sky130hd_temperatures sky130hdll_temperatures
 CHAIN_CELLS := clkbuf_8
-AMPLITUDE_ARG := --amplitude 0.03,0.04
+STA_ARG := --amplitude 0.03,0.04 --temp=25
 PATHCHECK_ARG := --amplitude 0.03 --amplitude 0.04
+PATHCHECK_TEMPS :=
 NOISE_AMPLITUDES := 0.04
+NOISE_TEMPS := 25
 AT_SUPPLIES := 1.77,1.78,1.82,1.83
 else ifeq ($(SET),release)
-supply_arg =
+TEMPS := -40 25 125
+# hd's second kit anchor, tt_100C_1v80
+supply_arg = $(if $(filter 100,$(2)),--supplies 1.80,)
 MERGED_CELLS := $(CELLS)
 MERGE_ARG :=
+EXTRA_STAMPS := $(foreach c,$(CELLS),build/stamp/release/hd__$(c)__100.done)
+EXTRA_MERGES := $(LOJIT) libs --lib hd $(addprefix --cell ,$(CELLS)) --temp=100 --supplies 1.80
 CONFIGS := sky130hd sky130hdll
 CHAIN_CELLS := $(CELLS)
-AMPLITUDE_ARG :=
+STA_ARG :=
 PATHCHECK_ARG :=
+PATHCHECK_TEMPS := -40 125
 NOISE_AMPLITUDES := 0.02 0.04
+NOISE_TEMPS := -40 25 125
 AT_SUPPLIES := 1.71,1.73,1.75,1.77,1.79,1.81,1.83,1.85,1.87,1.89
 else
 $(error SET must be ci or release)
@@ -82,10 +95,10 @@ build/stamp/$(SET)/%.done: build/cells.json $(wildcard grids/*.json) $(SOURCES)
 	@mkdir -p $(dir $@)
 	$(LOJIT) scale --lib $(word 1,$(subst __, ,$*)) --cell $(word 2,$(subst __, ,$*)) \
 	    --temp=$(word 3,$(subst __, ,$*)) --vdd-noise $(AMPLITUDES) \
-	    $(call supply_arg,$(word 2,$(subst __, ,$*))) --jobs 1
+	    $(call supply_arg,$(word 2,$(subst __, ,$*)),$(word 3,$(subst __, ,$*))) --jobs 1
 	@touch $@
 
-scale: $(STAMPS)
+scale: $(STAMPS) $(EXTRA_STAMPS)
 
 # the merged libraries, then those between characterised supplies (amplitude midpoints, and 1.77 and
 # 1.83 V for a = 0.03 V in CI) by interpolation in supply
@@ -94,6 +107,7 @@ libs: scale
 	    --vdd-noise $(AMPLITUDES) $(MERGE_ARG)
 	$(LOJIT) scale --at $(AT_SUPPLIES) --lib $(KIT_LIST) $(addprefix --cell ,$(MERGED_CELLS)) \
 	    --temp=$(subst $(space),$(comma),$(TEMPS)) --vdd-noise $(AMPLITUDES) $(MERGE_ARG)
+	$(EXTRA_MERGES)
 
 # the driver shape first, because every refinement transient is driven with it
 refine: build/cells.json
@@ -112,15 +126,17 @@ points: build/cells.json
 chains: libs
 	$(foreach k,$(KITS),$(foreach c,$(CHAIN_CELLS),$(LOJIT) chain --lib $(k) --cell $(c) --stages 6 \
 	    --wire-c 0.02pF --clk $(call chain_clock,$(k),$(c)) --tr 60ps --out build/chain/$(k)_$(c) && \
-	    $(LOJIT) sta build/chain/$(k)_$(c)/chain.v $(AMPLITUDE_ARG) &&)) true
+	    $(LOJIT) sta build/chain/$(k)_$(c)/chain.v $(STA_ARG) &&)) true
 	$(LOJIT) pathcheck $(CHAINS) $(PATHCHECK_ARG)
+	$(foreach t,$(PATHCHECK_TEMPS),$(LOJIT) pathcheck $(CHAINS) $(PATHCHECK_ARG) --temp=$(t) &&) true
 
 # each timed chain under 100 MHz sine noise on every stage supply, held to its DC figure;
 # xargs runs them all and fails when one fails
 spice:
-	printf '%s\n' $(foreach c,$(CHAINS),$(foreach a,$(NOISE_AMPLITUDES),$(c):$(a))) | \
-	    xargs -P $(SPICE_PARALLEL) -I RUN sh -c 'chain=$${0%%:*}; a=$${0##*:}; \
-	    $(LOJIT) spice $$chain/chain.v --noise sine:100MHz:$$a --jobs 2 --report jitter_$$a.json' RUN
+	printf '%s\n' $(foreach c,$(CHAINS),$(foreach a,$(NOISE_AMPLITUDES),$(foreach t,$(NOISE_TEMPS),$(c):$(a):$(t)))) | \
+	    xargs -P $(SPICE_PARALLEL) -I RUN sh -c 'chain=$${0%%:*}; rest=$${0#*:}; a=$${rest%%:*}; t=$${rest#*:}; \
+	    if [ "$$t" = 25 ]; then report=jitter_$$a.json; else report=jitter_$${a}_$${t}C.json; fi; \
+	    $(LOJIT) spice $$chain/chain.v --noise sine:100MHz:$$a --temp=$$t --jobs 2 --report $$report' RUN
 
 # SIGN-OFF AND OWN CHECKS
 # the configurations run side by side, each printed whole when it ends; -k lets every verdict be written

@@ -341,7 +341,7 @@ def test_real_two_stage_chain(tmp_path, capsys):
     status = chain.main(["--cells", str(REAL_CELLS), "--build", str(REAL_BUILD), "--out", str(folder), "--lib", "hd",
                          "--cell", "clkbuf_2", "--stages", "2"])
     assert status == 0, capsys.readouterr().err
-    status = sta.main([str(folder / "chain.v"), "--build", str(REAL_BUILD), "--amplitude", "0.04"])
+    status = sta.main([str(folder / "chain.v"), "--build", str(REAL_BUILD), "--amplitude", "0.04", "--temp=25"])
     assert status == 0, capsys.readouterr().err
     capsys.readouterr()
 

@@ -528,6 +528,7 @@ def test_real_default_chain_by_hand(capsys, tmp_path, kit):
     assert info["input_transition_ns"] == pytest.approx({"hd": 0.036, "hdll": 0.048}[kit])
     kit_liberty = json.loads(REAL_CELLS.read_text())["kits"][kit]["liberty"]
     assert info["slew_derate"] == kitlib.read_header(os.path.expandvars(kit_liberty))["slew_derate_from_library"]
-    status, _, err = run_sta(capsys, tmp_path / "c" / "chain.v", "--build", str(REAL_BUILD), "--amplitude", "0.04")
+    status, _, err = run_sta(capsys, tmp_path / "c" / "chain.v", "--build", str(REAL_BUILD), "--amplitude", "0.04",
+                             "--temp=25")
     assert status == 0, err
     check_by_hand(tmp_path / "c", 0.04)
