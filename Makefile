@@ -30,7 +30,12 @@ MERGE_ARG := --supplies $(CI_SUPPLIES)
 EXTRA_STAMPS := $(foreach t,-40 125,$(foreach k,$(KITS),build/stamp/ci/$(k)__clkbuf_8__$(t).done)) \
     build/stamp/ci/hd__clkbuf_8__100.done
 EXTRA_MERGES :=
-CONFIGS := sky130hd sky130hdll sky130hd_mux2_1 sky130hdll_mux2_1 sky130hd_temperatures sky130hdll_temperatures
+# the plain netlists: clkbuf_8 of each kit at 1.80 V
+PLAIN_STAMPS := $(foreach k,$(KITS),build/stamp/ci/plain/$(k)__clkbuf_8__25.done)
+PLAIN_SUPPLIES := 1.80
+PLAIN_MERGE :=
+CONFIGS := sky130hd sky130hdll sky130hd_mux2_1 sky130hdll_mux2_1 sky130hd_temperatures sky130hdll_temperatures \
+    sky130hd_plain sky130hdll_plain
 CHAIN_CELLS := clkbuf_8
 STA_ARG := --amplitude 0.03,0.04 --temp=25
 PATHCHECK_ARG := --amplitude 0.03 --amplitude 0.04
@@ -46,7 +51,12 @@ MERGED_CELLS := $(CELLS)
 MERGE_ARG :=
 EXTRA_STAMPS := $(foreach c,$(CELLS),build/stamp/release/hd__$(c)__100.done)
 EXTRA_MERGES := $(LOJIT) libs --lib hd $(addprefix --cell ,$(CELLS)) --temp=100 --supplies 1.80
-CONFIGS := sky130hd sky130hdll
+# the plain netlists: every twin of each kit at 25 C at the CI supplies
+PLAIN_STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),build/stamp/release/plain/$(k)__$(c)__25.done))
+PLAIN_SUPPLIES := 1.76,1.80,1.84
+PLAIN_MERGE := $(LOJIT) libs --flavour plain --lib $(KIT_LIST) $(addprefix --cell ,$(CELLS)) \
+    --supplies $(PLAIN_SUPPLIES)
+CONFIGS := sky130hd sky130hdll sky130hd_plain sky130hdll_plain
 CHAIN_CELLS := $(CELLS)
 STA_ARG :=
 PATHCHECK_ARG :=
@@ -88,7 +98,7 @@ $(VENV): pyproject.toml
 cells: build/cells.json
 
 build/cells.json: $(VENV) $(addprefix lojit/library/,cells.py kits.py kitlib.py netlists.py) tcl/extract.tcl
-	$(LOJIT) cells --lib $(KIT_LIST) $(TWINS)
+	$(LOJIT) cells --lib $(KIT_LIST) --flavour both $(TWINS)
 
 # A stamp is older than any package source, deck template or grid it was built with.
 build/stamp/$(SET)/%.done: build/cells.json $(wildcard grids/*.json) $(SOURCES)
@@ -98,7 +108,13 @@ build/stamp/$(SET)/%.done: build/cells.json $(wildcard grids/*.json) $(SOURCES)
 	    $(call supply_arg,$(word 2,$(subst __, ,$*)),$(word 3,$(subst __, ,$*))) --jobs 1
 	@touch $@
 
-scale: $(STAMPS) $(EXTRA_STAMPS)
+build/stamp/$(SET)/plain/%.done: build/cells.json $(wildcard grids/*.json) $(SOURCES)
+	@mkdir -p $(dir $@)
+	$(LOJIT) scale --flavour plain --lib $(word 1,$(subst __, ,$*)) --cell $(word 2,$(subst __, ,$*)) \
+	    --temp=$(word 3,$(subst __, ,$*)) --supplies $(PLAIN_SUPPLIES) --jobs 1
+	@touch $@
+
+scale: $(STAMPS) $(EXTRA_STAMPS) $(PLAIN_STAMPS)
 
 # the merged libraries, then those between characterised supplies (amplitude midpoints, and 1.77 and
 # 1.83 V for a = 0.03 V in CI) by interpolation in supply
@@ -108,6 +124,7 @@ libs: scale
 	$(LOJIT) scale --at $(AT_SUPPLIES) --lib $(KIT_LIST) $(addprefix --cell ,$(MERGED_CELLS)) \
 	    --temp=$(subst $(space),$(comma),$(TEMPS)) --vdd-noise $(AMPLITUDES) $(MERGE_ARG)
 	$(EXTRA_MERGES)
+	$(PLAIN_MERGE)
 
 # the driver shape first, because every refinement transient is driven with it
 refine: build/cells.json

@@ -200,3 +200,35 @@ def test_the_kit_index_is_taken_only_without_grids():
     stale = {"cells": {"cell": {"A->X": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.1]}}}}
     with pytest.raises(ValueError, match="no group"):
         characterize.arc_grid(arc, stale, "hd", "cell")
+
+
+# NETLIST PORTS
+
+def new_deck(path):
+    return characterize.CellDeck("lojit_test__rcbuf_1", BUFFER, str(path), os.path.join(CASES, "models_none.lib"),
+                                 "tt", HEADER, 25.0, None, 1.8, driver.load_kit(GRIDS, "hd"))
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt lojit_test__rcbuf_1 A VGND VNB VPB X VPWR\nR1 A X 1k\n.ends\n",
+     "with the ports A VGND VNB VPB X VPWR, not in the kit's order A VGND VNB VPB VPWR X"),
+    ("* no subcircuit at all\nR1 A X 1k\n", "cannot be read"),
+    (".subckt lojit_test__rcbuf_1 A VGND VNB VPB VPWR X\nR1 A X 1k\n", "cannot be read"),
+    (".subckt lojit_test__other_1 A VGND VNB VPB VPWR X\nR1 A X 1k\n.ends\n", "cannot be read"),
+])
+def test_a_netlist_in_another_port_order_or_garbled_fails(tmp_path, text, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(characterize.PointError, match=message):
+        new_deck(path)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="is missing"):
+        new_deck(tmp_path / "absent.spice")
+
+
+def test_plain_libraries_lie_apart():
+    assert characterize.lib_root("build", "hd") == Path("build/lib/hd")
+    assert characterize.lib_root("build", "hd", "plain") == Path("build/lib/hd/plain")
+    assert characterize.results_root("build", "hdll", "plain") == Path("build/results/hdll/plain")

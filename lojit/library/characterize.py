@@ -14,7 +14,7 @@ from ..engine import measure
 from ..engine.cache import VectorCache, deck_for_key, point_key
 from ..engine.measure import MeasureError
 from ..engine.ngspice import NgSpice, SpiceError
-from . import driver
+from . import driver, netlists
 
 SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 START = 50e-12            # first input edge
@@ -157,6 +157,14 @@ class CellDeck:
         models = os.path.expandvars(models)
         if not os.path.isfile(netlist):
             raise FileNotFoundError(f"netlist {netlist} is missing")
+        # the deck connects the subcircuit by position, in the kit's port order
+        try:
+            ports = netlists.subckt_ports(netlist, cell)
+        except netlists.NetlistError as error:
+            raise PointError(f"netlist {netlist} cannot be read: {error}") from None
+        if ports != list(cell_info["ports"]):
+            raise PointError(f"netlist {netlist} holds {cell} with the ports {' '.join(ports)}, not in the kit's "
+                             f"order {' '.join(cell_info['ports'])}")
         ports = " ".join(net_of(port) for port in cell_info["ports"])
         loads = "\n".join(f"CL_{pin} {net_of(pin)} vgnd 1f" for pin in self.outputs)
         self.deck = deck_template().format(
@@ -525,24 +533,35 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
                       "pins": pins}
         corner = {"name": corner_name, "process": "tt", "voltage": vdd, "temperature": float(temperature),
                   "kit_prefix": cell[: cell.index("__") + 2], "comments": comments}
-        path = Path(out) / "lib" / kit / corner_name / f"{cell}.lib"
+        path = lib_root(out, kit, flavour) / corner_name / f"{cell}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
         liberty.write_library(str(path), header, corner, [cell_entry])
         written.append(str(path))
 
     temperature_tag = corners.corner_name("tt", temperature, supplies[0]).split("_")[1]
-    results = Path(out) / "results" / kit / f"{cell}__{temperature_tag}.csv"
+    results = results_root(out, kit, flavour) / f"{cell}__{temperature_tag}.csv"
     extrapolated = "yes" if corners.is_extrapolated(temperature) else "no"
     for row in rows:
         row["extrapolated"] = extrapolated
     write_csv(results, rows)
-    write_csv(Path(out) / "results" / kit / f"{cell}__{temperature_tag}_pins.csv", pin_rows)
+    write_csv(results_root(out, kit, flavour) / f"{cell}__{temperature_tag}_pins.csv", pin_rows)
     elapsed = clock.time() - started
     log(f"{kit} {cell} {temperature:g} C: {len(supplies)} supplies, {deck.points} points, {deck.runs} transients "
         f"simulated and {deck.hits} from the cache ({deck.reruns} reruns: {deck.doublings} window doublings, "
         f"{deck.step_retries} after 'timestep too small', the rest for convergence), {elapsed:.1f} s")
     return {"libraries": written, "runs": deck.runs, "hits": deck.hits, "reruns": deck.reruns,
             "points": deck.points, "doublings": deck.doublings, "seconds": elapsed, "results": str(results)}
+
+
+def lib_root(out, kit, flavour="extracted"):
+    """Libraries of the plain netlists lie apart from the extracted ones, which lojit sta times."""
+    root = Path(out) / "lib" / kit
+    return root if flavour == "extracted" else root / flavour
+
+
+def results_root(out, kit, flavour="extracted"):
+    root = Path(out) / "results" / kit
+    return root if flavour == "extracted" else root / flavour
 
 
 def arc_grid(arc, grids, kit, cell):

@@ -174,6 +174,9 @@ def main(argv):
     if args is None:
         return status
     if args.at is not None:
+        if args.flavour != "extracted":
+            print("lojit scale: --at interpolates the extracted libraries only", file=sys.stderr)
+            return 2
         return at_main(args)
     try:
         data = load_cells(args.cells)
@@ -248,6 +251,8 @@ def scale_command(args, kit, base, temperature, supplies):
     if args.vdd_noise != AMPLITUDES:
         words.append(f"--vdd-noise {args.vdd_noise}")
     words.append("--supplies " + ",".join(f"{vdd:.2f}" for vdd in supplies))
+    if getattr(args, "flavour", "extracted") != "extracted":
+        words.append(f"--flavour {args.flavour}")
     if args.cells != CELLS_FILE:
         words.append(f"--cells {args.cells}")
     if args.out != "build":
@@ -263,6 +268,8 @@ def merge_main(argv):
                                         "per kit and corner.")
     add_selection(parser)
     parser.add_argument("--out", default="build", help="folder that lojit scale wrote (default build)")
+    parser.add_argument("--flavour", default="extracted", choices=["extracted", "plain"],
+                        help="netlist flavour of the libraries (default extracted)")
     args, status = parse_or_status(parser, argv)
     if args is None:
         return status
@@ -275,7 +282,7 @@ def merge_main(argv):
         temperatures = corners.parse_temperatures(args.temp)
         for kit in dict.fromkeys(kit for kit, _ in chosen):
             cells = [cell for key, cell in chosen if key == kit]
-            root = Path(args.out) / "lib" / kit
+            root = characterize.lib_root(args.out, kit, args.flavour)
             for temperature in temperatures:
                 for vdd in supplies_for(args, data["kits"][kit]["vdd"]):
                     corner = corners.corner_name("tt", temperature, vdd)
