@@ -64,7 +64,8 @@ STA
 ---
 
 ``lojit sta build/chain/NAME/chain.v`` runs ``tcl/chain_sta.tcl`` in OpenSTA for every amplitude of the
-characterised grid whose three libraries are built and every characterised temperature.
+characterised grid whose three libraries are built, at every temperature at which the cell has a
+characterised library at VDD (``--temp`` picks others).
 ``--amplitude`` picks one amplitude or a comma list. Any amplitude whose supplies lie inside the
 characterised range can be timed, on libraries that ``lojit scale --at`` wrote where the grid has none. A
 missing library is then an error that names the ``lojit scale`` or ``lojit scale --at`` run that makes
@@ -75,8 +76,10 @@ a) of the same edge. The table is printed and written to ``sta.json``.
 
 ``chain_jitter.sdc`` holds ``set_clock_uncertainty -setup`` equal to the largest jitter over both edges
 and every characterised temperature at the chosen amplitude (default the largest), with a comment that
-names the amplitude, supplies, temperature, edge and libraries. Only 25 C is characterised so far, and
-the comment says that the figure holds at 25 C only.
+names the amplitude, supplies, temperature, edge and libraries. When only 25 C is timed, the comment says
+that the figure holds at 25 C only. A temperature outside -40 to 125 C is flagged in the table's last
+column, in ``sta.json`` and in a comment of ``chain_jitter.sdc``. ``sta.json`` keeps the stage arrivals of
+every temperature for ``lojit spice``.
 
 The run fails on any driver that ``report_parasitic_annotation`` finds unannotated or partly annotated,
 on any OpenSTA warning or error, and on any output line that its reader does not recognise. It also
@@ -93,6 +96,9 @@ Own checks
 VDD + a, at a maximum step of 1 ps; the clock swings with VPWR_1. The first rising and the first falling
 edge of the clock start from the DC state. Each output crossing is paired with its input edge by the
 nominal STA delay, and input and output edges are taken at half of their own stage's supply.
+``--temp=-40`` runs the deck at that temperature and holds it to the ``sta.json`` rows of that
+temperature, and writes ``pathcheck_n40C.json``; ``lojit spice --temp`` does the same for the noise
+transients. The release runs both at -40, 25 and 125 C.
 
 .. list-table::
    :header-rows: 1

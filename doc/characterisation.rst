@@ -22,6 +22,14 @@ capacitance and no resistance (``tcl/extract.tcl``). The hdll GDS labels some ou
 every label is made a port before extraction. The subcircuit line is then put back in the kit's port
 order (``A VGND VNB VPB VPWR X``), and a port missing on either side is an error.
 
+``make cells`` also writes the plain netlists (``lojit cells --flavour both``). hd takes the kit's SPICE
+subcircuit as it is, and hdll converts its CDL. ``lojit scale --flavour plain`` characterises them into a
+tree of their own, ``build/lib/KIT/plain/`` and ``build/results/KIT/plain/``, which ``lojit libs --flavour
+plain`` merges, so a plain library never stands where ``lojit sta`` looks for the extracted one. Every
+deck connects the subcircuit by position, so before a cell is simulated its netlist must hold the
+subcircuit with exactly the kit's port order. A missing netlist, one that cannot be read and one in
+another order stop the target with a message that names the file and both orders.
+
 Driver waveform
 ---------------
 
@@ -313,7 +321,13 @@ Corners and libraries
 ---------------------
 
 ``--vdd-noise 0.02:0.1:0.02`` gives eleven supplies from 1.70 to 1.90 V. A corner is named as the kit
-names its files (``tt_025C_1v76``). ``lojit scale`` writes ``build/lib/KIT/CORNER/CELL.lib`` for every
+names its files (``tt_025C_1v76``, ``tt_n40C_1v76``, ``tt_125C_1v84``). The release set characterises
+every twin of both kits at -40, 25 and 125 C at all eleven supplies, and hd at 100 C and 1.80 V as well,
+because the kit ships ``tt_100C_1v80`` and sign-off can then compare our tables with the kit's at a
+second temperature. A negative temperature is passed as ``--temp=-40``, which is how every command that
+lojit prints spells it. The CI sample adds clkbuf_8 of both kits at -40 and 125 C and hd clkbuf_8 at
+100 C, at 1.80 V only, under the configurations ``sky130hd_temperatures`` and
+``sky130hdll_temperatures``. ``lojit scale`` writes ``build/lib/KIT/CORNER/CELL.lib`` for every
 supply of a cell and temperature, and ``lojit libs`` merges the named cells of each chosen corner under
 one header into ``build/lib/KIT/lojit_KIT__CORNER.lib``; any other file in the folder is left out. The
 header takes units, thresholds and derate from the kit's tt_025C_1v80 header. Neither kit's driver
@@ -328,7 +342,13 @@ without one, carries an ``sdf_cond``.
 slew at the largest index slew stays within the 1.5 ns ``default_max_transition``, by linear
 interpolation between load points, never above the last load index. The area comes from the kit LEF.
 Temperatures outside -40 to 125 C are simulated but flagged as extrapolated on the command line, in the
-results CSV and in a comment of each Liberty file.
+results CSV and in a comment of each Liberty file, and ``lojit sta``, ``lojit pathcheck`` and ``lojit
+spice`` flag every figure they print from such a library.
+
+The plain netlists are held to the kit's tables by ``signoff/sky130hd_plain.toml`` and
+``signoff/sky130hdll_plain.toml`` within the 25% median that sign-off allows a netlist without
+parasitics. CI runs both on clkbuf_8 at 1.80 V. The release set runs them on the six twins at the CI
+supplies.
 
 Libraries between characterised supplies
 ----------------------------------------

@@ -304,6 +304,29 @@ Found while building
        dc7552d with an empty HOME under ``taskset -c 0,1`` took 2349 s (39.2 min), the unseen-point gate
        and the chains at a = 0.03 V included; sign-off's faults took 59 s (hd) and 230 s (hdll) against
        998 s and 976 s before.
+   * - B-11
+     - minor
+     - argparse reads ``--temp -40,125`` as two options, so a Makefile line or a printed command that
+       passed a list with a negative temperature after a space stopped with "expected one argument".
+     - The Makefile and every command that lojit prints spell it ``--temp=-40``.
+     - ``tests/test_scale.py::test_a_negative_temperature_is_spelt_so_that_argparse_reads_it``; the CI
+       sample's -40 C targets.
+   * - B-12
+     - serious
+     - ``lojit scale --flavour plain`` wrote ``build/lib/KIT/CORNER/CELL.lib``, the path of the extracted
+       library, so a plain run would have replaced the libraries that ``lojit sta`` times and sign-off
+       holds to the extracted netlists.
+     - Plain libraries and results go to ``build/lib/KIT/plain/`` and ``build/results/KIT/plain/``, and
+       ``lojit libs --flavour plain`` merges them there.
+     - ``tests/test_characterize.py::test_plain_libraries_lie_apart``; the CI plain configurations.
+   * - B-13
+     - serious
+     - The deck connects a cell's subcircuit by position in the kit's port order. A plain netlist in
+       another order, as a converted CDL can be, would be measured with its pins swapped and no error.
+     - Every target reads the subcircuit's ports first and stops when they differ from the kit's order,
+       naming the file and both orders. All twelve plain and twelve extracted netlists match.
+     - ``tests/test_characterize.py::test_a_netlist_in_another_port_order_or_garbled_fails`` and
+       ``test_a_missing_netlist_fails``.
 
 Chain and STA plan
 ------------------

@@ -411,3 +411,16 @@ def test_refine_refuses_grids_none(tmp_path, capsys):
     assert status == 2
     assert one_error_line(err) == ("lojit refine: --grids names the folder that lojit refine writes; "
                                    "none is for lojit scale")
+
+
+def test_a_negative_temperature_is_spelt_so_that_argparse_reads_it(tmp_path, capsys):
+    args = type("Args", (), {"vdd_noise": scale.AMPLITUDES, "cells": scale.CELLS_FILE, "out": "build",
+                             "flavour": "plain"})()
+    command = scale.scale_command(args, "hd", "clkbuf_8", -40.0, [1.8])
+    assert command == "lojit scale --lib hd --cell clkbuf_8 --temp=-40 --supplies 1.80 --flavour plain"
+    parsed, status = scale.parse(command.split()[2:])
+    assert status is None and parsed.temp == "-40" and parsed.flavour == "plain"
+    # argparse takes "-40,125" after a space for an option of its own
+    assert scale.parse(["--temp", "-40,125"])[1] == 2
+    assert scale.parse(["--temp=-40,125"])[0].temp == "-40,125"
+    capsys.readouterr()
