@@ -8,7 +8,8 @@ from the kits' GDS.
 
 This release holds the characterisation core (`lojit cells`, `lojit driver`, `lojit scale`, `lojit refine`
 and `make libs`) on the six twin cells clkbuf_2, clkbuf_8, clkinv_4, buf_4, nand2_2 and mux2_1 of both kits
-at 25 C, the clock chain with its DC jitter budget (`lojit chain`, `lojit sta` and the checks of
+at 25 C, with the cold and hot corners (-40 and 125 C) and the kits' plain netlists built into the flow
+but not yet signed off over the release set, the clock chain with its DC jitter budget (`lojit chain`, `lojit sta` and the checks of
 `lojit pathcheck`), and the transient jitter under supply noise that holds it to ngspice
 (`lojit spice`). `lojit scale --at` writes libraries at any supply between characterised ones, and
 `lojit unseen` holds them to ngspice at points that no table holds. Every chain of the release at 25 C passes both its DC and its transient gates
@@ -18,7 +19,8 @@ part that is not built yet.
 ## Set-up and use
 
 Two commands do everything on a fresh clone. The main job, on the embedded default (both kits, the six
-cells, 25 C, the CI supplies 1.76, 1.80 and 1.84 V, mux2_1 at 1.80 V only):
+cells, 25 C, the CI supplies 1.76, 1.80 and 1.84 V, mux2_1 at 1.80 V only, and clkbuf_8 at -40, 100 and
+125 C and from the plain netlists at 1.80 V):
 
 ```
 make libs
@@ -48,9 +50,10 @@ OpenSTA and Yosys, simulates the cells again and compares. Only a run whose last
 cache of its own and then warm, and prints ngspice's own analysis time per transient beside lojit's wall
 time (`doc/results/bench.rst`); it is a report, not a gate.
 
-`make release` characterises all eleven supplies from 1.70 to 1.90 V, runs sign-off on them with
-`-D set=release`, and builds, times and checks the chain of every twin in both kits at every
-amplitude, with noise transients at 0.02 and 0.04 V. `make refine` measures each kit's driver shape and
+`make release` characterises all eleven supplies from 1.70 to 1.90 V at -40, 25 and 125 C, hd at
+tt_100C_1v80, and the plain netlists at the CI supplies, runs sign-off on them with `-D set=release`, and
+builds, times and checks the chain of every twin in both kits at every amplitude and temperature, with
+noise transients at 0.02 and 0.04 V. `make refine` measures each kit's driver shape and
 rebuilds the committed index grids in `grids/`, and `make samples` copies the nominal corner's libraries
 into `libs/`.
 
@@ -64,7 +67,7 @@ configurations include it as `[models] waveform`.
 | command | writes |
 |---|---|
 | `lojit cells --lib hd,hdll clkbuf_2 clkbuf_8 clkinv_4 buf_4 nand2_2 mux2_1` | `build/cells.json`, `build/misses.txt`, `build/netlists/KIT/extracted/CELL.spice` |
-| `lojit scale --vdd-noise 0.02:0.1:0.02 --temp 25` | `build/lib/KIT/CORNER/CELL.lib`, `build/results/KIT/CELL__TEMP.csv`, `build/results/KIT/CELL__TEMP_pins.csv` |
+| `lojit scale --vdd-noise 0.02:0.1:0.02 --temp=-40,25,125 [--flavour plain]` | `build/lib/KIT/CORNER/CELL.lib`, `build/results/KIT/CELL__TEMP.csv`, `build/results/KIT/CELL__TEMP_pins.csv`; the plain netlists' under `build/lib/KIT/plain/` and `build/results/KIT/plain/` |
 | `lojit libs --cell CELL ... --supplies ...` | `build/lib/KIT/lojit_KIT__CORNER.lib`, with the named cells only |
 | `lojit scale --at 1.77,1.83 --cell CELL ... --supplies ...` | the same two files at supplies between characterised ones, interpolated linearly in supply |
 | `lojit unseen grids/unseen_ci.json` | `build/unseen/unseen_ci.json`: the `--at` libraries, read by OpenSTA at the committed points, against ngspice |
@@ -72,8 +75,8 @@ configurations include it as `[models] waveform`.
 | `lojit refine` | `grids/KIT.json` |
 | `lojit chain --lib hdll --cell clkbuf_8 --stages 6 --wire-c 0.02pF --clk 800MHz --tr 60ps` | `build/chain/NAME/`: `chain.v`, `chain.sdc`, `chain.spef`, `chain.sp`, `chain.json` |
 | `lojit sta build/chain/NAME/chain.v [--amplitude 0.03,0.04]` | `sta.json`, `chain_jitter.sdc`, `chain_vmin.sdf`, `chain_vmax.sdf` beside it |
-| `lojit pathcheck build/chain/NAME [--amplitude 0.04]` | `pathcheck.json`: OpenSTA against DC transients of `chain.sp`, and beside them the DC jitter with the clock source's swing held at nominal VDD |
-| `lojit spice build/chain/NAME/chain.v --noise sine:100MHz:0.04` | `jitter.json`: TIE, period and cycle-to-cycle jitter under sine noise, against the DC prediction |
+| `lojit pathcheck build/chain/NAME [--amplitude 0.04] [--temp=-40]` | `pathcheck.json`: OpenSTA against DC transients of `chain.sp`, and beside them the DC jitter with the clock source's swing held at nominal VDD |
+| `lojit spice build/chain/NAME/chain.v --noise sine:100MHz:0.04 [--temp=-40]` | `jitter.json`: TIE, period and cycle-to-cycle jitter under sine noise, against the DC prediction |
 | `lojit pincap --lib hd --cell buf_4 --pin A --supplies 1.76,1.84` | a comparison of the written pin capacitance with an own `.meas` deck |
 | `lojit formats --lib hd,hdll` | `build/run/formats/NAME/`: each merged library maps a small design in Yosys, and OpenSTA reads both |
 
