@@ -226,7 +226,7 @@ def test_the_commands_give_workers_an_absolute_cache_folder(tmp_path, monkeypatc
                            {"frequency_hz": 1e8, "amplitude_v": 0.04}, {0.0: "deck"}, "dc",
                            {"stop_ns": 10.0}, {"rise": {"sta_delay_ns": 0.5}, "fall": {"sta_delay_ns": 0.5}}, args)
         else:
-            def check(folder, amplitudes, run_root, jobs=None, cache_root=None):
+            def check(folder, amplitudes, run_root, jobs=None, cache_root=None, temperature=None):
                 seen.append(cache_root)
                 raise KeyboardInterrupt
             monkeypatch.setattr(pathcheck, "check_chain", check)
