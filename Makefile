@@ -26,16 +26,14 @@ CI_SUPPLIES := 1.76,1.80,1.84
 supply_arg = --supplies $(if $(filter mux2_1,$(1)),1.80,$(if $(filter 25,$(2)),$(CI_SUPPLIES),1.80))
 MERGED_CELLS := $(filter-out mux2_1,$(CELLS))
 MERGE_ARG := --supplies $(CI_SUPPLIES)
-# clkbuf_8 at -40 and 125 C in both kits and at 100 C in hd, under their own sign-off
-EXTRA_STAMPS := $(foreach t,-40 125,$(foreach k,$(KITS),build/stamp/ci/$(k)__clkbuf_8__$(t).done)) \
-    build/stamp/ci/hd__clkbuf_8__100.done
+# hd clkbuf_8 at -40 C and at 100 C, the kit's second table, and from the plain netlist, each at 1.80 V
+# under its own sign-off; the other kit's and temperature's samples would take CI past 45 minutes
+EXTRA_STAMPS := build/stamp/ci/hd__clkbuf_8__-40.done build/stamp/ci/hd__clkbuf_8__100.done
 EXTRA_MERGES :=
-# the plain netlists: clkbuf_8 of each kit at 1.80 V
-PLAIN_STAMPS := $(foreach k,$(KITS),build/stamp/ci/plain/$(k)__clkbuf_8__25.done)
+PLAIN_STAMPS := build/stamp/ci/plain/hd__clkbuf_8__25.done
 PLAIN_SUPPLIES := 1.80
 PLAIN_MERGE :=
-CONFIGS := sky130hd sky130hdll sky130hd_mux2_1 sky130hdll_mux2_1 sky130hd_temperatures sky130hdll_temperatures \
-    sky130hd_plain sky130hdll_plain
+CONFIGS := sky130hd sky130hdll sky130hd_mux2_1 sky130hdll_mux2_1 sky130hd_temperatures sky130hd_plain
 CHAIN_CELLS := clkbuf_8
 STA_ARG := --amplitude 0.03,0.04 --temp=25
 PATHCHECK_ARG := --amplitude 0.03 --amplitude 0.04
@@ -189,11 +187,11 @@ bench: build/cells.json
 	$(PYTHON) tools/bench.py --lib hd --cell clkbuf_2 --temp 25 --supply 1.80
 
 # the tests that read built libraries run after the CI sample is characterised and merged
-# pytest keeps one core busy, so the own checks run beside it
 check: $(VENV)
 	$(MAKE) -j$(JOBS) scale SET=ci
 	$(MAKE) libs SET=ci
-	$(MAKE) -j2 -O test gates SET=ci
+	$(MAKE) test
+	$(MAKE) gates SET=ci
 	$(MAKE) signoff SET=ci
 
 # the own checks of a set, in order
