@@ -28,6 +28,14 @@ def summary(name):
     for label, row in (("largest share of the bound", worst_share), ("largest error", worst_pct)):
         print(f"  {label}: {row[3]} table {row[4]:.1f} ps ngspice {row[5]:.1f} ps, "
               f"{100 * row[1]:.2f}% ({row[2]:.2f} ps), share {row[0]:.2f}")
+    temperatures = {}
+    for row in rows:
+        corner = row[3].split("/")[1]
+        tag = corner.split("_")[1]
+        if tag not in temperatures or row > temperatures[tag]:
+            temperatures[tag] = row
+    for tag, row in sorted(temperatures.items()):
+        print(f"  at {tag}: largest share {row[0]:.2f} ({100 * row[1]:.2f}%, {row[3]})")
     cells = sorted({row[3].split("/")[0] for row in rows})
     for cell in cells:
         mine = [row for row in rows if row[3].startswith(cell + "/")]
