@@ -258,6 +258,18 @@ def test_every_characterised_temperature_is_timed_by_default(tmp_path, capsys, o
     assert f"largest at {temperatures[-1]:g} C" in sdc and "holds at 25 C only" not in sdc
 
 
+def test_a_temperature_with_the_nominal_library_alone_is_not_timed_by_default(tmp_path, capsys):
+    cells, build = chain_fixture.make_build(tmp_path / "f", kits=("hd",), bases=("clkbuf_8",))
+    chain_fixture.make_build(tmp_path / "g", kits=("hd",), bases=("clkbuf_8",), supplies=(1.8,),
+                             temperatures=(100.0,))
+    shutil.copytree(tmp_path / "g" / "build" / "lib" / "hd" / "tt_100C_1v80", build / "lib" / "hd" / "tt_100C_1v80")
+    assert sta.characterised_temperatures(build, "hd", "sky130_fd_sc_hd__clkbuf_8", 1.8) == [25.0]
+    make_chain(capsys, cells, build, tmp_path / "c", "--lib", "hd", "--cell", "clkbuf_8", "--stages", "2")
+    status, _, err = run_sta(capsys, tmp_path / "c" / "chain.v", "--build", str(build))
+    assert status == 0, err
+    assert {row["temp"] for row in json.loads((tmp_path / "c" / "sta.json").read_text())["rows"]} == {25.0}
+
+
 def test_amplitude_and_supply_options(tmp_path, capsys):
     cells, build = chain_fixture.make_build(tmp_path / "f", kits=("hd",), bases=("clkbuf_8",),
                                             supplies=(1.72, 1.76, 1.8, 1.84, 1.88))

@@ -62,16 +62,18 @@ def find_library(build, kit, cell, temperature, vdd):
 
 
 def characterised_temperatures(build, kit, cell, vdd):
-    """Temperatures at which the cell has a characterised library of its own at vdd."""
-    found = []
+    """Temperatures at which the cell has characterised libraries of its own at vdd and on both sides of it;
+    a kit anchor such as tt_100C_1v80 alone gives no jitter."""
+    supplies = {}
     for folder in (Path(build) / "lib" / kit).glob("tt_*"):
         try:
             _, temperature, corner_vdd = corners.parse_corner_name(folder.name)
         except corners.CornerError:
             continue
-        if abs(corner_vdd - vdd) < 1e-9 and (folder / f"{cell}.lib").is_file():
-            found.append(temperature)
-    return sorted(found)
+        if (folder / f"{cell}.lib").is_file():
+            supplies.setdefault(temperature, []).append(corner_vdd)
+    return sorted(temperature for temperature, found in supplies.items()
+                  if any(abs(value - vdd) < 1e-9 for value in found) and min(found) < vdd < max(found))
 
 
 def characterised_supplies(build, kit, cell, temperature):
@@ -353,7 +355,7 @@ def parse(argv):
     parser.add_argument("--vmin", help="lowest supply in V, with --vmax, in place of an amplitude")
     parser.add_argument("--vmax", help="highest supply in V, with --vmin")
     parser.add_argument("--temp", help="comma list of temperatures in C (default every temperature at which the "
-                                       "cell has a characterised library at VDD)")
+                                       "cell has characterised libraries at VDD and on both sides of it)")
     parser.add_argument("--build", default="build", help="folder that holds lib/ (default build)")
     return parse_or_status(parser, argv)
 
