@@ -147,12 +147,67 @@ two to three times further from the kit than the extracted one. In CI, ``sky130h
 clkbuf_8 alone at 1.80 V (17.49% in the run of commit 2f95fec), and ``sky130hd_temperatures`` judges hd
 clkbuf_8 at tt_n40C_1v80 and tt_100C_1v80 (5.01% against the kit at 100 C).
 
+Chains over temperature
+-----------------------
+
+The budget is the largest DC jitter of the chain over both input edges at that amplitude, as
+``chain_jitter.sdc`` would hold it for one temperature. The errors are OpenSTA's less ngspice's, at the
+worst supply for the timed path and as a share of the 10% or 2 ps bound for the DC jitter.
+
+.. csv-table::
+   :header: "chain", "temperature (C)", "budget at 0.04 V (ps)", "budget at 0.10 V (ps)", "worst timed path error (%)", "worst DC jitter error (ps, share of bound)", "gates"
+
+   "hd buf_4", "-40", "100.90", "257.19", "+3.32", "+2.44 (0.51)", "pass"
+   "hd buf_4", "25", "84.80", "215.17", "+2.70", "+8.51 (0.41)", "pass"
+   "hd buf_4", "125", "68.39", "172.62", "+1.86", "+1.00 (0.30)", "pass"
+   "hd clkbuf_2", "-40", "113.61", "289.99", "+2.32", "+12.50 (0.56)", "pass"
+   "hd clkbuf_2", "25", "92.76", "237.16", "+1.18", "-1.66 (0.35)", "pass"
+   "hd clkbuf_2", "125", "74.49", "186.27", "-1.05", "-3.18 (0.17)", "pass"
+   "hd clkbuf_8", "-40", "87.07", "221.99", "+3.41", "+10.85 (0.51)", "pass"
+   "hd clkbuf_8", "25", "73.16", "185.50", "+2.85", "+1.47 (0.42)", "pass"
+   "hd clkbuf_8", "125", "58.83", "148.65", "+2.22", "+4.75 (0.33)", "pass"
+   "hd clkinv_4", "-40", "44.30", "112.87", "+5.33", "+8.52 (0.85)", "pass"
+   "hd clkinv_4", "25", "37.51", "95.39", "+3.99", "+5.17 (0.58)", "pass"
+   "hd clkinv_4", "125", "30.97", "78.13", "+2.85", "+1.04 (0.35)", "pass"
+   "hd mux2_1", "-40", "271.77", "692.67", "+4.32", "+37.56 (0.57)", "pass"
+   "hd mux2_1", "25", "237.39", "602.34", "+3.61", "+29.85 (0.52)", "pass"
+   "hd mux2_1", "125", "192.69", "487.01", "+2.46", "+18.60 (0.40)", "pass"
+   "hd nand2_2", "-40", "91.93", "234.55", "+3.33", "+16.19 (0.77)", "pass"
+   "hd nand2_2", "25", "78.49", "198.67", "+2.03", "+2.12 (0.57)", "pass"
+   "hd nand2_2", "125", "64.51", "163.13", "+0.84", "+4.95 (0.32)", "pass"
+   "hdll buf_4", "-40", "120.92", "308.76", "+3.42", "+14.43 (0.49)", "pass"
+   "hdll buf_4", "25", "108.08", "274.59", "+2.80", "+10.86 (0.41)", "pass"
+   "hdll buf_4", "125", "90.02", "227.65", "+1.98", "+7.21 (0.33)", "pass"
+   "hdll clkbuf_2", "-40", "133.01", "339.97", "+2.92", "+17.81 (0.70)", "pass"
+   "hdll clkbuf_2", "25", "116.55", "296.46", "+1.79", "+4.55 (0.48)", "pass"
+   "hdll clkbuf_2", "125", "93.78", "237.47", "-1.50", "-0.69 (0.15)", "pass"
+   "hdll clkbuf_8", "-40", "105.15", "268.79", "+3.44", "+11.55 (0.45)", "pass"
+   "hdll clkbuf_8", "25", "93.77", "238.21", "+2.90", "+8.32 (0.36)", "pass"
+   "hdll clkbuf_8", "125", "77.77", "196.77", "+2.27", "+3.54 (0.31)", "pass"
+   "hdll clkinv_4", "-40", "51.62", "131.54", "+6.46", "+12.71 (1.12)", "miss"
+   "hdll clkinv_4", "25", "46.15", "117.08", "+5.06", "+3.62 (0.88)", "pass"
+   "hdll clkinv_4", "125", "38.41", "97.07", "+3.80", "+5.45 (0.60)", "pass"
+   "hdll nand2_2", "-40", "102.99", "263.37", "+4.43", "+19.35 (0.83)", "pass"
+   "hdll nand2_2", "25", "92.96", "236.38", "+3.09", "+13.50 (0.62)", "pass"
+   "hdll nand2_2", "125", "78.56", "198.96", "+1.64", "+7.58 (0.40)", "pass"
+
+- Every chain passes both DC gates at 125 C. At -40 C every chain passes but hdll clkinv_4, whose DC
+  jitter reads 10.2 to 11.2% above ngspice at every amplitude (12.71 ps against a bound of 11.36 ps on
+  the rising input at 0.10 V). The budget errs long there, not short. It stands on ``signoff/pending``
+  as ``lojit:chain:hdll_clkinv_4:n40C``.
+- The likely cause is our driver shape, which ``lojit driver`` measures at 25 C only. The inverting
+  chains were the ones that the shape moved most at 25 C (report "Release at 25 C with the driver
+  shape"), and hd clkinv_4 at -40 C reads 0.85 of its bound too. A shape measured at each temperature
+  is the fix to try first.
+- Cold raises the budget. At 0.04 V the -40 C budget lies 10.8 to 22.5% above the 25 C one (hd
+  clkbuf_8: 87.07 against 73.16 ps, +19.0%), and the 125 C budget 15.5 to 19.7% below it.
+
 Not run
 -------
 
-- The release chains were not timed, checked or run under noise at -40 and 125 C, so no budget over
-  temperature and no chain gate at those temperatures is reported. ``make release`` runs them with
-  ``lojit pathcheck --temp`` and ``lojit spice --temp``.
+- hdll mux2_1's chain was not timed or checked at -40 and 125 C, and no chain was run under noise at
+  those temperatures (``lojit spice --temp``), so the transient gates there are not reported.
+  ``make release`` runs both.
 - CI holds hd clkbuf_8 at -40 and 100 C and the hd plain configuration. clkbuf_8 at 125 C, hdll's
   temperature samples and the hdll plain configuration stay out, because with them ``.ci/run`` took
   2756 s (45.9 min) on 2 cores (clean clone of commit 4baaaa3, which also failed on a configuration
