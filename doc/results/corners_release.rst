@@ -142,8 +142,9 @@ Plain netlists
      - SIGNOFF PASS
 
 The extracted medians are those of the 25 C release (report "Release at 25 C with the driver shape").
-The plain netlists hold no parasitics, so they read faster than the kit's tables, and the median lies
-two to three times further from the kit than the extracted one. In CI, ``sky130hd_plain`` judges hd
+The plain netlists hold no parasitics, so 84% of their entries in both kits read faster than the kit's
+tables (signed median −10.9% in hd and −13.4% in hdll), and the median lies two to three times further
+from the kit than the extracted one. In CI, ``sky130hd_plain`` judges hd
 clkbuf_8 alone at 1.80 V (17.49% in the run of commit 2f95fec), and ``sky130hd_temperatures`` judges hd
 clkbuf_8 at tt_n40C_1v80 and tt_100C_1v80 (5.01% against the kit at 100 C).
 
