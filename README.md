@@ -8,8 +8,9 @@ from the kits' GDS.
 
 This release holds the characterisation core (`lojit cells`, `lojit driver`, `lojit scale`, `lojit refine`
 and `make libs`) on the six twin cells clkbuf_2, clkbuf_8, clkinv_4, buf_4, nand2_2 and mux2_1 of both kits
-at 25 C, with the cold and hot corners (-40 and 125 C) and the kits' plain netlists built into the flow
-but not yet signed off over the release set, the clock chain with its DC jitter budget (`lojit chain`, `lojit sta` and the checks of
+at 25 C and at the cold and hot corners (-40 and 125 C), and from the kits' plain netlists, all signed
+off over the release set (`doc/results/corners_release.rst`; the chains' noise transients at -40 and
+125 C are not run yet), the clock chain with its DC jitter budget (`lojit chain`, `lojit sta` and the checks of
 `lojit pathcheck`), and the transient jitter under supply noise that holds it to ngspice
 (`lojit spice`). `lojit scale --at` writes libraries at any supply between characterised ones, and
 `lojit unseen` holds them to ngspice at points that no table holds. Every chain of the release at 25 C passes both its DC and its transient gates
