@@ -9,6 +9,8 @@ import json
 import sys
 from pathlib import Path
 
+from rst import csv_table
+
 
 def rows_of(folder):
     folder = Path(folder)
@@ -39,12 +41,7 @@ def main():
     header = ["chain", "MHz", "a (V)", "input edge", "Vmin (ns)", "VDD (ns)", "Vmax (ns)", "DC jitter (ps)",
               "transient (ps)", "jitter error (ps)", "path error at Vmin / Vmax (%)", "clean source (ps)",
               "excess over budget (ps)", "gates"]
-    print(".. csv-table::")
-    print("   :header: " + ", ".join(f'"{cell}"' for cell in header))
-    print()
-    for folder in sys.argv[1:]:
-        for cells in rows_of(folder):
-            print("   " + ", ".join(f'"{cell}"' for cell in cells))
+    csv_table(header, [cells for folder in sys.argv[1:] for cells in rows_of(folder)])
     return 0
 
 

@@ -8,6 +8,8 @@ import json
 import sys
 from pathlib import Path
 
+from rst import csv_table
+
 
 def rows_of(folder):
     folder = Path(folder)
@@ -40,12 +42,7 @@ def main():
     header = ["chain", "a (V)", "input edge", "STA delay (ns)", "mean latency (ns)", "DC (ps)", "predicted (ps)", "TIE p-p (ps)", "TIE error (bound)",
               "latency error (%)", "period RMS / p-p (ps)", "2 sin(pi f/F) TIE (ps)", "cycle RMS / max (ps)",
               "phases (deg)", "s per ns per stage", "gates"]
-    print(".. csv-table::")
-    print("   :header: " + ", ".join(f'"{cell}"' for cell in header))
-    print()
-    for folder in sys.argv[1:]:
-        for cells in rows_of(folder):
-            print("   " + ", ".join(f'"{cell}"' for cell in cells))
+    csv_table(header, [cells for folder in sys.argv[1:] for cells in rows_of(folder)])
     return 0
 
 

@@ -10,6 +10,8 @@ import json
 import sys
 from pathlib import Path
 
+from rst import csv_table
+
 TAGS = {-40.0: "_n40C", 25.0: "", 125.0: "_125C"}
 
 
@@ -43,12 +45,7 @@ def rows_of(folder):
 def main():
     header = ["chain", "temperature (C)", "budget at 0.04 V (ps)", "budget at 0.10 V (ps)",
               "worst timed path error (%)", "worst DC jitter error (ps, share of bound)", "gates"]
-    print(".. csv-table::")
-    print("   :header: " + ", ".join(f'"{cell}"' for cell in header))
-    print()
-    for folder in sys.argv[1:]:
-        for cells in rows_of(folder):
-            print("   " + ", ".join(f'"{cell}"' for cell in cells))
+    csv_table(header, [cells for folder in sys.argv[1:] for cells in rows_of(folder)])
     return 0
 
 

@@ -7,6 +7,8 @@ Prints reStructuredText.
 import json
 import sys
 
+from rst import csv_table
+
 
 def worst(rows, key):
     chosen = {}
@@ -22,11 +24,7 @@ def error_text(row):
 
 
 def table(header, lines):
-    print(".. csv-table::")
-    print("   :header: " + ", ".join(f'"{cell}"' for cell in header))
-    print()
-    for cells in lines:
-        print("   " + ", ".join(f'"{cell}"' for cell in cells))
+    csv_table(header, lines)
     print()
 
 
