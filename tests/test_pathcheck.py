@@ -152,9 +152,34 @@ def test_a_silent_output_fails():
 
 # INPUTS
 
-def test_a_missing_sta_file_fails(tmp_path):
+def test_a_missing_sta_file_fails(tmp_path, capsys):
     (tmp_path / "chain.json").write_text(json.dumps({"period_ns": 1.25}))
     assert pathcheck.main([str(tmp_path), "--out", str(tmp_path / "build")]) == 2
+    assert capsys.readouterr().err == (f"lojit pathcheck: {tmp_path}: {tmp_path / 'sta.json'} is missing; run "
+                                       f"lojit sta {tmp_path / 'chain.v'}\n")
+
+
+def test_a_missing_chain_folder_names_the_file_and_its_command(tmp_path, capsys):
+    folder = tmp_path / "chain" / "hd_clkbuf_8"
+    assert pathcheck.main([str(folder), "--out", str(tmp_path / "build")]) == 2
+    assert capsys.readouterr().err == (f"lojit pathcheck: {folder}: {folder / 'chain.json'} is missing; run "
+                                       f"lojit chain --lib KIT --cell CELL ... --out {folder} (make chains)\n")
+
+
+def test_a_garbled_chain_json_or_missing_deck_names_its_command(tmp_path, monkeypatch, capsys):
+    folder = timed_folder(tmp_path / "c", {"rise": 10.0, "fall": 12.0})
+    (folder / "chain.json").write_text('{"period_ns": ')
+    assert pathcheck.main([str(folder), "--out", str(tmp_path / "b")]) == 2
+    err = capsys.readouterr().err
+    assert "chain.json cannot be read as JSON" in err and f"--out {folder} (make chains) again" in err
+
+    info = {"period_ns": 1.25, "vdd": 1.8, "inverting": False, "stages": 2, "clock": CLOCK,
+            "files": {"verilog": "chain.v", "spice": "chain.sp"}}
+    (folder / "chain.json").write_text(json.dumps(info))
+    assert pathcheck.main([str(folder), "--out", str(tmp_path / "b")]) == 2
+    err = capsys.readouterr().err
+    assert f"{folder / 'chain.sp'} is missing; run lojit chain" in err
+    assert not (folder / "pathcheck.json").exists()
 
 
 def test_a_sta_file_without_the_amplitude_fails(tmp_path):

@@ -116,7 +116,10 @@ def _transient(deck_text, run_dir, stop, probes, cache_root=None):
 def simulate(chain, chain_dir, supplies, run_root, jobs=None, cache_root=None, temperature=None):
     """Vectors of clk_in and clk_out at each supply, every stage on the same DC value; under "chain" with
     the clock swinging to that supply, under "clean" with it swinging to the nominal VDD."""
-    text = (Path(chain_dir) / chain["files"]["spice"]).read_text()
+    path = Path(chain_dir) / chain["files"]["spice"]
+    if not path.is_file():
+        raise CheckError(f"{path} is missing; run {chain_command(chain_dir)} again")
+    text = path.read_text()
     period = chain["period_ns"] * 1e-9
     stop = 2.5 * period + 3 * chain.get("nominal_delay_ns", 0.0) * 1e-9
     tag = "" if temperature is None else f"__{temperature:g}C"
@@ -143,8 +146,11 @@ def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print, job
     """Both gates at every amplitude of sta.json at the chain's temperature or the one given, and the
     clean-source figure beside them; returns the rows and the count of misses."""
     chain_dir = Path(chain_dir)
-    chain = json.loads((chain_dir / "chain.json").read_text())
-    sta = json.loads((chain_dir / "sta.json").read_text())
+    chain = read_report(chain_dir / "chain.json", chain_command(chain_dir))
+    if not isinstance(chain, dict):
+        raise CheckError(f"{chain_dir / 'chain.json'} holds no chain record; run {chain_command(chain_dir)} again")
+    files = chain.get("files") or {}
+    sta = read_report(chain_dir / "sta.json", f"lojit sta {chain_dir / files.get('verilog', 'chain.v')}")
     at = float(chain.get("temperature", TEMPERATURE)) if temperature is None else float(temperature)
     rows = [row for row in sta["rows"] if math.isclose(row["temp"], at)]
     if amplitudes is not None:
@@ -221,6 +227,19 @@ def check_chain(chain_dir, amplitudes=None, run_root="build/run", log=print, job
     for result in results:
         result["temp"] = at
     return results, misses
+
+
+def chain_command(chain_dir):
+    return f"lojit chain --lib KIT --cell CELL ... --out {chain_dir} (make chains)"
+
+
+def read_report(path, command):
+    if not path.is_file():
+        raise CheckError(f"{path} is missing; run {command}")
+    try:
+        return json.loads(path.read_text())
+    except ValueError as error:
+        raise CheckError(f"{path} cannot be read as JSON ({error}); run {command} again") from None
 
 
 def path_inverts(chain):
