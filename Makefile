@@ -5,6 +5,18 @@ LOJIT  := $(PYTHON) -m lojit.cli
 JOBS   ?= $(shell nproc)
 VENV   := .venv/lojit-installed
 
+# Every target runs JOBS jobs at a time unless make is given a -j of its own, and clean runs alone.
+# The characterisation targets take more workers from make's jobserver while its slots would otherwise
+# stand idle; its named pipe and a -j set in the makefile need GNU make 4.4.
+ifneq ($(shell printf '4.4\n%s\n' '$(MAKE_VERSION)' | sort -V | head -n 1),4.4)
+$(error GNU make 4.4 or newer is needed, this is $(MAKE_VERSION))
+endif
+ifeq ($(filter -j% --jobserver%,$(MAKEFLAGS))$(filter clean,$(MAKECMDGOALS)),)
+ifneq ($(strip $(JOBS)),)
+MAKEFLAGS += -j$(JOBS)
+endif
+endif
+
 comma  := ,
 space  := $(eval) $(eval)
 KITS   := hd hdll
@@ -103,13 +115,13 @@ build/stamp/$(SET)/%.done: build/cells.json $(wildcard grids/*.json) $(SOURCES)
 	@mkdir -p $(dir $@)
 	$(LOJIT) scale --lib $(word 1,$(subst __, ,$*)) --cell $(word 2,$(subst __, ,$*)) \
 	    --temp=$(word 3,$(subst __, ,$*)) --vdd-noise $(AMPLITUDES) \
-	    $(call supply_arg,$(word 2,$(subst __, ,$*)),$(word 3,$(subst __, ,$*))) --jobs 1
+	    $(call supply_arg,$(word 2,$(subst __, ,$*)),$(word 3,$(subst __, ,$*))) --jobs make
 	@touch $@
 
 build/stamp/$(SET)/plain/%.done: build/cells.json $(wildcard grids/*.json) $(SOURCES)
 	@mkdir -p $(dir $@)
 	$(LOJIT) scale --flavour plain --lib $(word 1,$(subst __, ,$*)) --cell $(word 2,$(subst __, ,$*)) \
-	    --temp=$(word 3,$(subst __, ,$*)) --supplies $(PLAIN_SUPPLIES) --jobs 1
+	    --temp=$(word 3,$(subst __, ,$*)) --supplies $(PLAIN_SUPPLIES) --jobs make
 	@touch $@
 
 scale: $(STAMPS) $(EXTRA_STAMPS) $(PLAIN_STAMPS)
@@ -156,7 +168,7 @@ spice:
 # SIGN-OFF AND OWN CHECKS
 # the configurations run side by side, each printed whole when it ends; -k lets every verdict be written
 signoff: libs
-	$(MAKE) --no-print-directory -j$(JOBS) -k -O $(SIGNOFF_RUNS)
+	$(MAKE) --no-print-directory -k -O $(SIGNOFF_RUNS)
 
 $(SIGNOFF_RUNS): signoff-%:
 	signoff run signoff/$*.toml -D set=$(SET)
@@ -188,7 +200,7 @@ bench: build/cells.json
 
 # the tests that read built libraries run after the CI sample is characterised and merged
 check: $(VENV)
-	$(MAKE) -j$(JOBS) scale SET=ci
+	$(MAKE) scale SET=ci
 	$(MAKE) libs SET=ci
 	$(MAKE) test
 	$(MAKE) gates SET=ci
@@ -205,7 +217,7 @@ gates:
 # sign-off comes first, and the unseen points, the chains and the noise transients each run even when
 # an earlier one misses, so that every verdict is written; the release fails at the end if any step failed
 release: $(VENV)
-	$(MAKE) -j$(JOBS) scale SET=release
+	$(MAKE) scale SET=release
 	$(MAKE) formats SET=release
 	$(MAKE) signoff SET=release
 	status=0; $(MAKE) unseen SET=release || status=1; $(MAKE) chains SET=release || status=1; \

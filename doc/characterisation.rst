@@ -86,8 +86,8 @@ with.
 Decks and points
 ----------------
 
-One ngspice session is opened per cell and temperature through ``libngspice.so``, so the sky130
-models load once (12.1 s in the first engine run of 2026-12-19). The deck template is
+One ngspice session is opened per cell, temperature and worker through ``libngspice.so``, so the
+sky130 models load once for each worker (12.1 s in the first engine run of 2026-12-19). The deck template is
 ``lojit/decks/arc.sp``. The shape goes into the deck once, as a B-source ``pwl`` of
 (time − t50) / scale for every input pin, padded flat at both ends because a B-source ``pwl`` extrapolates
 past its last point. A zero-volt source in series carries the pin current. VPB sits on the VPWR net and
@@ -144,8 +144,42 @@ rounding error away from a time point. Such a run is repeated with a 3% smaller 
 times, and the stop time is always placed half a step past a whole multiple of the step. Window
 doublings, convergence reruns and these reruns are counted apart in each target's log line. Any other
 error line, a non-convergence message or an exit callback fails the point, and a failed point is never
-filled in: the cell and temperature are not written and ``build/scale_misses.txt`` names them with the
-reason.
+filled in: the cell and temperature are not written and ``build/misses/KIT__CELL__TEMP.txt`` names them
+with the reason (``build/misses/plain/`` for the plain netlists). A target that is written again removes
+its file, so the folder holds the targets that failed in their last run.
+
+Targets and workers
+-------------------
+
+A make target is one kit, cell and temperature at every supply. Its parts are each timing group at
+each supply in each side state, and every part is measured from its own DC states, so a part does not
+depend on the parts that ran before it in the same session. A worker is one process with one ngspice
+session of the target's deck, and it measures parts of its target one after another until none is
+left. ``lojit scale`` gives a new worker to a target that has none first, in the order of the targets,
+and then to the target with the most parts still queued for each of its workers. The parent collects
+the parts and writes the libraries and CSV files in the order that one worker would have measured
+them, with the slowest side state at every point and the pin capacitance of the first state of the
+first group of each input, so the files do not depend on how many workers ran.
+
+Under make every characterisation target runs ``lojit scale --jobs make``. It runs one worker on the
+job slot that make gave the recipe and borrows further workers from make's jobserver, the named pipe of
+GNU make 4.4 that MAKEFLAGS names in ``--jobserver-auth=fifo:PATH``. A token is read only once it has
+lain in the pipe for 2 s with nobody taking it, because make reads one at once whenever it has a target
+to start, so a borrowed worker runs only on a core that make would leave idle. The byte that was read
+goes back into the pipe as soon as this process runs fewer workers than it holds slots, and every token
+still held goes back when ``lojit scale`` stops, interrupted or not. A part that fails ends the other
+workers of its target at once. make starts the targets slowest first, so the long targets still run
+when the short ones end and take their slots. Without a named-pipe jobserver (``make -j1``, or the
+anonymous pipe of an older make) a target runs one worker. Outside make, ``--jobs N`` runs at most N
+workers over all the targets given.
+
+Each worker loads the models once, so a target with several workers pays several loads; the log line
+of each target gives its session count beside its point and transient counts.
+
+``tests/test_scale.py::test_a_target_shared_by_workers_equals_one_worker`` characterises hd mux2_1 at
+1.76 V on the corner points of its grids twice from empty caches, with one worker and with two, and
+holds every table value within 0.01 ps and every pin capacitance within 1 ppm of each other. The two
+side states of A0 go to different workers there, so the slowest state is taken across workers.
 
 Pin capacitance
 ---------------

@@ -10,8 +10,9 @@ and 18 keep the numbers of the plan's own review table. Rows 23 to 27 come from 
 review, of the change from straight input ramps to a measured driver waveform and of the clock source
 that swings with the first stage's supply. Rows U-1 to U-4, S-1, D-1 and C-8 come from a reviewer's read
 of the package split, the cached whole-deck transients, ``lojit scale --at``, amplitudes between
-characterised supplies and the unseen-point gate. A row whose part is not built yet names the row of
-``signoff/pending`` that carries it until then.
+characterised supplies and the unseen-point gate. Rows W-1 to W-9 come from a reviewer's read of the
+job layer in which a target's parts are shared among workers and borrow make's idle job slots. A row
+whose part is not built yet names the row of ``signoff/pending`` that carries it until then.
 
 First review
 ------------
@@ -642,3 +643,85 @@ The same read found the package split to be moves only, with the engine importin
 library never importing the clock path and nothing importing ``lojit/cli.py``. ``lojit/library/driver.py``
 still imports ``lojit/library/scale.py`` inside a function while ``scale`` imports ``driver`` at the top;
 that loop inside the library was left as it was.
+
+Review of targets shared among workers
+--------------------------------------
+
+The reviewer read the change three times without running it, once each for ordinary operation, for
+limits, errors and mode changes, and for budgets. Ordinary operation held: the assembled tables, rows
+and pin capacitances follow the single-worker order and rules, and the planted Vmin fault still
+simulates the lower supplies at nominal VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - W-1
+     - serious
+     - A token went back only with the worker that had borrowed it. When the worker on make's own slot
+       ended first, its slot stayed unused while a borrowed token was still held, so a core idled for the
+       rest of the long target.
+     - Tokens are counted, not tied to a worker: whenever a worker ends, tokens go back until this process
+       holds one slot for each worker that runs.
+     - ``tests/test_jobserver.py::test_the_token_goes_back_when_the_slot_of_make_ends_first``.
+   * - W-2
+     - serious
+     - The per-target log line with points, transients, cache hits and reruns (window doublings, step
+       retries) was lost, and the progress callback was never set in a worker. The summary's seconds ran
+       from the start of ``lojit scale``.
+     - ``lojit scale`` prints the line from the counts of every part, with the target's session count and
+       its workers' seconds, and each worker logs its progress. A target's seconds run from its first part.
+     - ``tests/test_scale.py::test_scale_reports_each_target_as_it_ends``.
+   * - W-3
+     - minor
+     - After a part failed, the target's other workers finished their current parts, minutes each for
+       mux2_1, while still holding tokens.
+     - The first failure ends the target's other workers at once, and their tokens go back.
+     - ``tests/test_jobserver.py::test_a_failed_part_ends_the_other_workers_of_its_target_at_once`` and
+       ``test_a_failed_part_ends_its_target_only``.
+   * - W-4
+     - minor
+     - Every ``lojit scale`` with queued parts raced make for a returned token, so make's own queued
+       targets could stall behind a borrowed worker that costs a second model load.
+     - A token is borrowed only after it has lain unclaimed in the pipe for 2 s; make reads one at once
+       when it has a target to start.
+     - ``tests/test_jobserver.py::test_a_token_that_make_takes_within_the_grace_is_left_to_make`` and
+       ``test_an_idle_token_is_taken_after_the_grace``.
+   * - W-5
+     - minor
+     - The new test of a shared target against one worker runs hd mux2_1 twice from empty caches, which the
+       CI budget did not hold.
+     - The test takes two workers rather than three, one model load less. Its cost is measured in the CI
+       run of the closing note.
+     - The stage times of ``.ci/run``.
+   * - W-6
+     - minor
+     - Every target wrote ``build/scale_misses.txt`` through the same temporary name, so with targets side
+       by side the last writer won and a failed target's line could vanish, or a rename failed a target
+       whose libraries were written.
+     - One file per failed target in ``build/misses/``, removed when the target is written again.
+     - ``tests/test_scale.py::test_scale_failed_target``.
+   * - W-7
+     - minor
+     - MAKEFLAGS was split like a shell line, so a quote in a variable given to make (``NOTE="it's"``) failed
+       every characterisation target.
+     - MAKEFLAGS is split on blanks, and the variables after its lone ``--`` are not read.
+     - ``tests/test_jobserver.py::test_assignments_after_the_options_are_not_read``.
+   * - W-8
+     - minor
+     - The ``-j`` default misfired: make before 4.4 leaves ``-j`` out of MAKEFLAGS while parsing, ``make
+       clean libs`` ran the removal beside the build, and an empty ``JOBS`` gave an unlimited ``-j``.
+     - The Makefile stops on make before 4.4 and adds no ``-j`` with ``clean`` among the goals or an empty
+       ``JOBS``.
+     - ``tests/test_makefile.py``.
+   * - W-9
+     - minor
+     - With the grids read before any worker starts, one cell missing from the grids stopped a run of
+       several targets by hand with exit status 2, where before that target alone failed.
+     - A target that cannot be planned fails alone and is listed with the others.
+     - ``tests/test_scale.py::test_a_target_that_cannot_be_planned_fails_alone``.

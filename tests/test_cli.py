@@ -107,13 +107,16 @@ def stub_cells(folder, seconds):
     return path
 
 
-def interrupt_driver(arguments, folder, marks, started, how):
+def interrupt_driver(arguments, folder, marks, started, how, makeflags=None):
     """Start the driver, wait for the given count of start marks, then interrupt it.
 
     SIGINT goes to the whole process group, as a Ctrl-C in a terminal does; SIGTERM to the driver alone."""
+    environment = {name: value for name, value in os.environ.items() if name != "MAKEFLAGS"}
+    if makeflags is not None:
+        environment["MAKEFLAGS"] = makeflags
     process = subprocess.Popen([sys.executable, str(DRIVER)] + arguments, cwd=folder, text=True,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, start_new_session=True,
-                               env=dict(os.environ, STUB_MARKS=str(marks)))
+                               env=dict(environment, STUB_MARKS=str(marks)))
     try:
         deadline = time.monotonic() + 60
         while len(list(marks.glob("*.started")) + list(marks.glob("*.magic"))) < started:
@@ -164,11 +167,33 @@ def test_interrupt_stops_the_workers(tmp_path, command, how):
     assert sorted(mark.name for mark in marks.iterdir()) == ["sky130_fd_sc_hd__buf_2.started",
                                                              "sky130_fd_sc_hd__buf_4.started"]
     assert_gone(marks)
-    assert not (tmp_path / "build" / "scale_misses.txt").exists()
+    assert not (tmp_path / "build" / "misses").exists()
     if command == "refine":
         assert sorted(path.name for path in (tmp_path / "grids").iterdir()) == ["hd_driver.json"]
     else:
         assert not (tmp_path / "grids").exists()
+
+
+@pytest.mark.parametrize("how", ["SIGINT", "SIGTERM"])
+def test_interrupt_gives_the_jobserver_tokens_back(tmp_path, how):
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    path = stub_cells(tmp_path, 60)
+    fifo = tmp_path / "jobserver"
+    os.mkfifo(fifo)
+    keep = os.open(fifo, os.O_RDWR | os.O_NONBLOCK)
+    os.write(keep, b"+")
+    arguments = ["scale", "--cells", str(path), "--lib", "hd", "--jobs", "make", "--out", str(tmp_path / "build"),
+                 "--grids", "none", "--supplies", "1.80"]
+    status, _, err, seconds = interrupt_driver(arguments, tmp_path, marks, 2, how,
+                                               makeflags=f" -j2 --jobserver-auth=fifo:{fifo}")
+    assert status == 130
+    assert err == "lojit scale: interrupted\n"
+    assert seconds < 10
+    assert len(list(marks.glob("*.started"))) == 2
+    assert_gone(marks)
+    assert os.read(keep, 16) == b"+"
+    os.close(keep)
 
 
 @pytest.mark.parametrize("how", ["SIGINT", "SIGTERM"])

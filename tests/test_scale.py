@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from lojit import cli
+from lojit.engine import pool
 from lojit.library import liberty, netlists, scale
 
 CASES = Path(__file__).parent / "cases"
@@ -221,12 +222,16 @@ def test_a_missing_or_garbled_shape_stops_the_run(tmp_path, capsys, command, tex
 
 # A RUN WITH NGSPICE REPLACED
 
-def run_driver(arguments, folder, marks):
-    """Each output line with the time it arrived, the status and the error output."""
+def run_driver(arguments, folder, marks, makeflags=None):
+    """Each output line with the time it arrived, the status and the error output. MAKEFLAGS is the
+    one given, never the one of a make that runs the tests."""
     started = time.monotonic()
+    environment = {name: value for name, value in os.environ.items() if name != "MAKEFLAGS"}
+    if makeflags is not None:
+        environment["MAKEFLAGS"] = makeflags
     process = subprocess.Popen([sys.executable, str(DRIVER)] + arguments, cwd=folder, text=True,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                               env=dict(os.environ, STUB_MARKS=str(marks)))
+                               env=dict(environment, STUB_MARKS=str(marks)))
     lines = [(time.monotonic() - started, line.rstrip("\n")) for line in process.stdout]
     error = process.stderr.read()
     return lines, process.wait(timeout=120), error
@@ -257,7 +262,32 @@ def test_scale_reports_each_target_as_it_ends(tmp_path):
     assert text[summary + 2].split()[:3] == ["hd", "sky130_fd_sc_hd__buf_2", "25"]
     assert text[summary + 3].split()[:3] == ["hd", "sky130_fd_sc_hd__buf_4", "25"]
     assert text[-1].startswith("lojit scale: 2 of 2 targets written, 14 transients simulated, 196 cache hits")
-    assert (tmp_path / "build" / "scale_misses.txt").read_text() == ""
+    assert not (tmp_path / "build" / "misses").exists()
+
+    # each target's own counts, as one worker of one session gave them
+    assert ("hd sky130_fd_sc_hd__buf_4 25 C: 1 supplies, 200 points, 7 transients simulated and 98 from the "
+            "cache (0 reruns: 0 window doublings, 0 after 'timestep too small', the rest for convergence), "
+            "1 sessions") in " ".join(text)
+
+
+def test_a_target_that_cannot_be_planned_fails_alone(tmp_path):
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    path = stub_cells(tmp_path)
+    grids = tmp_path / "grids"
+    grids.mkdir()
+    shutil.copy(GRIDS / "hd_driver.json", grids)
+    group = {"index_1": [0.01, 0.5, 1.5], "index_2": [0.0005, 0.1]}
+    (grids / "hd.json").write_text(json.dumps({"cells": {"sky130_fd_sc_hd__buf_2": {"A->X positive_unate": group}}}))
+    lines, status, error = run_driver(["scale", "--cells", str(path), "--lib", "hd", "--cell", "buf_2",
+                                       "--cell", "buf_4", "--grids", str(grids), "--supplies", "1.80",
+                                       "--jobs", "2", "--out", str(tmp_path / "build")], tmp_path, marks)
+    assert status == 1
+    assert error == ("lojit scale: hd sky130_fd_sc_hd__buf_4 25 C failed: ValueError: the refined grids of hd have "
+                     "no cell sky130_fd_sc_hd__buf_4; run make refine\n")
+    assert lines[-1][1].startswith("lojit scale: 1 of 2 targets written, 7 transients simulated")
+    assert [mark.name for mark in marks.glob("*.started")] == ["sky130_fd_sc_hd__buf_2.started"]
+    assert (tmp_path / "build" / "misses" / "hd__sky130_fd_sc_hd__buf_4__025C.txt").is_file()
 
 
 def test_scale_failed_target(tmp_path):
@@ -275,8 +305,76 @@ def test_scale_failed_target(tmp_path):
     assert error == ("lojit scale: hd sky130_fd_sc_hd__buf_4 25 C failed: PointError: no crossing after 3 "
                      "doublings\n")
     assert lines[-1][1].startswith("lojit scale: 3 of 4 targets written, 21 transients simulated, 294 cache hits")
-    misses = (tmp_path / "build" / "scale_misses.txt").read_text().splitlines()
-    assert misses == ["hd sky130_fd_sc_hd__buf_4 25 C PointError: no crossing after 3 doublings"]
+    misses = tmp_path / "build" / "misses"
+    assert [path.name for path in misses.iterdir()] == ["hd__sky130_fd_sc_hd__buf_4__025C.txt"]
+    assert (misses / "hd__sky130_fd_sc_hd__buf_4__025C.txt").read_text() == \
+        "hd sky130_fd_sc_hd__buf_4 25 C PointError: no crossing after 3 doublings\n"
+
+    # written again, the target leaves the list
+    data = json.loads(path.read_text())
+    del data["kits"]["hd"]["cells"]["sky130_fd_sc_hd__buf_4"]["stub_error"]
+    path.write_text(json.dumps(data))
+    _, status, error = run_driver(["scale", "--cells", str(path), "--lib", "hd", "--cell", "buf_4", "--grids", "none",
+                                   "--supplies", "1.80", "--jobs", "1", "--out", str(tmp_path / "build")],
+                                  tmp_path, marks)
+    assert status == 0, error
+    assert not list(misses.iterdir())
+
+
+def started_at(marks):
+    return sorted(mark.stat().st_mtime for mark in marks.glob("*.started"))
+
+
+def test_scale_takes_workers_from_the_jobserver_and_gives_them_back(tmp_path):
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    path = stub_cells(tmp_path, naps={base: 5 for base in ("buf_2", "buf_4", "buf_8", "buf_16")})
+    fifo = tmp_path / "jobserver"
+    os.mkfifo(fifo)
+    keep = os.open(fifo, os.O_RDWR | os.O_NONBLOCK)
+    os.write(keep, b"+++")
+    lines, status, error = run_driver(["scale", "--cells", str(path), "--lib", "hd", "--grids", "none",
+                                       "--supplies", "1.80", "--jobs", "make", "--out", str(tmp_path / "build")],
+                                      tmp_path, marks, makeflags=f" -j4 --jobserver-auth=fifo:{fifo}")
+    assert status == 0, error
+    text = [line for _, line in lines]
+    assert any(line.startswith("lojit scale: 4 targets on one worker and one more for each token that make's "
+                               "jobserver lends") for line in text)
+    # the three borrowed workers start after the grace and before the first target ends
+    moments = started_at(marks)
+    ends = sorted(mark.stat().st_mtime for mark in marks.glob("*.finished"))
+    assert len(moments) == 4 and moments[-1] < ends[0]
+    assert moments[1] - moments[0] >= pool.LEND_GRACE - 0.5
+    assert os.read(keep, 16) == b"+++"
+    os.close(keep)
+
+
+def test_scale_without_a_jobserver_runs_one_worker(tmp_path):
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    path = stub_cells(tmp_path, naps={"buf_2": 1, "buf_4": 1})
+    lines, status, error = run_driver(["scale", "--cells", str(path), "--lib", "hd", "--cell", "buf_2",
+                                       "--cell", "buf_4", "--grids", "none", "--supplies", "1.80", "--jobs", "make",
+                                       "--out", str(tmp_path / "build")], tmp_path, marks)
+    assert status == 0, error
+    text = [line for _, line in lines if line.startswith("lojit scale:")]
+    assert text[:2] == ["lojit scale: MAKEFLAGS names no jobserver, so one worker",
+                        "lojit scale: 2 targets on 1 workers"]
+    first, second = started_at(marks)
+    assert second - first > 0.9
+
+
+def test_scale_refuses_a_jobserver_it_cannot_open(tmp_path):
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    path = stub_cells(tmp_path)
+    lines, status, error = run_driver(["scale", "--cells", str(path), "--lib", "hd", "--grids", "none",
+                                       "--supplies", "1.80", "--jobs", "make", "--out", str(tmp_path / "build")],
+                                      tmp_path, marks, makeflags=f"-j2 --jobserver-auth=fifo:{tmp_path / 'gone'}")
+    assert status == 2
+    assert not any("targets on" in line for _, line in lines)
+    assert error.startswith("lojit scale: make's jobserver") and "cannot be opened" in error
+    assert not list(marks.iterdir())
 
 
 def test_refine_writes_grids_and_counts_hits_apart(tmp_path):
@@ -424,3 +522,56 @@ def test_a_negative_temperature_is_spelt_so_that_argparse_reads_it(tmp_path, cap
     assert scale.parse(["--temp", "-40,125"])[1] == 2
     assert scale.parse(["--temp=-40,125"])[0].temp == "-40,125"
     capsys.readouterr()
+
+
+# SHARED TARGET AGAINST ONE WORKER
+
+REAL_CELLS = netlists.PROJECT_ROOT / "build" / "cells.json"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def corner_grids(folder, kit, cell):
+    """The committed grid of each timing group cut to its corner points, beside the kit's driver shape."""
+    grids = json.loads((GRIDS / f"{kit}.json").read_text())
+    cut = {key: {"index_1": [group["index_1"][0], group["index_1"][-1]],
+                 "index_2": [group["index_2"][0], group["index_2"][-1]]}
+           for key, group in grids["cells"][cell].items()}
+    folder.mkdir()
+    (folder / f"{kit}.json").write_text(json.dumps({"cells": {cell: cut}}))
+    shutil.copy(GRIDS / f"{kit}_driver.json", folder)
+    return folder
+
+
+@pytest.mark.spice
+def test_a_target_shared_by_workers_equals_one_worker(tmp_path, capsys):
+    """hd mux2_1 at 1.76 V on its grid corners: six parts, measured by two workers from an empty cache
+    against one worker from another empty cache. The two side states of A0 go to different workers, so
+    the slowest state is taken across workers."""
+    assert REAL_CELLS.is_file(), "run make cells first"
+    cell = "sky130_fd_sc_hd__mux2_1"
+    grids = corner_grids(tmp_path / "grids", "hd", cell)
+    libraries, simulated = {}, {}
+    for name, jobs in (("one", "1"), ("shared", "2")):
+        out = tmp_path / name
+        status, stdout, err = run_command(["scale", "--cells", str(REAL_CELLS), "--lib", "hd", "--cell", "mux2_1",
+                                           "--supplies", "1.76", "--grids", str(grids), "--jobs", jobs,
+                                           "--out", str(out)], capsys)
+        assert status == 0, err
+        assert f"lojit scale: 1 targets on {jobs} workers" in stdout
+        libraries[name] = liberty.read_library(str(out / "lib" / "hd" / "tt_025C_1v76" / f"{cell}.lib"))
+        simulated[name] = int(stdout.splitlines()[-1].split(" transients simulated")[0].split()[-1])
+    # each run filled a cache of its own
+    assert simulated["shared"] == simulated["one"] > 0
+
+    one, shared = (libraries[name]["cells"][cell]["pins"] for name in ("one", "shared"))
+    compared = 0
+    for pin in ("A0", "A1", "S"):
+        for edge in ("rise", "fall"):
+            assert shared[pin][f"{edge}_capacitance"] == pytest.approx(one[pin][f"{edge}_capacitance"], rel=1e-6)
+    for timing_one, timing_shared in zip(one["X"]["timing"], shared["X"]["timing"], strict=True):
+        for table in TABLES:
+            for row_one, row_shared in zip(timing_one[table], timing_shared[table], strict=True):
+                for value_one, value_shared in zip(row_one, row_shared, strict=True):
+                    assert abs(value_shared - value_one) <= 1e-5, (timing_one["related_pin"], table)
+                    compared += 1
+    assert compared == 4 * 4 * 4

@@ -27,6 +27,7 @@ IDLE_LOAD = 1e-15         # on outputs other than the one measured
 PROGRESS_EVERY = 200      # points between progress lines
 CAP_SLEW_NS = 0.05        # near the stage slews of the clock paths we time
 DRIVER_NAME = "lojit_driver"
+COUNTS = ("runs", "hits", "reruns", "doublings", "step_retries", "points")
 
 
 class PointError(RuntimeError):
@@ -140,6 +141,7 @@ class CellDeck:
     def __init__(self, cell, cell_info, netlist, models, section, header, temperature, cache, vdd_nominal, shape):
         self.cell = cell
         self.info = cell_info
+        self.vdd_nominal = vdd_nominal
         self.header = header
         self.shape = shape
         self.temperature = float(temperature)
@@ -173,6 +175,9 @@ class CellDeck:
         self.deck_key = deck_for_key(self.deck)
         self.spice = NgSpice()
         self.loaded = False
+
+    def counts(self):
+        return {name: getattr(self, name) for name in COUNTS}
 
     def _session(self):
         # the models load only when a point misses the cache
@@ -333,44 +338,62 @@ def cap_slew_index(index_1):
     return min(range(len(index_1)), key=lambda i: (round(abs(index_1[i] - CAP_SLEW_NS), 12), index_1[i]))
 
 
-def characterize_group(deck, arc, function, states, vdd, index_1, index_2, rows):
-    """Tables of one timing group; the slowest side state is kept at every point."""
+def characterize_state(deck, arc, function, state, vdd, index_1, index_2):
+    """Tables of one timing group in one side state, with the pin capacitance at the cap row, the CSV
+    rows and the timestep factor that the grid corners converged at."""
+    pin = arc["pin"]
     corners = {(0, 0), (0, len(index_2) - 1), (len(index_1) - 1, 0), (len(index_1) - 1, len(index_2) - 1)}
+    factor = 1.0
+    for i, j in sorted(corners):
+        _, needed = converged_point(deck, arc["related_pin"], vdd, index_1[i], index_2[j], pin, function, state)
+        factor = min(factor, needed)
+
     tables = {name: [[None] * len(index_2) for _ in index_1]
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    pin = arc["pin"]
     cap_row = cap_slew_index(index_1)
     caps = None
-    factors = {}
-    for state in states:
-        factor = 1.0
-        for i, j in sorted(corners):
-            _, needed = converged_point(deck, arc["related_pin"], vdd, index_1[i], index_2[j], pin, function, state)
-            factor = min(factor, needed)
-        factors[state_text(state)] = factor
-        for i, slew in enumerate(index_1):
-            for j, load in enumerate(index_2):
-                point = measure_point(deck, arc["related_pin"], vdd, slew, load, pin, function, state, factor)
-                if caps is None and i == cap_row and j == 0:
-                    caps = {"rise": point["cap_rise"], "fall": point["cap_fall"], "state": state_text(state),
-                            "index_slew_ns": slew, "load_pf": load,
-                            "edge_2080_ns": driver.edge_2080(slew, deck.header),
-                            "edge_ns": deck.shape["span"] * driver.edge_2080(slew, deck.header)}
-                for edge in ("rise", "fall"):
-                    figures = point["edges"][edge]
-                    delay_ns, slew_ns = figures["delay"] * 1e9, figures["slew"] * 1e9
-                    delay_table = tables[f"cell_{edge}"]
-                    slew_table = tables[f"{edge}_transition"]
-                    if delay_table[i][j] is None or delay_ns > delay_table[i][j]:
-                        delay_table[i][j] = delay_ns
-                    if slew_table[i][j] is None or slew_ns > slew_table[i][j]:
-                        slew_table[i][j] = slew_ns
-                    rows.append({
-                        "related_pin": arc["related_pin"], "pin": pin, "when": arc.get("when") or "",
-                        "state": state_text(state), "vdd": vdd, "temp": deck.temperature,
-                        "index_slew_ns": slew, "load_pf": load, "edge": edge,
-                        "delay_ns": f"{delay_ns:.6f}", "slew_ns": f"{slew_ns:.6f}", "step_factor": factor,
-                    })
+    rows = []
+    for i, slew in enumerate(index_1):
+        for j, load in enumerate(index_2):
+            point = measure_point(deck, arc["related_pin"], vdd, slew, load, pin, function, state, factor)
+            if i == cap_row and j == 0:
+                caps = {"rise": point["cap_rise"], "fall": point["cap_fall"], "state": state_text(state),
+                        "index_slew_ns": slew, "load_pf": load,
+                        "edge_2080_ns": driver.edge_2080(slew, deck.header),
+                        "edge_ns": deck.shape["span"] * driver.edge_2080(slew, deck.header)}
+            for edge in ("rise", "fall"):
+                figures = point["edges"][edge]
+                delay_ns, slew_ns = figures["delay"] * 1e9, figures["slew"] * 1e9
+                tables[f"cell_{edge}"][i][j] = delay_ns
+                tables[f"{edge}_transition"][i][j] = slew_ns
+                rows.append({
+                    "related_pin": arc["related_pin"], "pin": pin, "when": arc.get("when") or "",
+                    "state": state_text(state), "vdd": vdd, "temp": deck.temperature,
+                    "index_slew_ns": slew, "load_pf": load, "edge": edge,
+                    "delay_ns": f"{delay_ns:.6f}", "slew_ns": f"{slew_ns:.6f}", "step_factor": factor,
+                })
+    return {"tables": tables, "caps": caps, "rows": rows, "state": state_text(state), "factor": factor}
+
+
+def combine_states(measured):
+    """One timing group from its side states in order: the slowest figure at every point, the pin
+    capacitance of the first state, every state's rows and each state's timestep factor."""
+    tables = {name: [list(row) for row in table] for name, table in measured[0]["tables"].items()}
+    for part in measured[1:]:
+        for name, table in part["tables"].items():
+            for i, row in enumerate(table):
+                for j, value in enumerate(row):
+                    if value > tables[name][i][j]:
+                        tables[name][i][j] = value
+    rows = [row for part in measured for row in part["rows"]]
+    return tables, measured[0]["caps"], rows, {part["state"]: part["factor"] for part in measured}
+
+
+def characterize_group(deck, arc, function, states, vdd, index_1, index_2, rows):
+    """Tables of one timing group; the slowest side state is kept at every point."""
+    measured = [characterize_state(deck, arc, function, state, vdd, index_1, index_2) for state in states]
+    tables, caps, state_rows, factors = combine_states(measured)
+    rows.extend(state_rows)
     return tables, caps, factors
 
 
@@ -452,42 +475,81 @@ def driver_waveform(kit_info, shape, header):
     return dict(waveform, name=DRIVER_NAME)
 
 
-def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="build", flavour="extracted",
-               cache_dir=None, log=print, root=".", shape=None):
-    """Characterise one cell at one temperature for every supply; returns the libraries written."""
-    from . import corners, kitlib, liberty
+def target_groups(cell_info, grids, kit, cell):
+    """Each timing group of a cell with its grid, function and side states, in the kit's order."""
+    groups = []
+    for arc in cell_info["arcs"]:
+        index_1, index_2 = arc_grid(arc, grids, kit, cell)
+        function = cell_info["outputs"][arc["pin"]]
+        states = side_states(function, cell_info["inputs"], arc["related_pin"], arc.get("when"),
+                             arc["timing_sense"])
+        groups.append({"arc": arc, "index_1": index_1, "index_2": index_2, "function": function,
+                       "states": states, "kit_index": index_1 is arc["index_1"]})
+    return groups
 
-    started = clock.time()
+
+def target_parts(groups, supplies):
+    """(group, supply, side state) of a target, in the order that one worker measures them. Each part is
+    measured from its own DC states alone, so the parts can go to any worker that holds the cell's deck."""
+    return [(number, vdd, state) for number, group in enumerate(groups) for vdd in supplies
+            for state in range(len(group["states"]))]
+
+
+def target_header(kit_info, shape):
+    from . import kitlib
+
+    header = kitlib.read_header(os.path.expandvars(kit_info["liberty"]))
+    header["driver_waveform"] = driver_waveform(kit_info, shape, header)
+    return header
+
+
+def open_deck(cells_json, kit, cell, temperature, flavour="extracted", out="build", cache_dir=None, root=".",
+              shape=None):
+    """The ngspice deck of one target; its models load at the first point that misses the cache."""
     kit_info = cells_json["kits"][kit]
     cell_info = kit_info["cells"][cell]
     if shape is None:
         shape = driver.load_kit(Path(root) / "grids", kit)
-    header = kitlib.read_header(os.path.expandvars(kit_info["liberty"]))
-    header["driver_waveform"] = driver_waveform(kit_info, shape, header)
-    netlist = os.path.join(root, cell_info["netlists"][flavour])
     models = cells_json["models"]
     cache = VectorCache(cache_dir or os.path.join(out, "cache"))
+    return CellDeck(cell, cell_info, os.path.join(root, cell_info["netlists"][flavour]), models["lib"],
+                    models["section"], target_header(kit_info, shape), temperature, cache, kit_info["vdd"], shape)
+
+
+def measure_part(deck, groups, part):
+    """One part of a target: one timing group at one supply in one side state."""
+    number, vdd, state = part
+    group = groups[number]
+    return characterize_state(deck, group["arc"], group["function"], group["states"][state], vdd,
+                              group["index_1"], group["index_2"])
+
+
+def write_target(cells_json, kit, cell, temperature, supplies, groups, measured, out="build", flavour="extracted",
+                 shape=None, root=".", log=print):
+    """Libraries and CSV files of one target from its measured parts, {part: characterize_state result}.
+    The parts are taken in the order of target_parts whichever worker measured them."""
+    from . import corners, liberty
+
+    kit_info = cells_json["kits"][kit]
+    cell_info = kit_info["cells"][cell]
+    if shape is None:
+        shape = driver.load_kit(Path(root) / "grids", kit)
+    header = target_header(kit_info, shape)
+    models = cells_json["models"]
     rows = []
     per_supply = {vdd: {"pins": {}, "caps": {}} for vdd in supplies}
-
-    deck = CellDeck(cell, cell_info, netlist, models["lib"], models["section"], header, temperature, cache,
-                    kit_info["vdd"], shape)
-    deck.progress = lambda count: log(f"{kit} {cell} {temperature:g} C: {count} points done")
-    for arc in cell_info["arcs"]:
-        index_1, index_2 = arc_grid(arc, grids, kit, cell)
-        if index_1 is arc["index_1"]:
-            log(f"{kit} {cell} {arc_key(arc)}: no grids given, the kit's index is used")
-        function = cell_info["outputs"][arc["pin"]]
-        states = side_states(function, cell_info["inputs"], arc["related_pin"], arc.get("when"),
-                             arc["timing_sense"])
+    for number, group in enumerate(groups):
+        arc = group["arc"]
         for vdd in supplies:
-            tables, caps, _ = characterize_group(deck, arc, function, states, vdd, index_1, index_2, rows)
+            tables, caps, state_rows, _ = combine_states([measured[(number, vdd, state)]
+                                                          for state in range(len(group["states"]))])
+            rows += state_rows
             timing = {"related_pin": arc["related_pin"], "timing_sense": arc["timing_sense"],
                       "timing_type": arc["timing_type"], "when": arc.get("when"),
-                      "sdf_cond": sdf_condition(arc, cell_info["arcs"], function, cell_info["inputs"]),
-                      "index_1": list(index_1), "index_2": list(index_2), **tables}
+                      "sdf_cond": sdf_condition(arc, cell_info["arcs"], group["function"], cell_info["inputs"]),
+                      "index_1": list(group["index_1"]), "index_2": list(group["index_2"]), **tables}
             pin_entry = per_supply[vdd]["pins"].setdefault(arc["pin"], {
-                "direction": "output", "function": function, "timing": []})
+                "direction": "output", "function": group["function"], "timing": []})
             pin_entry["timing"].append(timing)
             per_supply[vdd]["caps"].setdefault(arc["related_pin"], dict(caps, arc=arc_key(arc)))
 
@@ -545,12 +607,30 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
         row["extrapolated"] = extrapolated
     write_csv(results, rows)
     write_csv(results_root(out, kit, flavour) / f"{cell}__{temperature_tag}_pins.csv", pin_rows)
+    return {"libraries": written, "results": str(results)}
+
+
+def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="build", flavour="extracted",
+               cache_dir=None, log=print, root=".", shape=None):
+    """Characterise one cell at one temperature for every supply in one deck; returns the libraries written."""
+    started = clock.time()
+    if shape is None:
+        shape = driver.load_kit(Path(root) / "grids", kit)
+    groups = target_groups(cells_json["kits"][kit]["cells"][cell], grids, kit, cell)
+    for group in groups:
+        if group["kit_index"]:
+            log(f"{kit} {cell} {arc_key(group['arc'])}: no grids given, the kit's index is used")
+    deck = open_deck(cells_json, kit, cell, temperature, flavour=flavour, out=out, cache_dir=cache_dir, root=root,
+                     shape=shape)
+    deck.progress = lambda count: log(f"{kit} {cell} {temperature:g} C: {count} points done")
+    measured = {part: measure_part(deck, groups, part) for part in target_parts(groups, supplies)}
+    value = write_target(cells_json, kit, cell, temperature, supplies, groups, measured, out=out, flavour=flavour,
+                         shape=shape, root=root, log=log)
     elapsed = clock.time() - started
     log(f"{kit} {cell} {temperature:g} C: {len(supplies)} supplies, {deck.points} points, {deck.runs} transients "
         f"simulated and {deck.hits} from the cache ({deck.reruns} reruns: {deck.doublings} window doublings, "
         f"{deck.step_retries} after 'timestep too small', the rest for convergence), {elapsed:.1f} s")
-    return {"libraries": written, "runs": deck.runs, "hits": deck.hits, "reruns": deck.reruns,
-            "points": deck.points, "doublings": deck.doublings, "seconds": elapsed, "results": str(results)}
+    return dict(value, **deck.counts(), seconds=elapsed)
 
 
 def lib_root(out, kit, flavour="extracted"):

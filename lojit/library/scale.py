@@ -8,7 +8,7 @@ import time as clock
 from pathlib import Path
 
 from ..args import ArgumentParser, job_count, parse_or_status
-from ..engine import pool
+from ..engine import jobserver, pool
 from . import characterize, corners, driver, interpolation, netlists
 
 CELLS_FILE = "build/cells.json"
@@ -45,12 +45,17 @@ def parse(argv):
     parser.add_argument("--flavour", default="extracted", choices=["extracted", "plain"],
                         help="netlist flavour from --cells (default extracted)")
     parser.add_argument("--out", default="build", help="output folder (default build)")
-    parser.add_argument("--jobs", type=job_count, default=pool.default_jobs(),
-                        help="worker processes, one target each (default: one per core)")
+    parser.add_argument("--jobs", type=jobs_or_make, default=pool.default_jobs(),
+                        help="worker processes (default: one per core), or make: one on the slot that make "
+                             "gave this run and one more for each token that make's jobserver lends")
     parser.add_argument("--at", help="comma list of supplies in V: write and merge libraries there by linear "
                                      "interpolation in supply between the two neighbouring characterised "
                                      "libraries, with no ngspice run")
     return parse_or_status(parser, argv)
+
+
+def jobs_or_make(text):
+    return text if text == "make" else job_count(text)
 
 
 # CELLS FILE
@@ -190,50 +195,121 @@ def main(argv):
         note = corners.extrapolation_note(temperature)
         if note:
             pool.log(f"lojit scale: {note}")
-    tasks, labels = [], {}
+    try:
+        server, reason = jobserver.JobServer.from_environment() if args.jobs == "make" else (None, None)
+    except jobserver.JobServerError as error:
+        print(f"lojit scale: {error}", file=sys.stderr)
+        return 2
+
+    tasks, plans = [], {}
     for kit, cell, temperature, supplies, grids, shape in work:
         name = f"{kit}__{cell}__{temperature_tag(temperature)}"
-        labels[name] = f"{kit} {cell} {temperature:g} C"
-        tasks.append((name, (data, kit, cell, temperature, supplies, grids, os.path.abspath(args.out),
-                             args.flavour, shape)))
+        plan = plans[name] = {"label": f"{kit} {cell} {temperature:g} C",
+                              "target": (kit, cell, temperature, supplies, shape),
+                              "counts": dict.fromkeys(characterize.COUNTS, 0), "result": None, "seconds": None}
+        try:
+            plan["groups"] = characterize.target_groups(data["kits"][kit]["cells"][cell], grids, kit, cell)
+        except ValueError as error:
+            plan["result"] = {"ok": False, "error": f"{type(error).__name__}: {error}"}
+            print(f"lojit scale: {plan['label']} failed: {plan['result']['error']}", file=sys.stderr, flush=True)
+            continue
+        for group in plan["groups"]:
+            if group["kit_index"]:
+                pool.log(f"{kit} {cell} {characterize.arc_key(group['arc'])}: no grids given, the kit's index is used")
+        tasks.append((name, (data, kit, cell, temperature, os.path.abspath(args.out), args.flavour, shape,
+                             plan["groups"]), characterize.target_parts(plan["groups"], supplies)))
 
-    def finished(name, result):
+    def part_done(name, part, value, left):
+        plan = plans[name]
+        for key, count in value["counts"].items():
+            plan["counts"][key] += count
+        number, vdd, _ = part
+        pool.log(f"{plan['label']}: {characterize.arc_key(plan['groups'][number]['arc'])} at {vdd:.2f} V in "
+                 f"{value['state']} done, {left} parts left")
+
+    def finished(name, result, times):
+        plan = plans[name]
+        kit, cell, temperature, supplies, shape = plan["target"]
         if result["ok"]:
-            value = result["value"]
-            pool.log(f"lojit scale: {labels[name]} done, {len(value['libraries'])} libraries, {value['runs']} "
-                     f"transients simulated, {value['hits']} cache hits, {value['seconds']:.0f} s")
-        else:
-            print(f"lojit scale: {labels[name]} failed: {result['error']}", file=sys.stderr, flush=True)
+            measured = {part: value["figures"] for part, value in result["value"].items()}
+            try:
+                plan["written"] = characterize.write_target(
+                    data, kit, cell, temperature, supplies, plan["groups"], measured, out=args.out,
+                    flavour=args.flavour, shape=shape, root=str(netlists.PROJECT_ROOT), log=pool.log)
+            except (ValueError, OSError, characterize.PointError) as error:
+                result = {"ok": False, "error": f"{type(error).__name__}: {error}"}
+        plan["result"] = result
+        plan["seconds"] = times["ended"] - times["started"] if times["started"] else 0.0
+        counts = plan["counts"]
+        if not result["ok"]:
+            print(f"lojit scale: {plan['label']} failed: {result['error']}", file=sys.stderr, flush=True)
+            return
+        pool.log(f"{kit} {cell} {temperature:g} C: {len(supplies)} supplies, {counts['points']} points, "
+                 f"{counts['runs']} transients simulated and {counts['hits']} from the cache ({counts['reruns']} "
+                 f"reruns: {counts['doublings']} window doublings, {counts['step_retries']} after 'timestep too "
+                 f"small', the rest for convergence), {times['sessions']} sessions, {times['seconds']:.1f} s of "
+                 f"workers")
+        pool.log(f"lojit scale: {plan['label']} done, {len(plan['written']['libraries'])} libraries, "
+                 f"{counts['runs']} transients simulated, {counts['hits']} cache hits, {plan['seconds']:.0f} s")
 
-    pool.log(f"lojit scale: {len(tasks)} targets on {min(args.jobs, len(tasks))} workers")
-    results = pool.run_all(_target, tasks, args.jobs, os.path.join(args.out, "run"), done=finished)
+    jobs = pool.default_jobs() if args.jobs == "make" else args.jobs
+    if server is not None:
+        pool.log(f"lojit scale: {len(tasks)} targets on one worker and one more for each token that make's "
+                 f"jobserver lends, at most {jobs}")
+    else:
+        if reason:
+            jobs = 1
+            pool.log(f"lojit scale: {reason}, so one worker")
+        pool.log(f"lojit scale: {len(tasks)} targets on {min(jobs, sum(len(parts) for *_, parts in tasks))} workers")
+    try:
+        pool.run_shared(_open_target, _measure_part, tasks, jobs, os.path.join(args.out, "run"), jobserver=server,
+                        done=finished, part_done=part_done)
+    finally:
+        if server is not None:
+            server.close()
 
     # SUMMARY
     rows = [("target", "result", "transients", "cache hits", "seconds")]
-    misses = []
-    runs = hits = 0
-    for name, result in results:
-        if result["ok"]:
-            value = result["value"]
-            runs += value["runs"]
-            hits += value["hits"]
-            rows.append((labels[name], "written", str(value["runs"]), str(value["hits"]),
-                         f"{value['seconds']:.0f}"))
+    runs = hits = failed = 0
+    for name, plan in plans.items():
+        counts = plan["counts"]
+        path = misses_path(args.out, name, args.flavour)
+        if plan["result"]["ok"]:
+            runs += counts["runs"]
+            hits += counts["hits"]
+            rows.append((plan["label"], "written", str(counts["runs"]), str(counts["hits"]), f"{plan['seconds']:.0f}"))
+            path.unlink(missing_ok=True)
         else:
-            misses.append(f"{labels[name]} {result['error']}")
-            rows.append((labels[name], "failed", "-", "-", "-"))
-    pool.write_text(Path(args.out) / "scale_misses.txt", "".join(line + "\n" for line in misses))
+            failed += 1
+            rows.append((plan["label"], "failed", "-", "-", "-"))
+            pool.write_text(path, f"{plan['label']} {plan['result']['error']}\n")
     pool.log("lojit scale: summary")
     for line in table(rows):
         pool.log(line)
-    pool.log(f"lojit scale: {len(results) - len(misses)} of {len(results)} targets written, {runs} transients "
+    pool.log(f"lojit scale: {len(plans) - failed} of {len(plans)} targets written, {runs} transients "
              f"simulated, {hits} cache hits, {clock.time() - started:.0f} s wall")
-    return 1 if misses else 0
+    return 1 if failed else 0
 
 
-def _target(data, kit, cell, temperature, supplies, grids, out, flavour, shape):
-    return characterize.run_target(data, kit, cell, temperature, supplies, grids=grids, out=out,
-                                   flavour=flavour, log=pool.log, root=str(netlists.PROJECT_ROOT), shape=shape)
+def misses_path(out, name, flavour="extracted"):
+    """One file per failed target, so that targets run side by side never write over each other's."""
+    root = Path(out) / "misses"
+    return (root if flavour == "extracted" else root / flavour) / f"{name}.txt"
+
+
+def _open_target(data, kit, cell, temperature, out, flavour, shape, groups):
+    deck = characterize.open_deck(data, kit, cell, temperature, flavour=flavour, out=out,
+                                  root=str(netlists.PROJECT_ROOT), shape=shape)
+    deck.progress = lambda count: pool.log(f"{kit} {cell} {temperature:g} C: {count} points done in this worker")
+    return deck, groups
+
+
+def _measure_part(session, part):
+    deck, groups = session
+    before = deck.counts()
+    figures = characterize.measure_part(deck, groups, part)
+    return {"figures": figures, "state": figures["state"],
+            "counts": {name: count - before[name] for name, count in deck.counts().items()}}
 
 
 def shape_folder(args):

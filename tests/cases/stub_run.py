@@ -19,8 +19,18 @@ def mark(cell, event, pid=None):
         Path(folder, f"{cell}.{event}").write_text(str(pid or os.getpid()))
 
 
-def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="build", flavour="extracted",
-               cache_dir=None, log=print, root=".", shape=None):
+class TargetDeck:
+    def __init__(self, cell, info, kit, temperature):
+        self.cell, self.info, self.kit, self.temperature = cell, info, kit, temperature
+        self.runs = self.hits = self.points = 0
+
+    def counts(self):
+        return {"runs": self.runs, "hits": self.hits, "reruns": 0, "doublings": 0, "step_retries": 0,
+                "points": self.points}
+
+
+def open_deck(cells_json, kit, cell, temperature, flavour="extracted", out="build", cache_dir=None, root=".",
+              shape=None):
     if shape is None or not shape["points"]:
         raise ValueError("the target was given no driver shape")
     info = cells_json["kits"][kit]["cells"][cell]
@@ -28,13 +38,24 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
     netlist = os.path.join(root, info["netlists"][flavour])
     if not os.path.isfile(netlist):
         raise FileNotFoundError(f"netlist {netlist} is missing")
-    log(f"{kit} {cell} {temperature:g} C: 200 points done")
-    time.sleep(info.get("stub_nap", 0))
-    if "stub_error" in info:
-        raise characterize.PointError(info["stub_error"])
-    mark(cell, "finished")
-    return {"libraries": [f"{cell}_{vdd}.lib" for vdd in supplies], "runs": 7, "hits": 98, "reruns": 0,
-            "seconds": 0.5, "results": f"{cell}.csv"}
+    return TargetDeck(cell, info, kit, temperature)
+
+
+def measure_part(deck, groups, part):
+    print(f"{deck.kit} {deck.cell} {deck.temperature:g} C: 200 points done", flush=True)
+    time.sleep(deck.info.get("stub_nap", 0))
+    if "stub_error" in deck.info:
+        raise characterize.PointError(deck.info["stub_error"])
+    deck.runs += 7
+    deck.hits += 98
+    deck.points += 200
+    mark(deck.cell, "finished")
+    return {"tables": {}, "caps": None, "rows": [], "state": "-", "factor": 1.0}
+
+
+def write_target(cells_json, kit, cell, temperature, supplies, groups, measured, out="build", flavour="extracted",
+                 shape=None, root=".", log=print):
+    return {"libraries": [f"{cell}_{vdd}.lib" for vdd in supplies], "results": f"{cell}.csv"}
 
 
 class Deck:
@@ -74,7 +95,9 @@ def extract_cells(kit_key, cell_names, out_root="build"):
 # The workers are spawned and import this file again as __mp_main__, so the stand-ins are put in
 # place at import for them too. A cell's "stub_nap" in the cells file is how long its target takes,
 # and its "stub_error" makes the target fail.
-characterize.run_target = run_target
+characterize.open_deck = open_deck
+characterize.measure_part = measure_part
+characterize.write_target = write_target
 characterize.CellDeck = Deck
 characterize.characterize_group = characterize_group
 characterize.slowest_point = slowest_point

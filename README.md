@@ -38,6 +38,12 @@ make check
 Each creates the virtual environment `.venv` from `pyproject.toml` with `python3.11` when it is missing,
 and builds `build/cells.json` and the extracted netlists first. Results go to `build/`.
 
+Every make target runs on all cores by default: make takes `-j` from `JOBS`, which defaults to the
+core count, and each characterisation target borrows the slots that make's jobserver leaves idle, so
+that the last and longest targets (mux2_1) spread over the cores that the others have left. Each worker
+runs one ngspice thread. To use fewer cores, set `JOBS` (`make libs JOBS=2`) or give make a `-j` of its
+own (`make -j2 libs`); `make -j1 libs` runs one target at a time on one core.
+
 The EDA tools come with the machine image, not from a package registry: ngspice 45 with
 `libngspice.so`, Magic 8.3, OpenSTA (`sta`), Yosys, and the kits under `$PDK_ROOT` (`sky130A` and
 `sky130_fd_sc_hdll`). lojit loads libngspice with ctypes and finds it on the library path; set
