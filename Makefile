@@ -198,20 +198,31 @@ test: $(VENV)
 bench: build/cells.json
 	$(PYTHON) tools/bench.py --lib hd --cell clkbuf_2 --temp 25 --supply 1.80
 
-# the tests that read built libraries run after the CI sample is characterised and merged
+# the tests that read built libraries run after the CI sample is characterised and merged,
+# and each step prints the time it starts, for the stage table of a CI run
+stage = @echo "== $(1) at $$(date +%T)"
+
 check: $(VENV)
+	$(call stage,characterisation)
 	$(MAKE) scale SET=ci
 	$(MAKE) libs SET=ci
+	$(call stage,pytest)
 	$(MAKE) test
 	$(MAKE) gates SET=ci
+	$(call stage,sign-off with faults)
 	$(MAKE) signoff SET=ci
+	$(call stage,check end)
 
 # the own checks of a set, in order
 gates:
+	$(call stage,pin capacitance and formats)
 	$(MAKE) pincap SET=$(SET)
 	$(MAKE) formats SET=$(SET)
+	$(call stage,unseen points)
 	$(MAKE) unseen SET=$(SET)
+	$(call stage,chains)
 	$(MAKE) chains SET=$(SET)
+	$(call stage,noise transients)
 	$(MAKE) spice SET=$(SET)
 
 # sign-off comes first, and the unseen points, the chains and the noise transients each run even when
