@@ -107,6 +107,12 @@ def stub_cells(folder, seconds):
     return path
 
 
+def as_from_a_terminal():
+    # A shell that runs the tests in the background leaves SIGINT ignored in every child, and lojit
+    # keeps an ignore that it inherits; a terminal starts a command with the default disposition.
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def interrupt_driver(arguments, folder, marks, started, how, makeflags=None):
     """Start the driver, wait for the given count of start marks, then interrupt it.
 
@@ -116,7 +122,7 @@ def interrupt_driver(arguments, folder, marks, started, how, makeflags=None):
         environment["MAKEFLAGS"] = makeflags
     process = subprocess.Popen([sys.executable, str(DRIVER)] + arguments, cwd=folder, text=True,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, start_new_session=True,
-                               env=dict(environment, STUB_MARKS=str(marks)))
+                               env=dict(environment, STUB_MARKS=str(marks)), preexec_fn=as_from_a_terminal)
     try:
         deadline = time.monotonic() + 60
         while len(list(marks.glob("*.started")) + list(marks.glob("*.magic"))) < started:
@@ -172,6 +178,33 @@ def test_interrupt_stops_the_workers(tmp_path, command, how):
         assert sorted(path.name for path in (tmp_path / "grids").iterdir()) == ["hd_driver.json"]
     else:
         assert not (tmp_path / "grids").exists()
+
+
+def test_an_inherited_ignore_of_sigint_is_kept(tmp_path):
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    path = stub_cells(tmp_path, 60)
+    arguments = ["scale", "--cells", str(path), "--lib", "hd", "--jobs", "2", "--out", str(tmp_path / "build"),
+                 "--grids", "none", "--supplies", "1.80"]
+    process = subprocess.Popen([sys.executable, str(DRIVER)] + arguments, cwd=tmp_path, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, start_new_session=True,
+                               env=dict(os.environ, STUB_MARKS=str(marks)),
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_IGN))
+    try:
+        deadline = time.monotonic() + 60
+        while len(list(marks.glob("*.started"))) < 2:
+            assert process.poll() is None and time.monotonic() < deadline
+            time.sleep(0.05)
+        os.killpg(process.pid, signal.SIGINT)
+        time.sleep(2.0)
+        assert process.poll() is None
+        process.send_signal(signal.SIGTERM)
+        _, err = process.communicate(timeout=30)
+        assert process.returncode == 130 and err == "lojit scale: interrupted\n"
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+    assert_gone(marks)
 
 
 @pytest.mark.parametrize("how", ["SIGINT", "SIGTERM"])
