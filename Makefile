@@ -124,7 +124,10 @@ build/stamp/$(SET)/plain/%.done: build/cells.json $(wildcard grids/*.json) $(SOU
 	    --temp=$(word 3,$(subst __, ,$*)) --supplies $(PLAIN_SUPPLIES) --jobs make
 	@touch $@
 
-scale: $(STAMPS) $(EXTRA_STAMPS) $(PLAIN_STAMPS)
+# The single-supply and plain targets start first: a one-supply buffer is one part that no other worker
+# can share, so it must not be among the last targets to run, where the long targets take the cores
+# that free up.
+scale: $(EXTRA_STAMPS) $(PLAIN_STAMPS) $(STAMPS)
 
 # the merged libraries, then those between characterised supplies (amplitude midpoints, and 1.77 and
 # 1.83 V for a = 0.03 V in CI) by interpolation in supply
