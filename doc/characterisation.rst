@@ -176,10 +176,11 @@ workers over all the targets given.
 Each worker loads the models once, so a target with several workers pays several loads; the log line
 of each target gives its session count beside its point and transient counts.
 
-``tests/test_scale.py::test_a_target_shared_by_workers_equals_one_worker`` characterises hd mux2_1 at
+``tests/test_scale.py::test_a_target_shared_by_workers_equals_one_worker`` characterises hd nand2_2 at
 1.76 V on the corner points of its grids twice from empty caches, with one worker and with two, and
-holds every table value within 0.01 ps and every pin capacitance within 1 ppm of each other. The two
-side states of A0 go to different workers there, so the slowest state is taken across workers.
+holds every table value within 0.01 ps and every pin capacitance within 1 ppm of each other.
+``tests/test_characterize.py::test_combined_states_keep_the_slowest_at_every_point_in_both_orders``
+holds the slowest-state rule when the side states of a group come back from different workers.
 
 Pin capacitance
 ---------------

@@ -696,9 +696,10 @@ simulates the lower supplies at nominal VDD.
      - minor
      - The new test of a shared target against one worker runs hd mux2_1 twice from empty caches, which the
        CI budget did not hold.
-     - The test takes two workers rather than three, one model load less. Its cost is measured in the CI
-       run of the closing note.
-     - The stage times of ``.ci/run``.
+     - The test takes two workers and hd nand2_2, whose two groups go to the two workers, and a unit test
+       holds the slowest-state rule across workers in both orders.
+     - The stage times of ``.ci/run``;
+       ``tests/test_characterize.py::test_combined_states_keep_the_slowest_at_every_point_in_both_orders``.
    * - W-6
      - minor
      - Every target wrote ``build/scale_misses.txt`` through the same temporary name, so with targets side

@@ -180,6 +180,28 @@ def test_altered_temperature_matches_a_fresh_session(tmp_path):
         assert abs(altered[edge] - nominal[edge]) > 0.3e-12
 
 
+def state_part(state, delay, slew, cap):
+    tables = {"cell_rise": [[delay, 2.0], [3.0, 4.0]], "cell_fall": [[1.0, delay], [3.0, 4.0]],
+              "rise_transition": [[slew, 0.5], [0.6, 0.7]], "fall_transition": [[0.4, 0.5], [0.6, slew]]}
+    return {"tables": tables, "caps": {"rise": cap, "fall": cap}, "rows": [{"state": state}], "state": state,
+            "factor": 0.5 if state == "B=1" else 1.0}
+
+
+@pytest.mark.parametrize("order", [("A=0", "B=1"), ("B=1", "A=0")])
+def test_combined_states_keep_the_slowest_at_every_point_in_both_orders(order):
+    parts = {"A=0": state_part("A=0", 1.5, 0.45, 0.002), "B=1": state_part("B=1", 1.25, 0.55, 0.003)}
+    tables, caps, rows, factors = characterize.combine_states([parts[state] for state in order])
+    assert tables["cell_rise"] == [[1.5, 2.0], [3.0, 4.0]]
+    assert tables["cell_fall"] == [[1.0, 1.5], [3.0, 4.0]]
+    assert tables["rise_transition"] == [[0.55, 0.5], [0.6, 0.7]]
+    assert tables["fall_transition"] == [[0.4, 0.5], [0.6, 0.55]]
+    # the pin capacitance and the rows follow the order of the states
+    assert caps == parts[order[0]]["caps"]
+    assert [row["state"] for row in rows] == list(order)
+    assert factors == {"A=0": 1.0, "B=1": 0.5}
+    assert parts["A=0"]["tables"]["cell_rise"] == [[1.5, 2.0], [3.0, 4.0]]
+
+
 def test_arc_keys_tell_every_kit_group_apart():
     groups = [{"related_pin": "S", "pin": "X", "timing_sense": "positive_unate", "when": None},
               {"related_pin": "S", "pin": "X", "timing_sense": "negative_unate", "when": None},

@@ -106,7 +106,7 @@ def measure(session, part):
     if part == "die":
         os._exit(3)
     started = time.monotonic()
-    time.sleep(part if isinstance(part, float) else 0.4)
+    time.sleep(part if isinstance(part, float) else 1.0)
     return {"session": session, "pid": os.getpid(), "started": started, "at": time.monotonic()}
 
 
@@ -130,16 +130,16 @@ def shared(tmp_path, targets, jobs, server=None):
 
 
 def test_two_workers_share_one_target(tmp_path):
-    results, ended = shared(tmp_path, [("mux", ("mux",), list(range(6)))], 2)
+    results, ended = shared(tmp_path, [("mux", ("mux",), list(range(4)))], 2)
     values = results["mux"]["value"]
-    assert results["mux"]["ok"] and sorted(values) == list(range(6))
+    assert results["mux"]["ok"] and sorted(values) == list(range(4))
     assert len({value["pid"] for value in values.values()}) == 2
     assert ended == ["mux"]
 
 
 def test_tokens_add_workers_and_all_go_back(tmp_path):
     with lent(tmp_path, b"++") as server:
-        results, _ = shared(tmp_path, [("mux", ("mux",), list(range(6)))], 8, server)
+        results, _ = shared(tmp_path, [("mux", ("mux",), list(range(10)))], 8, server)
         assert len({value["pid"] for value in results["mux"]["value"].values()}) == 3
         assert server.held == []
 
@@ -155,7 +155,7 @@ def test_a_token_that_make_takes_within_the_grace_is_left_to_make(tmp_path):
 
         thread = threading.Thread(target=claim)
         thread.start()
-        results, _ = shared(tmp_path, [("mux", ("mux",), list(range(6)))], 8, server)
+        results, _ = shared(tmp_path, [("mux", ("mux",), list(range(4)))], 8, server)
         thread.join()
         os.write(make, claimed[0])
         os.close(make)
@@ -168,7 +168,7 @@ def test_an_idle_token_is_taken_after_the_grace(tmp_path):
         results, _ = shared(tmp_path, [("mux", ("mux",), list(range(8)))], 8, server)
     firsts = {}
     for value in results["mux"]["value"].values():
-        firsts[value["pid"]] = min(firsts.get(value["pid"], value["at"]), value["at"])
+        firsts[value["pid"]] = min(firsts.get(value["pid"], value["started"]), value["started"])
     assert len(firsts) == 2
     assert max(firsts.values()) - started >= pool.LEND_GRACE
 
@@ -179,12 +179,12 @@ def test_the_token_goes_back_when_the_slot_of_make_ends_first(tmp_path):
     path, keep = fifo_with(tmp_path, b"+")
     server = WatchedServer(str(path))
     try:
-        results, _ = shared(tmp_path, [("mux", ("mux",), [3.0, 4.0, 0.1])], 8, server)
+        results, _ = shared(tmp_path, [("mux", ("mux",), [5.0, 9.0, 0.1])], 8, server)
     finally:
         server.close()
     values = results["mux"]["value"]
-    assert values[0.1]["pid"] == values[3.0]["pid"] != values[4.0]["pid"]
-    assert server.given and server.given[0] < values[4.0]["at"] - 1.0
+    assert values[0.1]["pid"] == values[5.0]["pid"] != values[9.0]["pid"]
+    assert server.given and server.given[0] < values[9.0]["at"] - 2.0
     assert left_in(keep) == b"+"
     os.close(keep)
 
@@ -202,7 +202,7 @@ def test_no_token_leaves_one_worker(tmp_path):
         results, _ = shared(tmp_path, [("a", ("a",), [1, 2]), ("b", ("b",), [1])], 8, server)
     moments = sorted(value["at"] for result in results.values() for value in result["value"].values())
     assert len({value["pid"] for result in results.values() for value in result["value"].values()}) == 2
-    assert all(later - earlier > 0.3 for earlier, later in zip(moments, moments[1:]))
+    assert all(later - earlier > 0.9 for earlier, later in zip(moments, moments[1:]))
 
 
 def test_the_cap_holds_with_tokens_to_spare(tmp_path):

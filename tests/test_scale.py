@@ -326,26 +326,29 @@ def started_at(marks):
 
 
 def test_scale_takes_workers_from_the_jobserver_and_gives_them_back(tmp_path):
+    # one token, so that make's slot and the borrowed one stay within the core count of a 2-core machine
     marks = tmp_path / "marks"
     marks.mkdir()
-    path = stub_cells(tmp_path, naps={base: 5 for base in ("buf_2", "buf_4", "buf_8", "buf_16")})
+    path = stub_cells(tmp_path, naps={base: 10 for base in ("buf_2", "buf_4")})
     fifo = tmp_path / "jobserver"
     os.mkfifo(fifo)
     keep = os.open(fifo, os.O_RDWR | os.O_NONBLOCK)
-    os.write(keep, b"+++")
-    lines, status, error = run_driver(["scale", "--cells", str(path), "--lib", "hd", "--grids", "none",
-                                       "--supplies", "1.80", "--jobs", "make", "--out", str(tmp_path / "build")],
-                                      tmp_path, marks, makeflags=f" -j4 --jobserver-auth=fifo:{fifo}")
+    os.write(keep, b"+")
+    lines, status, error = run_driver(["scale", "--cells", str(path), "--lib", "hd", "--cell", "buf_2",
+                                       "--cell", "buf_4", "--grids", "none", "--supplies", "1.80", "--jobs", "make",
+                                       "--out", str(tmp_path / "build")],
+                                      tmp_path, marks, makeflags=f" -j2 --jobserver-auth=fifo:{fifo}")
     assert status == 0, error
     text = [line for _, line in lines]
-    assert any(line.startswith("lojit scale: 4 targets on one worker and one more for each token that make's "
-                               "jobserver lends") for line in text)
-    # the three borrowed workers start after the grace and before the first target ends
+    assert f"lojit scale: 2 targets on one worker and one more for each token that make's jobserver lends, at " \
+           f"most {pool.default_jobs()}" in text
+
+    # the borrowed worker starts after the grace and before the first target ends
     moments = started_at(marks)
     ends = sorted(mark.stat().st_mtime for mark in marks.glob("*.finished"))
-    assert len(moments) == 4 and moments[-1] < ends[0]
+    assert len(moments) == 2 and moments[-1] < ends[0]
     assert moments[1] - moments[0] >= pool.LEND_GRACE - 0.5
-    assert os.read(keep, 16) == b"+++"
+    assert os.read(keep, 16) == b"+"
     os.close(keep)
 
 
@@ -544,20 +547,20 @@ def corner_grids(folder, kit, cell):
 
 @pytest.mark.spice
 def test_a_target_shared_by_workers_equals_one_worker(tmp_path, capsys):
-    """hd mux2_1 at 1.76 V on its grid corners: six parts, measured by two workers from an empty cache
-    against one worker from another empty cache. The two side states of A0 go to different workers, so
-    the slowest state is taken across workers."""
+    """hd nand2_2 at 1.76 V on its grid corners, two parts that two workers measure from an empty cache,
+    against one worker that measures B after A in one session from another empty cache."""
     assert REAL_CELLS.is_file(), "run make cells first"
-    cell = "sky130_fd_sc_hd__mux2_1"
+    cell = "sky130_fd_sc_hd__nand2_2"
     grids = corner_grids(tmp_path / "grids", "hd", cell)
     libraries, simulated = {}, {}
     for name, jobs in (("one", "1"), ("shared", "2")):
         out = tmp_path / name
-        status, stdout, err = run_command(["scale", "--cells", str(REAL_CELLS), "--lib", "hd", "--cell", "mux2_1",
+        status, stdout, err = run_command(["scale", "--cells", str(REAL_CELLS), "--lib", "hd", "--cell", "nand2_2",
                                            "--supplies", "1.76", "--grids", str(grids), "--jobs", jobs,
                                            "--out", str(out)], capsys)
         assert status == 0, err
         assert f"lojit scale: 1 targets on {jobs} workers" in stdout
+        assert f"{jobs} sessions" in stdout
         libraries[name] = liberty.read_library(str(out / "lib" / "hd" / "tt_025C_1v76" / f"{cell}.lib"))
         simulated[name] = int(stdout.splitlines()[-1].split(" transients simulated")[0].split()[-1])
     # each run filled a cache of its own
@@ -565,13 +568,13 @@ def test_a_target_shared_by_workers_equals_one_worker(tmp_path, capsys):
 
     one, shared = (libraries[name]["cells"][cell]["pins"] for name in ("one", "shared"))
     compared = 0
-    for pin in ("A0", "A1", "S"):
+    for pin in ("A", "B"):
         for edge in ("rise", "fall"):
             assert shared[pin][f"{edge}_capacitance"] == pytest.approx(one[pin][f"{edge}_capacitance"], rel=1e-6)
-    for timing_one, timing_shared in zip(one["X"]["timing"], shared["X"]["timing"], strict=True):
+    for timing_one, timing_shared in zip(one["Y"]["timing"], shared["Y"]["timing"], strict=True):
         for table in TABLES:
             for row_one, row_shared in zip(timing_one[table], timing_shared[table], strict=True):
                 for value_one, value_shared in zip(row_one, row_shared, strict=True):
                     assert abs(value_shared - value_one) <= 1e-5, (timing_one["related_pin"], table)
                     compared += 1
-    assert compared == 4 * 4 * 4
+    assert compared == 2 * 4 * 4

@@ -120,7 +120,8 @@ Equal figures
 -------------
 
 ``tests/test_scale.py::test_a_target_shared_by_workers_equals_one_worker`` holds a target shared by two
-workers within 0.01 ps of one worker (the note on characterisation, section "Targets and workers"). It
-passed in the clone of commit 14d3f1d and took 117 s of wall time and 154 s of CPU time there, on an
-otherwise idle machine, so it adds about two minutes to CI on 2 cores.
-
+workers within 0.01 ps of one worker (the note on characterisation, section "Targets and workers"). In
+the clone of commit 14d3f1d it ran on hd mux2_1, passed, and took 117 s of wall time and 154 s of CPU
+time on an otherwise idle machine. Because that added about two minutes to CI on 2 cores, the test now
+runs on hd nand2_2, whose two timing groups go to the two workers. The release comparison above is the
+evidence for side states shared across workers.
