@@ -87,8 +87,13 @@ Decks and points
 ----------------
 
 One ngspice session is opened per cell, temperature and worker through ``libngspice.so``, so the
-sky130 models load once for each worker (12.1 s in the first engine run of 2026-12-19). The deck template is
-``lojit/decks/arc.sp``. The shape goes into the deck once, as a B-source ``pwl`` of
+sky130 models load once for each worker. The decks load section ``tt`` of the kit's
+``libs.tech/combined/continuous/sky130.lib.spice``, which defines both devices of the hd and hdll cells
+(``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt``) and leaves out the legacy discrete, RF
+and SONOS models that section ``tt`` of the combined ``sky130.lib.spice`` adds. The load then takes about
+2.4 s instead of 7 to 10 s (``make bench``, see the bench report). The twelve committed samples at
+tt_025C_1v80 came out byte for byte the same under both. ``lojit cells`` refuses a netlist with a
+device that the section does not define. The deck template is ``lojit/decks/arc.sp``. The shape goes into the deck once, as a B-source ``pwl`` of
 (time − t50) / scale for every input pin, padded flat at both ends because a B-source ``pwl`` extrapolates
 past its last point. A zero-volt source in series carries the pin current. VPB sits on the VPWR net and
 VNB on VGND, and each output has its own load capacitor. A point is a set of ``alter`` commands on DC

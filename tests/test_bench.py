@@ -50,7 +50,9 @@ def _rc_transients(count):
         spice.run_tran(1e-12, 4e-9, 1e-12)
         wall.append(time.perf_counter() - started)
         spice.destroy_plots()
-    return {"analysis": record["analysis"], "wall": wall, "loads": len(record["loads"])}
+    return {"analysis": record["analysis"], "wall": wall, "loads": len(record["loads"]),
+            "accepted": record["accepted"], "rejected": record["rejected"], "iterations": record["iterations"],
+            "bound": record["bound_points"]}
 
 
 @pytest.mark.spice
@@ -64,3 +66,9 @@ def test_each_transient_gets_its_own_analysis_time(tmp_path):
     # over the session, so a later run read whole would exceed that bound.
     for analysis, wall in zip(value["analysis"], value["wall"]):
         assert 0 < analysis < wall
+    # by hand: 4 ns at a 1 ps step bound is 4000 points, and the first steps start smaller
+    assert value["bound"] == [pytest.approx(4000)] * 3
+    assert all(4000 <= accepted <= 4050 for accepted in value["accepted"])
+    assert value["rejected"] == [0] * 3
+    assert all(accepted <= iterations <= 4 * accepted
+               for accepted, iterations in zip(value["accepted"], value["iterations"]))

@@ -119,7 +119,7 @@ def test_run_json(full_run):
     _, out = full_run
     report = json.loads((out / "cells.json").read_text())
     assert report["generator"] == "lojit cells"
-    assert report["models"] == {"lib": "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice", "section": "tt"}
+    assert report["models"] == {"lib": "$PDK_ROOT/sky130A/libs.tech/combined/continuous/sky130.lib.spice", "section": "tt"}
     assert sorted(report["kits"]) == ["hd", "hdll"]
     hd = report["kits"]["hd"]
     assert hd["liberty"] == "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"

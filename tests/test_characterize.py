@@ -180,6 +180,52 @@ def test_altered_temperature_matches_a_fresh_session(tmp_path):
         assert abs(altered[edge] - nominal[edge]) > 0.3e-12
 
 
+# MODEL LIBRARY
+
+REAL_CELLS = Path(__file__).parent.parent / "build" / "cells.json"
+# the kit's combined library, which the decks loaded before its continuous section
+COMBINED_REF = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def _models_point(models_ref, slew, load):
+    from lojit.library import scale
+    data = scale.load_cells(str(REAL_CELLS))
+    kit_info = data["kits"]["hd"]
+    cell = "sky130_fd_sc_hd__clkbuf_8"
+    shape = driver.load_kit(GRIDS, "hd")
+    deck = characterize.CellDeck(cell, kit_info["cells"][cell],
+                                 str(REAL_CELLS.parent.parent / kit_info["cells"][cell]["netlists"]["extracted"]),
+                                 models_ref, data["models"]["section"], characterize.target_header(kit_info, shape),
+                                 25.0, None, kit_info["vdd"], shape)
+    point = characterize.measure_point(deck, "A", 1.8, slew, load, "X", "(A)", {}, 1.0)
+    return {"deck": deck.deck, "edges": {edge: {name: point["edges"][edge][name] for name in ("delay", "slew")}
+                                         for edge in ("rise", "fall")}}
+
+
+@pytest.mark.spice
+def test_the_continuous_section_times_a_ci_point_as_the_combined_library_does(tmp_path):
+    """hd clkbuf_8 A to X at 1.80 V and 25 C, at index (3, 3) of its committed grid, in one session on
+    each library, both from the extracted netlist of the CI sample."""
+    import json
+    from lojit.library import kits
+    assert REAL_CELLS.is_file(), "run make cells first"
+    group = json.loads((GRIDS / "hd.json").read_text())["cells"]["sky130_fd_sc_hd__clkbuf_8"]
+    [(key, grid)] = group.items()
+    assert key.startswith("A->X")
+    slew, load = grid["index_1"][3], grid["index_2"][3]
+    results = dict(pool.run_all(_models_point, [("combined", (COMBINED_REF, slew, load)),
+                                                ("continuous", (kits.MODELS_REF, slew, load))], 2, str(tmp_path)))
+    for result in results.values():
+        assert result["ok"], result.get("error")
+    combined, continuous = results["combined"]["value"], results["continuous"]["value"]
+    assert "/combined/sky130.lib.spice" in combined["deck"]
+    assert "/combined/continuous/sky130.lib.spice" in continuous["deck"]
+    for edge in ("rise", "fall"):
+        for name in ("delay", "slew"):
+            assert combined["edges"][edge][name] > 10e-12
+            assert abs(continuous["edges"][edge][name] - combined["edges"][edge][name]) <= 0.01e-12, (edge, name)
+
+
 def state_part(state, delay, slew, cap):
     tables = {"cell_rise": [[delay, 2.0], [3.0, 4.0]], "cell_fall": [[1.0, delay], [3.0, 4.0]],
               "rise_transition": [[slew, 0.5], [0.6, 0.7]], "fall_transition": [[0.4, 0.5], [0.6, slew]]}

@@ -113,6 +113,24 @@ def test_kit_models(pdk_root):
     assert "sky130_fd_pr__nshort" not in models
 
 
+def test_the_kit_section_refuses_a_made_up_device(pdk_root):
+    """The section that the decks load defines the two devices of the kits' cells and not a made-up
+    one, in an extracted netlist and in a converted CDL block alike."""
+    models = netlists.kit_models(kits.get_kit("hd"))
+    assert kits.MODELS_REF.endswith("/combined/continuous/sky130.lib.spice")
+    text = MAGIC_OUTPUT.read_text()
+    assert len(netlists.reorder_extracted(text, "tiny_buf_1", KIT_ORDER, models)) > 4
+    made_up = text.replace("X2 VPWR A a_27_47# VPB sky130_fd_pr__pfet_01v8_hvt",
+                           "X2 VPWR A a_27_47# VPB sky130_fd_pr__pfet_01v8_madeup")
+    assert made_up != text
+    with pytest.raises(netlists.NetlistError, match="X2 uses model sky130_fd_pr__pfet_01v8_madeup"):
+        netlists.reorder_extracted(made_up, "tiny_buf_1", KIT_ORDER, models)
+    block = [line.replace(" pfet_01v8_hvt ", " pfet_01v8_madeup ") for line in case_block("tiny_buf_1")]
+    assert block != case_block("tiny_buf_1")
+    with pytest.raises(netlists.NetlistError, match="has no sky130_fd_pr__pfet_01v8_madeup"):
+        netlists.convert_cdl_block(block, "tiny_buf_1", models)
+
+
 def test_models_section_missing(pdk_root):
     with pytest.raises(netlists.NetlistError, match="no .lib nosection"):
         netlists.model_subckts(kits.get_kit("hd").models, "nosection")

@@ -13,6 +13,9 @@ from lojit.library import characterize, driver, netlists, scale  # noqa: E402
 
 BENCH = Path(ROOT) / "build" / "bench"
 TRANSIENT = ("trantime", "Transient analysis time")
+# counts that ngspice 45 adds up over the runs of a loaded circuit just as it adds up the time
+COUNTS = {"accepted": ("accept", "Accepted timepoints"), "rejected": ("rejected", "Rejected timepoints"),
+          "iterations": ("traniter", "Transient iterations")}
 # The expansion time of ngspice 45 runs on to the end of the circuit load and so holds the parsing
 # time too, which is therefore not read.
 LOADING = (("netloadtime", "Netlist loading time"), ("netpreptime", "Subckt and Param expansion time"))
@@ -38,7 +41,8 @@ def rusage_seconds(lines, label):
 
 def new_record():
     return {"analysis": [], "tran_wall": [], "loads": [], "cache_put_wall": 0.0, "rusage_wall": 0.0,
-            "wall": None, "cpu": None, "version": None}
+            "wall": None, "cpu": None, "version": None, "bound_points": [],
+            **{name: [] for name in COUNTS}}
 
 
 def read_rusage(spice, key, label, record):
@@ -58,17 +62,27 @@ def install(record):
     # again from zero when a circuit is loaded, so a run's own figure is the difference of the
     # readings just before and just after it. The figure is elapsed time, not CPU time. A run that
     # fails still counts, as lojit counts it too.
-    def timed_run_tran(self, step, stop, max_step):
+    # The time points, rejected points and iterations are counted the same way. A run that lojit may
+    # end at a check is timed and counted whole, with its pauses.
+    def timed_run_tran(self, step, stop, max_step, **checks):
         before = read_rusage(self, *TRANSIENT, record)
+        counts = {name: read_rusage(self, *COUNTS[name], record) for name in COUNTS}
         started = time.perf_counter()
         try:
-            return run_tran(self, step, stop, max_step)
+            return run_tran(self, step, stop, max_step, **checks)
         finally:
             record["tran_wall"].append(time.perf_counter() - started)
             seconds = read_rusage(self, *TRANSIENT, record) - before
             if seconds < 0:
                 raise BenchError(f"ngspice's transient analysis time fell by {-seconds:g} s during one run")
             record["analysis"].append(seconds)
+            for name, (key, label) in COUNTS.items():
+                count = read_rusage(self, key, label, record) - counts[name]
+                if count < 0:
+                    raise BenchError(f"ngspice's count of {label.lower()} fell by {-count:g} during one run")
+                record[name].append(count)
+            # the points that a run to its stop time would take, each at the step bound
+            record["bound_points"].append(stop / max_step)
 
     def timed_circuit(self, deck_text):
         started = time.perf_counter()
@@ -128,6 +142,9 @@ def figures(cold, cold_process, warm):
         raise BenchError(f"the cold run loaded its circuit {len(record['loads'])} times, not once")
     if warm["target"]["hits"] == 0:
         raise BenchError("the warm run had no cache hit")
+    accepted = sum(record["accepted"])
+    if accepted <= 0:
+        raise BenchError("ngspice counted no accepted time point in the cold run")
     analysis = sum(record["analysis"]) / runs
     wall = record["wall"] / runs
     load_wall, load_own = record["loads"][0]
@@ -140,6 +157,14 @@ def figures(cold, cold_process, warm):
         ("ngspice transient analysis time, per transient", milliseconds(analysis)),
         ("ngspice transient analysis time, first transient", milliseconds(record["analysis"][0])),
         ("tran command wall time, per transient", milliseconds(sum(record["tran_wall"]) / runs)),
+        ("accepted time points, per transient", f"{sum(record['accepted']) / runs:.1f}"),
+        ("rejected time points, per transient", f"{sum(record['rejected']) / runs:.1f}"),
+        ("time points to the stop time at the step bound, per transient",
+         f"{sum(record['bound_points']) / runs:.1f}"),
+        ("Newton iterations, per accepted time point",
+         f"{sum(record['iterations']) / accepted:.2f}"),
+        ("ngspice analysis time, per accepted time point",
+         f"{1e6 * sum(record['analysis']) / accepted:.1f} us"),
         ("cache writes, per transient", milliseconds(record["cache_put_wall"] / runs)),
         ("bench rusage reads, per transient", milliseconds(record["rusage_wall"] / runs)),
         ("lojit wall time, per transient", milliseconds(wall)),

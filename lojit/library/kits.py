@@ -4,7 +4,7 @@ import os
 import re
 from dataclasses import dataclass
 
-MODELS_REF = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS_REF = "$PDK_ROOT/sky130A/libs.tech/combined/continuous/sky130.lib.spice"
 MODELS_SECTION = "tt"
 MAGICRC_REF = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 
