@@ -131,6 +131,28 @@ The transient runs for a settle window of t(20-80) + 0.4 ns + 35 ns/pF × load a
 the input edge, and the output must then sit within 1% of VDD of its final rail. A missing crossing or
 an output short of its rail doubles the window, at most three times, and then the point fails.
 
+Most transients settle long before the window ends, so ngspice pauses every 100 accepted time points
+(a ``stop after`` breakpoint, then ``resume``) and the run ends at the first pause that meets all of
+these:
+
+- the input edge is over and the input sits within 0.01% of VDD of its final level,
+- the output has sat within 1% of VDD of its final rail for the last 0.4 ns (the inner-stage allowance
+  of the window) and over at least the last 100 points,
+- every crossing of the delay and the slew is found.
+
+A pause changes neither the analysis nor its stop time, and the step bound still follows the whole
+window. The points before the pause are therefore those of a run to the stop time, and every figure
+comes out the same to the last bit. A run that meets the conditions at no pause goes on to its stop
+time and is judged as above. Only such a run can meet the "timestep too small" of the stop time that
+is described below. The vectors cached for a point end where its run ended, and the cache key names
+the rule with its tolerances.
+
+ngspice keeps a ``stop after`` pending when a run ends on the very point of it, and that stop would
+pause the next run at its first point, which changes the steps that follow. The engine therefore
+starts a run again when its first pause does not fall on the point asked for, and it fails a run
+whose pause after a ``resume`` falls anywhere else. A run left at a pause keeps its run record in
+ngspice, about 3 kB more a transient than a run to the stop time on a one-node deck.
+
 mux2_1 sets the window constants. Its inner stages and weak output took a quarter of its transients
 into doubled windows under an earlier rule of ramp + 0.2 ns + 25 ns/pF × load.
 ``tools/settle_window.py 1.70`` samples every group of the six cells in both kits at its first, middle

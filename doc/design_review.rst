@@ -11,8 +11,10 @@ review, of the change from straight input ramps to a measured driver waveform an
 that swings with the first stage's supply. Rows U-1 to U-4, S-1, D-1 and C-8 come from a reviewer's read
 of the package split, the cached whole-deck transients, ``lojit scale --at``, amplitudes between
 characterised supplies and the unseen-point gate. Rows W-1 to W-9 come from a reviewer's read of the
-job layer in which a target's parts are shared among workers and borrow make's idle job slots. A row
-whose part is not built yet names the row of ``signoff/pending`` that carries it until then.
+job layer in which a target's parts are shared among workers and borrow make's idle job slots. Rows
+E-1 to E-7 come from a reviewer's read of characterisation transients that end at a pause once the
+output has settled. A row whose part is not built yet names the row of ``signoff/pending`` that carries
+it until then.
 
 First review
 ------------
@@ -726,3 +728,77 @@ simulates the lower supplies at nominal VDD.
        several targets by hand with exit status 2, where before that target alone failed.
      - A target that cannot be planned fails alone and is listed with the others.
      - ``tests/test_scale.py::test_a_target_that_cannot_be_planned_fails_alone``.
+
+Review of transients that end early
+-----------------------------------
+
+The reviewer read the change three times, once each for ordinary operation, for limits and mode
+changes, and for figures that could differ from a run to the stop time. Short ngspice probes of a
+single process were run on an RC deck. Ordinary pauses held: runs paused every 3, 50 and 300 points
+gave the points of a run to the stop time, since ngspice's first step, saved step and final breakpoint
+depend only on the stop time. The crossings of a run that ends early use the same samples and slopes,
+the pin capacitance is taken over the same input edge, and the step bound and the convergence and
+"timestep too small" reruns keep their rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - E-1
+     - serious
+     - A run that ends on the very point of its ``stop after`` leaves that stop pending in ngspice. The
+       next run paused at its first point, which changed its steps (a run of 1,014 points ended with
+       1,011), and a plain run after it returned one point with no error.
+     - A run whose first pause falls on another point than asked is started again, since that pause
+       used the stop up. A pause after ``resume`` on another point fails the run, as does a run that
+       ends short of its stop time without a pause. A check every 1 or 2 points is refused.
+     - ``tests/test_characterize.py::test_a_run_ends_at_the_first_check_that_passes_with_the_points_of_a_whole_run``
+       (a paused and a plain run after a run that ended on its stop, each equal to a whole run).
+   * - E-2
+     - minor
+     - A run that ends early never meets the "timestep too small" that ngspice 45 can give at the stop
+       time, so such a point keeps its first step where before it was rerun at a 3% smaller one.
+     - Stated in the characterisation notes. None of the 15 targets of the CI characterisation run
+       just before this change had such a rerun (0 in each target's log line).
+     - ``tests/test_characterize.py::test_a_run_that_ends_early_never_meets_a_failure_at_its_stop_time``.
+   * - E-3
+     - minor
+     - The output had to sit in the 1% band for only the last 100 points, about 4 × t(20-80) at the
+       finest step. An output that moved again later, as a slow inner stage could make it, would have
+       passed where the old window caught it at its end.
+     - The output must also sit in the band for the last 0.4 ns, the inner-stage allowance of the
+       window.
+     - ``tests/test_failure_rules.py::test_the_output_sits_at_its_rail_for_the_inner_stage_time`` and
+       ``test_the_output_sits_at_its_rail_over_the_last_check_of_points``.
+   * - E-4
+     - minor
+     - ``cap_run``, the charge to the end of the run, became the charge to the early end, while
+       ``tools/pincap_window.py`` prints it as the charge over the whole window.
+     - ``measure_edge`` takes ``whole_run``, and the tool asks for whole runs.
+     - ``tests/test_failure_rules.py::test_a_point_offers_its_runs_an_early_end_and_a_whole_run_does_not``.
+   * - E-5
+     - minor
+     - The cache key named only the check interval, while vectors cut early also depend on the settle
+       and swing tolerances.
+     - The key holds the whole rule with those values. The header's thresholds stay out of it, because
+       every threshold between 1% and 99% of the swing is crossed before a run may end, and a changed
+       measurement must still be taken again from cached vectors.
+     - ``tests/test_failure_rules.py::test_the_rule_of_an_early_end_is_in_the_cache_key``.
+   * - E-6
+     - minor
+     - A run left at a pause keeps its run record. The reviewer measured 63 kB against 32 kB a
+       transient on a 300-node RC ladder, and on a one-node RC deck we measured about 5 kB against 2 kB.
+     - Left as it is. A release target of about 10,000 transients on a cell deck stays well inside the
+       memory of a worker. The characterisation notes give the figure.
+     - None.
+   * - E-7
+     - minor
+     - The change arrived in one working tree with the model-library switch and the CI samples.
+     - Separate commits.
+     - The history of issue 18's commits.
+

@@ -50,6 +50,12 @@ def _rc_transients(count):
         spice.run_tran(1e-12, 4e-9, 1e-12)
         wall.append(time.perf_counter() - started)
         spice.destroy_plots()
+
+    def half_run():
+        return len(spice.vector("time")) >= 2000
+
+    spice.run_tran(1e-12, 4e-9, 1e-12, every=500, finished=half_run)
+    spice.destroy_plots()
     return {"analysis": record["analysis"], "wall": wall, "loads": len(record["loads"]),
             "accepted": record["accepted"], "rejected": record["rejected"], "iterations": record["iterations"],
             "bound": record["bound_points"]}
@@ -60,15 +66,17 @@ def test_each_transient_gets_its_own_analysis_time(tmp_path):
     [(_, result)] = pool.run_all(_rc_transients, [("rc", (3,))], 1, str(tmp_path / "run"))
     assert result["ok"], result.get("error")
     value = result["value"]
-    assert value["loads"] == 1 and len(value["analysis"]) == len(value["wall"]) == 3
+    assert value["loads"] == 1 and len(value["analysis"]) == 4 and len(value["wall"]) == 3
     # ngspice 45 times its analysis by the clock on the wall, so the bound is the run's wall time
     # (its CPU time falls short of it whenever the worker waits for a core). The figure adds up
     # over the session, so a later run read whole would exceed that bound.
     for analysis, wall in zip(value["analysis"], value["wall"]):
         assert 0 < analysis < wall
-    # by hand: 4 ns at a 1 ps step bound is 4000 points, and the first steps start smaller
-    assert value["bound"] == [pytest.approx(4000)] * 3
-    assert all(4000 <= accepted <= 4050 for accepted in value["accepted"])
-    assert value["rejected"] == [0] * 3
+    # By hand: 4 ns at a 1 ps step bound is 4000 points, and the first steps start smaller. A run
+    # that ends at the check of its 2000th point is counted to there, its pauses included.
+    assert value["bound"] == [pytest.approx(4000)] * 4
+    assert all(4000 <= accepted <= 4050 for accepted in value["accepted"][:3])
+    assert value["accepted"][3] == 2000
+    assert value["rejected"] == [0] * 4
     assert all(accepted <= iterations <= 4 * accepted
                for accepted, iterations in zip(value["accepted"], value["iterations"]))

@@ -93,7 +93,7 @@ class CachedDeck:
         self.points = 0
         self.progress = None
 
-    def simulate(self, related_pin, vdd, t2080, window, load, pin, state, max_step, rising):
+    def simulate(self, related_pin, vdd, t2080, window, load, pin, state, max_step, rising, finished=None):
         _, stop = characterize.edge_timing(self.shape, t2080, window)
         points = driver.stretched(self.shape, t2080, characterize.START)
         times = [t for t, _ in points]

@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 
 from lojit.engine import pool
 from lojit.library import characterize, driver
-from lojit.engine.ngspice import is_error_line
+from lojit.engine.ngspice import SpiceError, is_error_line
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 GRIDS = Path(__file__).parent.parent / "grids"
@@ -148,6 +148,184 @@ def test_ngspice_error_fails_the_point(tmp_path):
     result = run_point(tmp_path, "cell_badmodel.spice", "lojit_test__bad_1", 0.05, 0.002)
     assert not result["ok"]
     assert "SpiceError" in result["error"]
+
+
+# RUNS THAT END AT A CHECK
+
+RC_DECK = """* RC low pass behind a pulse
+V1 in 0 pulse(0 1.8 50p 100p 100p 1n 2n)
+R1 in out 10k
+C1 out 0 10f
+.end"""
+
+
+def _paused_runs():
+    import numpy as np
+    from lojit.engine.ngspice import NgSpice
+    spice = NgSpice()
+    spice.circuit(RC_DECK)
+
+    def run(**kwargs):
+        spice.run_tran(1e-12, 1e-9, 1e-12, **kwargs)
+        vectors = (spice.vector("time"), spice.vector("out"))
+        spice.destroy_plots()
+        return vectors
+
+    checks = []
+
+    def after_200():
+        checks.append(len(spice.vector("time")))
+        return len(spice.vector("time")) >= 200
+
+    full = run()
+    early = run(every=50, finished=after_200)
+    never = run(every=300, finished=lambda: False)
+    again = run()
+
+    # a run that ends on the point of its stop leaves the stop pending for the next run
+    points = len(full[0])
+    first_checks = list(checks)
+    ended_on_stop = run(every=points, finished=lambda: False)
+    del checks[:]
+    early_after = run(every=50, finished=after_200)
+    run(every=points, finished=lambda: False)
+    plain_after = run()
+
+    refused = []
+    for every in (0, 2, 2.5):
+        try:
+            spice.run_tran(1e-12, 1e-9, 1e-12, every=every, finished=lambda: True)
+        except ValueError as error:
+            refused.append(str(error))
+    return {"full": len(full[0]), "early": len(early[0]), "checks": first_checks, "never": len(never[0]),
+            "early_equal": all(np.array_equal(a[:len(b)], b) for a, b in zip(full, early)),
+            "never_equal": all(np.array_equal(a, b) for a, b in zip(full, never)),
+            "again_equal": all(np.array_equal(a, b) for a, b in zip(full, again)), "refused": refused,
+            "ended_on_stop": len(ended_on_stop[0]), "checks_after": list(checks),
+            "early_after_equal": all(np.array_equal(a[:len(b)], b) for a, b in zip(full, early_after))
+            and len(early_after[0]) == 200,
+            "plain_after_equal": all(np.array_equal(a, b) for a, b in zip(full, plain_after))}
+
+
+def test_a_run_ends_at_the_first_check_that_passes_with_the_points_of_a_whole_run(tmp_path):
+    [(_, result)] = pool.run_all(_paused_runs, [("paused", ())], 1, str(tmp_path))
+    assert result["ok"], result.get("error")
+    runs = result["value"]
+    assert runs["full"] > 1000
+    # checked at 50, 100, 150 and 200 points, and ended at the first check that passed
+    assert runs["checks"] == [50, 100, 150, 200]
+    assert runs["early"] == 200 and runs["early_equal"]
+    # a check that never passes leaves the whole run, and no pause outlives its run
+    assert runs["never"] == runs["full"] and runs["never_equal"]
+    assert runs["again_equal"]
+    # the stop left pending by a run that ended on its point changes neither run that follows
+    assert runs["ended_on_stop"] == runs["full"]
+    assert runs["checks_after"] == [50, 100, 150, 200] and runs["early_after_equal"]
+    assert runs["plain_after_equal"]
+    assert len(runs["refused"]) == 3 and all("whole number of points" in text for text in runs["refused"])
+
+
+def _early_and_whole(slew, load):
+    deck = characterize.CellDeck("lojit_test__rcbuf_1", BUFFER, os.path.join(CASES, "cell_rc.spice"),
+                                 os.path.join(CASES, "models_none.lib"), "tt", HEADER, 25.0, None, 1.8,
+                                 driver.load_kit(GRIDS, "hd"))
+    simulate = deck.simulate
+    lengths = {}
+
+    def counted(*args, **kwargs):
+        vectors, end = simulate(*args, **kwargs)
+        lengths.setdefault(mode, []).append(len(vectors["time"]))
+        return vectors, end
+
+    deck.simulate = counted
+    figures = {}
+    for mode in ("early", "whole"):
+        if mode == "whole":
+            deck.simulate = lambda *args: counted(*args[:9])
+        point = characterize.measure_point(deck, "A", 1.8, slew, load, "X", "(A)", {}, 1.0)
+        figures[mode] = {edge: {name: point["edges"][edge][name] for name in ("delay", "slew", "cap")}
+                         for edge in ("rise", "fall")}
+    return {"figures": figures, "lengths": lengths}
+
+
+def test_a_point_that_ends_at_a_check_has_the_figures_of_a_whole_run(tmp_path):
+    # tau = 10 kohm x 0.1 pF = 1 ns settles to 1% in 4.6 ns; the first window is 0.5 ns + 3.5 ns
+    [(_, result)] = pool.run_all(_early_and_whole, [("point", (0.1, 0.1))], 1, str(tmp_path))
+    assert result["ok"], result.get("error")
+    value = result["value"]
+    assert value["figures"]["early"] == value["figures"]["whole"]
+    # Each edge ran out its first window unsettled and doubled it, in both modes alike. In the doubled
+    # window the early run ended at a check, well before the stop time.
+    early, whole = value["lengths"]["early"], value["lengths"]["whole"]
+    assert len(early) == len(whole) == 4
+    assert early[0::2] == whole[0::2]
+    for short, full in zip(early[1::2], whole[1::2]):
+        assert short < 0.8 * full
+
+
+class StopTimeSpice:
+    """Stands in for NgSpice: a buffer 30 ps behind its input, whose every run that goes on to its stop
+    time ends in "timestep too small", as ngspice 45 can at the stop time."""
+
+    version = "ngspice-45"
+
+    def __init__(self):
+        self.values = {}
+        self.vectors = {}
+        self.runs = []
+
+    def circuit(self, deck_text):
+        pass
+
+    def command(self, text):
+        name, _, value = text.partition(" dc = ")
+        if name.startswith("alter "):
+            self.values[name[len("alter "):]] = float(value or 0.0)
+        return []
+
+    def run_tran(self, step, stop, max_step, every=None, finished=None):
+        import numpy as np
+        self.runs.append(finished is not None)
+        shape = driver.load_kit(GRIDS, "hd")
+        time = np.arange(0.0, stop, step)
+        points = driver.stretched(shape, self.values["VSCALE"] * 1e-9, characterize.START)
+        share = np.interp(time, [t for t, _ in points], [s for _, s in points])
+        low, high = self.values["VLO_A"], self.values["VHI_A"]
+        whole = {"time": time, "n_a": low + (high - low) * share,
+                 "n_x": low + (high - low) * np.interp(time - 30e-12, time, share),
+                 "vin_a#branch": np.zeros_like(time)}
+        self.vectors = whole
+        if finished is None:
+            raise SpiceError("doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 5e-24")
+        # every check up to the stop time, as ngspice would pause
+        for end in range(every, len(time), every):
+            self.vectors = {name: vector[:end] for name, vector in whole.items()}
+            if finished():
+                return []
+        raise SpiceError("doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 5e-24")
+
+    def vector(self, name):
+        return self.vectors[name]
+
+    def destroy_plots(self):
+        pass
+
+
+def test_a_run_that_ends_early_never_meets_a_failure_at_its_stop_time(monkeypatch):
+    monkeypatch.setattr(characterize, "NgSpice", StopTimeSpice)
+    deck = characterize.CellDeck("lojit_test__rcbuf_1", BUFFER, os.path.join(CASES, "cell_rc.spice"),
+                                 os.path.join(CASES, "models_none.lib"), "tt", HEADER, 25.0, None, 1.8,
+                                 driver.load_kit(GRIDS, "hd"))
+    # 20 fF stands for a load whose window runs well past the output's settling
+    point = characterize.measure_point(deck, "A", 1.8, 0.05, 0.02, "X", "(A)", {}, 1.0)
+    assert point["edges"]["rise"]["delay"] == pytest.approx(30e-12, abs=0.5e-12)
+    assert deck.step_retries == 0 and deck.spice.runs == [True, True]
+
+    # a whole run meets it, is retried at a 3% smaller step three times and then fails
+    with pytest.raises(SpiceError, match="Timestep too small"):
+        characterize.measure_edge(deck, "A", 1.8, 0.05, 0.02, "X", "(A)", {}, 1.0, True, whole_run=True)
+    assert deck.step_retries == characterize.STEP_RETRIES
+    assert deck.spice.runs[2:] == [False] * (characterize.STEP_RETRIES + 1)
 
 
 # TEMPERATURE BY ALTER

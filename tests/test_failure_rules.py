@@ -33,11 +33,13 @@ class StubDeck:
         self.cap = cap
         self.input_miss = input_miss       # volts off the input's start and end levels
         self.calls = []
+        self.checked = []                  # whether each run was offered an early end
         self.runs = self.hits = self.reruns = self.doublings = self.step_retries = self.points = 0
         self.progress = None
 
-    def simulate(self, related_pin, vdd, t2080, window, load, pin, state, max_step, rising):
+    def simulate(self, related_pin, vdd, t2080, window, load, pin, state, max_step, rising, finished=None):
         self.calls.append((window, max_step, rising, dict(state)))
+        self.checked.append(finished is not None)
         t50, stop = characterize.edge_timing(self.shape, t2080, window)
         edge_end = characterize.START + self.shape["span"] * t2080
         time = np.linspace(0.0, stop, 4001)
@@ -106,6 +108,16 @@ def test_a_short_window_doubles_until_the_output_settles():
     assert deck.doublings == 4      # two for each input edge
 
 
+def test_a_point_offers_its_runs_an_early_end_and_a_whole_run_does_not():
+    deck = StubDeck()
+    characterize.measure_point(deck, "A", VDD, 0.05, 0.001, "Y", FUNCTION, {"B": True}, 1.0)
+    assert deck.checked == [True, True]
+    figures = characterize.measure_edge(deck, "A", VDD, 0.05, 0.001, "Y", FUNCTION, {"B": True}, 1.0, True,
+                                        whole_run=True)
+    assert deck.checked == [True, True, False]
+    assert figures["delay"] == pytest.approx(20e-12, abs=0.5e-12)
+
+
 # INPUT LEVELS
 
 @pytest.mark.parametrize("miss, passes", [(0.17e-3, True), (0.19e-3, False), (-0.19e-3, False)])
@@ -118,6 +130,97 @@ def test_an_input_off_its_levels_fails_the_point(miss, passes, where):
     else:
         with pytest.raises(characterize.PointError, match="did not take the point's levels"):
             characterize.measure_point(deck, "A", VDD, 0.05, 0.001, "Y", FUNCTION, {"B": True}, 1.0)
+
+
+# EARLY END OF A RUN
+
+CHECK = characterize.CHECK_EVERY
+EDGE_END = 200e-12
+
+
+def checked_run(input_rising=True, output_rising=False, points=400):
+    """A run cut at a check: the input edge over at 200 ps, the output edge centred at 150 ps."""
+    time = np.linspace(0.0, 1e-9, points)
+    share_in = np.clip((time - 50e-12) / 150e-12, 0.0, 1.0)
+    share_out = 0.5 * (1.0 + np.tanh((time - 150e-12) / 15e-12))
+    v_in = VDD * (share_in if input_rising else 1.0 - share_in)
+    v_out = VDD * (share_out if output_rising else 1.0 - share_out)
+    return time, v_in, v_out
+
+
+def may_end(time, v_in, v_out, input_rising=True, output_rising=False, edge_end=EDGE_END):
+    return characterize.run_may_end(time, v_in, v_out, VDD, HEADER, input_rising, output_rising, edge_end)
+
+
+@pytest.mark.parametrize("input_rising,output_rising", [(True, False), (False, True), (True, True), (False, False)])
+def test_a_settled_run_may_end_at_a_check_in_every_sense(input_rising, output_rising):
+    assert may_end(*checked_run(input_rising, output_rising), input_rising, output_rising)
+
+
+def test_a_run_may_not_end_before_its_input_edge_is_over():
+    time, v_in, v_out = checked_run()
+    assert may_end(time, v_in, v_out, edge_end=time[-1])
+    assert not may_end(time, v_in, v_out, edge_end=time[-1] * (1 + 1e-9))
+
+
+@pytest.mark.parametrize("miss,ends", [(0.99e-4, True), (1.01e-4, False)])
+def test_a_run_may_not_end_with_its_input_off_its_final_level(miss, ends):
+    time, v_in, v_out = checked_run()
+    v_in = v_in.copy()
+    v_in[-1] -= miss * VDD
+    assert may_end(time, v_in, v_out) is ends
+
+
+def off_the_rail(vectors, index, share):
+    time, v_in, v_out = vectors
+    v_out = v_out.copy()
+    v_out[index] = share * VDD
+    return time, v_in, v_out
+
+
+@pytest.mark.parametrize("inside", [True, False])
+def test_the_output_sits_at_its_rail_for_the_inner_stage_time(inside):
+    # 2.5 ps a point, so the last 0.4 ns holds more points than a check
+    vectors = checked_run(points=400)
+    time = vectors[0]
+    first = int(np.searchsorted(time, time[-1] - characterize.INNER_STAGES))
+    assert len(time) - first > CHECK
+    index = first if inside else first - 1
+    assert may_end(*off_the_rail(vectors, index, 0.0101)) is not inside
+    assert may_end(*off_the_rail(vectors, index, 0.0099))
+
+
+@pytest.mark.parametrize("back,ends", [(CHECK, False), (CHECK + 1, True)])
+def test_the_output_sits_at_its_rail_over_the_last_check_of_points(back, ends):
+    # 5 ps a point, so the last check of points spans more than 0.4 ns
+    vectors = checked_run(points=200)
+    time = vectors[0]
+    assert time[-1] - time[-CHECK - 1] > characterize.INNER_STAGES
+    assert may_end(*off_the_rail(vectors, -back, 0.0101)) is ends
+    assert may_end(*off_the_rail(vectors, -back, 0.0099))
+
+
+@pytest.mark.parametrize("name,value", [("SETTLE_TOLERANCE", 0.005), ("SWING_TOLERANCE", 2e-4),
+                                        ("INNER_STAGES", 0.3e-9), ("CHECK_EVERY", 50)])
+def test_the_rule_of_an_early_end_is_in_the_cache_key(monkeypatch, name, value):
+    rule = characterize.early_end_rule()
+    monkeypatch.setattr(characterize, name, value)
+    assert characterize.early_end_rule() != rule
+
+
+def test_a_run_may_not_end_without_its_crossings():
+    time, v_in, v_out = checked_run()
+    # an output that sat at its final rail all along has no crossing to measure
+    assert not may_end(time, v_in, np.zeros_like(v_out))
+    # nor may a run whose input never crossed its threshold in the run
+    assert not may_end(time, np.full_like(v_in, VDD), v_out)
+
+
+def test_a_garbled_run_may_not_end():
+    time, v_in, v_out = checked_run()
+    for vectors in ((time, v_in, np.where(time > 100e-12, np.nan, v_out)),
+                    (time[::-1], v_in, v_out), (time, v_in[:-1], v_out)):
+        assert not may_end(*vectors)
 
 
 # TIMESTEP

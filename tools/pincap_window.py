@@ -51,7 +51,7 @@ def survey(data, kit, cell, vdd, grids):
             point = {}
             for rising in (True, False):
                 figures = characterize.measure_edge(deck, pin, vdd, slew, index_2[0], arc["pin"], function, state,
-                                                    1.0, rising)
+                                                    1.0, rising, whole_run=True)
                 point["rise" if rising else "fall"] = figures
             lines.append(f"{kit:4s} {cell.split('__')[1]:9s} {pin:3s} {slew:7.4f} "
                          f"{point['rise']['cap'] * 1e15:7.3f} {point['fall']['cap'] * 1e15:7.3f} "

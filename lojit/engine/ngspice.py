@@ -51,6 +51,9 @@ ERROR_PATTERNS = [
     re.compile(r"not found", re.I),
 ]
 
+# The line with which ngspice 45 reports a run paused at a breakpoint of "stop after".
+PAUSED = re.compile(r"pause requested")
+
 # Harmless lines that would match the patterns above.
 BENIGN_PATTERNS = [
     re.compile(r"^stdout\s*$"),
@@ -168,12 +171,65 @@ class NgSpice:
             raise SpiceError(f"vector {name!r} is empty or not real")
         return np.ctypeslib.as_array(info.contents.realdata, shape=(length,)).copy()
 
-    def run_tran(self, step, stop, max_step):
-        """Transient analysis in the foreground; returns the log lines of the run."""
+    def run_tran(self, step, stop, max_step, every=None, finished=None):
+        """Transient analysis in the foreground; returns the log lines of the run.
+
+        With every and finished, the analysis pauses after each further `every` accepted time points
+        and ends at the first pause at which finished() is true; otherwise it runs to its stop time.
+        A pause leaves the points before it as they are in a run to the stop time, since the pause
+        changes neither the analysis nor its stop time."""
         mark = len(self.lines)
-        self.command(f"tran {step!r} {stop!r} 0 {max_step!r}")
+        analysis = f"tran {step!r} {stop!r} 0 {max_step!r}"
+        if every is not None and (finished is None or int(every) != every or every < 3):
+            # a pause at the first or second point changes the steps that follow it
+            raise ValueError(f"a paused transient needs a whole number of points of 3 or more and a test, "
+                             f"not every={every!r}")
+        try:
+            if every is None:
+                lines = self._run_from_start(analysis, None)
+            else:
+                count = int(every)
+                self._stop_after(count)
+                lines = self._run_from_start(analysis, count)
+                while self._paused(lines):
+                    if finished():
+                        break
+                    count += int(every)
+                    self._stop_after(count)
+                    lines = self.command("resume")
+                    points = len(self.vector("time")) if self._paused(lines) else count
+                    if points != count:
+                        raise SpiceError(f"tran paused at point {points}, not at its stop after {count} points")
+            if not self._paused(lines):
+                end = self.vector("time")[-1]
+                if end < stop * (1.0 - 1e-9):
+                    raise SpiceError(f"tran ended at {end:.6g} s, short of its stop time {stop:.6g} s")
+        finally:
+            # no breakpoint may outlive its run
+            self._lib.ngSpice_Command(b"delete all")
         self._check(mark, "tran")
         return self.lines[mark:]
+
+    def _paused(self, lines):
+        return any(PAUSED.search(line) for line in lines)
+
+    def _stop_after(self, count):
+        self.command("delete all")
+        self.command(f"stop after {count}")
+
+    def _run_from_start(self, analysis, count):
+        """tran from time zero, whose first pause, if any, must come at point count."""
+        for _ in range(2):
+            lines = self.command(analysis)
+            if not self._paused(lines):
+                return lines
+            points = len(self.vector("time"))
+            if points == count:
+                return lines
+            # A run that ends on the very point of its "stop after" leaves that stop pending in ngspice,
+            # and it pauses the next run at its first point. That pause uses it up, so the run starts again.
+            self.destroy_plots()
+        raise SpiceError(f"tran paused at point {points} of a fresh start, with no stop pending")
 
     def destroy_plots(self):
         self._lib.ngSpice_Command(b"destroy all")

@@ -10,6 +10,8 @@ import time as clock
 from importlib import resources
 from pathlib import Path
 
+import numpy as np
+
 from ..engine import measure
 from ..engine.cache import VectorCache, deck_for_key, point_key
 from ..engine.measure import MeasureError
@@ -25,6 +27,8 @@ SETTLE_TOLERANCE = 0.01   # of VDD, output at its rail at the start and the end
 SWING_TOLERANCE = 1e-4    # of VDD, input at its levels at the start and the end
 IDLE_LOAD = 1e-15         # on outputs other than the one measured
 PROGRESS_EVERY = 200      # points between progress lines
+INNER_STAGES = 0.4e-9     # s, settle allowance of mux2_1's inner stages
+CHECK_EVERY = 100         # time points between the checks that may end a transient before its stop time
 CAP_SLEW_NS = 0.05        # near the stage slews of the clock paths we time
 DRIVER_NAME = "lojit_driver"
 COUNTS = ("runs", "hits", "reruns", "doublings", "step_retries", "points")
@@ -186,8 +190,11 @@ class CellDeck:
             self.loaded = True
         return self.spice
 
-    def simulate(self, related_pin, vdd, t2080, window, load, pin, state, max_step, rising):
-        """Vectors of one transient from the DC state: time, input, output and the input source current."""
+    def simulate(self, related_pin, vdd, t2080, window, load, pin, state, max_step, rising, finished=None):
+        """Vectors of one transient from the DC state (time, input, output and the input source current)
+        and the time at which the run ended. With finished(time, input, output), the run checks every
+        CHECK_EVERY time points and ends at the first check that finished passes, or else at the stop
+        time after the window."""
         t50, stop = edge_timing(self.shape, t2080, window)
         commands = [f"alter VVPWR dc = {vdd!r}", f"alter VT50 dc = {t50 * 1e9!r}",
                     f"alter VSCALE dc = {round(t2080 * 1e9, 12)!r}"]
@@ -207,7 +214,9 @@ class CellDeck:
             step = max_step * 0.97 ** attempt
             run_stop = (math.ceil(stop / step) + 0.5) * step
             analysis = f"tran {step!r} {run_stop!r} 0 {step!r}"
-            key = point_key(self.deck_key, commands + [analysis], self.temperature, step, self.spice.version)
+            ending = [early_end_rule()] if finished else []
+            key = point_key(self.deck_key, commands + [analysis] + ending, self.temperature, step,
+                            self.spice.version)
             vectors = self.cache.get(key) if self.cache else None
             if vectors is not None:
                 self.hits += 1
@@ -217,7 +226,11 @@ class CellDeck:
             try:
                 for command in commands:
                     spice.command(command)
-                spice.run_tran(step, run_stop, step)
+                if finished:
+                    spice.run_tran(step, run_stop, step, every=CHECK_EVERY, finished=lambda: finished(
+                        spice.vector("time"), spice.vector(net_of(related_pin)), spice.vector(net_of(pin))))
+                else:
+                    spice.run_tran(step, run_stop, step)
             except SpiceError as error:
                 spice.destroy_plots()
                 if "timestep too small" in str(error).lower() and attempt < STEP_RETRIES:
@@ -235,7 +248,7 @@ class CellDeck:
             if self.cache:
                 self.cache.put(key, vectors)
             break
-        return vectors, stop
+        return vectors, min(stop, float(vectors["time"][-1]))
 
 
 # ONE POINT
@@ -247,27 +260,66 @@ def base_step(t2080, window):
 def first_window(t2080, load):
     """Settle window after the shape's last point. mux2_1 at 1.70 V sets the constants: its inner
     stages and weak output need 0.4 ns and 35 ns/pF."""
-    return t2080 + 0.4e-9 + 35e-9 * load
+    return t2080 + INNER_STAGES + 35e-9 * load
 
 
-def measure_edge(deck, related_pin, vdd, slew, load, pin, function, state, factor, input_rising):
+def early_end_rule():
+    """The rule by which a run may end before its stop time, for the cache key of such a run, whose
+    vectors end where the rule ended it. The thresholds of a measurement are left out: every one
+    between 1% and 99% of the swing is crossed before such a run may end, so cached vectors serve a
+    changed measurement as before."""
+    return (f"end at a check every {CHECK_EVERY} points once the input is within {SWING_TOLERANCE!r} and the "
+            f"output within {SETTLE_TOLERANCE!r} of VDD for {INNER_STAGES!r} s")
+
+
+def run_may_end(time, v_in, v_out, vdd, header, input_rising, output_rising, edge_end):
+    """True at a check where a transient may end before its stop time: the input edge is over and the
+    input sits at its final level, the output has sat within 1% of VDD of its final rail for the last
+    INNER_STAGES and over at least the last CHECK_EVERY points, and every crossing is found. Each
+    figure then comes from points that a run to the stop time has too. The cheap tests come first, as
+    the check runs every CHECK_EVERY points."""
+    at = time[-1]
+    if at < edge_end:
+        return False
+    end_level = vdd if input_rising else 0.0
+    if abs(v_in[-1] - end_level) > SWING_TOLERANCE * vdd:
+        return False
+    final = vdd if output_rising else 0.0
+    held = max(0, min(len(time) - CHECK_EVERY, int(np.searchsorted(time, at - INNER_STAGES, side="left"))))
+    if np.any(np.abs(v_out[held:] - final) > SETTLE_TOLERANCE * vdd):
+        return False
+    try:
+        measure.edge_figures(time, v_in, v_out, vdd, header, input_rising, output_rising, 0.0, at)
+    except MeasureError:
+        return False
+    return True
+
+
+def measure_edge(deck, related_pin, vdd, slew, load, pin, function, state, factor, input_rising, whole_run=False):
     """One input edge from the DC state; the window doubles while a crossing is missing or the
-    output has not reached its rail."""
+    output has not reached its rail. A whole run goes on to the stop time, so that cap_run, the charge
+    to the end of the run, covers the whole window."""
     header = deck.header
     t2080 = driver.edge_2080(slew * 1e-9, header)
     edge = deck.shape["span"] * t2080
     window = first_window(t2080, load)
     output_rising = output_rises_with_input(function, related_pin, state) == input_rising
     rail_before = 0.0 if output_rising else vdd
+    start_level, end_level = (0.0, vdd) if input_rising else (vdd, 0.0)
+    edge_end = START + edge
+
+    def finished(time, v_in, v_out):
+        return run_may_end(time, v_in, v_out, vdd, header, input_rising, output_rising, edge_end)
+
     problem = None
     for attempt in range(MAX_DOUBLINGS + 1):
         step = base_step(t2080, window) * factor
-        vectors, stop = deck.simulate(related_pin, vdd, t2080, window, load, pin, state, step, input_rising)
+        vectors, stop = deck.simulate(related_pin, vdd, t2080, window, load, pin, state, step, input_rising,
+                                      None if whole_run else finished)
         if attempt:
             deck.reruns += 1
             deck.doublings += 1
         time, v_in, v_out = vectors["time"], vectors["input"], vectors["output"]
-        start_level, end_level = (0.0, vdd) if input_rising else (vdd, 0.0)
         for level, at in ((start_level, time[0]), (end_level, stop)):
             # a source left at another level by a lost alter must never be measured
             if not measure.settled(time, v_in, level, SWING_TOLERANCE * vdd, at):
@@ -524,6 +576,12 @@ def measure_part(deck, groups, part):
                               group["index_1"], group["index_2"])
 
 
+def models_name(ref):
+    """The model library as the Liberty comment names it: the kit's path under $PDK_ROOT, or else the
+    file name alone, so that no machine path is written."""
+    return ref if ref.startswith("$PDK_ROOT/") else os.path.basename(ref)
+
+
 def write_target(cells_json, kit, cell, temperature, supplies, groups, measured, out="build", flavour="extracted",
                  shape=None, root=".", log=print):
     """Libraries and CSV files of one target from its measured parts, {part: characterize_state result}.
@@ -558,7 +616,7 @@ def write_target(cells_json, kit, cell, temperature, supplies, groups, measured,
     for vdd in supplies:
         corner_name = corners.corner_name("tt", temperature, vdd)
         comments = ["Generated by lojit scale from our own ngspice runs; do not edit.",
-                    f"Netlist flavour {flavour}; device models {os.path.basename(models['lib'])} section "
+                    f"Netlist flavour {flavour}; device models {models_name(models['lib'])} section "
                     f"{models['section']}; input edges of the driver shape {DRIVER_NAME} measured on "
                     f"{shape['cell']} (grids/{kit}_driver.json), 20-80% time = index slew x slew derate; "
                     "every input edge is its own transient from the DC state.",
