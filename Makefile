@@ -38,14 +38,16 @@ CI_SUPPLIES := 1.76,1.80,1.84
 supply_arg = --supplies $(if $(filter mux2_1,$(1)),1.80,$(if $(filter 25,$(2)),$(CI_SUPPLIES),1.80))
 MERGED_CELLS := $(filter-out mux2_1,$(CELLS))
 MERGE_ARG := --supplies $(CI_SUPPLIES)
-# hd clkbuf_8 at -40 C and at 100 C, the kit's second table, and from the plain netlist, each at 1.80 V
-# under its own sign-off; the other kit's and temperature's samples would take CI past 45 minutes
-EXTRA_STAMPS := build/stamp/ci/hd__clkbuf_8__-40.done build/stamp/ci/hd__clkbuf_8__100.done
+# clkbuf_8 at -40 and 125 C in both kits, hd clkbuf_8 at 100 C, the kit's second table, and clkbuf_8
+# of both kits from the plain netlists, each at 1.80 V under its own sign-off
+EXTRA_STAMPS := $(foreach t,-40 125,$(foreach k,$(KITS),build/stamp/ci/$(k)__clkbuf_8__$(t).done)) \
+    build/stamp/ci/hd__clkbuf_8__100.done
 EXTRA_MERGES :=
-PLAIN_STAMPS := build/stamp/ci/plain/hd__clkbuf_8__25.done
+PLAIN_STAMPS := $(foreach k,$(KITS),build/stamp/ci/plain/$(k)__clkbuf_8__25.done)
 PLAIN_SUPPLIES := 1.80
 PLAIN_MERGE :=
-CONFIGS := sky130hd sky130hdll sky130hd_mux2_1 sky130hdll_mux2_1 sky130hd_temperatures sky130hd_plain
+CONFIGS := sky130hd sky130hdll sky130hd_mux2_1 sky130hdll_mux2_1 sky130hd_temperatures sky130hdll_temperatures \
+    sky130hd_plain sky130hdll_plain
 CHAIN_CELLS := clkbuf_8
 STA_ARG := --amplitude 0.03,0.04 --temp=25
 PATHCHECK_ARG := --amplitude 0.03 --amplitude 0.04

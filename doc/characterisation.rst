@@ -387,10 +387,9 @@ names its files (``tt_025C_1v76``, ``tt_n40C_1v76``, ``tt_125C_1v84``). The rele
 every twin of both kits at -40, 25 and 125 C at all eleven supplies, and hd at 100 C and 1.80 V as well,
 because the kit ships ``tt_100C_1v80`` and sign-off can then compare our tables with the kit's at a
 second temperature. A negative temperature is passed as ``--temp=-40``, which is how every command that
-lojit prints spells it. The CI sample adds hd clkbuf_8 at -40 and 100 C, at 1.80 V only, under the
-configuration ``sky130hd_temperatures``, whose reference check compares it with the kit at
-tt_100C_1v80. clkbuf_8 at 125 C and hdll's samples stay out of CI for now, because with them CI took
-45.9 min on 2 cores (the run of commit 4baaaa3). ``lojit scale`` writes ``build/lib/KIT/CORNER/CELL.lib`` for every
+lojit prints spells it. The CI sample adds clkbuf_8 of both kits at -40 and 125 C and hd clkbuf_8 at
+100 C, at 1.80 V only, under the configurations ``sky130hd_temperatures``, whose reference check
+compares hd with the kit at tt_100C_1v80, and ``sky130hdll_temperatures``. ``lojit scale`` writes ``build/lib/KIT/CORNER/CELL.lib`` for every
 supply of a cell and temperature, and ``lojit libs`` merges the named cells of each chosen corner under
 one header into ``build/lib/KIT/lojit_KIT__CORNER.lib``; any other file in the folder is left out. The
 header takes units, thresholds and derate from the kit's tt_025C_1v80 header. Neither kit's driver
@@ -410,8 +409,8 @@ spice`` flag every figure they print from such a library.
 
 The plain netlists are held to the kit's tables by ``signoff/sky130hd_plain.toml`` and
 ``signoff/sky130hdll_plain.toml`` within the 25% median that sign-off allows a netlist without
-parasitics. CI runs ``sky130hd_plain`` on clkbuf_8 at 1.80 V, and the release set runs both on the six
-twins at the CI supplies.
+parasitics. CI runs both on clkbuf_8 at 1.80 V, and the release set runs both on the six twins at the
+CI supplies.
 
 Libraries between characterised supplies
 ----------------------------------------

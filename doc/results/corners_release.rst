@@ -212,4 +212,5 @@ Not run
 - CI holds hd clkbuf_8 at -40 and 100 C and the hd plain configuration. clkbuf_8 at 125 C, hdll's
   temperature samples and the hdll plain configuration stay out, because with them ``.ci/run`` took
   2756 s (45.9 min) on 2 cores (clean clone of commit 4baaaa3, which also failed on a configuration
-  without a ``set`` variable).
+  without a ``set`` variable). They came back into CI once the model load and the transients got
+  cheaper, as the bench report describes.

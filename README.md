@@ -20,8 +20,8 @@ part that is not built yet.
 ## Set-up and use
 
 Two commands do everything on a fresh clone. The main job, on the embedded default (both kits, the six
-cells, 25 C, the CI supplies 1.76, 1.80 and 1.84 V, mux2_1 at 1.80 V only, and hd clkbuf_8 at -40 and
-100 C and from the plain netlist at 1.80 V):
+cells, 25 C, the CI supplies 1.76, 1.80 and 1.84 V, mux2_1 at 1.80 V only, clkbuf_8 of both kits at -40
+and 125 C and from the plain netlists, and hd clkbuf_8 at 100 C, each at 1.80 V):
 
 ```
 make libs
