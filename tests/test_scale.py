@@ -223,16 +223,15 @@ def test_a_missing_or_garbled_shape_stops_the_run(tmp_path, capsys, command, tex
 # A RUN WITH NGSPICE REPLACED
 
 def run_driver(arguments, folder, marks, makeflags=None):
-    """Each output line with the time it arrived, the status and the error output. MAKEFLAGS is the
-    one given, never the one of a make that runs the tests."""
-    started = time.monotonic()
+    """Each output line with the time it arrived, on the clock of the marks' file times, the status and the
+    error output. MAKEFLAGS is the one given, never the one of a make that runs the tests."""
     environment = {name: value for name, value in os.environ.items() if name != "MAKEFLAGS"}
     if makeflags is not None:
         environment["MAKEFLAGS"] = makeflags
     process = subprocess.Popen([sys.executable, str(DRIVER)] + arguments, cwd=folder, text=True,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                env=dict(environment, STUB_MARKS=str(marks)))
-    lines = [(time.monotonic() - started, line.rstrip("\n")) for line in process.stdout]
+    lines = [(time.time(), line.rstrip("\n")) for line in process.stdout]
     error = process.stderr.read()
     return lines, process.wait(timeout=120), error
 
@@ -343,11 +342,14 @@ def test_scale_takes_workers_from_the_jobserver_and_gives_them_back(tmp_path):
     assert f"lojit scale: 2 targets on one worker and one more for each token that make's jobserver lends, at " \
            f"most {pool.default_jobs()}" in text
 
-    # the borrowed worker starts after the grace and before the first target ends
+    # The borrowed worker starts after the grace and before the first target ends. The grace runs from
+    # no earlier than the plan line, and a worker's own start-up only delays its mark, so the bound holds
+    # however slowly the first worker started on a loaded machine.
     moments = started_at(marks)
     ends = sorted(mark.stat().st_mtime for mark in marks.glob("*.finished"))
     assert len(moments) == 2 and moments[-1] < ends[0]
-    assert moments[1] - moments[0] >= pool.LEND_GRACE - 0.5
+    planned = arrival(lines, "targets on one worker and one more for each token")
+    assert moments[1] - planned >= pool.LEND_GRACE - 0.3
     assert os.read(keep, 16) == b"+"
     os.close(keep)
 

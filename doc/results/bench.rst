@@ -133,3 +133,80 @@ Not measured
   compared closer than about 20%. In this run the target's CPU time matched its wall time, so the
   worker did not wait for its core.
 - Only one cell, one corner and one supply were run.
+
+Model library and early end
+---------------------------
+
+On 2026-12-21 the same target was benched at three commits. Each run was ``taskset -c N make bench``
+on one core of the 8-core machine. The two runs of adc343e had nothing else running, 9b3e24d and
+8002073 ran at the same time on cores 6 and 7, and 8002073 was run once more alone. The bench of
+adc343e predates the counts of time points, so those rows are empty for it.
+
+.. list-table:: hd sky130_fd_sc_hd__clkbuf_2 at 25 C and 1.80 V, 168 transients in every cold run
+   :header-rows: 1
+
+   * - figure
+     - adc343e, combined ``tt``, runs to the stop time
+     - 9b3e24d, continuous ``tt``, runs to the stop time
+     - 8002073, continuous ``tt``, early end (alone)
+   * - model loading, circuit call wall time
+     - 10.443 s and 7.028 s
+     - 2.325 s
+     - 1.508 s
+   * - accepted time points, per transient
+     - not counted
+     - 1641.5
+     - 954.5
+   * - time points to the stop time at the step bound, per transient
+     - not counted
+     - 1633.0
+     - 1633.0
+   * - rejected time points, per transient
+     - not counted
+     - 0.0
+     - 0.0
+   * - Newton iterations, per accepted time point
+     - not counted
+     - 2.11
+     - 2.19
+   * - ngspice analysis time, per transient
+     - 104.85 ms and 100.40 ms
+     - 109.11 ms
+     - 57.84 ms
+   * - target wall time
+     - 31.3 s and 26.6 s
+     - 23.6 s
+     - 14.5 s
+
+The model load fell from 7 to 10 s to under 2.5 s when the decks took the continuous section. The
+spread of the two runs at adc343e shows that the load varies with the state of the machine, so only
+its size is meant here.
+
+Where a transient spends its time
+---------------------------------
+
+Every transient ran at its step bound from start to end. The accepted points exceed the stop time
+over the bound only by the few smaller steps at the start, no point was rejected, and a point took
+about 2.1 Newton iterations. The B-source ``pwl`` of the driver shape sets no breakpoints, and none
+would help, since the step never grows past its bound anyway. The cost of a transient is therefore
+its number of points, which is its stop time over the step bound, and the step bound was not touched.
+
+The stop time is the shaped edge and the settle window. The shaped edge lasts 3.59 t(20-80) on hd
+(from −0.894 to 2.700 t(20-80) in ``grids/hd_driver.json``), where a linear ramp from 0 to 100% lasts
+1.67 t(20-80). A run must hold the whole edge, because the pin capacitance is the charge over the whole
+edge and the input must be seen at its final level, so that part was kept. The settle window is sized
+for mux2_1 at 1.70 V, and the other cells settle far inside it. With the early end of the
+characterisation notes, the bench target takes 954.5 points a transient instead of 1641.5, and its
+ngspice time fell by about half.
+
+On the CI set, ``make scale SET=ci`` from an empty cache on 8 cores gave these worker times for the
+15 targets that both runs share:
+
+- 2148 s at the code of 9b3e24d, with runs to the stop time (three short probes ran beside it for part
+  of the time),
+- 1164 s at 8002073, with the early end, while nothing else ran.
+
+The gain per target ran from 1.3 (hdll mux2_1) and 1.4 (hd mux2_1) to 3.0 (hd clkbuf_8 at one
+supply). mux2_1 gains least because its inner stages settle slowly, so its runs end close to their
+window. The 35 libraries of the first run and all 15 targets' result CSVs came out byte for byte the
+same in the second, apart from the Liberty comment that names the model file.
