@@ -210,3 +210,53 @@ The gain per target ran from 1.3 (hdll mux2_1) and 1.4 (hd mux2_1) to 3.0 (hd cl
 supply). mux2_1 gains least because its inner stages settle slowly, so its runs end close to their
 window. The 35 libraries of the first run and all 15 targets' result CSVs came out byte for byte the
 same in the second, apart from the Liberty comment that names the model file.
+
+CI stages before and after
+--------------------------
+
+Each run is ``bash .ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1``, with nothing
+else running on the machine; a stage's time runs from its ``==`` line in the log to the next. Before is
+the clone of adc343e, on 2026-12-20, whose CI set left out clkbuf_8 of both kits at -40 and 125 C, hd
+at tt_100C_1v80 and both plain configurations. After is the clone of 7923393, on 2026-12-21, with those
+four samples back under their own sign-off configurations, the continuous model section and the early
+end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - adc343e
+     - 7923393
+   * - set-up (system packages, Python environment)
+     - 64 s
+     - 52 s
+   * - characterisation and merge
+     - 19 min 13 s
+     - 7 min 27 s
+   * - pytest
+     - 6 min 15 s
+     - 3 min 56 s (1072 passed)
+   * - pin capacitance and formats
+     - 1 min 22 s
+     - 23 s
+   * - unseen points
+     - 2 min 29 s
+     - 54 s
+   * - chains
+     - 2 min 51 s
+     - 1 min 37 s
+   * - noise transients
+     - 5 min 22 s
+     - 3 min 2 s
+   * - sign-off with faults
+     - 5 min 28 s
+     - 2 min 46 s
+   * - whole run
+     - 2644 s (44.1 min), green
+     - 1257 s (21.0 min), green
+
+A first timed run on a clean clone of c110af4, which differs from 7923393 only in a test and this
+report, took 12 min 30 s for characterisation and merge and 5 min 27 s for pytest, and failed in the
+jobserver test that 7923393 mends. The same characterisation took 40% less time in the run of
+7923393, which was started on a freshly booted machine; the two runs give an idea of how far one
+machine's figures move between runs, and the table should be read with that spread in mind.
