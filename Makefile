@@ -34,24 +34,29 @@ SET ?= ci
 ifeq ($(SET),ci)
 TEMPS := 25
 CI_SUPPLIES := 1.76,1.80,1.84
-# cell, temperature: the cold and hot corners and hd's second kit anchor at 1.80 V only
-supply_arg = --supplies $(if $(filter mux2_1,$(1)),1.80,$(if $(filter 25,$(2)),$(CI_SUPPLIES),1.80))
+# cell, temperature, kit: the cold and hot corners and hd's second kit anchor at 1.80 V only, but hd
+# clkbuf_8 at -40 C at the CI supplies for its chain's DC gates
+supply_arg = --supplies $(if $(filter mux2_1,$(1)),1.80,$(if $(filter 25 hd__clkbuf_8__-40,$(2) $(3)__$(1)__$(2)),$(CI_SUPPLIES),1.80))
 MERGED_CELLS := $(filter-out mux2_1,$(CELLS))
 MERGE_ARG := --supplies $(CI_SUPPLIES)
 # clkbuf_8 at -40 and 125 C in both kits, hd clkbuf_8 at 100 C, the kit's second table, and clkbuf_8
-# of both kits from the plain netlists, each at 1.80 V under its own sign-off
+# of both kits from the plain netlists, each at 1.80 V (hd at -40 C at the CI supplies) under the sign-off
+# of its kit and temperature
 EXTRA_STAMPS := $(foreach t,-40 125,$(foreach k,$(KITS),build/stamp/ci/$(k)__clkbuf_8__$(t).done)) \
     build/stamp/ci/hd__clkbuf_8__100.done
-EXTRA_MERGES :=
+EXTRA_MERGES = $(LOJIT) scale --at $(AT_SUPPLIES) --lib hd --cell clkbuf_8 --temp=-40 --vdd-noise $(AMPLITUDES) \
+    --supplies $(CI_SUPPLIES)
 PLAIN_STAMPS := $(foreach k,$(KITS),build/stamp/ci/plain/$(k)__clkbuf_8__25.done)
 PLAIN_SUPPLIES := 1.80
 PLAIN_MERGE :=
-CONFIGS := sky130hd sky130hdll sky130hd_mux2_1 sky130hdll_mux2_1 sky130hd_temperatures sky130hdll_temperatures \
-    sky130hd_plain sky130hdll_plain
+CONFIGS := sky130hd sky130hdll sky130hd_mux2_1 sky130hdll_mux2_1 sky130hd_n40C sky130hd_100C sky130hd_125C \
+    sky130hdll_n40C sky130hdll_125C sky130hd_plain sky130hdll_plain
 CHAIN_CELLS := clkbuf_8
-STA_ARG := --amplitude 0.03,0.04 --temp=25
+# kit, cell: hd clkbuf_8's chain is timed and checked at -40 C too
+sta_arg = --amplitude 0.03,0.04 --temp=$(if $(filter hd_clkbuf_8,$(1)_$(2)),-40$(comma)25,25)
 PATHCHECK_ARG := --amplitude 0.03 --amplitude 0.04
-PATHCHECK_TEMPS :=
+PATHCHECK_TEMPS := -40
+temp_chains = build/chain/hd_clkbuf_8
 NOISE_AMPLITUDES := 0.04
 NOISE_TEMPS := 25
 AT_SUPPLIES := 1.77,1.78,1.82,1.83
@@ -68,11 +73,13 @@ PLAIN_STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),build/stamp/release/pla
 PLAIN_SUPPLIES := 1.76,1.80,1.84
 PLAIN_MERGE := $(LOJIT) libs --flavour plain --lib $(KIT_LIST) $(addprefix --cell ,$(CELLS)) \
     --supplies $(PLAIN_SUPPLIES)
-CONFIGS := sky130hd sky130hdll sky130hd_plain sky130hdll_plain
+CONFIGS := sky130hd sky130hdll sky130hd_n40C sky130hd_100C sky130hd_125C sky130hdll_n40C sky130hdll_125C \
+    sky130hd_plain sky130hdll_plain
 CHAIN_CELLS := $(CELLS)
-STA_ARG :=
+sta_arg =
 PATHCHECK_ARG :=
 PATHCHECK_TEMPS := -40 125
+temp_chains = $(CHAINS)
 NOISE_AMPLITUDES := 0.02 0.04
 NOISE_TEMPS := -40 25 125
 AT_SUPPLIES := 1.71,1.73,1.75,1.77,1.79,1.81,1.83,1.85,1.87,1.89
@@ -117,7 +124,7 @@ build/stamp/$(SET)/%.done: build/cells.json $(wildcard grids/*.json) $(SOURCES)
 	@mkdir -p $(dir $@)
 	$(LOJIT) scale --lib $(word 1,$(subst __, ,$*)) --cell $(word 2,$(subst __, ,$*)) \
 	    --temp=$(word 3,$(subst __, ,$*)) --vdd-noise $(AMPLITUDES) \
-	    $(call supply_arg,$(word 2,$(subst __, ,$*)),$(word 3,$(subst __, ,$*))) --jobs make
+	    $(call supply_arg,$(word 2,$(subst __, ,$*)),$(word 3,$(subst __, ,$*)),$(word 1,$(subst __, ,$*))) --jobs make
 	@touch $@
 
 build/stamp/$(SET)/plain/%.done: build/cells.json $(wildcard grids/*.json) $(SOURCES)
@@ -158,9 +165,9 @@ points: build/cells.json
 chains: libs
 	$(foreach k,$(KITS),$(foreach c,$(CHAIN_CELLS),$(LOJIT) chain --lib $(k) --cell $(c) --stages 6 \
 	    --wire-c 0.02pF --clk $(call chain_clock,$(k),$(c)) --tr 60ps --out build/chain/$(k)_$(c) && \
-	    $(LOJIT) sta build/chain/$(k)_$(c)/chain.v $(STA_ARG) &&)) true
+	    $(LOJIT) sta build/chain/$(k)_$(c)/chain.v $(call sta_arg,$(k),$(c)) &&)) true
 	$(LOJIT) pathcheck $(CHAINS) $(PATHCHECK_ARG)
-	$(foreach t,$(PATHCHECK_TEMPS),$(LOJIT) pathcheck $(CHAINS) $(PATHCHECK_ARG) --temp=$(t) &&) true
+	$(foreach t,$(PATHCHECK_TEMPS),$(LOJIT) pathcheck $(temp_chains) $(PATHCHECK_ARG) --temp=$(t) &&) true
 
 # each timed chain under 100 MHz sine noise on every stage supply, held to its DC figure;
 # xargs runs them all and fails when one fails

@@ -35,15 +35,19 @@ folder under ``build/chain/`` with these files.
        wire capacitance on each stage output, side inputs tied to the stage's own rails
    * - ``chain.json``
      - kit, cell, pin, stages, wire, clock, rise time, flavour, the tied state of the arc, the clock
-       source's record (shape, 50% times, swing line), the pulse rule's count of transitions and the files
+       source's record (shape, 50% times, swing line) at the chain's temperature and at every temperature
+       of the driver shapes with its own source line, the pulse rule's count of transitions and the files
 
 The clock source is a B-source that repeats the kit's driver shape every period at 50% duty, stretched
 to a 20-80% time of 0.6 × tr, the same edge that every table was measured with. Its swing is
 ``v(clk_swing)``, a copy of VPWR_1 made by an E source, so the source swings from 0 to the first stage's
 supply at every instant, as the output of a driver in that stage's domain would. A library at VDD − a
-assumes an input that swings to VDD − a, so this is the source that OpenSTA times. The shape runs from
+assumes an input that swings to VDD − a, so this is the source that OpenSTA times. ``chain.sp`` holds the
+source of the chain's own temperature, and a run at another temperature (``lojit pathcheck --temp``,
+``lojit spice --temp``) puts in that temperature's source line from ``chain.json``. The shape runs from
 0.5% to 99.5% of the swing over about 3.6 of its 20-80% times, so ``lojit chain`` refuses with status 2 a
-``--tr`` whose two edges in one period would overlap (shape span × 0.6 × tr above half the period).
+``--tr`` whose two edges in one period would overlap (shape span × 0.6 × tr above half the period) for
+the shape of any temperature.
 
 A cell with side inputs passes the clock through ``--pin`` (default its first input). The other
 inputs are tied to the state in which the written arc was measured: the group's ``when``, or for a group
@@ -55,9 +59,12 @@ A path narrows or widens the clock pulse by the difference of its rising and fal
 ``lojit chain`` times both edges in OpenSTA at the nominal supply, computes the high and low phase at
 every stage output, and refuses with status 2 a chain in which a phase falls below three times that
 stage's output transition as the library gives it (OpenSTA's slew, which in hdll is the 20-80% time
-divided by 0.75). The count of three is the shape's 1% to 99% time rounded to whole 20-80% times, taken
-from ``grids/KIT_driver.json``; at two, an hd clkinv_4 pulse peaked at 94% of the swing and its closing
-edge read 12.7% short. Six mux2_1 stages at 800 MHz are refused in both kits, so their chains run at
+divided by 0.75). The count of three is the shape's 1% to 99% time rounded to whole 20-80% times, the
+largest over the temperatures of ``grids/KIT_driver.json`` (hdll at 125 C spans 3.26), so that the count
+does not change with the temperature a chain is run at; at two, an hd clkinv_4 pulse peaked at 94% of the
+swing and its closing edge read 12.7% short. The phases and transitions themselves are timed at the
+chain's own temperature only: a run at another temperature is not held to the rule with that
+temperature's transitions (review row T-4 of the design review). Six mux2_1 stages at 800 MHz are refused in both kits, so their chains run at
 3 ns (hd) and 4 ns (hdll).
 
 STA

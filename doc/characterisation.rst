@@ -39,41 +39,81 @@ end rail, so tables measured with ramps read every stage after the first too fas
 chains of 2026-12-20 this made OpenSTA's DC jitter 11.6 to 17.5% low on the chains of inverting cells
 (design review row B-6).
 
-``lojit driver`` (the first step of ``make refine``) measures the shape once per kit. The deck template
-``lojit/decks/driver.sp`` holds a chain of six of the kit's clkinv_4 with 20 fF on every stage output,
-at 1.80 V and 25 C, driven by a straight 60 ps ramp, the only ramp left in lojit. The shape is the input
-edge of stage 3, so two real stages stand between it and the ramp. Each edge is normalised to a share of
-the swing against time in units of its own 20-80% time, with time zero at 50%. The rising edge and the
+``lojit driver`` (the first step of ``make refine``) measures the shape of each kit at every temperature
+that lojit characterises (-40, 25, 100 and 125 C). The deck template ``lojit/decks/driver.sp`` holds a
+chain of six of the kit's clkinv_4 with 20 fF on every stage output, at 1.80 V and the shape's
+temperature, driven by a straight 60 ps ramp, the only ramp left in lojit. The shape is the input edge
+of stage 3, so two real stages stand between it and the ramp. Each edge is normalised to a share of the
+swing against time in units of its own 20-80% time, with time zero at 50%. The rising edge and the
 mirrored falling edge are sampled at the same 21 levels and their times averaged, so the shape is
 monotonic. The tails are kept until they come within 0.5% of the rails, where the shape meets the rail.
 
-The result is committed in ``grids/hd_driver.json`` and ``grids/hdll_driver.json`` with the deck's hash,
-and in ``signoff/hd_driver.toml`` and ``signoff/hdll_driver.toml``, which the sign-off configurations
-include as ``[models] waveform``. The figures below come from the ``make refine`` run of 2026-12-20.
+Every characterisation transient, pin capacitance run, ``--at`` library and chain deck at a temperature
+uses that temperature's shape, and every library writes it as its ``normalized_driver_waveform``. The
+shapes are committed in ``grids/hd_driver.json`` and ``grids/hdll_driver.json``, each under its
+temperature and with its deck's hash. Each is also written to ``signoff/KIT_driver_TEMP.toml`` (for
+example ``signoff/hd_driver_n40C.toml``), and the sign-off configuration of that kit and temperature
+includes it as ``[models] waveform``, since sign-off takes one waveform a configuration. A command asked
+for a temperature without a shape stops and names ``make refine``.
+
+The shape moves with temperature. At -40 C the edges have shorter tails than at 25 C, and the falling
+edge parts further from the rising one. The figures below come from ``lojit driver --lib hd,hdll`` of
+2026-12-21, whose 25 C shapes came out equal to those of the ``make refine`` run of 2026-12-20.
 
 .. list-table::
    :header-rows: 1
 
    * - kit
+     - temperature
      - 10-90% / 20-80%
-     - 1% and 99% (20-80% times from 50%)
-     - 0.5% and 99.5%
+     - 1% to 99% (20-80% times)
      - largest rise-fall difference
-     - measured 20-80% time, rise / fall
    * - hd
+     - -40 C
+     - 1.474
+     - 2.834
+     - 0.45
+   * - hd
+     - 25 C
      - 1.487
-     - -0.877, +2.271
-     - -0.894, +2.700
+     - 3.148
      - 0.28
-     - 67.2 / 65.3 ps
+   * - hd
+     - 100 C
+     - 1.500
+     - 3.168
+     - 0.09
+   * - hd
+     - 125 C
+     - 1.504
+     - 3.166
+     - 0.08
    * - hdll
+     - -40 C
+     - 1.476
+     - 2.874
+     - 0.59
+   * - hdll
+     - 25 C
      - 1.490
-     - -0.873, +2.363
-     - -0.889, +2.801
+     - 3.236
      - 0.43
-     - 73.7 / 68.0 ps
+   * - hdll
+     - 100 C
+     - 1.503
+     - 3.260
+     - 0.25
+   * - hdll
+     - 125 C
+     - 1.507
+     - 3.262
+     - 0.20
 
-A straight ramp gives 1.33 for the ratio and ±0.83 for the 1% and 99% points. The two edges agree
+At 25 C the 1% and 99% points lie at -0.877 and +2.271 20-80% times from 50% on hd (-0.873 and +2.363
+on hdll), the 0.5% and 99.5% points at -0.894 and +2.700 (-0.889 and +2.801), and the measured 20-80%
+times are 67.2 ps rising and 65.3 ps falling (73.7 and 68.0 ps on hdll).
+
+A straight ramp gives 1.33 for the ratio and ±0.83 for the 1% and 99% points. At 25 C the two edges agree
 within 0.02 of their 20-80% time from 10% to 80% of the swing and part in the last tail: in hd the rising
 edge reaches 98% 0.28 later than the mirrored falling edge, and the falling edge reaches 99.5% 0.21
 later than the rising one.
@@ -387,14 +427,17 @@ names its files (``tt_025C_1v76``, ``tt_n40C_1v76``, ``tt_125C_1v84``). The rele
 every twin of both kits at -40, 25 and 125 C at all eleven supplies, and hd at 100 C and 1.80 V as well,
 because the kit ships ``tt_100C_1v80`` and sign-off can then compare our tables with the kit's at a
 second temperature. A negative temperature is passed as ``--temp=-40``, which is how every command that
-lojit prints spells it. The CI sample adds clkbuf_8 of both kits at -40 and 125 C and hd clkbuf_8 at
-100 C, at 1.80 V only, under the configurations ``sky130hd_temperatures``, whose reference check
-compares hd with the kit at tt_100C_1v80, and ``sky130hdll_temperatures``. ``lojit scale`` writes ``build/lib/KIT/CORNER/CELL.lib`` for every
-supply of a cell and temperature, and ``lojit libs`` merges the named cells of each chosen corner under
+lojit prints spells it. Each kit and temperature is signed off under its own configuration with that
+temperature's driver shape: ``sky130hd`` and ``sky130hdll`` at 25 C, ``sky130hd_n40C``,
+``sky130hd_125C``, ``sky130hdll_n40C`` and ``sky130hdll_125C``, and ``sky130hd_100C``, whose reference
+check compares hd with the kit at tt_100C_1v80. The set picks each configuration's corners and cells. The
+CI sample adds clkbuf_8 of both kits at -40 and 125 C and hd clkbuf_8 at 100 C at 1.80 V, and hd
+clkbuf_8 at -40 C at 1.76 and 1.84 V as well, for the DC gates of its chain at -40 C.
+``lojit scale`` writes ``build/lib/KIT/CORNER/CELL.lib`` for every supply of a cell and temperature, and ``lojit libs`` merges the named cells of each chosen corner under
 one header into ``build/lib/KIT/lojit_KIT__CORNER.lib``; any other file in the folder is left out. The
 header takes units, thresholds and derate from the kit's tt_025C_1v80 header. Neither kit's driver
 model is written (hd names a ramp and hdll Synopsys' predriver). Instead every library writes our own
-shape as ``normalized_driver_waveform`` named ``lojit_driver``, at the index slews of the kit's
+shape at its temperature as ``normalized_driver_waveform`` named ``lojit_driver``, at the index slews of the kit's
 clkinv_4: each row holds the time of each level of the swing from the start of the edge, the shape's
 times × index slew × derate. Every cell names it in ``driver_waveform_rise`` and
 ``driver_waveform_fall``, and every timing group with a ``when``, or one that shares its pin pair

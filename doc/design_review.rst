@@ -13,7 +13,8 @@ of the package split, the cached whole-deck transients, ``lojit scale --at``, am
 characterised supplies and the unseen-point gate. Rows W-1 to W-9 come from a reviewer's read of the
 job layer in which a target's parts are shared among workers and borrow make's idle job slots. Rows
 E-1 to E-7 come from a reviewer's read of characterisation transients that end at a pause once the
-output has settled. A row whose part is not built yet names the row of ``signoff/pending`` that carries
+output has settled. Rows T-1 to T-5 come from a reviewer's read of the driver shape measured at each
+temperature and the sign-off split by temperature. A row whose part is not built yet names the row of ``signoff/pending`` that carries
 it until then.
 
 First review
@@ -802,3 +803,54 @@ the pin capacitance is taken over the same input edge, and the step bound and th
      - Separate commits.
      - The history of issue 18's commits.
 
+Driver shape at each temperature
+--------------------------------
+
+A reviewer read the change by which ``lojit driver`` measures a shape at every characterised
+temperature, each transient, pin capacitance run, ``--at`` library and chain deck takes its own
+temperature's shape, and the sign-off configurations are split by kit and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - T-1
+     - serious
+     - The CI's ``scale --at`` run of hd clkbuf_8 at -40 C was assigned with ``:=`` above the line that
+       sets ``AT_SUPPLIES``, so ``make libs SET=ci`` would have run it with no supplies and stopped.
+     - A recursive assignment, expanded when the recipe runs.
+     - ``tests/test_makefile.py::test_ci_times_hd_clkbuf_8_at_minus_40_at_the_ci_supplies``.
+   * - T-2
+     - serious
+     - ``lojit driver --temp=-40`` wrote a file of the -40 C shape alone, so the shapes of the other
+       temperatures, with which their libraries and sign-off includes were made, were lost.
+     - A run of some temperatures keeps the file's shapes at the others, and refuses, writing nothing,
+       when the file was measured on another chain (cell, supply, stages, load or ramp).
+     - ``tests/test_driver.py::test_a_run_at_one_temperature_keeps_the_shapes_at_the_others`` and
+       ``test_a_run_from_another_chain_leaves_the_file_as_it_was``.
+   * - T-3
+     - minor
+     - The file's entries were taken without a check that each is a shape whose temperature gives its
+       tag, so an entry of null, a list, no temperature or another temperature met the loader unchecked.
+     - The file is refused whole, naming the tag and the temperature it gives.
+     - ``tests/test_driver.py::test_an_entry_that_is_not_a_shape_at_its_temperature_fails`` (seven
+       entries).
+   * - T-4
+     - minor
+     - The pulse rule's count of transitions is the largest over every temperature's shape, but the
+       phases and output transitions are timed at the chain's own temperature only, so a chain run at
+       125 C, where transitions are longer, is not held to the rule with that temperature's transitions.
+     - Not fixed. The note on clock chains says so.
+     - None.
+   * - T-5
+     - minor
+     - A Makefile comment and the driver module's docstring still spoke of one shape a kit, and the
+       test that holds every library to its temperature's shape did not read the single-cell libraries
+       of ``scale --at`` and of the plain netlists.
+     - Comments made current; the test reads them.
+     - ``tests/test_driver.py::test_shape_libraries_and_configurations_agree``.

@@ -8,7 +8,7 @@ from lojit.engine import pool
 from lojit.library import characterize, driver
 from lojit.engine.cache import VectorCache, deck_for_key, point_key
 
-SHAPE = driver.load_kit(Path(__file__).parent.parent / "grids", "hd")
+SHAPE = driver.load_kit(Path(__file__).parent.parent / "grids", "hd", 25.0)
 
 
 def deck_text(path):

@@ -206,14 +206,23 @@ def test_clock_source_is_the_stretched_shape(made, capsys, tmp_path, kit, clock,
                                "--stages", "2", "--clk", clock, "--tr", tr)
     assert status == 0, err
     info = written(tmp_path / "c")
-    shape = driver.load_kit(SHAPES, kit)
+    shape = driver.load_kit(SHAPES, kit, 25.0)
     line = next(line for line in (tmp_path / "c" / "chain.sp").read_text().splitlines() if line.startswith("BCLK"))
     period, ramp = info["period_ns"], 0.6 * info["tr_ns"]
     found = info["clock"]
     assert found["ramp_2080_ns"] == pytest.approx(ramp, rel=1e-12)
     assert found["rise_50_ns"] == pytest.approx(-shape["first"] * ramp, rel=1e-12)
     assert found["fall_50_ns"] == pytest.approx(found["rise_50_ns"] + period / 2, rel=1e-12)
-    assert info["pulse_transitions"] == shape["pulse_transitions"]
+    shapes = driver.load_all(SHAPES, kit)
+    assert info["pulse_transitions"] == max(each["pulse_transitions"] for each in shapes.values())
+    # a clock source for every temperature of the shape file, the 25 C one that of chain.sp
+    assert sorted(info["clocks"]) == sorted(driver.temperature_tag(t) for t in shapes)
+    assert info["clocks"]["025C"]["line"] == line
+    for temperature, each in shapes.items():
+        clock = info["clocks"][driver.temperature_tag(temperature)]
+        assert clock["temp"] == temperature
+        assert clock["rise_50_ns"] == pytest.approx(-each["first"] * ramp, rel=1e-12)
+        assert clock_value(clock["line"], (clock["rise_50_ns"] + period) * 1e-9) == pytest.approx(0.5, abs=1e-9)
 
     # every level of the shape on both edges of the second period, the falling one mirrored
     for cycle in (0, 1):
@@ -267,8 +276,9 @@ def test_just_inside_the_limits(made, capsys, tmp_path, options):
 def test_source_edges_just_apart_and_just_overlapping(made, capsys, tmp_path, kit, clock):
     cells, build = made
     period = {"800MHz": 1.25, "3ns": 3.0}[clock]
-    # span x 0.6 x tr = period / 2 at the limit
-    limit_ps = period / 2 / (0.6 * driver.load_kit(SHAPES, kit)["span"]) * 1000
+    # span x 0.6 x tr = period / 2 at the limit, for the widest shape of any temperature
+    widest = max(shape["span"] for shape in driver.load_all(SHAPES, kit).values())
+    limit_ps = period / 2 / (0.6 * widest) * 1000
     for share, out in ((0.9999, "inside"), (1.0001, "past")):
         status, _, err = run_chain(capsys, cells, build, tmp_path / out, "--lib", kit, "--cell", "clkbuf_8",
                                    "--stages", "2", "--clk", clock, "--tr", f"{limit_ps * share:.6f}ps")
@@ -280,6 +290,28 @@ def test_source_edges_just_apart_and_just_overlapping(made, capsys, tmp_path, ki
             assert not (tmp_path / out).exists()
 
 
+def test_the_widest_shape_of_any_temperature_keeps_the_source_edges_apart(made, capsys, tmp_path):
+    cells, build = made
+
+    def longer_cold_tail(data):
+        cold = data["shapes"]["n40C"]
+        points = [list(point) for point in cold["points"]]
+        points[-1][0] += 1.0
+        return dict(data, shapes=dict(data["shapes"], n40C=dict(cold, points=points)))
+
+    shapes = shape_folder(tmp_path / "shapes", "hd", longer_cold_tail)
+    # just inside the limit of every shape as committed, past the one of the longer cold tail
+    widest = max(shape["span"] for shape in driver.load_all(SHAPES, "hd").values())
+    tr = f"{1.25 / 2 / (0.6 * widest) * 1000 * 0.9999:.6f}ps"
+    status, _, err = run_chain(capsys, cells, build, tmp_path / "as_committed", "--lib", "hd", "--cell", "clkbuf_8",
+                               "--stages", "2", "--tr", tr)
+    assert status == 0, err
+    status, _, err = run_chain(capsys, cells, build, tmp_path / "c", "--lib", "hd", "--cell", "clkbuf_8",
+                               "--stages", "2", "--tr", tr, "--shapes", str(shapes))
+    assert status == 2 and "overlap" in one_line(err) and "at -40 C" in one_line(err)
+    assert not (tmp_path / "c").exists()
+
+
 def shape_folder(folder, kit, change):
     data = json.loads(driver.shape_path(SHAPES, kit).read_text())
     folder.mkdir()
@@ -288,12 +320,25 @@ def shape_folder(folder, kit, change):
     return folder
 
 
+def at_25(change):
+    """A change to the 25 C shape of a shape file."""
+    def changed(data):
+        return dict(data, shapes=dict(data["shapes"], **{"025C": change(data["shapes"]["025C"])}))
+    return changed
+
+
+def without(name):
+    return lambda data: {key: value for key, value in data.items() if key != name}
+
+
 @pytest.mark.parametrize("change, message", [
     (None, "missing"),
     (lambda data: json.dumps(data)[:200], "cannot be read"),
-    (lambda data: dict(data, points=data["points"][:-1]), "truncated"),
-    (lambda data: dict(data, points=data["points"][:5] + data["points"][4:]), "not monotonic"),
-    (lambda data: {key: value for key, value in data.items() if key != "pulse_transitions"}, "pulse_transitions"),
+    (at_25(lambda data: dict(data, points=data["points"][:-1])), "truncated"),
+    (at_25(lambda data: dict(data, points=data["points"][:5] + data["points"][4:])), "not monotonic"),
+    (at_25(without("pulse_transitions")), "pulse_transitions"),
+    (lambda data: dict(data, shapes={tag: shape for tag, shape in data["shapes"].items() if tag != "025C"}),
+     "no shape at 25 C"),
 ])
 def test_a_missing_or_garbled_shape_writes_nothing(made, capsys, tmp_path, change, message):
     cells, build = made
@@ -427,9 +472,14 @@ def test_phases_need_the_count_of_transitions(count):
         sta.phases({"stages": {1: stage(0.2, 0.3)}}, info)
 
 
-def test_the_count_of_transitions_comes_from_the_shape(made, capsys, tmp_path):
+@pytest.mark.parametrize("tag", ["025C", "n40C", "125C"])
+def test_the_count_of_transitions_comes_from_the_widest_shape(made, capsys, tmp_path, tag):
     cells, build = made
-    shapes = shape_folder(tmp_path / "shapes", "hd", lambda data: dict(data, pulse_transitions=7))
+
+    def seven(data):
+        return dict(data, shapes=dict(data["shapes"], **{tag: dict(data["shapes"][tag], pulse_transitions=7)}))
+
+    shapes = shape_folder(tmp_path / "shapes", "hd", seven)
     status, _, err = run_chain(capsys, cells, build, tmp_path / "c", "--lib", "hd", "--cell", "clkbuf_8",
                                "--stages", "2", "--clk", "400MHz", "--shapes", str(shapes))
     assert status == 0, err

@@ -79,7 +79,7 @@ def test_ordinary_lines_pass(line):
 
 def _point(netlist, cell, slew, load, vdd):
     deck = characterize.CellDeck(cell, BUFFER, netlist, os.path.join(CASES, "models_none.lib"), "tt", HEADER,
-                                 25.0, None, vdd, driver.load_kit(GRIDS, "hd"))
+                                 25.0, None, vdd, driver.load_kit(GRIDS, "hd", 25.0))
     point = characterize.measure_point(deck, "A", vdd, slew, load, "X", "(A)", {}, 1.0)
     return {"cap_rise": point["cap_rise"], "cap_fall": point["cap_fall"],
             "rise": point["edges"]["rise"], "fall": point["edges"]["fall"]}
@@ -128,7 +128,7 @@ def rc_response(points, tau):
 def test_delay_and_slew_against_the_rc_solution(tmp_path):
     slew, load = 0.1, 0.01                   # ns, pF: tau = 10 kohm x 10 fF = 100 ps
     tau, t2080 = 100e-12, 0.1e-9
-    points = driver.stretched(driver.load_kit(GRIDS, "hd"), t2080, characterize.START)
+    points = driver.stretched(driver.load_kit(GRIDS, "hd", 25.0), t2080, characterize.START)
     result = run_point(tmp_path, "cell_rc.spice", "lojit_test__rcbuf_1", slew, load)
     assert result["ok"], result.get("error")
 
@@ -228,7 +228,7 @@ def test_a_run_ends_at_the_first_check_that_passes_with_the_points_of_a_whole_ru
 def _early_and_whole(slew, load):
     deck = characterize.CellDeck("lojit_test__rcbuf_1", BUFFER, os.path.join(CASES, "cell_rc.spice"),
                                  os.path.join(CASES, "models_none.lib"), "tt", HEADER, 25.0, None, 1.8,
-                                 driver.load_kit(GRIDS, "hd"))
+                                 driver.load_kit(GRIDS, "hd", 25.0))
     simulate = deck.simulate
     lengths = {}
 
@@ -286,7 +286,7 @@ class StopTimeSpice:
     def run_tran(self, step, stop, max_step, every=None, finished=None):
         import numpy as np
         self.runs.append(finished is not None)
-        shape = driver.load_kit(GRIDS, "hd")
+        shape = driver.load_kit(GRIDS, "hd", 25.0)
         time = np.arange(0.0, stop, step)
         points = driver.stretched(shape, self.values["VSCALE"] * 1e-9, characterize.START)
         share = np.interp(time, [t for t, _ in points], [s for _, s in points])
@@ -315,7 +315,7 @@ def test_a_run_that_ends_early_never_meets_a_failure_at_its_stop_time(monkeypatc
     monkeypatch.setattr(characterize, "NgSpice", StopTimeSpice)
     deck = characterize.CellDeck("lojit_test__rcbuf_1", BUFFER, os.path.join(CASES, "cell_rc.spice"),
                                  os.path.join(CASES, "models_none.lib"), "tt", HEADER, 25.0, None, 1.8,
-                                 driver.load_kit(GRIDS, "hd"))
+                                 driver.load_kit(GRIDS, "hd", 25.0))
     # 20 fF stands for a load whose window runs well past the output's settling
     point = characterize.measure_point(deck, "A", 1.8, 0.05, 0.02, "X", "(A)", {}, 1.0)
     assert point["edges"]["rise"]["delay"] == pytest.approx(30e-12, abs=0.5e-12)
@@ -337,7 +337,7 @@ def _temperature_point(netlist, deck_temperature, run_temperature):
     info = kitlib.read_cell(kit.liberty, "sky130_fd_sc_hd__clkbuf_8")
     cell = {"ports": ["A", "VGND", "VNB", "VPB", "VPWR", "X"], "inputs": info["inputs"], "outputs": info["outputs"]}
     deck = characterize.CellDeck("sky130_fd_sc_hd__clkbuf_8", cell, netlist, kit.models, "tt", header,
-                                 deck_temperature, None, 1.8, driver.load_kit(GRIDS, "hd"))
+                                 deck_temperature, None, 1.8, driver.load_kit(GRIDS, "hd", 25.0))
     deck.temperature = run_temperature
     point = characterize.measure_point(deck, "A", 1.8, 0.1, 0.02, "X", "(A)", {}, 1.0)
     return {edge: point["edges"][edge]["delay"] for edge in ("rise", "fall")}
@@ -370,7 +370,7 @@ def _models_point(models_ref, slew, load):
     data = scale.load_cells(str(REAL_CELLS))
     kit_info = data["kits"]["hd"]
     cell = "sky130_fd_sc_hd__clkbuf_8"
-    shape = driver.load_kit(GRIDS, "hd")
+    shape = driver.load_kit(GRIDS, "hd", 25.0)
     deck = characterize.CellDeck(cell, kit_info["cells"][cell],
                                  str(REAL_CELLS.parent.parent / kit_info["cells"][cell]["netlists"]["extracted"]),
                                  models_ref, data["models"]["section"], characterize.target_header(kit_info, shape),
@@ -452,7 +452,7 @@ def test_the_kit_index_is_taken_only_without_grids():
 
 def new_deck(path):
     return characterize.CellDeck("lojit_test__rcbuf_1", BUFFER, str(path), os.path.join(CASES, "models_none.lib"),
-                                 "tt", HEADER, 25.0, None, 1.8, driver.load_kit(GRIDS, "hd"))
+                                 "tt", HEADER, 25.0, None, 1.8, driver.load_kit(GRIDS, "hd", 25.0))
 
 
 @pytest.mark.parametrize("text, message", [

@@ -41,3 +41,36 @@ def test_make_before_4_4_is_refused(version, refused):
     done = dry_run("libs", f"MAKE_VERSION={version}")
     assert ("GNU make 4.4 or newer is needed" in done.stderr) == refused
     assert (done.returncode != 0) == refused
+
+
+def commands(*arguments):
+    done = dry_run(*arguments)
+    assert done.returncode == 0, done.stderr
+    # one command a line: continuations joined, a chain of && split
+    return [part for line in done.stdout.replace("\\\n", " ").split("\n") for part in line.split(" && ")]
+
+
+def test_ci_times_hd_clkbuf_8_at_minus_40_at_the_ci_supplies():
+    lines = [" ".join(line.split()) for line in commands("chains", "SET=ci")]
+    scale = [line for line in lines if "scale --lib hd --cell clkbuf_8 --temp=-40" in line]
+    assert len(scale) == 1 and "--supplies 1.76,1.80,1.84" in scale[0]
+    # hdll's cold corner and hd's hot one anchor at 1.80 V only
+    for kit, temperature in (("hdll", -40), ("hd", 125)):
+        other = [line for line in lines if f"scale --lib {kit} --cell clkbuf_8 --temp={temperature}" in line]
+        assert len(other) == 1 and "--supplies 1.80 " in other[0] + " "
+    assert any(line.startswith(".venv/bin/python -m lojit.cli scale --at 1.77,1.78,1.82,1.83 --lib hd "
+                               "--cell clkbuf_8 --temp=-40") for line in lines)
+    assert any("sta build/chain/hd_clkbuf_8/chain.v --amplitude 0.03,0.04 --temp=-40,25" in line for line in lines)
+    assert any("sta build/chain/hdll_clkbuf_8/chain.v --amplitude 0.03,0.04 --temp=25 " in line + " "
+               for line in lines)
+    cold = [line for line in lines if "pathcheck" in line and "--temp=-40" in line]
+    assert len(cold) == 1 and "build/chain/hd_clkbuf_8 " in cold[0] and "hdll_clkbuf_8" not in cold[0]
+
+
+def test_the_release_checks_every_chain_at_minus_40_and_125():
+    lines = [" ".join(line.split()) for line in commands("chains", "SET=release")]
+    for temperature in (-40, 125):
+        found = [line for line in lines if "pathcheck" in line and f"--temp={temperature}" in line]
+        assert len(found) == 1
+        assert found[0].count("build/chain/") == 12, found[0]
+        assert "build/chain/hdll_mux2_1" in found[0]

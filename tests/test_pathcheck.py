@@ -326,7 +326,7 @@ def test_clean_source_jitter_against_a_deck_of_our_own(tmp_path, capsys):
     clean = {row["edge"]: row for row in results if row["check"] == "clean source"}
     assert sorted(clean) == ["fall", "rise"]
 
-    shape = driver.load(info["clock"]["shape_file"])
+    shape = driver.load(info["clock"]["shape_file"], info["temperature"])
     text = (folder / "chain.sp").read_text()
     own = {supply: own_delays(ngspice, tmp_path, text, info, shape, supply) for supply in (1.76, 1.84)}
     for edge, row in clean.items():
@@ -341,14 +341,34 @@ def test_clean_source_jitter_against_a_deck_of_our_own(tmp_path, capsys):
         assert abs(own[supply]["rise"] - own[supply]["fall"]) * 1e3 > 0.4
 
 
-def test_a_deck_at_another_temperature():
-    text = ".title chain\n.param vdd_1=1.8\n.temp 25\nV1 a 0 {vdd_1}\n.end\n"
-    deck = pathcheck.deck_at(text, ["vdd_1"], 1.76, -40.0)
+CLOCKS = {"n40C": {"source": "BCLK", "line": "BCLK clk_in 0 V = 0.4", "temp": -40.0},
+          "125C": {"source": "BCLK", "line": "BCLK clk_in 0 V = 0.6", "temp": 125.0}}
+
+
+def test_a_deck_at_another_temperature_takes_its_clock_source():
+    text = ".title chain\n.param vdd_1=1.8\n.temp 25\nBCLK clk_in 0 V = 0.5\nV1 a 0 {vdd_1}\n.end\n"
+    chain = {"clocks": CLOCKS}
+    deck = pathcheck.deck_at(text, ["vdd_1"], 1.76, -40.0, pathcheck.clock_at(chain, -40.0))
     assert ".temp -40\n" in deck and ".temp 25" not in deck and ".param vdd_1=1.76" in deck
-    assert ".temp 25\n" in pathcheck.deck_at(text, ["vdd_1"], 1.76)
+    assert "BCLK clk_in 0 V = 0.4\n" in deck and "V = 0.5" not in deck
+    assert "BCLK clk_in 0 V = 0.6\n" in pathcheck.deck_at(text, ["vdd_1"], 1.76, 125.0, pathcheck.clock_at(chain, 125.0))
+    plain = pathcheck.deck_at(text, ["vdd_1"], 1.76)
+    assert ".temp 25\n" in plain and "V = 0.5\n" in plain
     for broken in (text.replace(".temp 25\n", ""), text.replace(".temp 25\n", ".temp 25\n.temp 27\n")):
         with pytest.raises(pathcheck.CheckError, match=".temp lines, not one"):
-            pathcheck.deck_at(broken, ["vdd_1"], 1.76, 125.0)
+            pathcheck.deck_at(broken, ["vdd_1"], 1.76, 125.0, CLOCKS["125C"])
+    for broken in (text.replace("BCLK clk_in 0 V = 0.5\n", ""), text.replace("V1 a", "BCLK b 0 1\nV1 a")):
+        with pytest.raises(pathcheck.CheckError, match="lines of the clock source BCLK, not one"):
+            pathcheck.deck_at(broken, ["vdd_1"], 1.76, 125.0, CLOCKS["125C"])
+    with pytest.raises(pathcheck.CheckError, match="no clock source was given"):
+        pathcheck.deck_at(text, ["vdd_1"], 1.76, 125.0)
+
+
+@pytest.mark.parametrize("chain", [{}, {"clocks": {"125C": CLOCKS["125C"]}},
+                                   {"clocks": {"n40C": {"source": "BCLK"}}}])
+def test_a_chain_without_a_clock_at_the_temperature_fails(chain):
+    with pytest.raises(pathcheck.CheckError, match="no clock source at -40 C; run lojit chain again"):
+        pathcheck.clock_at(chain, -40.0)
 
 
 def test_another_temperature_takes_its_own_rows_and_report(tmp_path, monkeypatch, capsys):

@@ -101,7 +101,10 @@ def workspace(tmp_path, rise=0.00467, fall=0.00557, conditions=None, supplies=(1
     shapes = tmp_path / "shapes"
     shapes.mkdir()
     if shape is not None:
-        (shapes / "hd_driver.json").write_text(json.dumps(shape))
+        # the kit's file holds the shape under the temperature that pincap runs at
+        shared = {key: value for key, value in shape.items() if key == "cell"}
+        entry = dict({key: value for key, value in shape.items() if key != "cell"}, temp=25.0)
+        (shapes / "hd_driver.json").write_text(json.dumps(dict(shared, shapes={"025C": entry})))
     return ["--lib", "hd", "--cell", "leakbuf_1", "--pin", "A", "--supplies", ",".join(map(str, supplies)),
             "--cells", str(tmp_path / "cells.json"), "--out", str(out), "--shapes", str(shapes)]
 

@@ -203,8 +203,9 @@ def shape_text(change):
 @pytest.mark.parametrize("text, message", [
     (None, "hd_driver.json is missing; make refine measures the driver shape"),
     ('{"points": [[-1.0, 0.0]', "cannot be read"),
-    (shape_text(lambda data: data["points"].pop()), "truncated"),
-    (shape_text(lambda data: data.pop("pulse_transitions")), "has no pulse_transitions"),
+    (shape_text(lambda data: data["shapes"]["025C"]["points"].pop()), "truncated"),
+    (shape_text(lambda data: data["shapes"]["025C"].pop("pulse_transitions")), "has no pulse_transitions"),
+    (shape_text(lambda data: data["shapes"].pop("025C")), "has no shape at 25 C"),
 ])
 @pytest.mark.parametrize("command", ["scale", "refine"])
 def test_a_missing_or_garbled_shape_stops_the_run(tmp_path, capsys, command, text, message):

@@ -208,7 +208,7 @@ def target_task(args):
     cell = chosen[0]
     scale.check_netlist(args.cells, cell, cells[cell], "extracted")
     grids = scale.load_grids(os.path.join(ROOT, "grids"), args.lib)
-    shape = driver.load_kit(Path(ROOT) / "grids", args.lib)
+    shape = driver.load_kit(Path(ROOT) / "grids", args.lib, args.temp)
     return cell, (data, args.lib, cell, args.temp, args.supply, grids, shape, str(BENCH / "cache"))
 
 

@@ -35,7 +35,7 @@ def survey(data, kit, cell, vdd, grids):
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     deck = characterize.CellDeck(cell, info, os.path.join(root, info["netlists"]["extracted"]),
                                  data["models"]["lib"], data["models"]["section"], header, 25.0, None,
-                                 kit_info["vdd"], driver.load_kit(os.path.join(root, "grids"), kit))
+                                 kit_info["vdd"], driver.load_kit(os.path.join(root, "grids"), kit, 25.0))
     lines = []
     done = set()
     for arc in info["arcs"]:

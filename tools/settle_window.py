@@ -41,7 +41,7 @@ def survey(data, kit, cell, vdd, grids):
     header = kitlib.read_header(os.path.expandvars(kit_info["liberty"]))
     deck = characterize.CellDeck(cell, info, os.path.join(ROOT, info["netlists"]["extracted"]),
                                  data["models"]["lib"], data["models"]["section"], header, 25.0, None,
-                                 kit_info["vdd"], driver.load_kit(os.path.join(ROOT, "grids"), kit))
+                                 kit_info["vdd"], driver.load_kit(os.path.join(ROOT, "grids"), kit, 25.0))
     lines = []
     for arc in info["arcs"]:
         function = info["outputs"][arc["pin"]]

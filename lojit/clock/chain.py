@@ -319,7 +319,20 @@ def check_edges_apart(shape, period_ns, tr_ns, text):
     edge = shape["span"] * RAMP_SHARE * tr_ns
     if edge > period_ns / 2:
         raise ChainError(f"--tr {text} gives source edges of {edge:.6g} ns ({shape['span']:.4g} x {RAMP_SHARE:g} x "
-                         f"tr), longer than half the clock period ({period_ns / 2:.6g} ns), so they overlap")
+                         f"tr at {shape['temp']:g} C), longer than half the clock period ({period_ns / 2:.6g} ns), "
+                         "so they overlap")
+
+
+def clocks_by_temperature(spec, shapes, period_ns, tr_ns, path):
+    """The clock source at every temperature of the shape file, each with its own B-source line, so that
+    a chain run at a temperature takes that temperature's shape."""
+    clocks = {}
+    for temperature, shape in sorted(shapes.items()):
+        record = clock_record(shape, period_ns, tr_ns, path)
+        record["temp"] = temperature
+        record["line"] = clock_line(dict(spec, clock=record), shape)
+        clocks[driver.temperature_tag(temperature)] = record
+    return clocks
 
 
 def build_spec(args):
@@ -339,8 +352,15 @@ def build_spec(args):
     data = scale.load_cells(args.cells)
     kit_info = data["kits"].get(args.lib)
     cell, cell_info = find_cell(data, args.lib, args.cell, args.cells)
-    shape = driver.load_kit(args.shapes, args.lib)
-    check_edges_apart(shape, period_ns, tr_ns, args.tr)
+    # The pulse rule and the source overlap follow the widest shape of any temperature that the chain may
+    # be run at, so one chain.json holds at each of them.
+    shapes = driver.load_all(args.shapes, args.lib)
+    if temperature not in shapes:
+        raise ChainError(f"{driver.shape_path(args.shapes, args.lib)} has no shape at {temperature:g} C; make refine "
+                         "measures one at every characterised temperature")
+    shape = shapes[temperature]
+    for each in sorted(shapes.values(), key=lambda item: item["temp"]):
+        check_edges_apart(each, period_ns, tr_ns, args.tr)
     vdd = round(float(kit_info["vdd"]), 6)
     if FLAVOUR not in cell_info.get("netlists", {}):
         raise ChainError(f"{args.cells} holds no {FLAVOUR} netlist for {cell}; run lojit cells again")
@@ -397,8 +417,9 @@ def build_spec(args):
         "spice_parameters": ["vdd"] + parameters,
         "pin_capacitance_pf": pin_pf, "library": str(library), "results": str(results),
         "cells_file": args.cells, "ports": ports, "signal_ports": signal_ports, "supply_pins": supply_pins,
-        "ground_pins": ground_pins, "pulse_transitions": shape["pulse_transitions"],
-        "clock": clock_record(shape, period_ns, tr_ns, driver.shape_path(args.shapes, args.lib)),
+        "ground_pins": ground_pins, "pulse_transitions": max(each["pulse_transitions"] for each in shapes.values()),
+        "clock": dict(clock_record(shape, period_ns, tr_ns, driver.shape_path(args.shapes, args.lib)),
+                      temp=temperature),
         "spice": {"title": f"lojit chain {name}: {stages} x {cell} through {pin}, {wire_pf * 1000:g} fF per "
                            f"stage, {mhz:g} MHz clock, {tr_ns * 1000:g} ps edges",
                   "netlist": netlist, "models": models, "section": data["models"]["section"],
@@ -408,6 +429,7 @@ def build_spec(args):
                   "analysis": "none: the deck holds no .tran and no .control; the checker adds its own"},
         "files": dict(FILES),
     }
+    spec["clocks"] = clocks_by_temperature(spec, shapes, period_ns, tr_ns, driver.shape_path(args.shapes, args.lib))
     return spec, shape
 
 

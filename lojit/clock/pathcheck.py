@@ -45,15 +45,31 @@ def jitter_passes(sta_ps, spice_ps):
 
 # DECK
 
-def deck_at(text, parameters, supply, temperature=None):
+def clock_at(chain, temperature):
+    """The clock source line of chain.json for another temperature, driven by that temperature's shape."""
+    tag = corners.corner_name("tt", temperature, 1.0).split("_")[1]
+    clocks = chain.get("clocks")
+    if not isinstance(clocks, dict) or not isinstance(clocks.get(tag), dict) or "line" not in clocks[tag]:
+        raise CheckError(f"chain.json has no clock source at {temperature:g} C; run lojit chain again with the "
+                         "driver shapes of make refine")
+    return clocks[tag]
+
+
+def deck_at(text, parameters, supply, temperature=None, clock=None):
     """chain.sp with every stage supply, and so the clock swing, set to one DC value, and at another
-    temperature when one is given."""
+    temperature when one is given, whose clock record then replaces the clock source line."""
     lines = text.splitlines()
     if temperature is not None:
         found = [k for k, line in enumerate(lines) if re.match(r"^\s*\.temp\s+\S+\s*$", line, re.I)]
         if len(found) != 1:
             raise CheckError(f"chain.sp holds {len(found)} .temp lines, not one")
         lines[found[0]] = f".temp {temperature:g}"
+        if clock is None:
+            raise CheckError(f"no clock source was given for {temperature:g} C")
+        found = [k for k, line in enumerate(lines) if line.split(None, 1)[:1] == [clock["source"]]]
+        if len(found) != 1:
+            raise CheckError(f"chain.sp holds {len(found)} lines of the clock source {clock['source']}, not one")
+        lines[found[0]] = clock["line"]
     for name in parameters:
         pattern = re.compile(rf"^(\s*\.param\s+){re.escape(name)}\s*=\s*\S+\s*$", re.I)
         found = [k for k, line in enumerate(lines) if pattern.match(line)]
@@ -125,7 +141,8 @@ def simulate(chain, chain_dir, supplies, run_root, jobs=None, cache_root=None, t
     tag = "" if temperature is None else f"__{temperature:g}C"
     plans, tasks = [], []
     for supply in supplies:
-        deck = deck_at(text, chain["spice_parameters"], supply, temperature)
+        deck = deck_at(text, chain["spice_parameters"], supply, temperature,
+                       None if temperature is None else clock_at(chain, temperature))
         for kind, suffix, body in (("chain", "", deck), ("clean", "_clean", clean_source(deck, chain, chain["vdd"]))):
             plans.append((kind, supply))
             tasks.append((f"pathcheck__{Path(chain_dir).name}{tag}__{supply:.2f}{suffix}",

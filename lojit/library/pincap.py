@@ -406,7 +406,7 @@ def prepare(args):
         raise PincapError(f"kit Liberty {kit_liberty} is missing")
     kit_caps = kit_capacitance(kit_liberty, cell, args.pin)
     try:
-        shape = driver.load_kit(args.shapes, args.lib)
+        shape = driver.load_kit(args.shapes, args.lib, temperature)
     except driver.ShapeError as error:
         raise PincapError(str(error)) from None
 

@@ -15,6 +15,7 @@ REL_LIMIT = 0.025      # half of the 5% between-point bound
 ABS_LIMIT_NS = 0.001   # half of 2 ps
 MAX_POINTS = 10
 MAX_ROUNDS = 2
+TEMPERATURE = 25.0     # the grids are refined at the nominal corner
 
 
 def misses(simulated, interpolated):
@@ -113,7 +114,7 @@ def _target(data, kit, cell, supplies, out, shape):
     cell_info = kit_info["cells"][cell]
     header = kitlib.read_header(os.path.expandvars(kit_info["liberty"]))
     deck = characterize.CellDeck(cell, cell_info, scale.netlist_path(cell_info, "extracted"), data["models"]["lib"],
-                                 data["models"]["section"], header, 25.0, VectorCache(os.path.join(out, "cache")),
+                                 data["models"]["section"], header, TEMPERATURE, VectorCache(os.path.join(out, "cache")),
                                  kit_info["vdd"], shape)
     grids = {}
     for arc in cell_info["arcs"]:
@@ -173,7 +174,7 @@ def main(argv):
                 amplitudes = corners.parse_amplitudes(args.vdd_noise, kit_info["vdd"])
                 supplies_of[kit] = [kit_info["vdd"], corners.supplies(kit_info["vdd"], amplitudes)[0]]
                 grids_of[kit] = read_grids(Path(args.grids) / f"{kit}.json")
-                shapes[kit] = driver.load_kit(args.grids, kit)
+                shapes[kit] = driver.load_kit(args.grids, kit, TEMPERATURE)
     except (ValueError, OSError) as error:
         print(f"lojit refine: {error}", file=sys.stderr)
         return 2

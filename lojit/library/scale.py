@@ -161,9 +161,11 @@ def targets(args, data):
         check_netlist(args.cells, cell, kit_info["cells"][cell], args.flavour)
         if kit not in per_kit:
             per_kit[kit] = (supplies_for(args, kit_info["vdd"]), load_grids(args.grids, kit),
-                            driver.load_kit(shape_folder(args), kit))
+                            {temperature: driver.load_kit(shape_folder(args), kit, temperature)
+                             for temperature in temperatures})
+        supplies, grids, shapes = per_kit[kit]
         for temperature in temperatures:
-            chosen.append((kit, cell, temperature, *per_kit[kit]))
+            chosen.append((kit, cell, temperature, supplies, grids, shapes[temperature]))
     return chosen
 
 

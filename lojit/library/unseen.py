@@ -591,7 +591,7 @@ def main(argv):
             return write_main(args, data)
         document, temperature = read_points(args.points)
         work = plan(document, temperature, args.build)
-        shapes = {kit: driver.load_kit(Path(args.grids), kit) for kit in document["kits"]}
+        shapes = {kit: driver.load_kit(Path(args.grids), kit, temperature) for kit in document["kits"]}
         for kit, entry in document["kits"].items():
             if kit not in data["kits"]:
                 raise InputError(f"kit {kit!r} of {args.points} is not in {args.cells}")

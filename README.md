@@ -60,14 +60,15 @@ time (`doc/results/bench.rst`); it is a report, not a gate.
 `make release` characterises all eleven supplies from 1.70 to 1.90 V at -40, 25 and 125 C, hd at
 tt_100C_1v80, and the plain netlists at the CI supplies, runs sign-off on them with `-D set=release`, and
 builds, times and checks the chain of every twin in both kits at every amplitude and temperature, with
-noise transients at 0.02 and 0.04 V. `make refine` measures each kit's driver shape and
-rebuilds the committed index grids in `grids/`, and `make samples` copies the nominal corner's libraries
-into `libs/`.
+noise transients at 0.02 and 0.04 V. Each kit and temperature is signed off under its own configuration.
+`make refine` measures each kit's driver shape at every characterised temperature and rebuilds the
+committed index grids in `grids/`, and `make samples` copies the nominal corner's libraries into `libs/`.
 
-Every measured input is driven by the kit's driver shape, the input edge of stage 3 of a chain of six
-clkinv_4 with 20 fF a stage, stretched so that its 20-80% time is the index slew times
-`slew_derate_from_library`. Each library writes it as `normalized_driver_waveform`, and the sign-off
-configurations include it as `[models] waveform`.
+Every measured input is driven by the kit's driver shape at the same temperature, the input edge of
+stage 3 of a chain of six clkinv_4 with 20 fF a stage, stretched so that its 20-80% time is the index
+slew times `slew_derate_from_library`. Each library writes its temperature's shape as
+`normalized_driver_waveform`, and the sign-off configuration of that temperature includes it as
+`[models] waveform`.
 
 ## Commands
 
@@ -78,7 +79,7 @@ configurations include it as `[models] waveform`.
 | `lojit libs --cell CELL ... --supplies ...` | `build/lib/KIT/lojit_KIT__CORNER.lib`, with the named cells only |
 | `lojit scale --at 1.77,1.83 --cell CELL ... --supplies ...` | the same two files at supplies between characterised ones, interpolated linearly in supply |
 | `lojit unseen grids/unseen_ci.json` | `build/unseen/unseen_ci.json`: the `--at` libraries, read by OpenSTA at the committed points, against ngspice |
-| `lojit driver --lib hd,hdll` | `grids/KIT_driver.json`, `signoff/KIT_driver.toml` |
+| `lojit driver --lib hd,hdll [--temp=-40,25,100,125]` | `grids/KIT_driver.json` with a shape for each temperature, `signoff/KIT_driver_TEMP.toml` |
 | `lojit refine` | `grids/KIT.json` |
 | `lojit chain --lib hdll --cell clkbuf_8 --stages 6 --wire-c 0.02pF --clk 800MHz --tr 60ps` | `build/chain/NAME/`: `chain.v`, `chain.sdc`, `chain.spef`, `chain.sp`, `chain.json` |
 | `lojit sta build/chain/NAME/chain.v [--amplitude 0.03,0.04]` | `sta.json`, `chain_jitter.sdc`, `chain_vmin.sdf`, `chain_vmax.sdf` beside it |
