@@ -62,9 +62,9 @@ stage's output transition as the library gives it (OpenSTA's slew, which in hdll
 divided by 0.75). The count of three is the shape's 1% to 99% time rounded to whole 20-80% times, the
 largest over the temperatures of ``grids/KIT_driver.json`` (hdll at 125 C spans 3.26), so that the count
 does not change with the temperature a chain is run at; at two, an hd clkinv_4 pulse peaked at 94% of the
-swing and its closing edge read 12.7% short. The phases and transitions themselves are timed at the
-chain's own temperature only: a run at another temperature is not held to the rule with that
-temperature's transitions (review row T-4 of the design review). Six mux2_1 stages at 800 MHz are refused in both kits, so their chains run at
+swing and its closing edge read 12.7% short. Transitions grow with heat, so ``lojit sta`` holds the
+phases at VDD to the same rule at every temperature it times, with that temperature's transitions, and
+fails with status 1 where one is too short; ``sta.json`` keeps them under ``phases_by_temperature``. Six mux2_1 stages at 800 MHz are refused in both kits, so their chains run at
 3 ns (hd) and 4 ns (hdll).
 
 STA

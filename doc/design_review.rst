@@ -845,8 +845,11 @@ temperature's shape, and the sign-off configurations are split by kit and temper
      - The pulse rule's count of transitions is the largest over every temperature's shape, but the
        phases and output transitions are timed at the chain's own temperature only, so a chain run at
        125 C, where transitions are longer, is not held to the rule with that temperature's transitions.
-     - Not fixed. The note on clock chains says so.
-     - None.
+     - ``lojit sta`` holds the phases at VDD to the rule at every temperature it times, with that
+       temperature's transitions from the run it times the path with, and fails where one is too short.
+     - ``tests/test_chain.py::test_the_pulse_rule_holds_at_every_timed_temperature`` (just either side
+       of the limit at 125 C, both orders of temperature); the release's ``lojit sta`` of the twelve
+       chains at -40, 25 and 125 C.
    * - T-5
      - minor
      - A Makefile comment and the driver module's docstring still spoke of one shape a kit, and the

@@ -489,6 +489,32 @@ def test_the_count_of_transitions_comes_from_the_widest_shape(made, capsys, tmp_
         assert row["limit_ns"] == pytest.approx(7 * row["transition_ns"])
 
 
+def hot_and_cold(hot_slew):
+    """STA results of one stage at 25 and 125 C at 1.80 V: the same delays, the hot transition given."""
+    return {(25.0, 1.8): {"stages": {1: stage(0.2, 0.3, slew=0.1)}},
+            (125.0, 1.8): {"stages": {1: stage(0.2, 0.3, slew=hot_slew)}}}
+
+
+@pytest.mark.parametrize("order", [(25.0, 125.0), (125.0, 25.0)])
+@pytest.mark.parametrize("hot_slew, refused", [(0.1751, True), (0.1749, False)])
+def test_the_pulse_rule_holds_at_every_timed_temperature(order, hot_slew, refused):
+    # a 1.25 ns period: phases of 0.725 and 0.525 ns, so three transitions of 0.175 ns just fit
+    info = {"period_ns": 1.25, "stages": 1, "pulse_transitions": 3}
+    if refused:
+        with pytest.raises(sta.StaError, match=r"at 125 C and 1.80 V the low phase at stage_1 \(n\) is 0.5250 ns"):
+            sta.pulse_rule(hot_and_cold(hot_slew), info, list(order), 1.8)
+    else:
+        found = sta.pulse_rule(hot_and_cold(hot_slew), info, list(order), 1.8)
+        assert sorted(found) == ["125", "25"]
+        assert found["125"][0]["limit_ns"] == pytest.approx(3 * hot_slew)
+
+
+def test_the_pulse_rule_needs_the_nominal_result_at_each_temperature():
+    info = {"period_ns": 1.25, "stages": 1, "pulse_transitions": 3}
+    with pytest.raises(KeyError):
+        sta.pulse_rule(hot_and_cold(0.1), info, [25.0, -40.0], 1.8)
+
+
 @pytest.mark.parametrize("low, refused", [(0.2999, True), (0.3001, False)])
 def test_pulse_limit_just_either_side(low, refused):
     rows = [{"stage": 1, "high_ns": 0.9, "low_ns": low, "limit_ns": 0.3}]

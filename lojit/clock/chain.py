@@ -472,9 +472,7 @@ def main(argv):
         short = sta.too_short(rows)
         if short:
             row = min(short, key=lambda item: min(item["high_ns"], item["low_ns"]) - item["limit_ns"])
-            print(f"lojit chain: refused, the {'high' if row['high_ns'] < row['low_ns'] else 'low'} phase at "
-                  f"stage_{row['stage']} ({row['net']}) is {min(row['high_ns'], row['low_ns']):.4f} ns, below "
-                  f"{spec['pulse_transitions']:g} output transitions ({row['limit_ns']:.4f} ns)", file=sys.stderr)
+            print(f"lojit chain: refused, {sta.short_phase(row, spec['pulse_transitions'])}", file=sys.stderr)
             return 2
         spec["phases"] = rows
         write_all(staging, spec, shape)

@@ -341,6 +341,29 @@ def too_short(rows):
     return [row for row in rows if min(row["high_ns"], row["low_ns"]) < row["limit_ns"]]
 
 
+def short_phase(row, count):
+    """The words for a phase that the pulse rule refuses."""
+    return (f"the {'high' if row['high_ns'] < row['low_ns'] else 'low'} phase at stage_{row['stage']} "
+            f"({row['net']}) is {min(row['high_ns'], row['low_ns']):.4f} ns, below {count:g} output "
+            f"transitions ({row['limit_ns']:.4f} ns)")
+
+
+def pulse_rule(results, info, temperatures, vdd):
+    """The phases at VDD at every timed temperature, held to the pulse rule that lojit chain applies at
+    the chain's own temperature: transitions grow with heat, so a chain that passes there may not pass
+    here. Raises StaError at the first temperature, in the order given, where a phase is too short."""
+    found = {}
+    for temperature in temperatures:
+        rows = phases(results[(temperature, vdd)], info)
+        short = too_short(rows)
+        if short:
+            row = min(short, key=lambda item: min(item["high_ns"], item["low_ns"]) - item["limit_ns"])
+            raise StaError(f"at {temperature:g} C and {vdd:.2f} V {short_phase(row, info['pulse_transitions'])}; "
+                           "run lojit chain with a longer --clk")
+        found[f"{temperature:g}"] = rows
+    return found
+
+
 # ARGUMENTS
 
 def parse(argv):
@@ -589,6 +612,7 @@ def run(args, info, folder, temperatures, vdd, timed, libraries):
     needed = sorted({(temperature, supply) for temperature in temperatures for _, vmin, vmax in timed
                      for supply in (vmin, vdd, vmax)})
     results = {key: time_chain(folder, info, libraries[key]) for key in needed}
+    phases_by_temperature = pulse_rule(results, info, temperatures, vdd)
 
     rows = []
     for temperature in temperatures:
@@ -650,6 +674,7 @@ def run(args, info, folder, temperatures, vdd, timed, libraries):
                                                          for (other, supply), result in sorted(results.items())
                                                          if other == temperature}
                                     for temperature in temperatures},
+        "phases_by_temperature": phases_by_temperature,
         "libraries": used,
         "uncertainty": {"amplitude": chosen, "vmin": vmin, "vmax": vmax, "temp": worst_row["temp"],
                         "extrapolated": worst_row["extrapolated"],

@@ -9,19 +9,21 @@ from the kits' GDS.
 This release holds the characterisation core (`lojit cells`, `lojit driver`, `lojit scale`, `lojit refine`
 and `make libs`) on the six twin cells clkbuf_2, clkbuf_8, clkinv_4, buf_4, nand2_2 and mux2_1 of both kits
 at 25 C and at the cold and hot corners (-40 and 125 C), and from the kits' plain netlists, all signed
-off over the release set (`doc/results/corners_release.rst`; the chains' noise transients at -40 and
-125 C are not run yet), the clock chain with its DC jitter budget (`lojit chain`, `lojit sta` and the checks of
+off over the release set, each temperature with a driver shape of its own
+(`doc/results/temperature_release.rst`), the clock chain with its DC jitter budget (`lojit chain`, `lojit sta` and the checks of
 `lojit pathcheck`), and the transient jitter under supply noise that holds it to ngspice
 (`lojit spice`). `lojit scale --at` writes libraries at any supply between characterised ones, and
-`lojit unseen` holds them to ngspice at points that no table holds. Every chain of the release at 25 C passes both its DC and its transient gates
-(`doc/results/shaped_release_25C.rst`). The jitter model comes later; `signoff/pending` lists every
+`lojit unseen` holds them to ngspice at points that no table holds. Every chain of the release passes its DC gates at -40, 25 and 125 C, and its transient gates there
+but for hdll clkinv_4 at -40 C, whose transient jitter lies 10.1% below the prediction against a bound of
+10%, the budget erring long (`doc/results/temperature_release.rst`; it stands on `signoff/pending`). The jitter model comes later; `signoff/pending` lists every
 part that is not built yet.
 
 ## Set-up and use
 
 Two commands do everything on a fresh clone. The main job, on the embedded default (both kits, the six
 cells, 25 C, the CI supplies 1.76, 1.80 and 1.84 V, mux2_1 at 1.80 V only, clkbuf_8 of both kits at -40
-and 125 C and from the plain netlists, and hd clkbuf_8 at 100 C, each at 1.80 V):
+and 125 C and from the plain netlists, and hd clkbuf_8 at 100 C, each at 1.80 V but hd clkbuf_8 at -40 C,
+which is at the CI supplies for its chain's DC gates):
 
 ```
 make libs
@@ -29,7 +31,8 @@ make libs
 
 The tests (the CI sample's characterisation, pytest, the pin capacitance and file format checks, the
 unseen-point gate on the `--at` libraries, the default chain of both kits with its timed-path, DC jitter
-and transient gates, and `signoff run` on every configuration):
+and transient gates, hd's also with its timed-path and DC jitter gates at -40 C, and `signoff run` on
+every configuration):
 
 ```
 make check
