@@ -282,7 +282,12 @@ the bound. The budget errs long, not short. The same chain reads 0.96 of the bou
 125 C on the same edge, and its mean latency lies 3.1 to 4.7% below OpenSTA's delay at every
 temperature and edge, so OpenSTA reads hdll clkinv_4's stages slow by about 5% everywhere, and the jitter,
 a difference of such delays, by about 10%. The cold shape moved this chain's DC share at -40 C from 1.12 to
-0.92; its transient share at -40 C was not measured before. The cause is not found.
+0.92; its transient share at -40 C was not measured before. The cause is not found. The first suspect
+is the input pin capacitance that our Liberty gives, the charge drawn over the whole input edge:
+for an inverter load, the charge through its gate-drain capacitance comes mostly after the driving
+stage's output has crossed 50%, so a lumped capacitance of that size would make the driving stage
+read slow, and clkinv_4 has the largest input capacitance of the chain cells. This was not measured
+in the runs of this report.
 
 The issue asks that a chain gate that still misses leave that cell's corner out of the written library
 and out of the SDC. That is not built: the -40 C libraries of this run still hold hdll clkinv_4, and its
@@ -444,7 +449,7 @@ mux2_1 (rising input at 125 C), the TIE p-p lies below its prediction; the large
 Not run
 -------
 
-- The cause of hdll clkinv_4's reading about 5% slow in OpenSTA was not looked for in this run beyond
-  the figures above.
+- The cause of hdll clkinv_4's reading about 5% slow in OpenSTA was not measured in these runs; the
+  suspect above is untested here.
 - No chain was timed or run at 100 C, where only hd has a corner, at 1.80 V.
 - The kit median at -40 and 125 C cannot be given: the kits ship no tables at those corners.
