@@ -44,7 +44,9 @@ def test_make_before_4_4_is_refused(version, refused):
 
 
 def commands(*arguments):
-    done = dry_run(*arguments)
+    """The commands make would run for these arguments, with every target out of date (-B), so that what
+    is built already does not hide a command."""
+    done = dry_run("-B", *arguments)
     assert done.returncode == 0, done.stderr
     # one command a line: continuations joined, a chain of && split
     return [part for line in done.stdout.replace("\\\n", " ").split("\n") for part in line.split(" && ")]
