@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from lojit.clock import chain, sta
-from lojit.library import driver, netlists, scale
+from lojit.library import corners, driver, netlists, scale
 from lojit.library.characterize import evaluate
 
 CASES = Path(__file__).parent / "cases"
@@ -216,10 +216,10 @@ def test_clock_source_is_the_stretched_shape(made, capsys, tmp_path, kit, clock,
     shapes = driver.load_all(SHAPES, kit)
     assert info["pulse_transitions"] == max(each["pulse_transitions"] for each in shapes.values())
     # a clock source for every temperature of the shape file, the 25 C one that of chain.sp
-    assert sorted(info["clocks"]) == sorted(driver.temperature_tag(t) for t in shapes)
+    assert sorted(info["clocks"]) == sorted(corners.temperature_tag(t) for t in shapes)
     assert info["clocks"]["025C"]["line"] == line
     for temperature, each in shapes.items():
-        clock = info["clocks"][driver.temperature_tag(temperature)]
+        clock = info["clocks"][corners.temperature_tag(temperature)]
         assert clock["temp"] == temperature
         assert clock["rise_50_ns"] == pytest.approx(-each["first"] * ramp, rel=1e-12)
         assert clock_value(clock["line"], (clock["rise_50_ns"] + period) * 1e-9) == pytest.approx(0.5, abs=1e-9)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lojit.library import driver, liberty, scale
+from lojit.library import corners, driver, liberty, scale
 from lojit.engine.cache import deck_for_key
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,7 +36,7 @@ def by_temperature(*shapes):
     """A shape file of one kit: the common keys and each shape under its temperature."""
     shared = ("cell",)
     data = {key: shapes[0][key] for key in shared if key in shapes[0]}
-    data["shapes"] = {driver.temperature_tag(shape["temp"]): {key: value for key, value in shape.items()
+    data["shapes"] = {corners.temperature_tag(shape["temp"]): {key: value for key, value in shape.items()
                                                                if key not in shared} for shape in shapes}
     return data
 

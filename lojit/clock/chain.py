@@ -331,7 +331,7 @@ def clocks_by_temperature(spec, shapes, period_ns, tr_ns, path):
         record = clock_record(shape, period_ns, tr_ns, path)
         record["temp"] = temperature
         record["line"] = clock_line(dict(spec, clock=record), shape)
-        clocks[driver.temperature_tag(temperature)] = record
+        clocks[corners.temperature_tag(temperature)] = record
     return clocks
 
 
@@ -395,7 +395,7 @@ def build_spec(args):
     input_transition = RAMP_SHARE * tr_ns / derate
     pin_info = lib_cell["pins"][pin]
     pin_pf = pin_info.get("capacitance") or (pin_info["rise_capacitance"] + pin_info["fall_capacitance"]) / 2
-    tag = corners.corner_name("tt", temperature, vdd).split("_")[1]
+    tag = corners.temperature_tag(temperature)
     results = Path(args.build) / "results" / args.lib / f"{cell}__{tag}.csv"
     arc = choose_arc(cell, lib_cell, inputs, pin, output, vdd, input_transition, wire_pf + pin_pf, results)
 

@@ -47,12 +47,18 @@ def jitter_passes(sta_ps, spice_ps):
 
 def clock_at(chain, temperature):
     """The clock source line of chain.json for another temperature, driven by that temperature's shape."""
-    tag = corners.corner_name("tt", temperature, 1.0).split("_")[1]
+    tag = corners.temperature_tag(temperature)
     clocks = chain.get("clocks")
     if not isinstance(clocks, dict) or not isinstance(clocks.get(tag), dict) or "line" not in clocks[tag]:
         raise CheckError(f"chain.json has no clock source at {temperature:g} C; run lojit chain again with the "
                          "driver shapes of make refine")
     return clocks[tag]
+
+
+def chain_deck_at(text, chain, supply, temperature=None):
+    """deck_at with the chain's own parameters and, at another temperature, its clock source there."""
+    return deck_at(text, chain["spice_parameters"], supply, temperature,
+                   None if temperature is None else clock_at(chain, temperature))
 
 
 def deck_at(text, parameters, supply, temperature=None, clock=None):
@@ -141,8 +147,7 @@ def simulate(chain, chain_dir, supplies, run_root, jobs=None, cache_root=None, t
     tag = "" if temperature is None else f"__{temperature:g}C"
     plans, tasks = [], []
     for supply in supplies:
-        deck = deck_at(text, chain["spice_parameters"], supply, temperature,
-                       None if temperature is None else clock_at(chain, temperature))
+        deck = chain_deck_at(text, chain, supply, temperature)
         for kind, suffix, body in (("chain", "", deck), ("clean", "_clean", clean_source(deck, chain, chain["vdd"]))):
             plans.append((kind, supply))
             tasks.append((f"pathcheck__{Path(chain_dir).name}{tag}__{supply:.2f}{suffix}",
@@ -309,7 +314,7 @@ def main(argv=None):
             results, misses = check_chain(folder, args.amplitude, os.path.join(args.out, "run"), jobs=args.jobs,
                                            cache_root=os.path.abspath(os.path.join(args.out, "cache")),
                                            temperature=temperature)
-            tag = "" if temperature is None else "_" + corners.corner_name("tt", temperature, 1.0).split("_")[1]
+            tag = "" if temperature is None else "_" + corners.temperature_tag(temperature)
             report = Path(folder) / f"pathcheck{tag}.json"
             pool.write_text(report, json.dumps(results, indent=1) + "\n")
         except (CheckError, OSError, ValueError, KeyError, measure.MeasureError) as error:

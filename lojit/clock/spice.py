@@ -127,8 +127,7 @@ def prediction(rows, arrivals, chain, noise_hz):
 def noisy_deck(text, chain, noise, phase, temperature=None):
     """chain.sp at nominal VDD with a sine on every stage supply. The clock swings to VPWR_1, so it
     carries the first stage's noise as a driver on that supply would."""
-    deck = pathcheck.deck_at(text, chain["spice_parameters"], chain["vdd"], temperature,
-                             None if temperature is None else pathcheck.clock_at(chain, temperature))
+    deck = pathcheck.chain_deck_at(text, chain, chain["vdd"], temperature)
     spice = chain["spice"]
     for source, net, parameter in zip(spice["stage_sources"], spice["stage_supply_nets"], spice["stage_parameters"]):
         pattern = re.compile(rf"^\s*{re.escape(source)}\s+{re.escape(net)}\s+0\s+\{{{re.escape(parameter)}\}}\s*$",
@@ -259,9 +258,7 @@ def main(argv):
         phases = phase_list(args.phases) or jitter.run_phases(step, int(length["window_ns"] // period))
         text = (folder / chain["files"]["spice"]).read_text()
         decks = {phase: noisy_deck(text, chain, noise, phase, moved) for phase in phases}
-        dc_deck = saved(pathcheck.deck_at(text, chain["spice_parameters"], chain["vdd"], moved,
-                                          None if moved is None else pathcheck.clock_at(chain, moved)),
-                        ["clk_in", "clk_out"])
+        dc_deck = saved(pathcheck.chain_deck_at(text, chain, chain["vdd"], moved), ["clk_in", "clk_out"])
     except (InputError, sta.InputError, jitter.NoiseError, jitter.RunLengthError, pathcheck.CheckError, ValueError,
             KeyError, OSError, corners.CornerError) as error:
         print(f"lojit spice: {error}", file=sys.stderr)

@@ -659,7 +659,7 @@ def write_target(cells_json, kit, cell, temperature, supplies, groups, measured,
         liberty.write_library(str(path), header, corner, [cell_entry])
         written.append(str(path))
 
-    temperature_tag = corners.corner_name("tt", temperature, supplies[0]).split("_")[1]
+    temperature_tag = corners.temperature_tag(temperature)
     results = results_root(out, kit, flavour) / f"{cell}__{temperature_tag}.csv"
     extrapolated = "yes" if corners.is_extrapolated(temperature) else "no"
     for row in rows:

@@ -92,7 +92,8 @@ def supplies(vdd, amplitudes):
 
 # CORNER NAMES
 
-def _temperature_field(temp_c):
+def temperature_tag(temp_c):
+    """The temperature as a corner name writes it (n40C, 025C, 125C)."""
     if not _is_finite(temp_c):
         raise CornerError(f"temperature {temp_c!r} is not a finite number")
     if temp_c != round(temp_c):
@@ -116,7 +117,7 @@ def _voltage_field(vdd):
 def corner_name(process, temp_c, vdd):
     if not isinstance(process, str) or not _PROCESS_PATTERN.match(process):
         raise CornerError(f"process {process!r} must be lower-case letters such as 'tt'")
-    return f"{process}_{_temperature_field(temp_c)}_{_voltage_field(vdd)}"
+    return f"{process}_{temperature_tag(temp_c)}_{_voltage_field(vdd)}"
 
 
 def parse_corner_name(name):
@@ -146,7 +147,7 @@ def parse_temperatures(spec):
         if not item.strip():
             raise CornerError(f"temperature list {spec!r} has an empty item")
         temperature = _number(item, "temperature")
-        _temperature_field(temperature)
+        temperature_tag(temperature)
         if temperature in temperatures:
             raise CornerError(f"temperature {temperature:g} C appears twice in {spec!r}")
         temperatures.append(temperature)

@@ -14,6 +14,7 @@ import numpy as np
 from ..args import ArgumentParser, job_count, parse_or_status
 from ..engine import measure, pool
 from ..engine.cache import deck_for_key
+from .corners import temperature_tag
 
 # share of the swing at which the edge is sampled; the end levels are where the tails come
 # within RAIL_TOLERANCE of the rails, and the shape meets the rail there
@@ -118,12 +119,6 @@ def shape_path(folder, kit):
     return Path(folder) / f"{kit}_driver.json"
 
 
-def temperature_tag(temperature):
-    """The temperature as a corner name writes it (n40C, 025C, 125C)."""
-    from .corners import corner_name
-    return corner_name("tt", temperature, 1.0).split("_")[1]
-
-
 def signoff_path(folder, kit, temperature):
     return Path(folder) / f"{kit}_driver_{temperature_tag(temperature)}.toml"
 
@@ -197,7 +192,10 @@ def read_file(path):
 
 def load(path, temperature):
     """The shape measured at this temperature, with the kit's common keys."""
-    data = read_file(path)
+    return _shape_at(read_file(path), path, temperature)
+
+
+def _shape_at(data, path, temperature):
     tag = temperature_tag(temperature)
     if tag not in data["shapes"]:
         measured = ", ".join(f"{shape.get('temp', tag)!s}" for tag, shape in sorted(data["shapes"].items()))
@@ -214,8 +212,9 @@ def load_kit(folder, kit, temperature):
 def load_all(folder, kit):
     """Every shape of the kit, by temperature."""
     path = shape_path(folder, kit)
-    temperatures = [float(shape["temp"]) for shape in read_file(path)["shapes"].values()]
-    return {temperature: load(path, temperature) for temperature in temperatures}
+    data = read_file(path)
+    temperatures = [float(shape["temp"]) for shape in data["shapes"].values()]
+    return {temperature: _shape_at(data, path, temperature) for temperature in temperatures}
 
 
 # USE IN DECKS AND LIBRARIES

@@ -148,10 +148,6 @@ def load_grids(folder, kit):
     return grids
 
 
-def temperature_tag(temperature):
-    return corners.corner_name("tt", temperature, 1.0).split("_")[1]
-
-
 def targets(args, data):
     temperatures = corners.parse_temperatures(args.temp)
     per_kit = {}
@@ -205,7 +201,7 @@ def main(argv):
 
     tasks, plans = [], {}
     for kit, cell, temperature, supplies, grids, shape in work:
-        name = f"{kit}__{cell}__{temperature_tag(temperature)}"
+        name = f"{kit}__{cell}__{corners.temperature_tag(temperature)}"
         plan = plans[name] = {"label": f"{kit} {cell} {temperature:g} C",
                               "target": (kit, cell, temperature, supplies, shape),
                               "counts": dict.fromkeys(characterize.COUNTS, 0), "result": None, "seconds": None}
