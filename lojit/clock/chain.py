@@ -259,6 +259,23 @@ def clock_line(spec, shape):
     return f"{clock['source']} clk_in 0 V = v({clock['swing_net']}) * ({rise} - {fall})"
 
 
+def instance_nets(spec, source, sink, supply):
+    """Nets of one stage instance in port order, side inputs tied to its own supply or ground."""
+    nets = []
+    for port in spec["ports"]:
+        if port == spec["pin"]:
+            nets.append(source)
+        elif port == spec["output"]:
+            nets.append(sink)
+        elif port in spec["supply_pins"]:
+            nets.append(supply)
+        elif port in spec["ground_pins"]:
+            nets.append("0")
+        else:
+            nets.append(supply if spec["arc"]["ties"][port] else "0")
+    return nets
+
+
 def spice_text(spec, shape):
     spice, clock = spec["spice"], spec["clock"]
     lines = [spice["title"],
@@ -284,20 +301,8 @@ def spice_text(spec, shape):
               "* STAGES"]
     for index, (source, sink) in enumerate(stage_nets(spec["stages"]), start=1):
         supply = f"vpwr_{index}"
-        nets = []
-        for port in spec["ports"]:
-            if port == spec["pin"]:
-                nets.append(source)
-            elif port == spec["output"]:
-                nets.append(sink)
-            elif port in spec["supply_pins"]:
-                nets.append(supply)
-            elif port in spec["ground_pins"]:
-                nets.append("0")
-            else:
-                nets.append(supply if spec["arc"]["ties"][port] else "0")
         lines += [f"VPWR_{index} {supply} 0 {{vdd_{index}}}",
-                  f"Xstage_{index} {' '.join(nets)} {spec['cell']}",
+                  f"Xstage_{index} {' '.join(instance_nets(spec, source, sink, supply))} {spec['cell']}",
                   f"Cwire_{index} {sink} 0 {spec['wire_c_pf']:.9g}p"]
     lines += ["", ".end"]
     return "\n".join(lines) + "\n"

@@ -177,17 +177,22 @@ def figures(pairs, period_ns, noise_hz):
         raise PairingError("the paired edges are not consecutive")
     sinks = np.array([sink for _, _, sink in pairs])
     latency = np.array([sink - start for _, start, sink in pairs])
-    periods = (np.diff(sinks) - period_ns) * 1e3
-    cycles = np.diff(periods)
     tie = float(latency.max() - latency.min()) * 1e3
     return {"edges": len(pairs),
             "latency_mean_ns": float(latency.mean()), "latency_min_ns": float(latency.min()),
             "latency_max_ns": float(latency.max()), "tie_pp_ps": tie,
-            "period_mean_ps": float(periods.mean()), "period_rms_ps": rms(periods),
+            **period_figures((np.diff(sinks) - period_ns) * 1e3),
+            "period_pp_from_tie_ps": 2.0 * abs(math.sin(math.pi * noise_hz * period_ns * 1e-9)) * tie}
+
+
+def period_figures(periods_ps):
+    """Mean, RMS, p-p and worst shortening of period deviations in ps, and their cycle-to-cycle figures."""
+    periods = np.asarray(periods_ps, dtype=float)
+    cycles = np.diff(periods)
+    return {"period_mean_ps": float(periods.mean()), "period_rms_ps": rms(periods),
             "period_pp_ps": float(periods.max() - periods.min()),
             "period_shortening_ps": float(np.max(-periods)),
-            "cycle_rms_ps": float(np.sqrt(np.mean(cycles ** 2))), "cycle_max_ps": float(np.max(np.abs(cycles))),
-            "period_pp_from_tie_ps": 2.0 * abs(math.sin(math.pi * noise_hz * period_ns * 1e-9)) * tie}
+            "cycle_rms_ps": float(np.sqrt(np.mean(cycles ** 2))), "cycle_max_ps": float(np.max(np.abs(cycles)))}
 
 
 def largest(per_phase):
