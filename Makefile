@@ -100,7 +100,7 @@ STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/st
 
 SIGNOFF_RUNS := $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv cells scale libs refine points chains spice signoff pincap formats unseen gates test check release samples clean \
+.PHONY: all venv cells scale libs refine points chains spice relations signoff pincap formats unseen gates test check release samples clean \
     bench $(SIGNOFF_RUNS)
 
 all: libs
@@ -176,6 +176,12 @@ spice:
 	    xargs -P $(SPICE_PARALLEL) -I RUN sh -c 'chain=$${0%%:*}; rest=$${0#*:}; a=$${rest%%:*}; t=$${rest#*:}; \
 	    if [ "$$t" = 25 ]; then report=jitter_$$a.json; else report=jitter_$${a}_$${t}C.json; fi; \
 	    $(LOJIT) spice $$chain/chain.v --noise sine:100MHz:$$a --temp=$$t --jobs 2 --report $$report' RUN
+
+# the three jitter relations in full on clkbuf_8 of both kits at 25 C, outside CI, from the nominal
+# libraries that make release or make libs wrote; the verdicts go into
+# the committed grids/relations.json, which the model reads in every run
+relations: $(VENV) build/cells.json
+	$(LOJIT) relations --set release --grids grids --jobs $(JOBS)
 
 # SIGN-OFF AND OWN CHECKS
 # the configurations run side by side, each printed whole when it ends; -k lets every verdict be written

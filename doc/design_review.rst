@@ -14,8 +14,9 @@ characterised supplies and the unseen-point gate. Rows W-1 to W-9 come from a re
 job layer in which a target's parts are shared among workers and borrow make's idle job slots. Rows
 E-1 to E-7 come from a reviewer's read of characterisation transients that end at a pause once the
 output has settled. Rows T-1 to T-5 come from a reviewer's read of the driver shape measured at each
-temperature and the sign-off split by temperature. A row whose part is not built yet names the row of ``signoff/pending`` that carries
-it until then.
+temperature and the sign-off split by temperature. Rows 28 to 33 come from the plan's fourth review and
+a stage measurement after it, and rows L-1 to L-8 from a reviewer's read of ``lojit relations``. A row
+whose part is not built yet names the row of ``signoff/pending`` that carries it until then.
 
 First review
 ------------
@@ -857,3 +858,161 @@ temperature's shape, and the sign-off configurations are split by kit and temper
        of ``scale --at`` and of the plain netlists.
      - Comments made current; the test reads them.
      - ``tests/test_driver.py::test_shape_libraries_and_configurations_agree``.
+
+Fourth review: relations and the jitter model
+---------------------------------------------
+
+Rows 28 to 32 come from the plan's fourth review, of the relations, the jitter model's fit, a shape per
+temperature and the model library, and row 33 from a stage measurement made after it. ``lojit relations``
+and its stage deck are built now, so rows 32 and 33 name their tests. Rows 28 to 31 concern
+``lojit model --fit``, which is not built yet and stands on ``signoff/pending`` as ``lojit:part:model``;
+they name the model's coming tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - 28
+     - serious
+     - A one-run sinusoid fit at f = F/2 sees every edge at φ or φ + π, so the sine and cosine columns
+       are one alternating sequence and the fit keeps S·sin φ with no residual. An hd clkbuf_8 point
+       with its edge 0.2 ns after a noise zero crossing would store 2.0 ps of TIE p-p for 8.2 ps, and at
+       f = F, S is not determined at all.
+     - The fit is taken only where the edges see at least four distinct phases (f/F = p/q with q ≥ 4);
+       other points take the gap rule's phase runs.
+     - Not built yet (``lojit:part:model``): the fit against phase runs on a CI stage at 100 MHz, and the
+       fall-back at F/2 and F against its own phase runs. The phase runs of the stage deck at F/2 (eight)
+       and F (one) are those of ``tests/test_stage.py::test_noise_phases_of_the_gap_rule_and_one_run_at_multiples_of_the_clock``.
+   * - 29
+     - serious
+     - Stages summed in phase on the release mux2_1 chains at 100 MHz read about 237 ps (hd) and 279 ps
+       (hdll) against direct transients of 202.31 and 220.64 ps, 17% and 27% high.
+     - Stages add as phasors with their fitted phase lag and STA arrival time; the in-phase sum stays for
+       an unknown phase.
+     - Not built yet (``lojit:part:model``): the model gate on the mux2_1 release chains, one phasor sum
+       against a hand calculation, and the quadrature fault (``lojit:fault:quadrature-sum``).
+   * - 30
+     - serious
+     - A clock axis of 400, 500 and 800 MHz for every cell: hdll nand2_2 at 800 MHz is refused by the
+       pulse rule, and hdll mux2_1's chain runs at 250 MHz, below the table.
+     - Each cell's clock axis holds the clocks its chains may run at, the pulse rule applies to the stage
+       deck, and a refused clock is left out and named.
+     - Not built yet (``lojit:part:model``): the release fit's clock axes and the model gate on every
+       release chain.
+   * - 31
+     - serious
+     - One stage table for every stage: a single hd clkbuf_8 stage behind the shaped source reads less
+       than the stages behind a real edge, so one table misses at one stage or at six.
+     - A first-stage table per cell, measured behind the path's own source.
+     - Not built yet (``lojit:part:model``): the model gate at 1 and 6 stages. The relations' release run
+       measures the gap: the one-stage hd clkbuf_8 chain reads 8.00 ps on the rising input at 0.04 V and
+       each further stage adds 9.60 to 10.04 ps, which is why the stage-count relation fails
+       (``lojit:relation:stages``). Its split runs put 1.72 ps of the 2.02 ps on the source and 0.30 ps on
+       the one-stage chain's missing next input (row L-1), so the model must also look up a chain's last
+       stage at the wire alone.
+   * - 32
+     - serious
+     - The relation verdicts lived in ``build/`` and were written only outside CI, so the model in a clean
+       CI clone found none, and the CI frequency sample could not apply the release criterion.
+     - ``make relations`` writes the verdicts to the committed, generated ``grids/relations.json``, whose
+       reader fails on a missing or garbled file. The CI sample takes 3F/8, F/2 and 5F/8 at the gap
+       rule's phases and F once, and applies the criterion's parts at F and F/2.
+     - ``tests/test_relations.py::test_each_relation_on_the_ci_sample`` and
+       ``test_the_ci_sample_repeats_the_committed_figures`` (the sample's figures against the committed
+       ones within 0.05 ps); ``tests/test_verdicts.py::test_a_missing_file_fails`` and
+       ``test_a_garbled_file_fails``. The model's own refusal of a missing file comes with the model.
+   * - 33
+     - minor
+     - In the stage deck the cell under test's input comes from a driver on the same noisy supply, so the
+       periods of its output edges carry the driver's jitter too. Summed along a path, such period
+       figures would count every driver twice.
+     - The stage's own period figures come from its latency sequence (P_k = L_k+1 − L_k), and the output
+       edges' figures are printed beside them.
+     - ``tests/test_relations.py::test_period_jitter_by_hand_from_the_stage_latency_sequence`` (at F/2 the
+       stage's own period p-p is twice its TIE p-p, and its output edges read more than 1.5 times that);
+       ``tests/test_stage.py::test_the_stage_periods_come_from_its_latency_sequence``.
+
+Review of the relations
+-----------------------
+
+A reviewer read the change that adds the stage deck and ``lojit relations`` three times, once each for
+ordinary operation, for limits and failure modes, and for the tests, ran the unit tests and no ngspice,
+and checked the report's figures against the verdict file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - L-1
+     - serious
+     - The stage-count finding blamed the ideal source alone, but a one-stage chain's only stage also
+       drives no next input, where the stage deck carries 3.996 fF of it. OpenSTA's stage delays put
+       part of the one-stage chain's shorter latency on each, so a first-stage table alone would leave
+       part of the offset.
+     - Split runs of the stage deck at 100 MHz and 0.04 V without the driver, without the next input and
+       without both. In hd on the rising input they read 1.72, 0.30 and 2.02 ps less than the stage, and
+       the last equals the one-stage chain. The report, ``signoff/pending`` and row 31 name both causes
+       with these figures.
+     - The release run's split table (report "Jitter relations");
+       ``tests/test_relations.py::test_the_stage_deck_without_driver_and_next_input_is_the_one_stage_chain``.
+   * - L-2
+     - serious
+     - ``lojit relations`` wrote its report and the committed verdict file before it checked the half-step
+       run, so a run whose figures moved returned 1 after overwriting the file that the model reads, and
+       the file kept no record of the check.
+     - The half-step checks are decided before anything is written. The verdict file keeps them, and its
+       reader refuses a file without a check or with one that moved.
+     - ``tests/test_relations.py::test_a_run_that_moves_at_half_the_step_writes_nothing``;
+       ``tests/test_verdicts.py::test_a_garbled_file_fails`` (no check, no runs, a moved figure).
+   * - L-3
+     - minor
+     - Only the first stage point, at the mildest noise frequency, ran at half the step, and no chain of
+       the stage-count relation did, although the report said the chains run as ``lojit spice`` runs them.
+     - The first point, the fastest noise that moves the latency (15F/8 in the release, 5F/8 in CI) and
+       the longest chain each run at half the step.
+     - ``tests/test_relations.py::test_the_sample_converges_at_half_the_step``; the release run (0.009 ps
+       at most).
+   * - L-4
+     - minor
+     - The reader of the verdict file took any file with a boolean verdict per relation, so a CI-set file
+       of hd alone, or a verdict that its own parts contradict, read back as valid.
+     - ``--grids`` takes the release set only. The reader asks for the release set, both kits, parts for
+       both edges, and a verdict equal to what its parts give.
+     - ``tests/test_relations.py::test_only_the_release_set_writes_verdicts``;
+       ``tests/test_verdicts.py::test_a_garbled_file_fails``.
+   * - L-5
+     - question
+     - ``lojit relations`` exits 0 while a relation fails.
+     - No change. The exit status says that every run was made and read. A failing relation prints as a
+       finding line and a failing row of the table, and every failing verdict must stand on
+       ``signoff/pending``.
+     - ``tests/test_relations.py::test_every_failing_relation_stands_on_the_pending_list``.
+   * - L-6
+     - minor
+     - The run-figure test of crossings at half the instantaneous supply used input and output ramps of
+       one shape, so a fixed threshold moved both crossings alike and passed.
+     - The output ramp is twice as long as the input's, so a fixed threshold moves the latency by about
+       1 ps after the supply step. The test fails with a fixed 0.9 V threshold.
+     - ``tests/test_stage.py::test_run_figures_read_each_crossing_at_half_the_supply_at_that_instant``.
+   * - L-7
+     - minor
+     - The report's verdict table was a hand summary under a sentence naming the report tool, and
+       2·sin(π/8)·10.02 ps was given as 7.66 ps instead of 7.67 ps.
+     - The verdict table is the tool's output, and the figure reads 7.67 ps.
+     - The report "Jitter relations".
+   * - L-8
+     - minor
+     - ``--show`` and the report tool ended in a traceback on a file that passed the reader but had no
+       parts.
+     - Both read the file through the stricter reader of L-4 first.
+     - ``tests/test_relations.py::test_show_prints_the_table_or_stops_on_a_bad_file``.

@@ -79,13 +79,19 @@ def spice(argv):
     return spice_module.main(argv)
 
 
+def relations(argv):
+    """measure the frequency, amplitude and stage-count relations of stage and chain jitter"""
+    from .model import relations as relations_module
+    return relations_module.main(argv)
+
+
 COMMANDS = {"cells": cells, "scale": scale, "driver": driver, "refine": refine, "libs": libs, "chain": chain, "sta": sta,
-            "pathcheck": pathcheck, "spice": spice, "pincap": pincap, "unseen": unseen, "formats": formats}
+            "pathcheck": pathcheck, "spice": spice, "relations": relations, "pincap": pincap, "unseen": unseen, "formats": formats}
 
 
 def usage():
-    lines = ["usage: lojit {cells,scale,driver,refine,libs,chain,sta,pathcheck,spice,pincap,unseen,formats} ...", ""]
-    lines += [f"  {name:7s} {function.__doc__}" for name, function in COMMANDS.items()]
+    lines = ["usage: lojit {cells,scale,driver,refine,libs,chain,sta,pathcheck,spice,relations,pincap,unseen,formats} ...", ""]
+    lines += [f"  {name:9s} {function.__doc__}" for name, function in COMMANDS.items()]
     lines += ["", "lojit COMMAND --help describes the options of a command."]
     return "\n".join(lines)
 

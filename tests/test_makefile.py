@@ -76,3 +76,10 @@ def test_the_release_checks_every_chain_at_minus_40_and_125():
         assert len(found) == 1
         assert found[0].count("build/chain/") == 12, found[0]
         assert "build/chain/hdll_mux2_1" in found[0]
+
+
+def test_make_relations_rewrites_the_committed_verdicts_without_characterising():
+    lines = [" ".join(line.split()) for line in commands("relations") if line.strip()]
+    assert lines[-1] == ".venv/bin/python -m lojit.cli relations --set release --grids grids --jobs " + \
+        lines[-1].rsplit(" ", 1)[-1]
+    assert not any(" scale " in f" {line} " or " libs " in f" {line} " for line in lines)
