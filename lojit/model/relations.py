@@ -3,7 +3,6 @@
 import contextlib
 import io
 import json
-import math
 import os
 import sys
 import time
@@ -124,16 +123,60 @@ def sta_delays(info):
     return {edge: last[f"{sta.output_edge(edge, inversions)}_delay_ns"] for edge in jitter.EDGES}
 
 
-def build_chain(kit, base, stages, folder, args):
-    """A chain of lojit chain, its messages kept back unless it is refused."""
-    argv = ["--lib", kit, "--cell", base, "--stages", str(stages), "--wire-c", WIRE, "--clk", CLOCK, "--tr", TR,
+def build_chain(kit, base, stages, folder, args, clock=CLOCK, refused_ok=False):
+    """A chain of lojit chain, its messages kept back unless it is refused. With refused_ok a chain that
+    the pulse rule refuses gives None and the reason."""
+    argv = ["--lib", kit, "--cell", base, "--stages", str(stages), "--wire-c", WIRE, "--clk", clock, "--tr", TR,
             f"--temp={TEMPERATURE:g}", "--out", str(folder), "--build", args.build, "--cells", args.cells]
     said = io.StringIO()
     with contextlib.redirect_stdout(said), contextlib.redirect_stderr(said):
         status = chain.main(argv)
+    if status == 2 and refused_ok and "refused" in said.getvalue():
+        return None, said.getvalue().strip().splitlines()[-1]
     if status != 0:
         raise InputError(f"lojit chain {' '.join(argv)} stopped with {status}: {said.getvalue().strip()}")
-    return json.loads((Path(folder) / chain.FILES["json"]).read_text())
+    info = json.loads((Path(folder) / chain.FILES["json"]).read_text())
+    return (info, None) if refused_ok else info
+
+
+def chain_entry(info, folder, runs, tag):
+    """A chain with its DC run at VDD, whose latency pairs the noise runs' edges."""
+    text = (Path(folder) / info["files"]["spice"]).read_text()
+    delays = sta_delays(info)
+    stop = 2.5 * info["period_ns"] + 3 * max(delays.values())
+    dc_deck = spice.saved(pathcheck.chain_deck_at(text, info, info["vdd"]), ["clk_in", "clk_out"])
+    return {"info": info, "text": text, "sta_delay_ns": delays,
+            "dc": runs.add(f"{tag}__dc", dc_deck, spice.STEP_PS, stop, ["clk_in", "clk_out"])}
+
+
+def plan_chain_noise(entry, runs, values, tag, amplitude, fine=False):
+    """The gap rule's noise runs of one chain at 100 MHz, as lojit spice runs them."""
+    info = entry["info"]
+    vectors = values[entry["dc"]]["vectors"]
+    half = info["vdd"] / 2
+    entry["nominal_ns"] = pathcheck.edge_delays(vectors["time"], vectors["clk_in"], vectors["clk_out"], half, half,
+                                                *pathcheck.edge_starts(info), pathcheck.path_inverts(info),
+                                                entry["sta_delay_ns"])
+    noise = noise_of(SLOW_NOISE_HZ, amplitude)
+    entry["noise"] = noise
+    entry["length"] = jitter.run_length(info["period_ns"], SLOW_NOISE_HZ, max(entry["sta_delay_ns"].values()))
+    step = jitter.phase_step(SLOW_NOISE_HZ, 1e9 / info["period_ns"])
+    entry["phases_deg"] = jitter.run_phases(step, int(entry["length"]["window_ns"] // info["period_ns"]))
+    decks = {phase: spice.noisy_deck(entry["text"], info, noise, phase) for phase in entry["phases_deg"]}
+    entry["runs"] = {phase: runs.add(f"{tag}__{phase:g}deg", deck, spice.STEP_PS, entry["length"]["stop_ns"],
+                                     spice.probe_nets(info))
+                     for phase, deck in decks.items()}
+    if fine:
+        first = entry["phases_deg"][0]
+        entry["fine"] = runs.add(f"{tag}__{first:g}deg__fine", decks[first], spice.FINE_STEP_PS,
+                                 entry["length"]["stop_ns"], spice.probe_nets(info))
+
+
+def chain_per_phase(entry, values):
+    """Figures of each noise run of a planned chain, by phase."""
+    info, noise = entry["info"], entry["noise"]
+    return [(phase, spice.run_figures(values[name]["vectors"], info, noise, entry["nominal_ns"], entry["length"]))
+            for phase, name in entry["runs"].items()]
 
 
 # RUN
@@ -155,14 +198,8 @@ def measure_kit_dc(kit, base, sample, args, runs, root):
                 stage.dc_stop_ns(spec), stage.PROBES)
     for count in sample["stages"]:
         folder = root / "chains" / f"{kit}_{base}_{count}x"
-        info = build_chain(kit, base, count, folder, args)
-        text = (folder / info["files"]["spice"]).read_text()
-        delays = sta_delays(info)
-        stop = 2.5 * info["period_ns"] + 3 * max(delays.values())
-        dc_deck = spice.saved(pathcheck.chain_deck_at(text, info, info["vdd"]), ["clk_in", "clk_out"])
-        record["chains"][count] = {"info": info, "text": text, "sta_delay_ns": delays,
-                                   "dc": runs.add(f"{tag}__chain{count}__dc", dc_deck, spice.STEP_PS, stop,
-                                                  ["clk_in", "clk_out"])}
+        record["chains"][count] = chain_entry(build_chain(kit, base, count, folder, args), folder, runs,
+                                              f"{tag}__chain{count}")
     return record
 
 
@@ -196,25 +233,7 @@ def plan_noise(record, sample, runs, values):
 
     longest = max(record["chains"], default=None)
     for count, entry in record["chains"].items():
-        info = entry["info"]
-        vectors = values[entry["dc"]]["vectors"]
-        half = info["vdd"] / 2
-        entry["nominal_ns"] = pathcheck.edge_delays(vectors["time"], vectors["clk_in"], vectors["clk_out"], half,
-                                                    half, *pathcheck.edge_starts(info), pathcheck.path_inverts(info),
-                                                    entry["sta_delay_ns"])
-        noise = noise_of(SLOW_NOISE_HZ, STAGES_AMPLITUDE)
-        entry["noise"] = noise
-        entry["length"] = jitter.run_length(info["period_ns"], SLOW_NOISE_HZ, max(entry["sta_delay_ns"].values()))
-        step = jitter.phase_step(SLOW_NOISE_HZ, 1e9 / info["period_ns"])
-        entry["phases_deg"] = jitter.run_phases(step, int(entry["length"]["window_ns"] // info["period_ns"]))
-        decks = {phase: spice.noisy_deck(entry["text"], info, noise, phase) for phase in entry["phases_deg"]}
-        entry["runs"] = {phase: runs.add(f"{tag}__chain{count}__{phase:g}deg", deck, spice.STEP_PS,
-                                         entry["length"]["stop_ns"], spice.probe_nets(info))
-                         for phase, deck in decks.items()}
-        if count == longest:
-            first = entry["phases_deg"][0]
-            entry["fine"] = runs.add(f"{tag}__chain{count}__{first:g}deg__fine", decks[first], spice.FINE_STEP_PS,
-                                     entry["length"]["stop_ns"], spice.probe_nets(info))
+        plan_chain_noise(entry, runs, values, f"{tag}__chain{count}", STAGES_AMPLITUDE, fine=count == longest)
 
 
 def convergence_check(what, phase, coarse, fine):
@@ -274,20 +293,16 @@ def evaluate(record, sample, values):
 
     for count, chain_entry in record["chains"].items():
         info, noise = chain_entry["info"], chain_entry["noise"]
-
-        def figures_of(name):
-            return spice.run_figures(values[name]["vectors"], info, noise, chain_entry["nominal_ns"],
-                                     chain_entry["length"])
-
-        per_phase = [(phase, figures_of(name)) for phase, name in chain_entry["runs"].items()]
+        per_phase = chain_per_phase(chain_entry, values)
         result["stages"]["points"].append({"stages": count, "chain": info["name"], "noise_hz": noise["frequency_hz"],
                                            "amplitude_v": noise["amplitude_v"], "phases_deg": chain_entry["phases_deg"],
                                            "kept": kept_figures(per_phase),
                                            "cpu_s": sum(values[name]["cpu_s"] for name in chain_entry["runs"].values())})
         if "fine" in chain_entry:
             first = chain_entry["phases_deg"][0]
-            checks.append(convergence_check(f"chain of {count}", first, dict(per_phase)[first],
-                                            figures_of(chain_entry["fine"])))
+            fine = spice.run_figures(values[chain_entry["fine"]]["vectors"], info, noise, chain_entry["nominal_ns"],
+                                     chain_entry["length"])
+            checks.append(convergence_check(f"chain of {count}", first, dict(per_phase)[first], fine))
     result["convergence"] = {"bound_ps": jitter.CONVERGENCE_PS, "checks": checks,
                              "moved": [item for check in checks for item in check["moved"]]}
     judge(result, sample)

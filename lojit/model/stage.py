@@ -110,12 +110,18 @@ def own_figures(pairs, period_ns, noise_hz):
     return found
 
 
-def run_figures(vectors, spec, noise_hz, nominal, warmup_ns):
-    """Figures per input edge of the cell under test, each crossing at half of the supply at that instant."""
+def paired(vectors, spec, nominal, warmup_ns):
+    """(index, input time, output time) in ns of each input edge of the cell under test after the warm-up,
+    each crossing at half of the supply at that instant."""
     vectors = spice.checked(vectors, PROBES)
     inputs, outputs = half_supply_crossings(vectors, "n_in"), half_supply_crossings(vectors, "n_out")
-    paired = jitter.paired_by_edge(inputs, outputs, spec["inverting"], spec["period_ns"], nominal, warmup_ns)
-    return {edge: own_figures(paired[edge], spec["period_ns"], noise_hz) for edge in EDGES}
+    return jitter.paired_by_edge(inputs, outputs, spec["inverting"], spec["period_ns"], nominal, warmup_ns)
+
+
+def run_figures(vectors, spec, noise_hz, nominal, warmup_ns):
+    """Figures per input edge of the cell under test."""
+    found = paired(vectors, spec, nominal, warmup_ns)
+    return {edge: own_figures(found[edge], spec["period_ns"], noise_hz) for edge in EDGES}
 
 
 def dc_stop_ns(spec):
