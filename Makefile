@@ -100,7 +100,7 @@ STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/st
 
 SIGNOFF_RUNS := $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv cells scale libs refine points chains spice relations signoff pincap formats unseen gates test check release samples clean \
+.PHONY: all venv cells scale libs refine points chains spice relations model model-sample signoff pincap formats unseen gates test check release samples clean \
     bench $(SIGNOFF_RUNS)
 
 all: libs
@@ -183,6 +183,18 @@ spice:
 relations: $(VENV) build/cells.json
 	$(LOJIT) relations --set release --grids grids --jobs $(JOBS)
 
+# the jitter model: the release fit of all twelve cells, then its gate on chains of 1 to 6 stages of each,
+# outside CI and from the same nominal libraries
+model: $(VENV) build/cells.json
+	$(LOJIT) model --fit --set release --jobs $(JOBS)
+	$(LOJIT) model --gate --set release --jobs $(JOBS)
+
+# CI's sample of the model: hd clkbuf_8 at two amplitudes, one clock and two loads, held to the CI chain's
+# noise transient at 0.04 V
+model-sample:
+	$(LOJIT) model --fit --set ci --jobs $(JOBS)
+	$(LOJIT) model --gate --set ci --chain build/chain/hd_clkbuf_8 --report jitter_0.04.json
+
 # SIGN-OFF AND OWN CHECKS
 # the configurations run side by side, each printed whole when it ends; -k lets every verdict be written
 signoff: libs
@@ -242,6 +254,8 @@ gates:
 	$(MAKE) chains SET=$(SET)
 	$(call stage,noise transients)
 	$(MAKE) spice SET=$(SET)
+	$(call stage,jitter model)
+	$(MAKE) model-sample
 
 # sign-off comes first, and the unseen points, the chains and the noise transients each run even when
 # an earlier one misses, so that every verdict is written; the release fails at the end if any step failed

@@ -15,7 +15,8 @@ job layer in which a target's parts are shared among workers and borrow make's i
 E-1 to E-7 come from a reviewer's read of characterisation transients that end at a pause once the
 output has settled. Rows T-1 to T-5 come from a reviewer's read of the driver shape measured at each
 temperature and the sign-off split by temperature. Rows 28 to 33 come from the plan's fourth review and
-a stage measurement after it, and rows L-1 to L-8 from a reviewer's read of ``lojit relations``. A row
+a stage measurement after it, rows L-1 to L-8 from a reviewer's read of ``lojit relations``, and rows M-1
+to M-12 from a reviewer's read of ``lojit model``. A row
 whose part is not built yet names the row of ``signoff/pending`` that carries it until then.
 
 First review
@@ -864,9 +865,8 @@ Fourth review: relations and the jitter model
 
 Rows 28 to 32 come from the plan's fourth review, of the relations, the jitter model's fit, a shape per
 temperature and the model library, and row 33 from a stage measurement made after it. ``lojit relations``
-and its stage deck are built now, so rows 32 and 33 name their tests. Rows 28 to 31 concern
-``lojit model --fit``, which is not built yet and stands on ``signoff/pending`` as ``lojit:part:model``;
-they name the model's coming tests.
+and its stage deck came first and rows 32 and 33 name their tests. Rows 28 to 31 concern
+``lojit model``, built after them, and name its tests and runs.
 
 .. list-table::
    :header-rows: 1
@@ -885,35 +885,40 @@ they name the model's coming tests.
        f = F, S is not determined at all.
      - The fit is taken only where the edges see at least four distinct phases (f/F = p/q with q ≥ 4);
        other points take the gap rule's phase runs.
-     - Not built yet (``lojit:part:model``): the fit against phase runs on a CI stage at 100 MHz, and the
-       fall-back at F/2 and F against its own phase runs. The phase runs of the stage deck at F/2 (eight)
-       and F (one) are those of ``tests/test_stage.py::test_noise_phases_of_the_gap_rule_and_one_run_at_multiples_of_the_clock``.
+     - ``tests/test_model.py::test_a_table_point_against_the_gap_rule_phase_runs_of_the_same_stage`` and
+       ``test_the_fall_back_at_f_over_2_and_f_against_its_own_phase_runs`` on the CI stage;
+       ``tests/test_table.py::test_distinct_phases_of_the_clock_edges`` and
+       ``test_a_residual_just_inside_and_just_past_five_percent``.
    * - 29
      - serious
      - Stages summed in phase on the release mux2_1 chains at 100 MHz read about 237 ps (hd) and 279 ps
        (hdll) against direct transients of 202.31 and 220.64 ps, 17% and 27% high.
      - Stages add as phasors with their fitted phase lag and STA arrival time; the in-phase sum stays for
        an unknown phase.
-     - Not built yet (``lojit:part:model``): the model gate on the mux2_1 release chains, one phasor sum
-       against a hand calculation, and the quadrature fault (``lojit:fault:quadrature-sum``).
+     - The model gate on the mux2_1 release chains (report "The jitter model");
+       ``tests/test_table.py::test_a_phasor_sum_by_hand``,
+       ``tests/test_model.py::test_path_figures_add_the_stages_as_phasors_at_their_arrivals``, and the
+       fault ``quadrature_sum``, which the CI gate catches.
    * - 30
      - serious
      - A clock axis of 400, 500 and 800 MHz for every cell: hdll nand2_2 at 800 MHz is refused by the
        pulse rule, and hdll mux2_1's chain runs at 250 MHz, below the table.
      - Each cell's clock axis holds the clocks its chains may run at, the pulse rule applies to the stage
        deck, and a refused clock is left out and named.
-     - Not built yet (``lojit:part:model``): the release fit's clock axes and the model gate on every
-       release chain.
+     - The release fit's clock axes and the model gate on every release chain (report "The jitter model");
+       ``tests/test_table.py::test_a_single_clock_axis_takes_its_own_clock_only``.
    * - 31
      - serious
      - One stage table for every stage: a single hd clkbuf_8 stage behind the shaped source reads less
        than the stages behind a real edge, so one table misses at one stage or at six.
      - A first-stage table per cell, measured behind the path's own source.
-     - Not built yet (``lojit:part:model``): the model gate at 1 and 6 stages. The relations' release run
+     - The model gate at 1 to 6 stages (report "The jitter model");
+       ``tests/test_model.py::test_path_stages_take_the_first_table_then_the_driven_one_and_the_last_stage_at_the_wire``.
+       The relations' release run
        measures the gap: the one-stage hd clkbuf_8 chain reads 8.00 ps on the rising input at 0.04 V and
        each further stage adds 9.60 to 10.04 ps, which is why the stage-count relation fails
        (``lojit:relation:stages``). Its split runs put 1.72 ps of the 2.02 ps on the source and 0.30 ps on
-       the one-stage chain's missing next input (row L-1), so the model must also look up a chain's last
+       the one-stage chain's missing next input (row L-1), so the model also looks up a chain's last
        stage at the wire alone.
    * - 32
      - serious
@@ -925,7 +930,7 @@ they name the model's coming tests.
      - ``tests/test_relations.py::test_each_relation_on_the_ci_sample`` and
        ``test_the_ci_sample_repeats_the_committed_figures`` (the sample's figures against the committed
        ones within 0.05 ps); ``tests/test_verdicts.py::test_a_missing_file_fails`` and
-       ``test_a_garbled_file_fails``. The model's own refusal of a missing file comes with the model.
+       ``test_a_garbled_file_fails``; ``tests/test_model.py::test_the_fit_fails_without_the_relation_verdicts``.
    * - 33
      - minor
      - In the stage deck the cell under test's input comes from a driver on the same noisy supply, so the
@@ -1016,3 +1021,114 @@ and checked the report's figures against the verdict file.
        parts.
      - Both read the file through the stricter reader of L-4 first.
      - ``tests/test_relations.py::test_show_prints_the_table_or_stops_on_a_bad_file``.
+
+Review of the jitter model
+--------------------------
+
+A reviewer read the change that adds ``lojit model`` three times, once each for ordinary operation, for
+limits and failure modes, and for the tests, ran the unit tests and the gate on made model files, and
+no ngspice. It found the fit's phase reference consistent with the path's arrivals, inverting edges
+and loads taken right, and the planted fault caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - M-1
+     - serious
+     - The fall-back test asked for 16 runs at f = F, where the gap rule gives one, so ``make check``
+       would have failed.
+     - The test asks for one run at F and eight at F/2.
+     - ``tests/test_model.py::test_the_fall_back_at_f_over_2_and_f_against_its_own_phase_runs``.
+   * - M-2
+     - serious
+     - One unknown phase lag anywhere in an edge's table made every look-up of that edge unknown, so
+       the path fell back to the in-phase sum, 17 to 27% high on mux2_1 (row 29). An edge whose fit
+       left too large a residual also sent the other edge of the point to the phase runs.
+     - A phase lag is unknown only where a corner that the point takes a share of has none, and each
+       edge of a point keeps its own fit or falls back alone.
+     - ``tests/test_table.py::test_an_unknown_phase_lag_counts_only_at_a_corner_that_the_point_uses``;
+       ``tests/test_model.py::test_an_edge_that_fails_its_fit_alone_takes_the_phase_runs_alone``.
+   * - M-3
+     - serious
+     - The gate passed with nothing to hold: a model file with no cells, or one whose cell a former run
+       had left out, printed that every path was within its bound.
+     - The gate expects every selected cell, fails on one that is neither fitted nor left out, prints
+       every left-out cell as a miss with its pending key on every run, and fails with no rows.
+     - ``tests/test_model.py::test_a_gate_with_nothing_to_hold_fails`` and
+       ``test_the_gate_just_inside_and_just_past_its_bound`` (the second run still misses).
+   * - M-4
+     - serious
+     - CI and the release wrote the same ``build/model/KIT.json``, so ``make check`` replaced a release
+       model with the one-cell CI table, and a fit of one cell dropped the others.
+     - One file per set (``build/model/SET/KIT.json``). The reader refuses another set or kit, and a fit
+       of some cells keeps the others of its set.
+     - ``tests/test_model.py::test_a_missing_or_garbled_file_fails`` (a release file read as CI).
+   * - M-5
+     - minor
+     - A candidate clock equal to the chain's own clock in all but rounding (333.33 MHz from 3 ns, 250
+       MHz from 4 ns) stood twice on the axis.
+     - A candidate within 1 kHz of the chain's own clock is that clock.
+     - ``tests/test_model.py::test_the_clock_axis_names_refused_and_faster_clocks``.
+   * - M-6
+     - minor
+     - The look-up test used a table linear in each axis, so a look-up in the wrong interval passed, and
+       the path tests gave every table and edge one phase lag.
+     - The table's values hold squares in every axis, and each table and edge has its own S and lag. A
+       look-up patched to the first interval fails four tests.
+     - ``tests/test_table.py::test_look_up_against_a_hand_interpolation``;
+       ``tests/test_model.py::test_path_figures_add_the_stages_as_phasors_at_their_arrivals``.
+   * - M-7
+     - minor
+     - No case just past the 2 ps floor, the worst edge only ever fall, no garbled model, chain or
+       report file, and no test of the fit decision, the residual fall-back or a refused clock without
+       ngspice.
+     - Those cases, with the deck and the chain builder stubbed.
+     - ``tests/test_model.py`` (floor at 19.9 and 20.1 ps, both edges worst, six missing or garbled
+       files, q = 3 against 4, the residual fall-back, the clock axis).
+   * - M-8
+     - minor
+     - ``--path`` and the CI gate took any chain and report: a chain at -40 C or with 100 ps edges read
+       the 25 C, 60 ps tables, and a report of another chain or one that moved at half the step was
+       taken.
+     - The model file keeps its temperature, edge time, VDD and noise frequency and refuses a chain
+       that differs. The report must name the chain and its stages and have converged.
+     - ``tests/test_model.py::test_a_chain_unlike_the_tables_is_refused`` and
+       ``test_a_report_at_other_settings_or_garbled_fails``.
+   * - M-9
+     - minor
+     - The gate's rows printed a path figure without the failed relation of the kit.
+     - Every gate row ends with it.
+     - ``tests/test_model.py::test_the_gate_just_inside_and_just_past_its_bound``.
+   * - M-10
+     - minor
+     - Nothing kept a class bound within twice the plan's or asked a wider one for a measured reason.
+     - A test holds every class to it.
+     - ``tests/test_model.py::test_no_class_bound_is_wider_than_twice_the_plan_and_a_wider_one_gives_its_reason``.
+   * - M-11
+     - minor
+     - ``signoff/pending`` still called the model and the quadrature fault not built.
+     - Both rows leave the list with this change, and a cell that misses names its pending key.
+     - ``signoff/pending``.
+   * - M-12
+     - minor
+     - The fault's comment gave a figure that no run had made and called the report a transient.
+     - It says the figure is estimated from the relations' stage figures and names the report.
+     - ``signoff/corners/hd_ci.toml``.
+   * - Q-1
+     - question
+     - The release gate's chains had no half-step check.
+     - The 6-stage chain of every cell runs again at half the step and the gate fails if a figure moves
+       by 0.2 ps or more.
+     - The release gate run.
+   * - Q-2
+     - question
+     - hdll mux2_1's clock axis holds 250 MHz alone.
+     - No change. Its chain runs at 250 MHz, and no candidate below it takes the fit (200 MHz sees two
+       noise phases); the table is used at its own clock only.
+     - ``tests/test_table.py::test_a_single_clock_axis_takes_its_own_clock_only``.

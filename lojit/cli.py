@@ -85,12 +85,18 @@ def relations(argv):
     return relations_module.main(argv)
 
 
+def model(argv):
+    """fit the stage jitter tables, print a chain's model figures, or hold the model to transients"""
+    from .model import model as model_module
+    return model_module.main(argv)
+
+
 COMMANDS = {"cells": cells, "scale": scale, "driver": driver, "refine": refine, "libs": libs, "chain": chain, "sta": sta,
-            "pathcheck": pathcheck, "spice": spice, "relations": relations, "pincap": pincap, "unseen": unseen, "formats": formats}
+            "pathcheck": pathcheck, "spice": spice, "relations": relations, "model": model, "pincap": pincap, "unseen": unseen, "formats": formats}
 
 
 def usage():
-    lines = ["usage: lojit {cells,scale,driver,refine,libs,chain,sta,pathcheck,spice,relations,pincap,unseen,formats} ...", ""]
+    lines = ["usage: lojit {cells,scale,driver,refine,libs,chain,sta,pathcheck,spice,relations,model,pincap,unseen,formats} ...", ""]
     lines += [f"  {name:9s} {function.__doc__}" for name, function in COMMANDS.items()]
     lines += ["", "lojit COMMAND --help describes the options of a command."]
     return "\n".join(lines)

@@ -83,3 +83,18 @@ def test_make_relations_rewrites_the_committed_verdicts_without_characterising()
     assert lines[-1] == ".venv/bin/python -m lojit.cli relations --set release --grids grids --jobs " + \
         lines[-1].rsplit(" ", 1)[-1]
     assert not any(" scale " in f" {line} " or " libs " in f" {line} " for line in lines)
+
+
+def test_ci_holds_the_model_sample_to_its_chain_after_the_noise_transients():
+    lines = [" ".join(line.split()) for line in commands("gates", "SET=ci") if line.strip()]
+    spice = max(index for index, line in enumerate(lines) if "lojit.cli spice " in line)
+    fit = [index for index, line in enumerate(lines) if "model --fit --set ci" in line]
+    gate = [index for index, line in enumerate(lines)
+            if "model --gate --set ci --chain build/chain/hd_clkbuf_8 --report jitter_0.04.json" in line]
+    assert len(fit) == 1 and len(gate) == 1 and spice < fit[0] < gate[0]
+
+
+def test_make_model_fits_the_release_then_holds_it_to_its_chains():
+    lines = [" ".join(line.split()) for line in commands("model") if line.strip()]
+    assert [line.split(" --jobs")[0] for line in lines[-2:]] == [
+        ".venv/bin/python -m lojit.cli model --fit --set release", ".venv/bin/python -m lojit.cli model --gate --set release"]

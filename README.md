@@ -16,11 +16,13 @@ off over the release set, each temperature with a driver shape of its own
 `lojit unseen` holds them to ngspice at points that no table holds. Every chain of the release passes its DC gates at -40, 25 and 125 C, and its transient gates there
 but for hdll clkinv_4 at -40 C, whose transient jitter lies 10.1% below the prediction against a bound of
 10%, the budget erring long (`doc/results/temperature_release.rst`; it stands on `signoff/pending`).
-`lojit relations` measures the three relations that the jitter model will lean on, on clkbuf_8 of both
+`lojit relations` measures the three relations that the jitter model leans on, on clkbuf_8 of both
 kits: the frequency and amplitude relations hold, and the stage-count relation fails because a chain's
 first stage, behind the ideal source and, in a one-stage chain, without a next input, reads about 20%
-below the others on the rising input (`doc/results/relations.rst`). The
-jitter model comes later; `signoff/pending` lists every part that is not built yet.
+below the others on the rising input (`doc/results/relations.rst`). The jitter model (`lojit model`)
+fits each cell's stage jitter over amplitude, clock and load and adds a path's stages as phasors; on
+chains of 1 to 6 stages of all twelve cells it lies within 10% or 2 ps of direct transients
+(`doc/results/model_release.rst`). `signoff/pending` lists every part that is not built yet.
 
 ## Set-up and use
 
@@ -35,7 +37,7 @@ make libs
 
 The tests (the CI sample's characterisation, pytest with the relations' CI sample on hd clkbuf_8, the pin capacitance and file format checks, the
 unseen-point gate on the `--at` libraries, the default chain of both kits with its timed-path, DC jitter
-and transient gates, hd's also with its timed-path and DC jitter gates at -40 C, and `signoff run` on
+and transient gates, the jitter model's sample on hd clkbuf_8 held to its chain, hd's also with its timed-path and DC jitter gates at -40 C, and `signoff run` on
 every configuration):
 
 ```
@@ -71,6 +73,8 @@ noise transients at 0.02 and 0.04 V. Each kit and temperature is signed off unde
 `make relations` runs the full sweeps of `lojit relations` on the nominal libraries that `make release` or
 `make libs` wrote and rewrites the committed verdict file `grids/relations.json`, which the jitter model
 reads; its plots go to `build/relations/`.
+`make model` fits the jitter model of all twelve cells on the stage deck and holds it to chains of 1 to 6
+stages of each (`doc/model.rst`).
 `make refine` measures each kit's driver shape at every characterised temperature and rebuilds the
 committed index grids in `grids/`, and `make samples` copies the nominal corner's libraries into `libs/`.
 
@@ -97,6 +101,9 @@ slew times `slew_derate_from_library`. Each library writes its temperature's sha
 | `lojit spice build/chain/NAME/chain.v --noise sine:100MHz:0.04 [--temp=-40]` | `jitter.json`: TIE, period and cycle-to-cycle jitter under sine noise, against the DC prediction |
 | `lojit relations [--set ci] [--grids grids]` | `build/relations/relations_SET.json` and the plots `SET_frequency.png`, `SET_amplitude.png`, `SET_stages.png`; with `--grids`, the verdict file `relations.json` there |
 | `lojit relations --show grids/relations.json` | the relation table of a written verdict file, on stdout |
+| `lojit model --fit [--set ci]` | `build/model/SET/KIT.json`: each cell's stage and first-stage jitter tables over amplitude, clock and load |
+| `lojit model --gate [--set ci --chain build/chain/NAME --report jitter_0.04.json]` | `build/model/SET/gate.json`: the model's path jitter against direct chain transients; a cell that misses leaves the model file |
+| `lojit model --path build/chain/NAME [--amplitude 0.04]` | the model's TIE, period p-p and RMS of a chain beside its STA budget, on stdout |
 | `lojit pincap --lib hd --cell buf_4 --pin A --supplies 1.76,1.84` | a comparison of the written pin capacitance with an own `.meas` deck |
 | `lojit formats --lib hd,hdll` | `build/run/formats/NAME/`: each merged library maps a small design in Yosys, and OpenSTA reads both |
 
@@ -111,7 +118,7 @@ commands, and each takes `--help`.
 | `lojit/engine/` | the simulation engine: the libngspice session, worker pool, vector cache, measurements and units |
 | `lojit/library/` | kits, netlists, characterisation, corners, refinement, interpolation, Liberty and pin capacitance |
 | `lojit/clock/` | the clock path: chains, OpenSTA timing, path checks, noise transients and file formats |
-| `lojit/model/` | the stage deck's runner and the relations; the jitter model comes here |
+| `lojit/model/` | the stage deck's runner, the relations and the jitter model |
 | `lojit/cli.py`, `lojit/args.py` | the `lojit` command and the argument helpers that every command shares |
 | `lojit/decks/` | SPICE deck templates |
 | `tcl/extract.tcl` | Magic extraction |
