@@ -10,7 +10,8 @@ import pytest
 from lojit.clock import jitter, spice, sta
 from lojit.engine import pool
 from lojit.library import netlists
-from lojit.model import fit, gate, model, relations, stage, table, verdicts
+from lojit.model import fit, gate, model, stage, table, verdicts
+from lojit.model.runs import Runs
 
 REAL_BUILD = netlists.PROJECT_ROOT / "build"
 REAL_CELLS = REAL_BUILD / "cells.json"
@@ -318,7 +319,7 @@ def test_the_clock_axis_names_refused_and_faster_clocks(monkeypatch, tmp_path):
         if period < 2.5:
             return None, f"refused, the low phase at stage_2 is too short at {clock}"
         return {"phases": [{"rise_delay_ns": 0.2, "fall_delay_ns": 0.3}] * 2}, None
-    monkeypatch.setattr(relations, "build_chain", build)
+    monkeypatch.setattr(fit, "build_chain", build)
     axis, left, _ = fit.clock_axis("hd", "mux2_1", fit.SETS["release"], None, tmp_path)
     # the chain's own clock is 3 ns; 400 MHz passes the rule but is faster than the chain, 800 and 500 do not
     assert axis == pytest.approx([250.0, 1000 / 3])
@@ -395,7 +396,7 @@ def test_the_fall_back_at_f_over_2_and_f_against_its_own_phase_runs(fitted, k):
     its figure is the largest of them, and the relations' run of the same stage reads the same."""
     out, _ = fitted
     spec, shape = stage.spec_for("hd", "clkbuf_8", cells=str(REAL_CELLS), build=str(REAL_BUILD))
-    runs = relations.Runs(os.path.abspath(out / "cache"))
+    runs = Runs(os.path.abspath(out / "cache"))
     planner = fit.Planner(runs, True, noise_hz=k * 1e8)
     planner.add_point(spec["cell"], "stage", 0.04, 800.0, spec["load_pf"], spec, shape, 0.6)
     point = planner.points[0]

@@ -12,7 +12,8 @@ import numpy as np
 from ..clock import chain, jitter
 from ..engine import measure, pool, units
 from ..library import corners, driver, liberty, scale
-from . import relations, stage, table, verdicts
+from . import stage, table, verdicts
+from .runs import TEMPERATURE, TR, WIRE, InputError, RunError, Runs, build_chain
 
 NOISE_HZ = 100e6
 FIT_NOISE_PERIODS = 4       # window of a fitted point
@@ -29,10 +30,6 @@ SETS = {
     "ci": {"kits": ("hd",), "cells": ("clkbuf_8",), "amplitudes": (0.02, 0.06), "loads": 2, "clocks": 1,
            "stages": ()},
 }
-
-
-class InputError(ValueError):
-    pass
 
 
 # SELECTION
@@ -69,7 +66,7 @@ def clock_axis(kit, base, sample, args, folder):
         if len(axis) == sample["clocks"]:
             break
         text = f"{1e3 / mhz:.9g}ns"
-        info, reason = relations.build_chain(kit, base, 2, folder / f"pulse_{mhz:.6g}MHz", args, clock=text,
+        info, reason = build_chain(kit, base, 2, folder / f"pulse_{mhz:.6g}MHz", args, clock=text,
                                              refused_ok=True)
         if info is None:
             refused.append({"clock_mhz": mhz, "reason": reason})
@@ -239,7 +236,7 @@ def fit_main(args):
     except verdicts.RelationsError as error:
         print(f"lojit model: {error}", file=sys.stderr)
         return 2
-    runs = relations.Runs(os.path.abspath(Path(args.out) / "cache"))
+    runs = Runs(os.path.abspath(Path(args.out) / "cache"))
     jobs = args.jobs or pool.default_jobs()
     started = time.monotonic()
     planners, cell_records = {}, {}
@@ -252,7 +249,7 @@ def fit_main(args):
                 record = {"base": base, "class": CLASSES[base], "clocks_left_out": refused, "specs": {}}
                 for mhz in axis:
                     text, info = infos[mhz]
-                    spec, shape = stage.spec_for(kit, base, relations.WIRE, text, relations.TR, relations.TEMPERATURE,
+                    spec, shape = stage.spec_for(kit, base, WIRE, text, TR, TEMPERATURE,
                                                  cells=args.cells, build=args.build)
                     record["specs"][mhz] = (spec, shape, 2 * max(row[f"{edge}_delay_ns"] for row in info["phases"][-1:]
                                                                  for edge in stage.EDGES))
@@ -267,7 +264,7 @@ def fit_main(args):
                             for load in loads:
                                 planner.add_point(cell, kind, amplitude, mhz, load, spec, shape, path_ns)
                 cell_records[(kit, cell)] = record
-    except (InputError, relations.InputError, chain.ChainError, stage.StageError, units.UnitError,
+    except (InputError, chain.ChainError, stage.StageError, units.UnitError,
             scale.SelectionError, corners.CornerError, liberty.LibertyError, driver.ShapeError, table.TableError,
             OSError, KeyError, ValueError) as error:
         print(f"lojit model: {error}", file=sys.stderr)
@@ -287,14 +284,14 @@ def fit_main(args):
             values.update(runs.run(jobs, Path(args.out) / "run"))
         for kit, points in again.items():
             reads[kit].update({id(point): Planner.read(point, values) for point in points})
-    except (relations.RunError, stage.StageError, jitter.PairingError, jitter.RunLengthError, measure.MeasureError,
+    except (RunError, stage.StageError, jitter.PairingError, jitter.RunLengthError, measure.MeasureError,
             table.TableError, ValueError) as error:
         print(f"lojit model: {error}", file=sys.stderr)
         return 1
 
     for kit, planner in planners.items():
         document = {"generator": "lojit model --fit", "set": args.set, "kit": kit, "noise_hz": NOISE_HZ,
-                    "temperature": relations.TEMPERATURE, "tr_ns": units.time_ns(relations.TR), "vdd": None,
+                    "temperature": TEMPERATURE, "tr_ns": units.time_ns(TR), "vdd": None,
                     "relations": held[kit], "cells": {}, "left_out": {}}
         for (record_kit, cell), record in cell_records.items():
             if record_kit != kit:

@@ -9,9 +9,10 @@ from pathlib import Path
 
 from ..clock import chain, jitter, spice, sta
 from ..engine import measure, pool
-from . import relations, stage, table
-from .fit import (NOISE_HZ, InputError, chain_clock, load_model,
-                  model_path, selection)
+from . import stage, table
+from .fit import NOISE_HZ, chain_clock, load_model, model_path, selection
+from .runs import (TEMPERATURE, InputError, RunError, Runs, build_chain, chain_entry, chain_per_phase,
+                   convergence_check, plan_chain_noise)
 
 GATE_AMPLITUDE = 0.04
 TIE_BOUND = 0.10            # model path TIE p-p, of the direct transient's
@@ -142,8 +143,8 @@ def read_report(folder, name, info):
     if settings[0] != info["name"] or settings[1] != info["stages"]:
         raise InputError(f"{path} is a report of {settings[0]} with {settings[1]} stages, not of {info['name']} "
                          f"with {info['stages']}")
-    if not (math.isclose(settings[2], relations.TEMPERATURE) and math.isclose(settings[3], NOISE_HZ)):
-        raise InputError(f"{path} is not at {relations.TEMPERATURE:g} C and {NOISE_HZ / 1e6:g} MHz")
+    if not (math.isclose(settings[2], TEMPERATURE) and math.isclose(settings[3], NOISE_HZ)):
+        raise InputError(f"{path} is not at {TEMPERATURE:g} C and {NOISE_HZ / 1e6:g} MHz")
     if moved:
         raise InputError(f"{path} records figures that moved at half the step")
     return report, direct
@@ -164,7 +165,7 @@ def gate_main(args):
                 rows += gate_row(document, document["cells"][info["cell"]], info, report["noise"]["amplitude_v"],
                                  direct, info["stages"], report.get("cpu_s"))
         else:
-            runs = relations.Runs(os.path.abspath(Path(args.out) / "cache"))
+            runs = Runs(os.path.abspath(Path(args.out) / "cache"))
             entries = []
             longest = max(sample["stages"])
             for kit in kits:
@@ -176,32 +177,32 @@ def gate_main(args):
                         continue
                     for count in sample["stages"]:
                         folder = Path(args.out) / "model" / "chains" / f"{kit}_{base}_{count}x"
-                        info = relations.build_chain(kit, base, count, folder, args, clock=chain_clock(kit, base))
+                        info = build_chain(kit, base, count, folder, args, clock=chain_clock(kit, base))
                         check_settings(document, info, info["name"])
                         tag = f"model__{kit}_{base}__chain{count}"
-                        entries.append((kit, cell, count, relations.chain_entry(info, folder, runs, tag), tag))
+                        entries.append((kit, cell, count, chain_entry(info, folder, runs, tag), tag))
             jobs = args.jobs or pool.default_jobs()
             values = runs.run(jobs, Path(args.out) / "run")
             for kit, cell, count, entry, tag in entries:
-                relations.plan_chain_noise(entry, runs, values, tag, GATE_AMPLITUDE, fine=count == longest)
+                plan_chain_noise(entry, runs, values, tag, GATE_AMPLITUDE, fine=count == longest)
             values.update(runs.run(jobs, Path(args.out) / "run"))
             for kit, cell, count, entry, tag in entries:
-                per_phase = relations.chain_per_phase(entry, values)
+                per_phase = chain_per_phase(entry, values)
                 kept = {edge: jitter.largest([(phase, figures[edge]) for phase, figures in per_phase])[0]
                         for edge in stage.EDGES}
                 if "fine" in entry:
                     fine = spice.run_figures(values[entry["fine"]]["vectors"], entry["info"], entry["noise"],
                                                        entry["nominal_ns"], entry["length"])
                     first = entry["phases_deg"][0]
-                    checks.append(dict(relations.convergence_check(f"{cell} chain of {count}", first,
+                    checks.append(dict(convergence_check(f"{cell} chain of {count}", first,
                                                                    dict(per_phase)[first], fine)))
                 cpu = sum(values[name]["cpu_s"] for name in list(entry["runs"].values()) + [entry["dc"]])
                 rows += gate_row(documents[kit], documents[kit]["cells"][cell], entry["info"], GATE_AMPLITUDE,
                                  {edge: kept[edge]["tie_pp_ps"] for edge in stage.EDGES}, count, cpu)
-    except (InputError, relations.InputError, relations.RunError, table.TableError, chain.ChainError,
+    except (InputError, RunError, table.TableError, chain.ChainError,
             jitter.PairingError, jitter.RunLengthError, measure.MeasureError, KeyError, ValueError, OSError) as error:
         print(f"lojit model: {error}", file=sys.stderr)
-        return 2 if isinstance(error, (InputError, relations.InputError, KeyError, OSError)) else 1
+        return 2 if isinstance(error, (InputError, KeyError, OSError)) else 1
 
     for name, (share, floor, reason) in sorted(CLASS_BOUNDS.items()):
         print(f"lojit model: {name} bound {share:.0%} or {floor:g} ps, whichever is larger: {reason}")
