@@ -12,7 +12,7 @@ from ..engine import measure, pool
 from . import stage, table
 from .fit import NOISE_HZ, chain_clock, load_model, model_path, selection
 from .runs import (TEMPERATURE, InputError, RunError, Runs, build_chain, chain_entry, chain_per_phase,
-                   convergence_check, plan_chain_noise)
+                   convergence_check, kept_figures, plan_chain_noise)
 
 GATE_AMPLITUDE = 0.04
 TIE_BOUND = 0.10            # model path TIE p-p, of the direct transient's
@@ -188,14 +188,12 @@ def gate_main(args):
             values.update(runs.run(jobs, Path(args.out) / "run"))
             for kit, cell, count, entry, tag in entries:
                 per_phase = chain_per_phase(entry, values)
-                kept = {edge: jitter.largest([(phase, figures[edge]) for phase, figures in per_phase])[0]
-                        for edge in stage.EDGES}
+                kept = kept_figures(per_phase)
                 if "fine" in entry:
                     fine = spice.run_figures(values[entry["fine"]]["vectors"], entry["info"], entry["noise"],
-                                                       entry["nominal_ns"], entry["length"])
+                                             entry["nominal_ns"], entry["length"])
                     first = entry["phases_deg"][0]
-                    checks.append(dict(convergence_check(f"{cell} chain of {count}", first,
-                                                                   dict(per_phase)[first], fine)))
+                    checks.append(convergence_check(f"{cell} chain of {count}", first, dict(per_phase)[first], fine))
                 cpu = sum(values[name]["cpu_s"] for name in list(entry["runs"].values()) + [entry["dc"]])
                 rows += gate_row(documents[kit], documents[kit]["cells"][cell], entry["info"], GATE_AMPLITUDE,
                                  {edge: kept[edge]["tie_pp_ps"] for edge in stage.EDGES}, count, cpu)

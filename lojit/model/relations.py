@@ -12,8 +12,8 @@ from ..engine import measure, pool, units
 from ..library import corners, driver, liberty, scale
 from . import stage, verdicts
 from .runs import (CLOCK, SLOW_NOISE_HZ, TEMPERATURE, TR, WIRE, InputError, RunError, Runs,
-                   build_chain, chain_entry, chain_per_phase, convergence_check, noise_of,
-                   plan_chain_noise)
+                   build_chain, chain_entry, chain_per_phase, convergence_check, kept_figures,
+                   noise_of, plan_chain_noise)
 
 FREQUENCY_AMPLITUDE = 0.04
 STAGES_AMPLITUDE = 0.04
@@ -67,7 +67,7 @@ def stage_points(sample, period_ns, wire_pf):
     return points
 
 
-def fine_points(points, sample):
+def fine_points(points):
     """Labels of the stage points that also run at half the step: the first, and the fastest noise of the
     frequency sample that moves the latency."""
     moving = [point for point in points if point["relation"] == "frequency" and point["k"] % 8]
@@ -111,7 +111,7 @@ def plan_noise(record, sample, runs, values):
     path_ns = 2 * max(record["nominal_ns"].values())
     tag = f"relations__{record['kit']}_{spec['base']}"
     points = stage_points(sample, period, spec["wire_c_pf"])
-    fine = fine_points(points, sample)
+    fine = fine_points(points)
     for point in points:
         noise = point["noise"]
         length = jitter.run_length(period, noise["frequency_hz"], path_ns)
@@ -132,14 +132,6 @@ def plan_noise(record, sample, runs, values):
     longest = max(record["chains"], default=None)
     for count, entry in record["chains"].items():
         plan_chain_noise(entry, runs, values, f"{tag}__chain{count}", STAGES_AMPLITUDE, fine=count == longest)
-
-
-def dc_latency(values, spec, after):
-    return stage.nominal_latency(values["vectors"], spec, after)
-
-
-def kept_figures(per_phase):
-    return {edge: jitter.largest([(phase, figures[edge]) for phase, figures in per_phase])[0] for edge in jitter.EDGES}
 
 
 def evaluate(record, sample, values):
@@ -166,8 +158,8 @@ def evaluate(record, sample, values):
             entry["f_over_F"] = point["k"] / 8
         elif point["relation"] == "amplitude":
             after = 2 * period
-            low = dc_latency(values[record["dc"][(noise["amplitude_v"], "vmin")]], spec, after)
-            high = dc_latency(values[record["dc"][(noise["amplitude_v"], "vmax")]], spec, after)
+            low = stage.nominal_latency(values[record["dc"][(noise["amplitude_v"], "vmin")]]["vectors"], spec, after)
+            high = stage.nominal_latency(values[record["dc"][(noise["amplitude_v"], "vmax")]]["vectors"], spec, after)
             entry["dc_pp_ps"] = {edge: (low[edge] - high[edge]) * 1e3 for edge in jitter.EDGES}
         else:
             entry.update(label=point["label"], driver=point["driver"],

@@ -114,6 +114,11 @@ def chain_per_phase(entry, values):
             for phase, name in entry["runs"].items()]
 
 
+def kept_figures(per_phase):
+    """The largest figures of each edge over the phase runs of one point."""
+    return {edge: jitter.largest([(phase, figures[edge]) for phase, figures in per_phase])[0] for edge in jitter.EDGES}
+
+
 def convergence_check(what, phase, coarse, fine):
     """The figures of one run against the same run at half the step."""
     every = [(f"{edge} {key}", before, after) for edge in jitter.EDGES
