@@ -252,157 +252,48 @@ holds the slowest-state rule when the side states of a group come back from diff
 Pin capacitance
 ---------------
 
-The charge is taken over the whole input edge, tails included, and charge that flows after the edge
-has ended is not counted, so rise and fall differ by the Miller charge that the cell draws during each
-edge. At slow slews almost all of the charge falls inside the edge and rise equals fall; at 10 ps the
-edge holds 80 to 98% of it. The written value is taken at the index slew nearest 50 ps (0.0531 ns on
-every committed grid), because the stages of the clock paths we time are driven by clock cells with a
-few to a few tens of femtofarads of load, whose output slews are of that order. Signoff compares pin
-capacitance with the charge of the whole swing within a factor of 1.35; at 0.0531 ns the whole-swing
-charge is at most 1.20 times the written value (hdll mux2_1 pin A1, falling), and at any index slew
-1.25 times.
+OpenSTA takes an input pin's ``rise_capacitance`` and ``fall_capacitance`` as the load that the pin
+puts on its driving stage, so we write the lumped capacitor that gives the driving stage the same 50%
+delay as the real pin. The deck template ``lojit/decks/pincap.sp`` holds two copies of the kit's clkinv_4
+driven by one source. The first drives the real pin through 20 fF of wire, with the side inputs held
+in their state and 20 fF on each output of the cell. The second drives the same 20 fF of wire and a
+capacitor in place of the pin. The source is the kit's driver shape at its own 20-80% time for that
+edge, so the driven net carries the edge that our tables assume. Both copies run in one transient, and
+the capacitor is found by bisection on the difference of the two 50% times.
 
-The figures of this section come from ``tools/pincap_window.py --vdd 1.80``, run on 2026-12-20 with
-the driver shape and the grids of ``make refine`` of that day, at the smallest load of each input's
-first group. The table gives the written capacitance at 0.0531 ns and its ratio to the kit's own pin
-capacitance.
+We chose clkinv_4 and 20 fF because they are the stage that the driver shape comes from: every input in
+our tables is driven by that edge, and the clock chains we time are built of stages of that size. The
+figure moves little with the output load of the cell under test. At 1.80 V and 25 C hdll clkinv_4 reads
+11.65, 11.86 and 12.04 fF rising and 8.56, 8.64 and 8.68 fF falling with 1, 20 and 50 fF on its output.
 
-.. list-table::
-   :header-rows: 1
+The bracket starts at 0 and at the wire's 20 fF and doubles up to four times until the pin lies inside
+it. Bisection stops when the bracket is narrower than 0.2% of its upper end, or fails after 24 steps,
+and the written figure is the zero of the line through the bracket's ends. A gap that falls as the
+capacitor grows, or a step whose gap lies outside the bracket's, stops the target, and so does a net
+that does not pass 90% of the swing after three doublings of the window. Each supply, temperature and
+side state of every timing group that the pin drives is measured, and each edge writes the largest
+figure over the side states with its state in ``build/results/KIT/CELL__TEMP_pins.csv``.
+``capacitance`` is the larger of rise and fall.
 
-   * - kit
-     - cell
-     - pin
-     - rise (fF)
-     - fall (fF)
-     - rise / kit
-     - fall / kit
-   * - hd
-     - clkbuf_2
-     - A
-     - 2.335
-     - 2.271
-     - 1.02
-     - 1.10
-   * - hd
-     - clkbuf_8
-     - A
-     - 4.168
-     - 3.825
-     - 1.00
-     - 1.04
-   * - hd
-     - clkinv_4
-     - A
-     - 11.052
-     - 11.045
-     - 1.01
-     - 1.16
-   * - hd
-     - buf_4
-     - A
-     - 2.562
-     - 2.291
-     - 1.02
-     - 1.01
-   * - hd
-     - nand2_2
-     - A
-     - 4.813
-     - 4.811
-     - 1.09
-     - 1.12
-   * - hd
-     - nand2_2
-     - B
-     - 4.687
-     - 4.590
-     - 1.06
-     - 1.09
-   * - hd
-     - mux2_1
-     - A0
-     - 1.763
-     - 1.550
-     - 1.13
-     - 1.03
-   * - hd
-     - mux2_1
-     - A1
-     - 2.137
-     - 1.838
-     - 1.13
-     - 1.02
-   * - hd
-     - mux2_1
-     - S
-     - 4.071
-     - 3.706
-     - 1.20
-     - 1.13
-   * - hdll
-     - clkbuf_2
-     - A
-     - 2.492
-     - 2.285
-     - 1.06
-     - 1.13
-   * - hdll
-     - clkbuf_8
-     - A
-     - 4.440
-     - 4.016
-     - 1.04
-     - 1.12
-   * - hdll
-     - clkinv_4
-     - A
-     - 12.235
-     - 12.228
-     - 1.08
-     - 1.28
-   * - hdll
-     - buf_4
-     - A
-     - 2.689
-     - 2.367
-     - 1.05
-     - 1.06
-   * - hdll
-     - nand2_2
-     - A
-     - 5.183
-     - 5.173
-     - 1.16
-     - 1.21
-   * - hdll
-     - nand2_2
-     - B
-     - 5.071
-     - 4.940
-     - 1.13
-     - 1.17
-   * - hdll
-     - mux2_1
-     - A0
-     - 1.773
-     - 1.557
-     - 1.16
-     - 1.06
-   * - hdll
-     - mux2_1
-     - A1
-     - 2.157
-     - 1.834
-     - 1.17
-     - 1.05
-   * - hdll
-     - mux2_1
-     - S
-     - 4.237
-     - 3.763
-     - 1.23
-     - 1.14
+The pin circuits share the ngspice session of the cell's arc deck, one circuit a pin, and a point is a
+set of ``alter`` commands as in the arc deck. ngspice numbers its loaded circuits newest first, so the
+session selects a circuit by its title line each time it changes circuit.
+
+Until this release we wrote the charge drawn over the whole input edge divided by the swing. That
+charge includes the Miller charge that flows as the cell's output switches, mostly after the driving
+net has crossed 50%, so it barely moves the driver's delay. It made OpenSTA read clkinv_4 chains 2 to 5%
+slow and their DC jitter about as long. The pins file keeps the whole-edge figure beside the written
+one, and ``lojit pincap`` prints its extra delay.
+
+``lojit pincap`` is the check. It reads the written figures from our Liberty and the side states from
+the pins file and runs the same deck again in batch ngspice, with the written figure, the other edge's
+written figure and the whole-edge figure each behind a copy of the driver. ngspice's own ``.meas``
+gives each 50% delay. The delay into the written figure must lie within 1% of the delay into the pin.
+The other edge's figure and the whole-edge figure are printed beside it, not held to a bound (design
+review row 36). ``make pincap`` checks hd clkinv_4 and clkbuf_8 at 1.76 and 1.84 V and hdll clkinv_4
+at 1.80 V. Signoff compares pin capacitance with its own charge over swing within a factor of 1.35; a
+cell whose delay-matched figure falls outside that factor stands on ``signoff/pending`` by name with
+both figures.
 
 Grids
 -----

@@ -6,7 +6,9 @@ import sys
 # Signoff checks and project keys that are accuracy gates. A gate is met or CI fails;
 # it never waits on the list.
 GATE_KEYS = [
-    re.compile(r"^[^:]+:(arcs|reference)(:|$)"),
+    re.compile(r"^[^:]+:reference(:|$)"),
+    # signoff's pin capacitance item is charge over swing, which a delay-matched figure need not meet
+    re.compile(r"^[^:]+:arcs(:(?![^:]*/capacitance/[^/:]+$)|$)"),
     re.compile(r"^lojit:gate:"),
     re.compile(r"^lojit:(unseen|pathcheck|spice)(:|$)"),
 ]

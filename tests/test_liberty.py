@@ -175,7 +175,7 @@ def test_every_cell_value_reads_back(hd_library):
                 rise, fall = pin["rise_capacitance"], pin["fall_capacitance"]
                 assert close(rise, read_pin["rise_capacitance"])
                 assert close(fall, read_pin["fall_capacitance"])
-                assert close((rise + fall) / 2, read_pin["capacitance"])
+                assert close(max(rise, fall), read_pin["capacitance"])
                 continue
             assert read_pin["function"] == pin["function"]
             assert close(pin["max_capacitance"], read_pin["max_capacitance"])
@@ -316,7 +316,7 @@ def drop_table(cell):
     (repeat_arc, "two arcs"),
     (set_pin("A", "rise_capacitance", 0.0), "greater than zero"),
     (set_pin("A", "fall_capacitance", -0.002), "greater than zero"),
-    (set_pin("A", "capacitance", 0.003), "mean"),
+    (set_pin("A", "capacitance", 0.003), "larger"),
     (set_pin("A", "direction", "inout"), "direction"),
     (set_pin("A", "rise_capacitence", 0.002), "unknown keys"),
     (set_pin("X", "max_capacitance", float("nan")), "finite"),
@@ -338,6 +338,18 @@ def test_bad_cells_are_refused(tmp_path, change, message):
     with pytest.raises(LibertyError, match=message):
         write_library(path, header("hd"), corner(), [cell])
     assert not path.exists()
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0031, 0.0027), (0.0027, 0.0031)])
+def test_capacitance_is_the_larger_of_rise_and_fall(tmp_path, rise, fall):
+    cell = buffer_cell()
+    cell["pins"]["A"].update(rise_capacitance=rise, fall_capacitance=fall)
+    path = tmp_path / "larger.lib"
+    write_library(path, header("hd"), corner(), [cell])
+    assert read_library(path)["cells"][cell["name"]]["pins"]["A"]["capacitance"] == pytest.approx(0.0031)
+    cell["pins"]["A"]["capacitance"] = 0.0027
+    with pytest.raises(LibertyError, match="larger"):
+        write_library(tmp_path / "smaller.lib", header("hd"), corner(), [cell])
 
 
 def test_failed_write_keeps_the_old_file(hd_library):

@@ -30,3 +30,15 @@ def test_main_fails_on_a_gate_and_on_a_missing_file(tmp_path, capsys):
     path.write_text("lojit:part:chain  not built yet\nsky130hd:reference  11%\n")
     assert pending.main([str(path)]) == 1
     assert pending.main([str(tmp_path / "absent")]) == 1
+
+
+@pytest.mark.parametrize("key, gate", [
+    ("sky130hd*:arcs:sky130_fd_sc_hd__clkinv_4/*/capacitance/A", False),
+    ("sky130hdll:arcs:sky130_fd_sc_hdll__mux2_1/tt_025C_1v80/capacitance/A0", False),
+    ("sky130hd:arcs:sky130_fd_sc_hd__clkinv_4/tt_025C_1v80/delay/A-Y/rise", True),
+    ("sky130hd:arcs:sky130_fd_sc_hd__clkinv_4/*/capacitance", True),
+    ("sky130hd:arcs:sky130_fd_sc_hd__clkinv_4/*/capacitance/A/extra", True),
+    ("sky130hd:arcs", True),
+])
+def test_only_a_pin_capacitance_item_of_the_arcs_check_may_stand(key, gate):
+    assert bool(pending.gates(pending.read_rows(f"{key}  tool: charge over swing\n"))) == gate

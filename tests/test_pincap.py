@@ -1,74 +1,178 @@
-import copy
 import json
 import math
-import re
+import os
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from lojit.library import corners, driver, liberty, pincap
-from lojit.library.pincap import BOUND, PincapError, compare
+from lojit.engine import pool
+from lojit.library import characterize, corners, driver, liberty, pincap
+from lojit.library.pincap import BOUND, PincapError, bisect, compare
 
 CASES = Path(__file__).parent / "cases"
+GRIDS = Path(__file__).parent.parent / "grids"
+REAL_CELLS = Path(__file__).parent.parent / "build" / "cells.json"
 CELL = "lojit_test__leakbuf_1"
 LEAKY = {"base": "leakbuf_1", "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "X"], "inputs": ["A"],
          "outputs": {"X": "(A)"}, "netlists": {"extracted": str(CASES / "pincap_leakbuf.spice")}}
-SIMULATED = {"rise": 0.0025, "fall": 0.0023}
-# lopsided on purpose, so a falling edge that is not the mirror of the rising one shows
-SHAPE_DATA = {"cell": "sky130_fd_sc_hd__clkinv_4", "points": [[-1.0, 0.0], [-0.5, 0.2], [0.0, 0.5], [0.5, 0.8], [2.0, 1.0]],
-              "ratio_10_90_to_20_80": 2.0, "rise_fall_difference": 0.0, "deck_sha256": "0" * 64,
-              "pulse_transitions": 3}
-SHAPE = driver.check_shape(SHAPE_DATA, "the test shape")
+CAPACITOR = dict(LEAKY, base="capbuf_1", netlists={"extracted": str(CASES / "cell_capacitor.spice")})
+
+
+# BISECTION
+
+def linear_gap(zero, slope=1e3):
+    """A gap that rises through zero at the given capacitance, and the capacitances it was asked for."""
+    asked = []
+
+    def gap_of(capacitance):
+        asked.append(capacitance)
+        return slope * (capacitance - zero)
+    return gap_of, asked
+
+
+@pytest.mark.parametrize("zero", [3.21e-15, 11.7e-15, 19.9e-15])
+def test_bisection_finds_the_zero_within_its_tolerance(zero):
+    gap_of, asked = linear_gap(zero)
+    result = bisect(gap_of, 20e-15)
+    assert result["low"] <= zero <= result["high"]
+    assert result["high"] - result["low"] <= pincap.TOLERANCE * result["high"]
+    # the line through a linear gap's bracket meets zero exactly
+    assert result["capacitance"] == pytest.approx(zero, rel=1e-9)
+    assert result["runs"] == len(asked) == 2 + result["steps"]
+
+
+def test_bisection_stops_at_its_step_count():
+    needed = bisect(linear_gap(3.21e-15)[0], 20e-15)["steps"]
+    assert bisect(linear_gap(3.21e-15)[0], 20e-15, max_steps=needed)["steps"] == needed
+    with pytest.raises(PincapError, match=f"after {needed - 1} bisection steps"):
+        bisect(linear_gap(3.21e-15)[0], 20e-15, max_steps=needed - 1)
+
+
+@pytest.mark.parametrize("zero, expansions", [(39e-15, 1), (79e-15, 2), (319e-15, 4)])
+def test_the_bracket_doubles_at_most_its_count(zero, expansions):
+    result = bisect(linear_gap(zero)[0], 20e-15, max_expansions=expansions)
+    assert result["expansions"] == expansions
+    assert result["capacitance"] == pytest.approx(zero, rel=1e-9)
+    with pytest.raises(PincapError, match=f"after {expansions - 1} doublings"):
+        bisect(linear_gap(zero)[0], 20e-15, max_expansions=expansions - 1)
+
+
+def test_a_pin_that_delays_nothing_fails():
+    with pytest.raises(PincapError, match="draws no charge"):
+        bisect(lambda capacitance: 1e3 * capacitance, 20e-15)
+
+
+@pytest.mark.parametrize("bad", ["inside", "falling", "expanding"])
+def test_a_gap_that_is_not_monotonic_fails(bad):
+    def gap_of(capacitance):
+        if bad == "falling":
+            return -1e-12 - 1e3 * capacitance
+        if bad == "expanding":
+            return -1e-12 if capacitance == 0 else -2e-12 if capacitance < 30e-15 else 1e-12
+        # a step outside the bracket's ends, as a lost crossing would give
+        return 5e-11 if math.isclose(capacitance, 10e-15) else 1e3 * (capacitance - 4e-15)
+    with pytest.raises(PincapError, match="not monotonic"):
+        bisect(gap_of, 20e-15)
+
+
+def test_a_bracket_that_starts_at_zero_fails():
+    with pytest.raises(PincapError, match="above zero"):
+        bisect(linear_gap(3e-15)[0], 0.0)
+
+
+# DELAYS
+
+def ramp(time, start, width, rising, vdd=1.8):
+    share = np.clip((time - start) / width, 0.0, 1.0)
+    return vdd * (share if rising else 1.0 - share)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_delays_are_read_from_the_driver_input_of_the_other_sense(rising):
+    time = np.linspace(0, 400e-12, 4001)
+    source = ramp(time, 20e-12, 60e-12, not rising)
+    nets = {"pin": ramp(time, 80e-12, 100e-12, rising), "lump": ramp(time, 90e-12, 100e-12, rising)}
+    found = pincap.delays(time, source, nets, 1.8, rising)
+    # 50% of the source at 50 ps, of the nets at 130 and 140 ps
+    assert found["pin"] == pytest.approx(80e-12, abs=1e-15)
+    assert found["lump"] == pytest.approx(90e-12, abs=1e-15)
+
+
+def test_a_missing_crossing_fails():
+    time = np.linspace(0, 400e-12, 4001)
+    source = ramp(time, 20e-12, 60e-12, False)
+    stuck = np.full_like(time, 0.7)
+    with pytest.raises(PincapError, match="crossing is missing"):
+        pincap.delays(time, source, {"pin": ramp(time, 80e-12, 100e-12, True), "lump": stuck}, 1.8, True)
 
 
 # COMPARISON
 
-@pytest.mark.parametrize("edge", pincap.EDGES)
 @pytest.mark.parametrize("sign", (1, -1))
-@pytest.mark.parametrize("offset, verdict", [(0.00499, "pass"), (0.00501, "miss")])
-def test_each_edge_is_held_to_the_bound(edge, sign, offset, verdict):
-    written = dict(SIMULATED)
-    written[edge] *= 1 + sign * offset
-    result = compare(written, SIMULATED)
-    assert result["verdict"] == verdict
-    assert result[edge]["passed"] == (verdict == "pass")
-    assert result["fall" if edge == "rise" else "rise"]["passed"]
+@pytest.mark.parametrize("offset, passed", [(0.00999, True), (0.01001, False)])
+def test_the_second_run_is_held_to_one_percent(sign, offset, passed):
+    result = compare(80e-12, 80e-12 * (1 + sign * offset))
+    assert result["passed"] == passed
+    assert result["error"] == pytest.approx(sign * offset)
 
 
-@pytest.mark.parametrize("factor", (2.0, 0.5))
-def test_a_factor_of_two_fails(factor):
-    written = {edge: value * factor for edge, value in SIMULATED.items()}
-    assert compare(written, SIMULATED)["verdict"] == "miss"
-
-
-def test_swapped_rise_and_fall_fail():
-    written = {"rise": SIMULATED["fall"], "fall": SIMULATED["rise"]}
-    result = compare(written, SIMULATED)
-    assert result["spread"] >= 4 * BOUND
-    assert result["verdict"] == "miss"
-
-
-@pytest.mark.parametrize("rise, fall, verdict", [
-    (0.002, 0.002 * 1.0199, "refused"),
-    (0.002 * 1.0199, 0.002, "refused"),
-    (0.002, 0.002 * 1.0201, "pass"),
-    (0.002 * 1.0201, 0.002, "pass"),
-])
-def test_rise_and_fall_closer_than_four_bounds_are_refused(rise, fall, verdict):
-    written = {"rise": rise, "fall": fall}
-    result = compare(written, dict(written))
-    assert result["verdict"] == verdict
-    if verdict == "refused":
-        assert "swap" in result["reasons"][0]
-
-
-def test_a_simulated_value_that_is_not_a_number_fails():
+@pytest.mark.parametrize("pin, written", [(math.nan, 80e-12), (80e-12, None), (0.0, 80e-12), (80e-12, True)])
+def test_a_delay_that_is_not_a_time_fails(pin, written):
     with pytest.raises(PincapError):
-        compare(SIMULATED, {"rise": math.nan, "fall": 0.0023})
+        compare(pin, written)
 
 
-# INPUTS
+@pytest.mark.parametrize("log, message", [
+    ("delay_pin = 8.0e-11\n", "no delay_written"),
+    ("delay_pin = 8.0e-11\ndelay_written = 8.1e-11\ndelay_pin = 8.0e-11\n", "twice"),
+    ("delay_pin = 8.0e-11\ndelay_written = 8.1e-1l\n", "not a number"),
+    ("delay_pin = -8.0e-11\ndelay_written = 8.1e-11\n", "positive"),
+    ("delay_pin = failed\ndelay_written = 8.1e-11\n", "not a number"),
+])
+def test_a_missing_or_garbled_measurement_fails(log, message):
+    with pytest.raises(PincapError, match=message):
+        pincap.measured_delays(log, ["pin", "written"])
+
+
+def test_the_measurements_are_read():
+    found = pincap.measured_delays("Measurements\ndelay_pin           =  8.012e-11 targ=  1.3e-10 trig=  5.0e-11\n"
+                                   "delay_written       =  8.0135e-11 targ=  1.3e-10 trig=  5.0e-11\n", ["pin", "written"])
+    assert found == {"pin": pytest.approx(8.012e-11), "written": pytest.approx(8.0135e-11)}
+
+
+# SIDE STATES
+
+def test_a_pin_takes_the_side_states_of_every_group_it_drives():
+    low, high = {"A0": False, "A1": True}, {"A0": True, "A1": False}
+    groups = [{"arc": {"related_pin": "S"}, "states": [low]}, {"arc": {"related_pin": "A0"}, "states": [{"S": False}]},
+              {"arc": {"related_pin": "S"}, "states": [high, low]}]
+    assert pincap.pin_states(groups, "S") == [low, high]
+    with pytest.raises(PincapError, match="drives no timing group"):
+        pincap.pin_states(groups, "A1")
+
+
+@pytest.mark.parametrize("text", ["S=1", "A0=1 A0=0", "A0=2 A1=0", "A0=1"])
+def test_a_garbled_state_fails(text):
+    with pytest.raises(PincapError):
+        pincap.parse_state(text, ["A0", "A1"], "here")
+
+
+# CONDITIONS AND LIBERTY
+
+ROW = {"pin": "A", "vdd": "1.8", "temp": "25.0", "driver": "sky130_fd_sc_hd__clkinv_4", "wire_pf": "0.02",
+       "driver_edge_rise_ns": "0.06525", "driver_edge_fall_ns": "0.067157", "cap_rise_pf": "0.00467",
+       "cap_fall_pf": "0.00557", "rise_state": "-", "fall_state": "-", "pin_delay_rise_ns": "0.087",
+       "pin_delay_fall_ns": "0.080", "whole_arc": "A->X positive_unate", "whole_state": "-",
+       "whole_index_slew_ns": "0.0531", "whole_rise_pf": "0.0051", "whole_fall_pf": "0.0052"}
+
+
+def write_conditions(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [",".join(pincap.COLUMNS)] + [",".join(row[column] for column in pincap.COLUMNS) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
 
 def write_liberty(path, vdd, rise, fall):
     header = json.loads((CASES / "liberty_header_hd.json").read_text())
@@ -85,28 +189,31 @@ def write_liberty(path, vdd, rise, fall):
     liberty.write_library(str(path), header, corner, [cell])
 
 
-def workspace(tmp_path, rise=0.00467, fall=0.00557, conditions=None, supplies=(1.76, 1.84), shape=SHAPE_DATA):
-    """cells.json, conditions file, driver shape and our Liberty as lojit cells, driver and scale would
-    leave them."""
+def workspace(tmp_path, rows=None, rise=0.00467, fall=0.00557, supplies=(1.8,)):
+    """cells.json, conditions file and our Liberty as lojit cells and scale would leave them. The driver
+    entry points at a file that is never simulated here."""
+    inverter = {"base": "clkinv_4", "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "inputs": ["A"],
+                "outputs": {"Y": "(!A)"}, "netlists": {"extracted": str(CASES / "cell_capacitor.spice")}}
     cells = {"generator": "lojit cells", "models": {"lib": str(CASES / "models_none.lib"), "section": "tt"},
-             "kits": {"hd": {"liberty": str(CASES / "pincap_kit.lib"), "vdd": 1.8, "cells": {CELL: LEAKY}}}}
+             "kits": {"hd": {"liberty": str(CASES / "pincap_kit.lib"), "vdd": 1.8,
+                             "cells": {CELL: LEAKY, "sky130_fd_sc_hd__clkinv_4": inverter}}}}
     tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "cells.json").write_text(json.dumps(cells))
     out = tmp_path / "build"
-    results = out / "results" / "hd" / f"{CELL}__025C_pins.csv"
-    results.parent.mkdir(parents=True)
-    results.write_text(conditions or (CASES / "pincap_leakbuf__025C_pins.csv").read_text())
+    write_conditions(out / "results" / "hd" / f"{CELL}__025C_pins.csv",
+                     rows if rows is not None else [dict(ROW, vdd=f"{vdd:g}") for vdd in supplies])
     for vdd in supplies:
         write_liberty(out / "lib" / "hd" / corners.corner_name("tt", 25, vdd) / f"{CELL}.lib", vdd, rise, fall)
-    shapes = tmp_path / "shapes"
-    shapes.mkdir()
-    if shape is not None:
-        # the kit's file holds the shape under the temperature that pincap runs at
-        shared = {key: value for key, value in shape.items() if key == "cell"}
-        entry = dict({key: value for key, value in shape.items() if key != "cell"}, temp=25.0)
-        (shapes / "hd_driver.json").write_text(json.dumps(dict(shared, shapes={"025C": entry})))
     return ["--lib", "hd", "--cell", "leakbuf_1", "--pin", "A", "--supplies", ",".join(map(str, supplies)),
-            "--cells", str(tmp_path / "cells.json"), "--out", str(out), "--shapes", str(shapes)]
+            "--cells", str(tmp_path / "cells.json"), "--out", str(out)]
+
+
+def test_the_inputs_are_read_before_any_run(tmp_path):
+    argv = workspace(tmp_path)
+    [point] = pincap.prepare(pincap.parse_arguments(argv))
+    assert point["written"] == {"rise": pytest.approx(0.00467), "fall": pytest.approx(0.00557)}
+    assert point["setup"]["driver"] == "sky130_fd_sc_hd__clkinv_4"
+    assert point["row"]["rise_state"] == {} and point["row"]["whole_rise_pf"] == pytest.approx(0.0051)
 
 
 @pytest.mark.parametrize("missing", ["results", "lib"])
@@ -117,179 +224,151 @@ def test_a_missing_input_fails(tmp_path, capsys, missing):
     assert "missing" in capsys.readouterr().err
 
 
-def test_a_supply_without_a_row_fails(tmp_path, capsys):
-    argv = workspace(tmp_path)
-    argv[argv.index("--supplies") + 1] = "1.80"
-    assert pincap.main(argv) == 2
-    assert "no row" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("old, new", [
-    (",0.00467,", ",0.0O467,"),
-    (",0.23,", ",0.24,"),
-    (",0.18,", ",0.19,"),
-    (",-,", ",B=1,"),
-])
-def test_a_garbled_conditions_row_fails(tmp_path, old, new):
-    text = (CASES / "pincap_leakbuf__025C_pins.csv").read_text().replace(old, new)
-    assert pincap.main(workspace(tmp_path, conditions=text)) == 2
-
-
-def test_a_liberty_that_disagrees_with_its_conditions_fails(tmp_path, capsys):
-    assert pincap.main(workspace(tmp_path, rise=0.00468)) == 2
-    assert "does not agree" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("listed, rise, agrees", [
-    ("0.00209046111", 0.0020904611111, True),
-    ("0.00209046112", 0.0020904611111, False),
-    ("0.00467", 0.00467, True),
-    ("0.00467", 0.0046700001, False),
-])
-def test_liberty_and_conditions_agree_to_the_digits_printed(tmp_path, listed, rise, agrees):
-    text = (CASES / "pincap_leakbuf__025C_pins.csv").read_text().replace(",0.00467,", f",{listed},")
-    workspace(tmp_path, rise=rise, conditions=text)
-    row = pincap.read_conditions(tmp_path / "build" / "results" / "hd" / f"{CELL}__025C_pins.csv", "A", 1.76, 25.0,
-                                 LEAKY)
-    library = tmp_path / "build" / "lib" / "hd" / "tt_025C_1v76" / f"{CELL}.lib"
-    if agrees:
-        assert pincap.written_capacitance(library, CELL, "A", 1.76, row)["rise"] == pytest.approx(rise, rel=1e-9)
-    else:
-        with pytest.raises(PincapError, match="does not agree"):
-            pincap.written_capacitance(library, CELL, "A", 1.76, row)
-
-
-@pytest.mark.parametrize("edge_ns, fits", [
-    (0.18017, True), (0.18019, False), (0.17983, True), (0.17981, False)])
-def test_the_row_must_describe_an_edge_of_the_shape(edge_ns, fits):
-    # the shape spans three 20-80% times, so a 60 ps edge takes 180 ps
-    row = {"edge_2080_ns": 0.06, "edge_ns": edge_ns, "where": "row"}
-    if fits:
-        pincap.check_shape(row, SHAPE)
-    else:
-        with pytest.raises(PincapError, match="driver shape"):
-            pincap.check_shape(row, SHAPE)
-
-
-def symmetric(data):
-    data["points"][-1] = [1.0, 1.0]
-
-
-def short_of_the_rail(data):
-    data["points"][-1][1] = 0.99
-
-
 @pytest.mark.parametrize("change, message", [
-    (None, "hd_driver.json is missing"),
-    (symmetric, "with the driver shape"),
-    (short_of_the_rail, "truncated"),
+    ({"cap_rise_pf": "0.0O467"}, "not a number"),
+    ({"temp": "26.0"}, "temperature"),
+    ({"wire_pf": "0.03"}, "measured behind"),
+    ({"driver": "sky130_fd_sc_hd__clkinv_2"}, "measured behind"),
+    ({"fall_state": "B=1"}, "side inputs"),
+    ({"whole_fall_pf": "0"}, "greater than zero"),
+    ({"vdd": "1.76"}, "no row"),
 ])
-def test_a_missing_or_other_shape_fails(tmp_path, capsys, change, message):
-    data = None
-    if change is not None:
-        data = copy.deepcopy(SHAPE_DATA)
-        change(data)
-    assert pincap.main(workspace(tmp_path, shape=data)) == 2
+def test_a_garbled_conditions_row_fails(tmp_path, capsys, change, message):
+    argv = workspace(tmp_path, rows=[dict(ROW, **change)])
+    assert pincap.main(argv) == 2
     assert message in capsys.readouterr().err
 
 
-def test_ngspice_missing_from_the_path_fails(tmp_path, monkeypatch):
+def test_a_missing_column_fails(tmp_path, capsys):
     argv = workspace(tmp_path)
-    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    path = tmp_path / "build" / "results" / "hd" / f"{CELL}__025C_pins.csv"
+    path.write_text(path.read_text().replace("whole_state", "whole_states"))
     assert pincap.main(argv) == 2
+    assert "whole_state" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("status, log, message", [
-    (1, "Error: unknown subckt: xdut", "status 1"),
-    (0, "Error: unknown subckt: xdut\ncharge = -9e-15 from= 5e-11 to= 1.5e-10", "unknown subckt"),
-    (0, None, "no log"),
-])
-def test_a_failed_ngspice_run_fails(tmp_path, monkeypatch, status, log, message):
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    written = f"printf '%s\\n' '{log}' > \"$4\"\n" if log else ""
-    fake.write_text(f"#!/bin/sh\n{written}exit {status}\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", str(fake.parent))
-    with pytest.raises(PincapError, match=message):
-        pincap.run_ngspice(tmp_path / "run", "rise", "* deck\n.end\n")
+def test_a_liberty_that_disagrees_with_its_conditions_fails(tmp_path, capsys):
+    argv = workspace(tmp_path, fall=0.00558)
+    assert pincap.main(argv) == 2
+    assert "does not agree" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("log", [
-    "No. of Data Rows : 1214\n",
-    "charge              =   failed\n",
-    "charge              =   -9.0e-1O from=  5.00000e-11 to=  1.50000e-10\n",
-    # ngspice clips a window that runs past the stop time
-    "charge              =   -9.00000e-15 from=  5.00000e-11 to=  3.00000e-10\n",
-    "charge = -9e-15 from= 5e-11 to= 1.5e-10\ncharge = -9e-15 from= 5e-11 to= 1.5e-10\n",
-])
-def test_a_missing_or_garbled_measurement_fails(log):
-    with pytest.raises(PincapError):
-        pincap.measured_charge(log, 50e-12, 150e-12)
+# SIMULATION
+# The decks below drive with the kit's clkinv_4 on the real models and take the CI sample's cells file.
+
+def capacitor_setup(info, cell):
+    data = characterize.load_cells(str(REAL_CELLS))
+    driver_cell, driver_info = pincap.find_cell(data, "hd", pincap.DRIVER_BASE, "cells.json")
+    return {"cell": cell, "info": info, "netlist": info["netlists"]["extracted"], "driver": driver_cell,
+            "driver_info": driver_info,
+            "driver_netlist": str(REAL_CELLS.parent.parent / driver_info["netlists"]["extracted"]),
+            "models": os.path.expandvars(data["models"]["lib"]), "section": data["models"]["section"],
+            "shape": driver.load_kit(GRIDS, "hd", 25.0), "temperature": 25.0}
 
 
-def test_a_measurement_over_the_window_is_read():
-    log = "  Measurements for Transient Analysis\n\ncharge = -8.99888e-15 from= 5.00000e-11 to= 1.50000e-10\n"
-    assert pincap.measured_charge(log, 50e-12, 150e-12) == -8.99888e-15
+def _ideal_pin(info, cell, folder):
+    """Both edges of a stand-in pin, measured in a cell deck's session and again by the batch deck."""
+    from lojit.engine.cache import VectorCache
+    setup = capacitor_setup(info, cell)
+    kit_info = characterize.load_cells(str(REAL_CELLS))["kits"]["hd"]
+    deck = characterize.CellDeck(cell, info, info["netlists"]["extracted"], setup["models"], setup["section"],
+                                 characterize.target_header(kit_info, setup["shape"]), 25.0,
+                                 VectorCache(os.path.join(folder, "cache")), 1.8, setup["shape"])
+    deck.pins = pincap.PinRuns(deck, setup)
+    found = deck.pins.measure("A", 1.8, [{}])
+    checked = {edge: pincap.check_edge(setup, "A", 1.8, edge == "rise", {}, found[edge],
+                                       found["fall" if edge == "rise" else "rise"], 2 * found[edge],
+                                       os.path.join(folder, cell)) for edge in pincap.EDGES}
+    return {"found": found, "checked": checked, "runs": deck.runs}
 
-
-# DECK
-
-@pytest.mark.parametrize("rising", (True, False))
-def test_deck_starts_at_the_dc_level_and_measures_over_the_row_window(tmp_path, rising):
-    workspace(tmp_path)
-    conditions = tmp_path / "build" / "results" / "hd" / f"{CELL}__025C_pins.csv"
-    row = pincap.read_conditions(conditions, "A", 1.84, 25.0, LEAKY)
-    text = pincap.deck_text(CELL, LEAKY, "cell.spice", "models.lib", "tt", row, rising, 25.0, SHAPE)
-    assert text.startswith("* ")
-
-    body = re.search(r"^VIN_A n_a vgnd pwl\(\n((?:\+ [^\n]*\n)*\+ [^\n]*)\)$", text, re.M).group(1)
-    pairs = [tuple(float(value) for value in line[2:].split()) for line in body.splitlines()]
-    assert all(len(pair) == 2 for pair in pairs)
-    before, after = (0.0, 1.84) if rising else (1.84, 0.0)
-    assert pairs[0] == (0.0, before)
-
-    # the shape's points, 60 ps from 20 to 80%, from the window start to its end
-    expected = [(0.05e-9 + (t + 1.0) * 0.06e-9, before + (after - before) * share) for t, share in SHAPE["points"]]
-    assert len(pairs) == len(expected) + 2
-    for pair, point in zip(pairs[1:-1], expected):
-        assert pair == pytest.approx(point, rel=1e-11, abs=1e-15)
-    assert pairs[-2][0] == pytest.approx(row["window_end_ns"] * 1e-9, rel=1e-12)
-    assert pairs[-1][1] == after and pairs[-1][0] > pairs[-2][0]
-
-    found = re.search(r"^\.meas tran charge integ i\(VIN_A\) from=(\S+) to=(\S+)$", text, re.M)
-    assert float(found.group(1)) == pytest.approx(row["window_start_ns"] * 1e-9, rel=1e-12)
-    assert float(found.group(2)) == pytest.approx(row["window_end_ns"] * 1e-9, rel=1e-12)
-    tran = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", text, re.M)
-    assert float(tran.group(3)) <= min(row["edge_2080_ns"] * 1e-9 / 120, 0.25e-12)
-    assert float(tran.group(2)) > pairs[-2][0]
-
-
-# NGSPICE
 
 @pytest.mark.spice
-def test_capacitor_charge_over_the_edge_is_c_times_v(tmp_path):
-    info = {"ports": ["A", "VGND", "VNB", "VPB", "VPWR", "X"], "inputs": ["A"], "outputs": {"X": "(A)"}}
-    row = {"pin": "A", "output": "X", "state": {}, "vdd": 1.8, "load_pf": 0.002, "edge_2080_ns": 0.05,
-           "edge_ns": 0.15, "window_start_ns": 0.05, "window_end_ns": 0.2}
-    simulated = pincap.simulate("lojit_test__capbuf_1", info, str(CASES / "cell_capacitor.spice"),
-                                str(CASES / "models_none.lib"), "tt", row, 25.0, tmp_path, SHAPE)
-    # 5 fF by hand: Q = C V = 9 fC whatever the shape, because the window holds the whole edge
+def test_an_ideal_capacitor_reads_its_own_value(tmp_path):
+    """A pin that is a bare 5 fF capacitor gives the driver exactly the delay of 5 fF, on both edges."""
+    assert REAL_CELLS.is_file(), "run make cells first"
+    [(_, result)] = pool.run_all(_ideal_pin, [("capbuf", (CAPACITOR, "lojit_test__capbuf_1", str(tmp_path)))],
+                                 1, str(tmp_path))
+    assert result["ok"], result.get("error")
+    found, checked = result["value"]["found"], result["value"]["checked"]
     for edge in pincap.EDGES:
-        assert simulated[edge] == pytest.approx(0.005, rel=BOUND)
+        assert found[edge] == pytest.approx(0.005, rel=pincap.TOLERANCE)
+        assert checked[edge]["passed"] and abs(checked[edge]["error"]) < 1e-3
+        # the whole-edge slot holds twice the figure here: a factor of 2 is far outside the bound
+        assert checked[edge]["whole_excess"] / checked[edge]["pin"] > 4 * BOUND
 
 
 @pytest.mark.spice
-def test_leaky_pin_passes_and_its_swap_fails(tmp_path, capsys):
-    # R to VPWR takes (VDD - v)/R off the source during the edge. With s the shape's share of the swing
-    # and the 20-80% time T, by hand rise = C - T/R x integral of (1 - s) and fall = C + T/R x integral
-    # of s, in units of T over the shape. The test shape gives 1.1 and 1.9, so 5 fF, 200 kohm and 60 ps
-    # give 4.67 fF and 5.57 fF.
-    assert pincap.main(workspace(tmp_path)) == 0
-    table = capsys.readouterr().out
-    assert table.count(" pass") == 2
-    assert (tmp_path / "build" / "run" / "pincap" / f"hd__{CELL}__A__tt_025C_1v84" / "fall.log").is_file()
+def test_a_pin_pulled_up_reads_less_on_its_rising_edge(tmp_path):
+    """200 kohm to VPWR helps the pin rise and holds back its fall, so rise < 5 fF < fall; a figure given
+    to the other edge misses the second run."""
+    assert REAL_CELLS.is_file(), "run make cells first"
+    [(_, result)] = pool.run_all(_ideal_pin, [("leakbuf", (LEAKY, CELL, str(tmp_path)))], 1, str(tmp_path))
+    assert result["ok"], result.get("error")
+    found, checked = result["value"]["found"], result["value"]["checked"]
+    assert found["rise"] < 0.005 < found["fall"]
+    for edge in pincap.EDGES:
+        assert checked[edge]["passed"]
+        assert abs(checked[edge]["swapped_error"]) > BOUND
 
-    swapped = (CASES / "pincap_leakbuf__025C_pins.csv").read_text().replace("0.00467,0.00557", "0.00557,0.00467")
-    assert pincap.main(workspace(tmp_path / "swapped", rise=0.00557, fall=0.00467, conditions=swapped)) == 1
-    assert capsys.readouterr().out.count(" miss") == 2
+
+def _kit_pin(base, folder):
+    data = characterize.load_cells(str(REAL_CELLS))
+    cell, info = pincap.find_cell(data, "hd", base, "cells.json")
+    deck = characterize.open_deck(data, "hd", cell, 25.0, out=folder, root=str(REAL_CELLS.parent.parent))
+    groups = characterize.target_groups(info, None, "hd", cell)
+    found = deck.pins.measure("A", 1.8, pincap.pin_states(groups, "A"))
+    setup = deck.pins.setup
+    checked = {}
+    for edge in pincap.EDGES:
+        other = "fall" if edge == "rise" else "rise"
+        checked[edge] = pincap.check_edge(setup, "A", 1.8, edge == "rise", {}, found[edge],
+                                          found[other], 2 * found[edge], os.path.join(folder, cell, edge))
+    return {"found": found, "checked": checked}
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("base", ["clkinv_4", "clkbuf_8"])
+def test_the_driver_delay_into_the_written_figure_matches_a_second_run(tmp_path, base):
+    """hd clkinv_4 (inverting) and clkbuf_8 at 1.80 V and 25 C: the figure found in the session gives the
+    driver the pin's own 50% delay within 1% in a batch run of the same deck, read by ngspice's .meas;
+    twice the figure and the other edge's figure miss that bound."""
+    assert REAL_CELLS.is_file(), "run make cells first"
+    [(_, result)] = pool.run_all(_kit_pin, [(base, (base, str(tmp_path)))], 1, str(tmp_path))
+    assert result["ok"], result.get("error")
+    found, checked = result["value"]["found"], result["value"]["checked"]
+    for edge in pincap.EDGES:
+        print(f"hd {base} {edge}: {found[edge] * 1e3:.4f} fF, delay into the pin {checked[edge]['pin'] * 1e12:.3f} ps, "
+              f"into the figure {checked[edge]['written'] * 1e12:.3f} ps ({checked[edge]['error'] * 100:+.3f}%), "
+              f"the other edge's figure {checked[edge]['swapped_error'] * 100:+.3f}%, twice the figure "
+              f"{checked[edge]['whole_excess'] / checked[edge]['pin'] * 100:+.2f}%")
+        assert checked[edge]["passed"]
+        assert checked[edge]["whole_excess"] / checked[edge]["pin"] > BOUND
+        assert abs(checked[edge]["swapped_error"]) > BOUND
+
+
+def _two_circuits():
+    from lojit.engine.ngspice import NgSpice
+    spice = NgSpice()
+    divider = "V1 a 0 dc 1\nR1 a b 1k\nR2 b 0 {}\n.end"
+    spice.circuit("* lojit pin capacitance deck: cell pin A\n" + divider.format("1k"))
+    spice.circuit("* lojit pin capacitance deck: cell pin B\n" + divider.format("3k"))
+    found = []
+    for title in ("* lojit pin capacitance deck: cell pin A", "* lojit pin capacitance deck: cell pin B",
+                  "* lojit pin capacitance deck: cell pin A"):
+        spice.select_circuit(title)
+        spice.command("op")
+        found.append(float(spice.vector("b")[0]))
+    try:
+        spice.select_circuit("* lojit pin capacitance deck: cell pin C")
+    except Exception as error:
+        found.append(str(error))
+    return found
+
+
+def test_a_session_switches_between_its_circuits_by_title(tmp_path):
+    """ngspice lists its circuits newest first and in lower case; each pin's circuit is found by its title."""
+    [(_, result)] = pool.run_all(_two_circuits, [("circuits", ())], 1, str(tmp_path))
+    assert result["ok"], result.get("error")
+    first, second, again, missing = result["value"]
+    assert (first, second, again) == (pytest.approx(0.5), pytest.approx(0.75), pytest.approx(0.5))
+    assert "0 loaded circuits" in missing

@@ -1,26 +1,29 @@
-* lojit pin capacitance deck: {cell} pin {pin}, {edge} input at {vdd} V
+* lojit pin capacitance deck: {cell} pin {pin}
 .lib "{models}" {section}
 .include "{netlist}"
+{driver_include}
 
 * SUPPLIES
 * The body pins follow the rails, as the row's well taps tie them.
 VVPWR vpwr 0 dc {vdd}
 VVGND vgnd 0 dc 0
 
-* INPUTS
-{sources}
+* SOURCE
+* The kit's driver shape into the input of both drivers.
+{source}
 
-* DEVICE UNDER TEST
+* REAL PIN
+* The driver-shape stage drives the pin through its wire; the side inputs hold their state.
+Xdriver_pin {driver_pin_nets} {driver}
+Cwire_pin n_pin vgnd {wire_pf}p
+{sides}
 XDUT {port_nets} {cell}
 {loads}
 
-* CHARGE OVER THE WHOLE INPUT EDGE
-.option temp={temp}
-.tran {step} {stop} 0 {step}
-.meas tran charge integ i(VIN_{pin}) from={start} to={end}
+* LUMPED PIN
+* The same stage and wire into a capacitor in place of the pin.
+{lumped}
 
-* The control block holds no run command, because in batch mode it would repeat the transient.
-.control
-set num_threads=1
-.endc
+.option temp={temp}
+{analysis}
 .end

@@ -162,6 +162,20 @@ class NgSpice:
             raise SpiceError("circuit was not accepted: " + " | ".join(self.lines[mark:][-5:]))
         self._check(mark, "circuit")
 
+    def select_circuit(self, title):
+        """Make the loaded circuit whose title line is title the current one. ngspice numbers its circuits
+        newest first, so the number is read from its list each time, and it lists titles in lower case."""
+        found = []
+        for line in self.command("setcirc"):
+            fields = line.strip().split("\t")
+            if fields and fields[0] == "Current":
+                fields = fields[1:]
+            if len(fields) == 2 and fields[0].isdigit() and fields[1].strip() == title.strip().lower():
+                found.append(fields[0])
+        if len(found) != 1:
+            raise SpiceError(f"{len(found)} loaded circuits have the title {title!r}")
+        self.command(f"setcirc {found[0]}")
+
     def vector(self, name):
         info = self._lib.ngGet_Vec_Info(name.encode())
         if not info:

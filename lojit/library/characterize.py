@@ -16,7 +16,7 @@ from ..engine import measure
 from ..engine.cache import VectorCache, deck_for_key, point_key
 from ..engine.measure import MeasureError
 from ..engine.ngspice import NgSpice, SpiceError
-from . import driver, netlists
+from . import driver, netlists, pincap
 
 SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 START = 50e-12            # first input edge
@@ -160,6 +160,7 @@ class CellDeck:
         self.points = 0
         self.progress = None
         netlist = os.path.abspath(os.path.expandvars(netlist))
+        self.netlist = netlist
         models = os.path.expandvars(models)
         if not os.path.isfile(netlist):
             raise FileNotFoundError(f"netlist {netlist} is missing")
@@ -177,17 +178,28 @@ class CellDeck:
             cell=cell, models=models, section=section, netlist=netlist, vdd=vdd_nominal,
             sources=source_lines(self.inputs, shape), port_nets=ports, loads=loads, temp=self.temperature)
         self.deck_key = deck_for_key(self.deck)
+        self.title = self.deck.splitlines()[0]
         self.spice = NgSpice()
-        self.loaded = False
+        self.loaded = set()       # titles of the circuits in the session
+        self.current = None
+        self.pins = None          # the pin capacitance runs, from open_deck
 
     def counts(self):
         return {name: getattr(self, name) for name in COUNTS}
 
     def _session(self):
         # the models load only when a point misses the cache
-        if not self.loaded:
-            self.spice.circuit(self.deck)
-            self.loaded = True
+        return self.use_circuit(self.title, self.deck)
+
+    def use_circuit(self, title, text):
+        """The session with the circuit of this title current, loaded at its first use. The pin
+        capacitance circuits share the session with the arc deck, since one process holds one ngspice."""
+        if title not in self.loaded:
+            self.spice.circuit(text)
+            self.loaded.add(title)
+        elif self.current != title:
+            self.spice.select_circuit(title)
+        self.current = title
         return self.spice
 
     def simulate(self, related_pin, vdd, t2080, window, load, pin, state, max_step, rising, finished=None):
@@ -541,11 +553,27 @@ def target_groups(cell_info, grids, kit, cell):
     return groups
 
 
+PIN_PART = "pin"
+
+
 def target_parts(groups, supplies):
-    """(group, supply, side state) of a target, in the order that one worker measures them. Each part is
-    measured from its own DC states alone, so the parts can go to any worker that holds the cell's deck."""
-    return [(number, vdd, state) for number, group in enumerate(groups) for vdd in supplies
-            for state in range(len(group["states"]))]
+    """(group, supply, side state) of a target, then (PIN_PART, supply, pin) for the capacitance of each
+    input, in the order that one worker measures them. Each part is measured from its own DC states
+    alone, so the parts can go to any worker that holds the cell's deck."""
+    parts = [(number, vdd, state) for number, group in enumerate(groups) for vdd in supplies
+             for state in range(len(group["states"]))]
+    pins = []
+    for group in groups:
+        if group["arc"]["related_pin"] not in pins:
+            pins.append(group["arc"]["related_pin"])
+    return parts + [(PIN_PART, vdd, pin) for vdd in supplies for pin in pins]
+
+
+def part_label(groups, part):
+    number, vdd, _ = part
+    if number == PIN_PART:
+        return f"pin {part[2]} capacitance at {vdd:.2f} V"
+    return f"{arc_key(groups[number]['arc'])} at {vdd:.2f} V"
 
 
 def target_header(kit_info, shape):
@@ -565,13 +593,31 @@ def open_deck(cells_json, kit, cell, temperature, flavour="extracted", out="buil
         shape = driver.load_kit(Path(root) / "grids", kit, temperature)
     models = cells_json["models"]
     cache = VectorCache(cache_dir or os.path.join(out, "cache"))
-    return CellDeck(cell, cell_info, os.path.join(root, cell_info["netlists"][flavour]), models["lib"],
+    deck = CellDeck(cell, cell_info, os.path.join(root, cell_info["netlists"][flavour]), models["lib"],
                     models["section"], target_header(kit_info, shape), temperature, cache, kit_info["vdd"], shape)
+    driver_cell, driver_info = pincap.find_cell(cells_json, kit, pincap.DRIVER_BASE, "the cells file")
+    setup = {"cell": cell, "info": cell_info, "netlist": deck.netlist, "driver": driver_cell, "driver_info": driver_info,
+             "driver_netlist": os.path.abspath(os.path.join(root, os.path.expandvars(driver_info["netlists"]["extracted"]))),
+             "models": os.path.expandvars(models["lib"]), "section": models["section"], "shape": shape,
+             "temperature": float(temperature)}
+    if not os.path.isfile(setup["driver_netlist"]):
+        raise FileNotFoundError(f"driver netlist {setup['driver_netlist']} is missing")
+    deck.pins = pincap.PinRuns(deck, setup)
+    return deck
 
 
 def measure_part(deck, groups, part):
-    """One part of a target: one timing group at one supply in one side state."""
+    """One part of a target: one timing group at one supply in one side state, or the capacitance of one
+    input at one supply."""
     number, vdd, state = part
+    if number == PIN_PART:
+        if deck.pins is None:
+            raise PointError(f"{deck.cell}: the deck has no pin capacitance runs")
+        try:
+            found = deck.pins.measure(state, vdd, pincap.pin_states(groups, state))
+        except (pincap.PincapError, MeasureError) as error:
+            raise PointError(str(error)) from None
+        return dict(found, state=f"{found['rise_state']} / {found['fall_state']}")
     group = groups[number]
     return characterize_state(deck, group["arc"], group["function"], group["states"][state], vdd,
                               group["index_1"], group["index_2"])
@@ -621,9 +667,10 @@ def write_target(cells_json, kit, cell, temperature, supplies, groups, measured,
                     f"{models['section']}; input edges of the driver shape {DRIVER_NAME} measured on "
                     f"{shape['cell']} at {shape['temp']:g} C (grids/{kit}_driver.json), 20-80% time = index slew x slew derate; "
                     "every input edge is its own transient from the DC state.",
-                    f"Pin capacitance: charge drawn over the whole input edge / VDD, at index slew about "
-                    f"{CAP_SLEW_NS} ns and the smallest load. max_capacitance: largest load whose output slew "
-                    f"at the largest index slew stays within default_max_transition."]
+                    f"Pin capacitance: the lumped capacitor that gives {shape['cell']} driving "
+                    f"{pincap.WIRE_PF * 1000:g} fF of wire the same 50% delay as the pin, by bisection, in the slowest "
+                    "side state of each edge; capacitance is the larger of rise and fall. max_capacitance: largest load "
+                    "whose output slew at the largest index slew stays within default_max_transition."]
         note = corners.extrapolation_note(temperature)
         if note:
             comments.append(note)
@@ -631,20 +678,25 @@ def write_target(cells_json, kit, cell, temperature, supplies, groups, measured,
         pins = {}
         for pin in cell_info["inputs"]:
             caps = per_supply[vdd]["caps"].get(pin)
-            if caps is None:
+            matched = measured.get((PIN_PART, vdd, pin))
+            if caps is None or matched is None:
                 raise PointError(f"{cell}: input {pin} has no arc, so its capacitance was not measured")
             for edge in ("rise", "fall"):
-                if not caps[edge] > 0:
-                    raise PointError(f"{cell}: input {pin} draws no charge on its {edge} edge at {vdd} V")
-            pins[pin] = {"direction": "input", "rise_capacitance": caps["rise"] * 1e12,
-                         "fall_capacitance": caps["fall"] * 1e12}
-            pin_rows.append({"pin": pin, "arc": caps["arc"], "state": caps["state"], "vdd": vdd,
-                             "temp": float(temperature), "index_slew_ns": caps["index_slew_ns"],
-                             "load_pf": caps["load_pf"], "edge_2080_ns": f"{caps['edge_2080_ns']:.9g}",
-                             "edge_ns": f"{caps['edge_ns']:.9g}",
-                             "window_start_ns": f"{START * 1e9:.9g}",
-                             "window_end_ns": f"{START * 1e9 + caps['edge_ns']:.9g}",
-                             "cap_rise_pf": f"{caps['rise'] * 1e12:.9g}", "cap_fall_pf": f"{caps['fall'] * 1e12:.9g}"})
+                if not matched[edge] > 0:
+                    raise PointError(f"{cell}: input {pin} delays its driver by nothing on its {edge} edge at {vdd} V")
+            pins[pin] = {"direction": "input", "rise_capacitance": matched["rise"],
+                         "fall_capacitance": matched["fall"]}
+            pin_rows.append({"pin": pin, "vdd": vdd, "temp": float(temperature), "driver": matched["driver"],
+                             "wire_pf": pincap.WIRE_PF,
+                             "driver_edge_rise_ns": f"{pincap.driver_edge_ns(shape, True):.9g}",
+                             "driver_edge_fall_ns": f"{pincap.driver_edge_ns(shape, False):.9g}",
+                             "cap_rise_pf": f"{matched['rise']:.9g}", "cap_fall_pf": f"{matched['fall']:.9g}",
+                             "rise_state": matched["rise_state"], "fall_state": matched["fall_state"],
+                             "pin_delay_rise_ns": f"{matched['pin_delay_rise_ns']:.9g}",
+                             "pin_delay_fall_ns": f"{matched['pin_delay_fall_ns']:.9g}",
+                             "whole_arc": caps["arc"], "whole_state": caps["state"],
+                             "whole_index_slew_ns": caps["index_slew_ns"],
+                             "whole_rise_pf": f"{caps['rise'] * 1e12:.9g}", "whole_fall_pf": f"{caps['fall'] * 1e12:.9g}"})
         for name, entry in per_supply[vdd]["pins"].items():
             entry["max_capacitance"] = max_capacitance(entry["timing"], header["default_max_transition"])
         pins.update(per_supply[vdd]["pins"])

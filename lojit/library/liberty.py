@@ -431,13 +431,13 @@ def _check_cell(cell):
                 raise LibertyError(f"{where}: unknown keys {sorted(unknown)}")
             rise = _positive(pin.get("rise_capacitance"), f"{where} rise_capacitance")
             fall = _positive(pin.get("fall_capacitance"), f"{where} fall_capacitance")
-            mean = (rise + fall) / 2
+            larger = max(rise, fall)
             if "capacitance" in pin:
                 given = _positive(pin["capacitance"], f"{where} capacitance")
-                if abs(given - mean) > 1e-9 * mean:
-                    raise LibertyError(f"{where}: capacitance {given!r} is not the mean of rise and fall")
+                if abs(given - larger) > 1e-9 * larger:
+                    raise LibertyError(f"{where}: capacitance {given!r} is not the larger of rise and fall")
             checked["pins"][pin_name] = {"direction": "input", "rise_capacitance": rise,
-                                         "fall_capacitance": fall, "capacitance": mean}
+                                         "fall_capacitance": fall, "capacitance": larger}
             continue
 
         unknown = set(pin) - OUTPUT_KEYS

@@ -1,4 +1,5 @@
-"""lojit pincap: written input pin capacitance against a separate ngspice run of each edge."""
+"""Input pin capacitance as the lumped capacitor that gives the driving stage the pin's own 50% delay, and
+lojit pincap, which holds the written figure to a second run of the same deck."""
 
 import argparse
 import csv
@@ -11,88 +12,186 @@ import sys
 from importlib import resources
 from pathlib import Path
 
-from ..engine.ngspice import is_error_line
+from ..engine import measure
+from ..engine.cache import deck_for_key, point_key
+from ..engine.measure import MeasureError
+from ..engine.ngspice import SpiceError, is_error_line
 from . import corners, driver, kitlib, liberty
-from .characterize import IDLE_LOAD, load_cells, net_of
 from .netlists import PROJECT_ROOT
 
-BOUND = 0.005             # of the simulated value, for each edge
-MAX_STEP = 0.25e-12
-STEPS_PER_EDGE = 120      # per 20-80% time
-TAIL_STEPS = 10           # simulated past the window end
-RUN_TIMEOUT = 1800        # seconds for one ngspice run
-CSV_DIGITS = 9            # significant digits of the capacitance in the conditions file
-EDGES = ("rise", "fall")
+DRIVER_BASE = "clkinv_4"  # the kit's driver-shape stage
+WIRE_PF = 0.020           # its wire, on the driven net and on the cell's outputs
+TOLERANCE = 0.002         # bracket width at the end of the bisection, of its upper end
+MAX_STEPS = 24            # bisection steps after the bracket is found
+MAX_EXPANSIONS = 4        # doublings of the bracket's upper end, which starts at the wire
+MAX_DOUBLINGS = 3         # of the run's window, for a crossing not reached
+START = 20e-12            # the driver's input edge begins here
+WINDOW = 0.3e-9           # simulated after the input edge, before any doubling
+STEPS_PER_EDGE = 120      # per 20-80% time of the driver's input edge
+MAX_STEP = 0.5e-12
+CHECK_EVERY = 100         # time points between the checks that may end a run
+END_SHARE = 0.9           # both driven nets past this share of the swing end a run
+BOUND = 0.01              # second run: delay into the written figure against delay into the pin
+RUN_TIMEOUT = 1800        # seconds for one batch ngspice run of the check
+EDGES = ("rise", "fall")  # of the pin
 
-COLUMNS = ("pin", "arc", "state", "vdd", "temp", "index_slew_ns", "load_pf", "edge_2080_ns", "edge_ns",
-           "window_start_ns", "window_end_ns", "cap_rise_pf", "cap_fall_pf")
-NUMBER_COLUMNS = COLUMNS[3:]
+COLUMNS = ("pin", "vdd", "temp", "driver", "wire_pf", "driver_edge_rise_ns", "driver_edge_fall_ns",
+           "cap_rise_pf", "cap_fall_pf", "rise_state", "fall_state", "pin_delay_rise_ns", "pin_delay_fall_ns",
+           "whole_arc", "whole_state", "whole_index_slew_ns", "whole_rise_pf", "whole_fall_pf")
+NUMBER_COLUMNS = ("vdd", "temp", "wire_pf", "driver_edge_rise_ns", "driver_edge_fall_ns", "cap_rise_pf",
+                  "cap_fall_pf", "pin_delay_rise_ns", "pin_delay_fall_ns", "whole_index_slew_ns", "whole_rise_pf",
+                  "whole_fall_pf")
 
-_ARC = re.compile(r"^\s*([A-Za-z_]\w*)->([A-Za-z_]\w*)\b")
 _LEVEL = re.compile(r"^([A-Za-z_]\w*)=([01])$")
 _ATTRIBUTE = re.compile(r'^\s*([A-Za-z_]\w*)\s*:\s*"?([^";\n]*?)"?\s*;', re.M)
-_CHARGE_LINE = re.compile(r"^\s*charge\s*=")
-_CHARGE = re.compile(r"^\s*charge\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$")
+_DELAY_LINE = re.compile(r"^\s*(delay_\w+)\s*=\s*(\S+)")
 
 
 class PincapError(ValueError):
     pass
 
 
-# COMPARISON
+# BISECTION
 
-def compare(written, simulated, bound=BOUND):
-    """Both edges of one point, each as {"rise": pF, "fall": pF}; the verdict is pass, miss or refused."""
-    for name, values in (("written", written), ("simulated", simulated)):
-        for edge in EDGES:
-            value = values.get(edge)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise PincapError(f"{name} {edge} capacitance {value!r} is not a finite number")
-        if name == "written" and min(values[edge] for edge in EDGES) <= 0:
-            raise PincapError(f"written capacitance {values} must be greater than zero")
+def bisect(gap_of, start_high, tolerance=TOLERANCE, max_steps=MAX_STEPS, max_expansions=MAX_EXPANSIONS):
+    """The capacitance at which gap_of(c), the lumped net's 50% time less the pin's, is zero. gap_of must
+    rise with c: a gap that falls, or that steps outside the bracket, stops the search."""
+    if not start_high > 0:
+        raise PincapError(f"the bracket must start above zero, not at {start_high!r}")
+    low, gap_low = 0.0, gap_of(0.0)
+    if not gap_low < 0:
+        raise PincapError(f"the driver reaches 50% no sooner into nothing than into the pin ({gap_low * 1e12:+.4f} ps), "
+                          "so the pin draws no charge before 50%")
+    high, gap_high = start_high, gap_of(start_high)
+    runs = 2
+    expansions = 0
+    while gap_high < 0:
+        if expansions == max_expansions:
+            raise PincapError(f"the pin delays the driver more than {high * 1e12:.6g} fF does after {max_expansions} "
+                              "doublings of the bracket")
+        if not gap_high > gap_low:
+            raise PincapError(f"the delay is not monotonic in the capacitance: {gap_high * 1e12:+.4f} ps at "
+                              f"{high * 1e15:.6g} fF, {gap_low * 1e12:+.4f} ps at {low * 1e15:.6g} fF")
+        low, gap_low = high, gap_high
+        high *= 2
+        gap_high = gap_of(high)
+        runs += 1
+        expansions += 1
+    if not gap_high > gap_low:
+        raise PincapError(f"the delay is not monotonic in the capacitance: {gap_high * 1e12:+.4f} ps at "
+                          f"{high * 1e15:.6g} fF, {gap_low * 1e12:+.4f} ps at {low * 1e15:.6g} fF")
 
-    result = {"reasons": []}
-    for edge in EDGES:
-        reference = simulated[edge]
-        error = (written[edge] - reference) / reference if reference > 0 else math.inf
-        passed = abs(error) <= bound
-        result[edge] = {"written": written[edge], "simulated": reference, "error": error, "passed": passed}
-        if not passed:
-            result["reasons"].append(f"written {edge} {written[edge]:.6g} pF is {error * 100:+.3f}% off the "
-                                     f"simulated {reference:.6g} pF, more than {bound * 100:g}%")
+    steps = 0
+    while high - low > tolerance * high:
+        if steps == max_steps:
+            raise PincapError(f"the bracket {low * 1e15:.6g} to {high * 1e15:.6g} fF is still wider than "
+                              f"{tolerance:g} of its upper end after {max_steps} bisection steps")
+        middle = (low + high) / 2
+        gap = gap_of(middle)
+        runs += 1
+        steps += 1
+        if not gap_low <= gap <= gap_high:
+            raise PincapError(f"the delay is not monotonic in the capacitance: {gap * 1e12:+.4f} ps at "
+                              f"{middle * 1e15:.6g} fF lies outside {gap_low * 1e12:+.4f} to {gap_high * 1e12:+.4f} ps "
+                              f"of {low * 1e15:.6g} to {high * 1e15:.6g} fF")
+        if gap < 0:
+            low, gap_low = middle, gap
+        else:
+            high, gap_high = middle, gap
 
-    # A swap of rise and fall would hide inside the bound when the two are this close.
-    spread = abs(written["rise"] - written["fall"]) / min(written["rise"], written["fall"])
-    result["spread"] = spread
-    if spread < 4 * bound:
-        result["verdict"] = "refused"
-        result["reasons"].insert(0, f"written rise and fall differ by {spread * 100:.3f}%, less than "
-                                    f"{4 * bound * 100:g}%, so a swap of the two could not be told apart "
-                                    "and the point is refused")
-    elif all(result[edge]["passed"] for edge in EDGES):
-        result["verdict"] = "pass"
-    else:
-        result["verdict"] = "miss"
-    return result
+    # the zero of the line through the bracket's ends, which lies inside it
+    value = low + (high - low) * (-gap_low) / (gap_high - gap_low)
+    return {"capacitance": value, "low": low, "high": high, "steps": steps, "expansions": expansions, "runs": runs}
 
 
-# CONDITIONS FILE
+# DECK
 
-def _number(text, what):
+def deck_template():
+    return resources.files("lojit").joinpath("decks/pincap.sp").read_text()
+
+
+def _spice(value):
+    return f"{value!r}" if isinstance(value, float) else str(value)
+
+
+def net_of(pin):
+    return "n_" + pin.lower()
+
+
+def instance_nets(info, nets):
+    """Port nets in the kit's order: rails and body pins on the supplies, signal pins from nets."""
+    found = []
+    for port in info["ports"]:
+        if port in ("VPWR", "VPB"):
+            found.append("vpwr")
+        elif port in ("VGND", "VNB"):
+            found.append("vgnd")
+        elif port in nets:
+            found.append(nets[port])
+        else:
+            raise PincapError(f"port {port} has no net")
+    return " ".join(found)
+
+
+def driver_edge_ns(shape, rising):
+    """20-80% time of the driver's input edge: the shape's own edge of that sense. The driver inverts, so
+    a rising pin edge takes the shape's falling one."""
     try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise PincapError(f"{what} is {text!r}, not a number") from None
-    if not math.isfinite(value):
-        raise PincapError(f"{what} is {text!r}, not a finite number")
+        value = float(shape["edge_2080_ns"]["fall" if rising else "rise"])
+    except (KeyError, TypeError, ValueError):
+        raise PincapError(f"the driver shape of {shape.get('cell')} has no edge_2080_ns of each sense") from None
+    if not value > 0 or not math.isfinite(value):
+        raise PincapError(f"the driver shape's 20-80% time {value!r} ns is not a positive number")
     return value
 
 
-def half_unit(text):
-    """Half a unit in the last digit of a printed decimal number."""
-    mantissa, _, exponent = text.strip().lower().partition("e")
-    decimals = len(mantissa.partition(".")[2])
-    return 0.5 * 10.0 ** (int(exponent or 0) - decimals)
+def source_levels(shape, vdd, rising):
+    """DC values of the shaped source: 50% time and 20-80% time in ns, start and end level."""
+    t2080 = driver_edge_ns(shape, rising)
+    t50 = START * 1e9 - shape["first"] * t2080
+    low, high = (vdd, 0.0) if rising else (0.0, vdd)
+    return {"VT50": round(t50, 12), "VSCALE": t2080, "VLO": low, "VHI": high}
+
+
+def deck_text(setup, pin, vdd, rising, state, lumped_pf, analysis=""):
+    """The deck of one pin: setup holds cell, info, netlist, driver, driver_info, driver_netlist, models,
+    section, shape and temperature. lumped_pf lists the capacitors of the lumped branches."""
+    info = setup["info"]
+    levels = source_levels(setup["shape"], vdd, rising)
+    pwl = driver.pwl_arguments(setup["shape"])
+    source = "\n".join([f"VT50 t50 0 dc {_spice(levels['VT50'])}", f"VSCALE tscale 0 dc {_spice(levels['VSCALE'])}",
+                        f"VLO lo 0 dc {_spice(levels['VLO'])}", f"VHI hi 0 dc {_spice(levels['VHI'])}",
+                        f"BSRC n_src vgnd v = v(lo) + (v(hi) - v(lo)) * pwl((time * 1e9 - v(t50)) / v(tscale), {pwl})"])
+    others = [name for name in info["inputs"] if name != pin]
+    if set(state) != set(others):
+        raise PincapError(f"state {state_text(state)} does not hold exactly the side inputs {' '.join(others) or '-'}")
+    sides = [f"VSIDE_{name} {net_of(name)} vgnd dc {_spice(vdd if state[name] else 0.0)}" for name in others]
+    nets = {name: net_of(name) for name in others}
+    nets[pin] = "n_pin"
+    for name in info["outputs"]:
+        nets[name] = net_of(name)
+    loads = [f"CL_{name} {net_of(name)} vgnd {WIRE_PF!r}p" for name in info["outputs"]]
+    lumped = []
+    for number, value in enumerate(lumped_pf, start=1):
+        lumped += [f"Xdriver_lump{number} {instance_nets(setup['driver_info'], {'A': 'n_src', 'Y': f'n_lump{number}'})} "
+                   f"{setup['driver']}",
+                   f"Cwire_lump{number} n_lump{number} vgnd {WIRE_PF!r}p",
+                   f"Clump_{number} n_lump{number} vgnd {_spice(float(value))}p"]
+    same = os.path.abspath(setup["driver_netlist"]) == os.path.abspath(setup["netlist"])
+    return deck_template().format(
+        cell=setup["cell"], pin=pin, models=setup["models"], section=setup["section"], netlist=setup["netlist"],
+        driver_include="" if same else f'.include "{setup["driver_netlist"]}"', vdd=_spice(vdd), source=source,
+        driver_pin_nets=instance_nets(setup["driver_info"], {"A": "n_src", "Y": "n_pin"}), driver=setup["driver"],
+        wire_pf=f"{WIRE_PF!r}", sides="\n".join(sides), port_nets=instance_nets(info, nets),
+        loads="\n".join(loads), lumped="\n".join(lumped), temp=_spice(float(setup["temperature"])), analysis=analysis)
+
+
+def title_of(cell, pin):
+    return deck_template().splitlines()[0].format(cell=cell, pin=pin)
+
+
+def state_text(state):
+    return " ".join(f"{name}={int(level)}" for name, level in sorted(state.items())) or "-"
 
 
 def parse_state(text, others, where):
@@ -105,10 +204,145 @@ def parse_state(text, others, where):
                 raise PincapError(f"{where}: state {text!r} does not read as PIN=0 or PIN=1 items")
             state[found.group(1)] = found.group(2) == "1"
     if set(state) != set(others):
-        raise PincapError(f"{where}: state {text!r} does not hold exactly the side inputs "
-                          f"{' '.join(others) or '-'}")
+        raise PincapError(f"{where}: state {text!r} does not hold exactly the side inputs {' '.join(others) or '-'}")
     return state
 
+
+def time_step(shape, rising):
+    return min(driver_edge_ns(shape, rising) * 1e-9 / STEPS_PER_EDGE, MAX_STEP)
+
+
+def stop_time(shape, rising, window):
+    return START + shape["span"] * driver_edge_ns(shape, rising) * 1e-9 + window
+
+
+# DELAYS
+
+def delays(time, source, nets, vdd, rising):
+    """50% time of each driven net after the driver's input crossed 50%, in s."""
+    try:
+        start = measure.crossing(time, source, vdd / 2, not rising)
+        return {name: measure.crossing(time, values, vdd / 2, rising, start) - start for name, values in nets.items()}
+    except MeasureError as error:
+        raise PincapError(f"a 50% crossing is missing: {error}") from None
+
+
+def past_end(values, vdd, rising):
+    share = values[-1] / vdd if rising else 1.0 - values[-1] / vdd
+    return share > END_SHARE
+
+
+def early_end_rule():
+    return f"end at a check every {CHECK_EVERY} points once both driven nets are past {END_SHARE!r} of the swing"
+
+
+class PinRuns:
+    """The pin capacitance circuits of one cell in a cell deck's ngspice session, one circuit a pin, each
+    point a set of alters."""
+
+    def __init__(self, deck, setup):
+        self.deck = deck
+        self.setup = setup
+        self.texts = {}
+
+    def circuit(self, pin):
+        if pin not in self.texts:
+            others = [name for name in self.setup["info"]["inputs"] if name != pin]
+            text = deck_text(self.setup, pin, self.deck.vdd_nominal, True, dict.fromkeys(others, False), [WIRE_PF])
+            self.texts[pin] = (title_of(self.setup["cell"], pin), text, deck_for_key(text))
+        return self.texts[pin]
+
+    def run(self, pin, vdd, rising, state, capacitance_pf, window):
+        """Vectors of one run from the DC state: the source, the pin's net and the lumped net."""
+        title, text, key_text = self.circuit(pin)
+        levels = source_levels(self.setup["shape"], vdd, rising)
+        commands = [f"alter VVPWR dc = {vdd!r}"] + [f"alter {name} dc = {value!r}" for name, value in levels.items()]
+        commands += [f"alter VSIDE_{name} dc = {vdd if level else 0.0!r}" for name, level in sorted(state.items())]
+        commands += [f"alter Clump_1 = {capacitance_pf * 1e-12!r}", f"option temp = {self.deck.temperature!r}"]
+        step = time_step(self.setup["shape"], rising)
+        stop = (math.ceil(stop_time(self.setup["shape"], rising, window) / step) + 0.5) * step
+        analysis = f"tran {step!r} {stop!r} 0 {step!r}"
+        key = point_key(key_text, commands + [analysis, early_end_rule()], self.deck.temperature, step,
+                        self.deck.spice.version)
+        cached = self.deck.cache.get(key) if self.deck.cache else None
+        if cached is not None:
+            self.deck.hits += 1
+            return cached
+        spice = self.deck.use_circuit(title, text)
+        self.deck.runs += 1
+        try:
+            for command in commands:
+                spice.command(command)
+            spice.run_tran(step, stop, step, every=CHECK_EVERY, finished=lambda: (
+                past_end(spice.vector("n_pin"), vdd, rising) and past_end(spice.vector("n_lump1"), vdd, rising)))
+            vectors = {name: spice.vector(name) for name in ("time", "n_src", "n_pin", "n_lump1")}
+        finally:
+            spice.destroy_plots()
+        if self.deck.cache:
+            self.deck.cache.put(key, vectors)
+        return vectors
+
+    def gap(self, pin, vdd, rising, state, capacitance_pf):
+        """(lumped 50% time less the pin's, the pin's delay), in s; the window doubles while a net has not
+        passed END_SHARE."""
+        window = WINDOW
+        for attempt in range(MAX_DOUBLINGS + 1):
+            vectors = self.run(pin, vdd, rising, state, capacitance_pf, window)
+            if past_end(vectors["n_pin"], vdd, rising) and past_end(vectors["n_lump1"], vdd, rising):
+                found = delays(vectors["time"], vectors["n_src"], {"pin": vectors["n_pin"], "lump": vectors["n_lump1"]},
+                               vdd, rising)
+                return found["lump"] - found["pin"], found["pin"]
+            window *= 2
+            self.deck.reruns += 1
+            self.deck.doublings += 1
+        raise PincapError(f"{self.setup['cell']} pin {pin} at {vdd} V: the driven nets do not pass {END_SHARE:g} of "
+                          f"the swing after {MAX_DOUBLINGS} doublings of the window")
+
+    def measure(self, pin, vdd, states):
+        """Rise and fall capacitance of one pin at one supply in pF, each the largest over the side states."""
+        found = {"pin": pin, "vdd": vdd, "driver": self.setup["driver"], "states": []}
+        for state in states:
+            entry = {"state": state_text(state)}
+            for edge in EDGES:
+                rising = edge == "rise"
+                delay = {}
+
+                def gap_of(capacitance):
+                    gap, delay["pin"] = self.gap(pin, vdd, rising, state, capacitance * 1e12)
+                    return gap
+
+                try:
+                    result = bisect(gap_of, WIRE_PF * 1e-12)
+                except PincapError as error:
+                    raise PincapError(f"{self.setup['cell']} pin {pin} {edge} at {vdd} V in {state_text(state)}: "
+                                      f"{error}") from None
+                entry[edge] = result["capacitance"] * 1e12
+                entry[f"pin_delay_{edge}_ns"] = delay["pin"] * 1e9
+                entry[f"{edge}_runs"] = result["runs"]
+            found["states"].append(entry)
+        for edge in EDGES:
+            slowest = max(found["states"], key=lambda entry: entry[edge])
+            found[edge] = slowest[edge]
+            found[f"{edge}_state"] = slowest["state"]
+            found[f"pin_delay_{edge}_ns"] = slowest[f"pin_delay_{edge}_ns"]
+        return found
+
+
+def pin_states(groups, pin):
+    """The side states of every timing group that pin drives, each once, in the groups' order."""
+    states = []
+    for group in groups:
+        if group["arc"]["related_pin"] != pin:
+            continue
+        for state in group["states"]:
+            if state not in states:
+                states.append(state)
+    if not states:
+        raise PincapError(f"input {pin} drives no timing group, so its capacitance cannot be measured")
+    return states
+
+
+# CHECK: A SECOND RUN OF THE DECK
 
 def read_conditions(path, pin, vdd, temperature, info):
     """The conditions row of one pin at one supply, with its numbers read and checked."""
@@ -124,7 +358,7 @@ def read_conditions(path, pin, vdd, temperature, info):
 
     matches = []
     for line, text in enumerate(texts, start=2):
-        if text["pin"] == pin and abs(_number(text["vdd"], f"{path} line {line} vdd") - vdd) < 1e-9:
+        if text["pin"] == pin and abs(number(text["vdd"], f"{path} line {line} vdd") - vdd) < 1e-9:
             matches.append((line, text))
     if not matches:
         raise PincapError(f"{path}: no row for pin {pin} at {vdd:g} V")
@@ -133,31 +367,35 @@ def read_conditions(path, pin, vdd, temperature, info):
     line, text = matches[0]
     where = f"{path} line {line}"
 
-    row = {"pin": pin, "arc": text["arc"], "text": text, "where": where}
+    row = {"pin": pin, "text": text, "where": where, "driver": text["driver"]}
     for column in NUMBER_COLUMNS:
-        row[column] = _number(text[column], f"{where} {column}")
+        row[column] = number(text[column], f"{where} {column}")
+        if column != "temp" and row[column] <= 0:
+            raise PincapError(f"{where}: {column} is {text[column]}, must be greater than zero")
     if abs(row["temp"] - temperature) > 1e-9:
         raise PincapError(f"{where}: temperature {row['temp']:g} C, not {temperature:g} C")
-    for column in ("index_slew_ns", "load_pf", "edge_2080_ns", "edge_ns", "window_start_ns", "cap_rise_pf",
-                   "cap_fall_pf"):
-        if row[column] <= 0:
-            raise PincapError(f"{where}: {column} is {text[column]}, must be greater than zero")
-
-    # 0.1% leaves room for the digits printed
-    span = row["window_end_ns"] - row["window_start_ns"]
-    if not math.isclose(span, row["edge_ns"], rel_tol=1e-3):
-        raise PincapError(f"{where}: window {text['window_start_ns']} to {text['window_end_ns']} ns is not "
-                          f"the {text['edge_ns']} ns input edge")
-
-    found = _ARC.match(row["arc"])
-    if found is None or found.group(1) != pin or found.group(2) not in info["outputs"]:
-        raise PincapError(f"{where}: arc {row['arc']!r} does not run from {pin} to an output of the cell")
-    row["output"] = found.group(2)
-    row["state"] = parse_state(text["state"], [name for name in info["inputs"] if name != pin], where)
+    others = [name for name in info["inputs"] if name != pin]
+    for edge in EDGES:
+        row[f"{edge}_state"] = parse_state(text[f"{edge}_state"], others, where)
     return row
 
 
-# LIBERTY
+def number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise PincapError(f"{what} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise PincapError(f"{what} is {text!r}, not a finite number")
+    return value
+
+
+def half_unit(text):
+    """Half a unit in the last digit of a printed decimal number."""
+    mantissa, _, exponent = text.strip().lower().partition("e")
+    decimals = len(mantissa.partition(".")[2])
+    return 0.5 * 10.0 ** (int(exponent or 0) - decimals)
+
 
 def pin_attributes(text, cell, pin, where):
     """Simple attributes of one pin as printed, without those of its inner groups."""
@@ -202,10 +440,8 @@ def written_capacitance(path, cell, pin, vdd, row):
         value, text = entry.get(key), printed.get(key)
         if not isinstance(value, (int, float)) or text is None:
             raise PincapError(f"{path}: pin {pin} has no numeric {key}")
-        listed, number = row["text"][f"cap_{edge}_pf"], row[f"cap_{edge}_pf"]
-        # %g drops trailing zeros, so a short number in the conditions file still holds nine digits
-        listed_half = min(half_unit(listed), 0.5 * 10.0 ** (math.floor(math.log10(number)) - CSV_DIGITS + 1))
-        if abs(value - number) > (half_unit(text) + listed_half) * (1 + 1e-9):
+        listed = row["text"][f"cap_{edge}_pf"]
+        if abs(value - row[f"cap_{edge}_pf"]) > (half_unit(text) + half_unit(listed)) * (1 + 1e-9):
             raise PincapError(f"{path}: {key} {text} does not agree with {listed} in {row['where']}")
         written[edge] = float(value)
     return written
@@ -217,69 +453,26 @@ def kit_capacitance(path, cell, pin):
     found = {}
     for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
         if key in printed:
-            found[key] = _number(printed[key], f"{path} {cell} pin {pin} {key}")
+            found[key] = number(printed[key], f"{path} {cell} pin {pin} {key}")
     if not found:
         raise PincapError(f"{path}: pin {pin} of {cell} has no capacitance")
     plain = found.get("capacitance")
     return {edge: found.get(f"{edge}_capacitance", plain) for edge in EDGES}
 
 
-# DECK
+def check_analysis(shape, vdd, rising, branches):
+    """A batch run to the stop time with ngspice's own 50% measurements, from the source to each net."""
+    step = time_step(shape, rising)
+    stop = (math.ceil(stop_time(shape, rising, WINDOW * 2 ** MAX_DOUBLINGS) / step) + 0.5) * step
+    source_sense, net_sense = ("fall", "rise") if rising else ("rise", "fall")
+    half = vdd / 2
+    lines = [f".tran {step!r} {stop!r} 0 {step!r}"]
+    for name, net in branches:
+        lines.append(f".meas tran delay_{name} trig v(n_src) val={half!r} {source_sense}=1 "
+                     f"targ v({net}) val={half!r} {net_sense}=1")
+    lines += [".control", "set num_threads=1", ".endc"]
+    return "\n".join(lines)
 
-def deck_template():
-    return resources.files("lojit").joinpath("decks/pincap.sp").read_text()
-
-
-def _spice(value):
-    return f"{value:.12g}"
-
-
-def time_step(row):
-    return min(row["edge_2080_ns"] * 1e-9 / STEPS_PER_EDGE, MAX_STEP)
-
-
-def check_shape(row, shape):
-    """The conditions row must describe an edge of this shape."""
-    if not math.isclose(row["edge_ns"], shape["span"] * row["edge_2080_ns"], rel_tol=1e-3):
-        raise PincapError(f"{row['where']}: an edge of {row['edge_2080_ns']} ns from 20 to 80% spans "
-                          f"{shape['span'] * row['edge_2080_ns']:.6g} ns with the driver shape, not {row['edge_ns']} ns")
-
-
-def deck_text(cell, info, netlist, models, section, row, rising, temperature, shape):
-    """The pin's edge is a plain PWL through the shape's points at absolute times, so this deck shares
-    no stretch code with the characterisation's B-source."""
-    vdd = row["vdd"]
-    start, end = row["window_start_ns"] * 1e-9, row["window_end_ns"] * 1e-9
-    step = time_step(row)
-    # ngspice 45 can stop with "timestep too small" when the stop time falls a rounding
-    # error from a time point, so the stop sits half a step past a whole multiple.
-    stop = (math.ceil(end / step) + TAIL_STEPS + 0.5) * step
-    before, after = (0.0, vdd) if rising else (vdd, 0.0)
-
-    sources = []
-    for name in info["inputs"]:
-        if name == row["pin"]:
-            points = [0.0, before]
-            for time, share in driver.stretched(shape, row["edge_2080_ns"] * 1e-9, start):
-                points += [time, before + (after - before) * share]
-            points += [stop, after]
-            pairs = [f"{_spice(points[k])} {_spice(points[k + 1])}" for k in range(0, len(points), 2)]
-            sources.append(f"VIN_{name} {net_of(name)} vgnd pwl(\n+ " + "\n+ ".join(pairs) + ")")
-        else:
-            sources.append(f"VIN_{name} {net_of(name)} vgnd dc {_spice(vdd if row['state'][name] else 0.0)}")
-    loads = []
-    for name in info["outputs"]:
-        load = row["load_pf"] * 1e-12 if name == row["output"] else IDLE_LOAD
-        loads.append(f"CL_{name} {net_of(name)} vgnd {_spice(load)}")
-
-    return deck_template().format(
-        cell=cell, pin=row["pin"], edge="rising" if rising else "falling", models=models, section=section,
-        netlist=netlist, vdd=_spice(vdd), sources="\n".join(sources),
-        port_nets=" ".join(net_of(port) for port in info["ports"]), loads="\n".join(loads),
-        temp=_spice(temperature), step=_spice(step), stop=_spice(stop), start=_spice(start), end=_spice(end))
-
-
-# NGSPICE
 
 def run_ngspice(folder, name, text):
     """One batch run in its own folder; returns the log text."""
@@ -312,33 +505,49 @@ def run_ngspice(folder, name, text):
     return logged
 
 
-def measured_charge(log_text, start, end):
-    """Charge in C from the .meas line, which must span exactly the window asked for."""
-    lines = [line for line in log_text.splitlines() if _CHARGE_LINE.match(line)]
-    if len(lines) != 1:
-        raise PincapError(f"the log holds {len(lines)} charge measurements, expected one")
-    found = _CHARGE.match(lines[0])
-    if found is None:
-        raise PincapError(f"cannot read the measurement {lines[0].strip()!r}")
-    charge, first, last = (_number(value, f"measurement {lines[0].strip()!r}") for value in found.groups())
-    # ngspice clips a window that runs past the stop time and says so only in the from and to fields
-    if not (math.isclose(first, start, rel_tol=1e-5) and math.isclose(last, end, rel_tol=1e-5)):
-        raise PincapError(f"the charge was measured from {first:.6g} to {last:.6g} s, not over the window "
-                          f"{start:.6g} to {end:.6g} s")
-    return charge
+def measured_delays(log_text, names):
+    """Each delay_NAME of the log in s; every name once, each a finite positive number."""
+    found = {}
+    for line in log_text.splitlines():
+        matched = _DELAY_LINE.match(line)
+        if matched is None:
+            continue
+        name = matched.group(1)[len("delay_"):]
+        if name in found:
+            raise PincapError(f"the log holds delay_{name} twice")
+        value = number(matched.group(2), f"delay_{name}")
+        if not value > 0:
+            raise PincapError(f"delay_{name} is {value!r}, not a positive time")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PincapError(f"the log holds no {', '.join('delay_' + name for name in missing)}; a 50% crossing "
+                          "was not reached")
+    return found
 
 
-def simulate(cell, info, netlist, models, section, row, temperature, folder, shape):
-    """Capacitance of each input edge in pF, positive when the source charges the pin."""
-    simulated = {}
-    for edge in EDGES:
-        rising = edge == "rise"
-        text = deck_text(cell, info, netlist, models, section, row, rising, temperature, shape)
-        log = run_ngspice(folder, edge, text)
-        charge = measured_charge(log, row["window_start_ns"] * 1e-9, row["window_end_ns"] * 1e-9)
-        # the source current is negative while it charges the pin
-        simulated[edge] = (-charge if rising else charge) / row["vdd"] * 1e12
-    return simulated
+def compare(delay_pin, delay_written, bound=BOUND):
+    """Verdict of one edge: the delay into the written figure against the delay into the pin."""
+    for name, value in (("pin", delay_pin), ("written", delay_written)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise PincapError(f"the delay into the {name} {value!r} is not a positive time")
+    error = (delay_written - delay_pin) / delay_pin
+    return {"error": error, "passed": abs(error) <= bound}
+
+
+def check_edge(setup, pin, vdd, rising, state, written_pf, other_pf, whole_pf, folder):
+    """Second run of one edge: the real pin, the written figure, the other edge's written figure and the
+    whole-edge figure, each behind its own copy of the driver."""
+    branches = [("pin", "n_pin"), ("written", "n_lump1"), ("other", "n_lump2"), ("whole", "n_lump3")]
+    text = deck_text(setup, pin, vdd, rising, state, [written_pf, other_pf, whole_pf],
+                     check_analysis(setup["shape"], vdd, rising, branches))
+    log = run_ngspice(folder, "rise" if rising else "fall", text)
+    found = measured_delays(log, [name for name, _ in branches])
+    result = compare(found["pin"], found["written"])
+    result.update({name: found[name] for name, _ in branches})
+    result["swapped_error"] = (found["other"] - found["pin"]) / found["pin"]
+    result["whole_excess"] = found["whole"] - found["pin"]
+    return result
 
 
 # COMMAND
@@ -346,10 +555,11 @@ def simulate(cell, info, netlist, models, section, row, temperature, folder, sha
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         prog="lojit pincap",
-        description="Check the written rise and fall capacitance of one input pin against its own ngspice run.")
+        description="Hold the written rise and fall capacitance of input pins to a second run of the pin "
+                    "capacitance deck: the driver's 50%% delay into the written figure against its delay into the pin.")
     parser.add_argument("--lib", required=True, help="kit key, hd or hdll")
-    parser.add_argument("--cell", required=True, help="base name (buf_4) or full cell name")
-    parser.add_argument("--pin", required=True, help="input pin, e.g. A")
+    parser.add_argument("--cell", required=True, action="append", help="base name (buf_4) or full cell name; repeat")
+    parser.add_argument("--pin", default=None, help="one input pin (default every input of each cell)")
     parser.add_argument("--supplies", required=True, help="comma list of supplies in V, e.g. 1.76,1.84")
     parser.add_argument("--temp", default="25", help="temperature in C (default 25)")
     parser.add_argument("--cells", default="build/cells.json", help="written by lojit cells")
@@ -363,7 +573,7 @@ def parse_arguments(argv):
 def parse_supplies(text):
     supplies = []
     for item in text.split(","):
-        value = round(_number(item.strip(), "supply"), 6)
+        value = round(number(item.strip(), "supply"), 6)
         if value <= 0:
             raise PincapError(f"supply {item.strip()} V must be greater than zero")
         if value not in supplies:
@@ -384,65 +594,94 @@ def project_path(path):
     return os.path.normpath(os.path.join(PROJECT_ROOT, os.path.expandvars(path)))
 
 
+def setup_of(data, kit, cell, info, flavour, temperature, shape, cells_path):
+    """What the deck needs of the cell under test, the kit's driver-shape stage and the models."""
+    if flavour not in info["netlists"]:
+        raise PincapError(f"{cell} has no {flavour} netlist in {cells_path}")
+    driver_cell, driver_info = find_cell(data, kit, DRIVER_BASE, cells_path)
+    if shape.get("cell") not in (None, driver_cell):
+        raise PincapError(f"the {kit} driver shape was measured on {shape['cell']}, not on {driver_cell}")
+    setup = {"cell": cell, "info": info, "netlist": project_path(info["netlists"][flavour]),
+             "driver": driver_cell, "driver_info": driver_info,
+             "driver_netlist": project_path(driver_info["netlists"]["extracted"]),
+             "models": os.path.expandvars(data["models"]["lib"]), "section": data["models"]["section"],
+             "shape": shape, "temperature": float(temperature)}
+    for key, what in (("netlist", "netlist"), ("driver_netlist", "driver netlist"), ("models", "device models")):
+        if not os.path.isfile(setup[key]):
+            raise PincapError(f"{what} {setup[key]} is missing")
+    return setup
+
+
 def prepare(args):
     """Every input of every supply, read and checked before the first simulation."""
-    temperature = _number(args.temp, "temperature")
+    from .characterize import lib_root, load_cells, results_root
+
+    temperature = number(args.temp, "temperature")
     supplies = parse_supplies(args.supplies)
     if not os.path.isfile(args.cells):
         raise PincapError(f"{args.cells} is missing; run lojit cells first")
     data = load_cells(args.cells)
-    cell, info = find_cell(data, args.lib, args.cell, args.cells)
-    if args.pin not in info["inputs"]:
-        raise PincapError(f"{args.pin} is not an input of {cell} (inputs {', '.join(info['inputs'])})")
-    if args.flavour not in info["netlists"]:
-        raise PincapError(f"{cell} has no {args.flavour} netlist in {args.cells}")
-    netlist = project_path(info["netlists"][args.flavour])
-    models = project_path(data["models"]["lib"])
-    for path, what in ((netlist, "netlist"), (models, "device models")):
-        if not os.path.isfile(path):
-            raise PincapError(f"{what} {path} is missing")
-    kit_liberty = os.path.expandvars(data["kits"][args.lib]["liberty"])
-    if not os.path.isfile(kit_liberty):
-        raise PincapError(f"kit Liberty {kit_liberty} is missing")
-    kit_caps = kit_capacitance(kit_liberty, cell, args.pin)
     try:
         shape = driver.load_kit(args.shapes, args.lib, temperature)
     except driver.ShapeError as error:
         raise PincapError(str(error)) from None
+    kit_liberty = os.path.expandvars(data["kits"][args.lib]["liberty"]) if args.lib in data["kits"] else None
 
     points = []
-    for vdd in supplies:
-        corner = corners.corner_name("tt", temperature, vdd)
-        tag = corner.split("_")[1]
-        conditions = Path(args.out) / "results" / args.lib / f"{cell}__{tag}_pins.csv"
-        row = read_conditions(conditions, args.pin, vdd, temperature, info)
-        check_shape(row, shape)
-        library = Path(args.out) / "lib" / args.lib / corner / f"{cell}.lib"
-        written = written_capacitance(library, cell, args.pin, vdd, row)
-        folder = Path(args.out) / "run" / "pincap" / f"{args.lib}__{cell}__{args.pin}__{corner}"
-        points.append({"kit": args.lib, "cell": cell, "info": info, "row": row, "written": written,
-                       "kit_caps": kit_caps, "folder": folder, "netlist": netlist, "models": models,
-                       "section": data["models"]["section"], "temperature": temperature, "shape": shape})
+    for name in args.cell:
+        cell, info = find_cell(data, args.lib, name, args.cells)
+        pins = [args.pin] if args.pin else list(info["inputs"])
+        for pin in pins:
+            if pin not in info["inputs"]:
+                raise PincapError(f"{pin} is not an input of {cell} (inputs {', '.join(info['inputs'])})")
+        setup = setup_of(data, args.lib, cell, info, args.flavour, temperature, shape, args.cells)
+        if not os.path.isfile(kit_liberty):
+            raise PincapError(f"kit Liberty {kit_liberty} is missing")
+        for pin in pins:
+            kit_caps = kit_capacitance(kit_liberty, cell, pin)
+            for vdd in supplies:
+                corner = corners.corner_name("tt", temperature, vdd)
+                tag = corner.split("_")[1]
+                conditions = results_root(args.out, args.lib, args.flavour) / f"{cell}__{tag}_pins.csv"
+                row = read_conditions(conditions, pin, vdd, temperature, info)
+                if row["driver"] != setup["driver"] or not math.isclose(row["wire_pf"], WIRE_PF, rel_tol=1e-9):
+                    raise PincapError(f"{row['where']}: measured behind {row['driver']} and {row['wire_pf']} pF, not "
+                                      f"{setup['driver']} and {WIRE_PF} pF")
+                library_root = lib_root(args.out, args.lib, args.flavour)
+                written = written_capacitance(library_root / corner / f"{cell}.lib", cell, pin, vdd, row)
+                folder = Path(args.out) / "run" / "pincap" / f"{args.lib}__{cell}__{pin}__{corner}"
+                points.append({"kit": args.lib, "cell": cell, "pin": pin, "vdd": vdd, "row": row, "written": written,
+                               "kit_caps": kit_caps, "setup": setup, "folder": folder})
     return points
 
 
+def check_point(point):
+    row, written = point["row"], point["written"]
+    results = {}
+    for edge in EDGES:
+        other = "fall" if edge == "rise" else "rise"
+        results[edge] = check_edge(point["setup"], point["pin"], point["vdd"], edge == "rise", row[f"{edge}_state"],
+                                   written[edge], written[other], row[f"whole_{edge}_pf"], point["folder"])
+    return results
+
+
 def table_lines(points):
-    header = ("kit", "cell", "pin", "vdd_V", "slew_ns", "load_pF", "rise_pF", "sim_rise_pF", "rise_err_%",
-              "fall_pF", "sim_fall_pF", "fall_err_%", "rise/kit", "fall/kit", "verdict")
+    header = ("kit", "cell", "pin", "vdd_V", "edge", "state", "written_fF", "kit_fF", "whole_fF", "pin_ps",
+              "written_ps", "error_%", "swapped_%", "whole_excess_ps", "whole_excess_%", "verdict")
     rows = []
     for point in points:
-        row, result = point["row"], point["result"]
-        ratios = [f"{result[edge]['written'] / point['kit_caps'][edge]:.3f}" if point["kit_caps"][edge] else "-"
-                  for edge in EDGES]
-        cells = [point["kit"], point["cell"], row["pin"], f"{row['vdd']:.2f}", f"{row['index_slew_ns']:.4f}",
-                 f"{row['load_pf']:.4f}"]
         for edge in EDGES:
-            cells += [f"{result[edge]['written']:.6g}", f"{result[edge]['simulated']:.6g}",
-                      f"{result[edge]['error'] * 100:+.3f}"]
-        rows.append(tuple(cells + ratios + [result["verdict"]]))
+            result = point["result"][edge]
+            kit = point["kit_caps"][edge]
+            rows.append((point["kit"], point["cell"], point["pin"], f"{point['vdd']:.2f}", edge,
+                         state_text(point["row"][f"{edge}_state"]), f"{point['written'][edge] * 1e3:.4f}",
+                         f"{kit * 1e3:.4f}" if kit else "-", f"{point['row'][f'whole_{edge}_pf'] * 1e3:.4f}",
+                         f"{result['pin'] * 1e12:.3f}", f"{result['written'] * 1e12:.3f}",
+                         f"{result['error'] * 100:+.3f}", f"{result['swapped_error'] * 100:+.3f}",
+                         f"{result['whole_excess'] * 1e12:+.3f}", f"{result['whole_excess'] / result['pin'] * 100:+.2f}",
+                         "pass" if result["passed"] else "MISS"))
     widths = [max(len(line[column]) for line in [header] + rows) for column in range(len(header))]
-    return ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip()
-            for line in [header] + rows]
+    return ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in [header] + rows]
 
 
 def main(argv=None):
@@ -455,9 +694,7 @@ def main(argv=None):
     try:
         points = prepare(args)
         for point in points:
-            simulated = simulate(point["cell"], point["info"], point["netlist"], point["models"], point["section"],
-                                 point["row"], point["temperature"], point["folder"], point["shape"])
-            point["result"] = compare(point["written"], simulated)
+            point["result"] = check_point(point)
     except (PincapError, ValueError, OSError) as error:
         print(f"lojit pincap: {error}", file=sys.stderr)
         return 2
@@ -468,11 +705,17 @@ def main(argv=None):
 
     for line in table_lines(points):
         print(line)
+    missed = 0
     for point in points:
-        for reason in point["result"]["reasons"]:
-            print(f"lojit pincap: {point['kit']} {point['cell']} {point['row']['pin']} at "
-                  f"{point['row']['vdd']:g} V: {reason}", file=sys.stderr)
-    return 0 if all(point["result"]["verdict"] == "pass" for point in points) else 1
+        for edge in EDGES:
+            result = point["result"][edge]
+            if not result["passed"]:
+                missed += 1
+                print(f"lojit pincap: {point['kit']} {point['cell']} {point['pin']} {edge} at {point['vdd']:g} V: the "
+                      f"driver's delay into the written {point['written'][edge] * 1e3:.4f} fF is "
+                      f"{result['error'] * 100:+.3f}% off its delay into the pin, more than {BOUND * 100:g}%",
+                      file=sys.stderr)
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

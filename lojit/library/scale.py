@@ -221,9 +221,8 @@ def main(argv):
         plan = plans[name]
         for key, count in value["counts"].items():
             plan["counts"][key] += count
-        number, vdd, _ = part
-        pool.log(f"{plan['label']}: {characterize.arc_key(plan['groups'][number]['arc'])} at {vdd:.2f} V in "
-                 f"{value['state']} done, {left} parts left")
+        pool.log(f"{plan['label']}: {characterize.part_label(plan['groups'], part)} in {value['state']} done, "
+                 f"{left} parts left")
 
     def finished(name, result, times):
         plan = plans[name]

@@ -104,7 +104,7 @@ slew times `slew_derate_from_library`. Each library writes its temperature's sha
 | `lojit model --fit [--set ci]` | `build/model/SET/KIT.json`: each cell's stage and first-stage jitter tables over amplitude, clock and load |
 | `lojit model --gate [--set ci --chain build/chain/NAME --report jitter_0.04.json]` | `build/model/SET/gate.json`: the model's path jitter against direct chain transients; a cell that misses leaves the model file |
 | `lojit model --path build/chain/NAME [--amplitude 0.04]` | the model's TIE, period p-p and RMS of a chain beside its STA budget, on stdout |
-| `lojit pincap --lib hd --cell buf_4 --pin A --supplies 1.76,1.84` | a comparison of the written pin capacitance with an own `.meas` deck |
+| `lojit pincap --lib hd --cell clkinv_4 --cell clkbuf_8 --supplies 1.76,1.84` | the driver's 50% delay into the written rise and fall capacitance against its delay into the pin, on a second run of the pin capacitance deck, with the whole-edge charge figure's extra delay beside it |
 | `lojit formats --lib hd,hdll` | `build/run/formats/NAME/`: each merged library maps a small design in Yosys, and OpenSTA reads both |
 
 Corners are named as the kits name theirs (`tt_025C_1v76`). The library inside is
