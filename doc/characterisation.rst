@@ -159,8 +159,8 @@ state from an earlier one.
    * - slew
      - output 20% to 80%, divided by the derate
    * - pin capacitance
-     - charge drawn from the input source over the whole input edge, tails included, divided by VDD,
-       at the smallest load and the index slew nearest 50 ps
+     - the lumped capacitor that gives the kit's clkinv_4 driving 20 fF of wire the same 50% delay as
+       the pin, in the slowest side state of each edge (section "Pin capacitance")
    * - side inputs
      - every state that lets the related pin switch the output in the group's sense (and that ``when``
        allows); the slowest delay and the largest slew over them are written
@@ -219,14 +219,15 @@ Targets and workers
 -------------------
 
 A make target is one kit, cell and temperature at every supply. Its parts are each timing group at
-each supply in each side state, and every part is measured from its own DC states, so a part does not
+each supply in each side state, and the capacitance of each input at each supply. Every part is
+measured from its own DC states, so a part does not
 depend on the parts that ran before it in the same session. A worker is one process with one ngspice
 session of the target's deck, and it measures parts of its target one after another until none is
 left. ``lojit scale`` gives a new worker to a target that has none first, in the order of the targets,
 and then to the target with the most parts still queued for each of its workers. The parent collects
 the parts and writes the libraries and CSV files in the order that one worker would have measured
-them, with the slowest side state at every point and the pin capacitance of the first state of the
-first group of each input, so the files do not depend on how many workers ran.
+them, with the slowest side state at every point and at every pin capacitance, so the files do not
+depend on how many workers ran.
 
 Under make every characterisation target runs ``lojit scale --jobs make``. It runs one worker on the
 job slot that make gave the recipe and borrows further workers from make's jobserver, the named pipe of
@@ -240,8 +241,9 @@ when the short ones end and take their slots. Without a named-pipe jobserver (``
 anonymous pipe of an older make) a target runs one worker. Outside make, ``--jobs N`` runs at most N
 workers over all the targets given.
 
-Each worker loads the models once, so a target with several workers pays several loads; the log line
-of each target gives its session count beside its point and transient counts.
+Each worker loads the models once for the arc deck and once for each pin circuit that it measures, so
+a target with several workers pays several loads; the log line of each target gives its session count
+beside its point and transient counts.
 
 ``tests/test_scale.py::test_a_target_shared_by_workers_equals_one_worker`` characterises hd nand2_2 at
 1.76 V on the corner points of its grids twice from empty caches, with one worker and with two, and

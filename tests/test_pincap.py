@@ -40,7 +40,20 @@ def test_bisection_finds_the_zero_within_its_tolerance(zero):
     assert result["high"] - result["low"] <= pincap.TOLERANCE * result["high"]
     # the line through a linear gap's bracket meets zero exactly
     assert result["capacitance"] == pytest.approx(zero, rel=1e-9)
-    assert result["runs"] == len(asked) == 2 + result["steps"]
+    assert result["runs"] == len(asked) <= 2 + 2 + result["steps"]
+    # the narrowed bracket leaves a few bisection steps only
+    assert result["steps"] <= 5
+
+
+@pytest.mark.parametrize("zero", [2e-15, 10.5e-15, 60e-15])
+def test_a_curved_gap_is_found_when_the_first_line_misses(zero):
+    """A gap that bends like a driver's delay: the line through the bracket's ends misses its zero by
+    more than NARROW, and the search still ends inside the tolerance."""
+    def gap_of(capacitance):
+        return 3e-4 * (math.sqrt(25e-15 + capacitance) - math.sqrt(25e-15 + zero))
+    result = bisect(gap_of, 20e-15)
+    assert result["low"] <= zero <= result["high"]
+    assert result["capacitance"] == pytest.approx(zero, rel=pincap.TOLERANCE)
 
 
 def test_bisection_stops_at_its_step_count():
@@ -72,7 +85,9 @@ def test_a_gap_that_is_not_monotonic_fails(bad):
         if bad == "expanding":
             return -1e-12 if capacitance == 0 else -2e-12 if capacitance < 30e-15 else 1e-12
         # a step outside the bracket's ends, as a lost crossing would give
-        return 5e-11 if math.isclose(capacitance, 10e-15) else 1e3 * (capacitance - 4e-15)
+        asked.append(capacitance)
+        return 5e-11 if len(asked) == 4 else 1e3 * (capacitance - 4e-15)
+    asked = []
     with pytest.raises(PincapError, match="not monotonic"):
         bisect(gap_of, 20e-15)
 
@@ -110,18 +125,50 @@ def test_a_missing_crossing_fails():
 
 # COMPARISON
 
+def second_run(pin=80e-12, written=80e-12, slope=0.3e-12):
+    """Delays of a second run whose lumped copies move slope ps per 1% of the figure."""
+    return {"pin": pin, "written": written, "low": written - slope, "high": written + slope}
+
+
 @pytest.mark.parametrize("sign", (1, -1))
-@pytest.mark.parametrize("offset, passed", [(0.00999, True), (0.01001, False)])
-def test_the_second_run_is_held_to_one_percent(sign, offset, passed):
-    result = compare(80e-12, 80e-12 * (1 + sign * offset))
-    assert result["passed"] == passed
+@pytest.mark.parametrize("offset, verdict", [(0.00999, "pass"), (0.01001, "MISS")])
+def test_the_second_run_is_held_to_one_percent_of_the_delay(sign, offset, verdict):
+    # copies far apart, so that only the delay bound can miss
+    result = compare(second_run(written=80e-12 * (1 + sign * offset), slope=2e-12), 0.004, 0.005)
+    assert result["verdict"] == verdict
     assert result["error"] == pytest.approx(sign * offset)
 
 
-@pytest.mark.parametrize("pin, written", [(math.nan, 80e-12), (80e-12, None), (0.0, 80e-12), (80e-12, True)])
-def test_a_delay_that_is_not_a_time_fails(pin, written):
+@pytest.mark.parametrize("sign", (1, -1))
+@pytest.mark.parametrize("share, verdict", [(0.99, "pass"), (1.01, "MISS")])
+def test_the_figure_itself_is_held_to_one_percent(sign, share, verdict):
+    """The pin's delay just inside and just past the delay into the figure less or more 1%: the
+    figure lies that far from the one that matches, though the delay moves by less than 0.4%."""
+    result = compare(second_run(pin=80e-12 + sign * share * 0.3e-12), 0.004, 0.005)
+    assert result["verdict"] == verdict
+    assert abs(result["error"]) < 0.004
+    assert result["figure_error"] == pytest.approx(-sign * share * BOUND / (1 + sign * share * BOUND), rel=1e-6)
+
+
+@pytest.mark.parametrize("written, other, verdict", [
+    (0.004, 0.004 * 1.0199, "refused"), (0.004 * 1.0199, 0.004, "refused"),
+    (0.004, 0.004 * 1.0201, "pass"), (0.004 * 1.0201, 0.004, "pass"),
+])
+def test_edges_too_close_to_tell_a_swap_apart_are_refused(written, other, verdict):
+    assert compare(second_run(), written, other)["verdict"] == verdict
+
+
+@pytest.mark.parametrize("change", [{"pin": math.nan}, {"written": None}, {"low": 0.0}, {"high": True},
+                                    {"low": 80.4e-12}])
+def test_a_delay_that_is_not_a_time_fails(change):
     with pytest.raises(PincapError):
-        compare(pin, written)
+        compare(dict(second_run(), **change), 0.004, 0.005)
+
+
+@pytest.mark.parametrize("written, other", [(0.0, 0.005), (0.004, math.inf), (0.004, "0.005")])
+def test_a_figure_that_is_not_a_capacitance_fails(written, other):
+    with pytest.raises(PincapError):
+        compare(second_run(), written, other)
 
 
 @pytest.mark.parametrize("log, message", [
@@ -157,6 +204,22 @@ def test_a_pin_takes_the_side_states_of_every_group_it_drives():
 def test_a_garbled_state_fails(text):
     with pytest.raises(PincapError):
         pincap.parse_state(text, ["A0", "A1"], "here")
+
+
+# SOURCE
+
+@pytest.mark.parametrize("temperature", [25.0, 125.0])
+def test_a_rising_pin_takes_the_falling_shape_into_the_inverting_driver(temperature):
+    shape = driver.load_kit(GRIDS, "hd", temperature)
+    rising = pincap.source_levels(shape, 1.76, True)
+    falling = pincap.source_levels(shape, 1.76, False)
+    assert (rising["VLO"], rising["VHI"]) == (1.76, 0.0)
+    assert (falling["VLO"], falling["VHI"]) == (0.0, 1.76)
+    assert rising["VSCALE"] == shape["edge_2080_ns"]["fall"]
+    assert falling["VSCALE"] == shape["edge_2080_ns"]["rise"]
+    assert shape["edge_2080_ns"]["fall"] != shape["edge_2080_ns"]["rise"]
+    # the edge's shape starts at START
+    assert rising["VT50"] == pytest.approx(pincap.START * 1e9 - shape["first"] * rising["VSCALE"])
 
 
 # CONDITIONS AND LIBERTY
@@ -231,6 +294,7 @@ def test_a_missing_input_fails(tmp_path, capsys, missing):
     ({"driver": "sky130_fd_sc_hd__clkinv_2"}, "measured behind"),
     ({"fall_state": "B=1"}, "side inputs"),
     ({"whole_fall_pf": "0"}, "greater than zero"),
+    ({"driver_edge_rise_ns": "0.067157", "driver_edge_fall_ns": "0.06525"}, "driver_edge_rise_ns"),
     ({"vdd": "1.76"}, "no row"),
 ])
 def test_a_garbled_conditions_row_fails(tmp_path, capsys, change, message):
@@ -321,54 +385,108 @@ def _kit_pin(base, folder):
     checked = {}
     for edge in pincap.EDGES:
         other = "fall" if edge == "rise" else "rise"
-        checked[edge] = pincap.check_edge(setup, "A", 1.8, edge == "rise", {}, found[edge],
-                                          found[other], 2 * found[edge], os.path.join(folder, cell, edge))
-    return {"found": found, "checked": checked}
+        runs = {"written": (found[edge], found[other])}
+        if base == "clkbuf_2":
+            runs.update(swapped=(found[other], found[edge]), high=(found[edge] * 1.02, found[other]))
+        checked[edge] = {name: pincap.check_edge(setup, "A", 1.8, edge == "rise", {}, written, other_figure,
+                                                 2 * found[edge], os.path.join(folder, cell, edge, name))
+                         for name, (written, other_figure) in runs.items()}
+    return {"found": found, "checked": checked, "runs": deck.runs}
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("base", ["clkinv_4", "clkbuf_8"])
+@pytest.mark.parametrize("base", ["clkinv_4", "clkbuf_8", "clkbuf_2"])
 def test_the_driver_delay_into_the_written_figure_matches_a_second_run(tmp_path, base):
-    """hd clkinv_4 (inverting) and clkbuf_8 at 1.80 V and 25 C: the figure found in the session gives the
-    driver the pin's own 50% delay within 1% in a batch run of the same deck, read by ngspice's .meas;
-    twice the figure and the other edge's figure miss that bound."""
+    """hd clkinv_4 (inverting), clkbuf_8 and clkbuf_2 at 1.80 V and 25 C: the figure found in the session
+    gives the driver the pin's own 50% delay within 1% in a batch run of the same deck, read by ngspice's
+    .meas, and lies within 1% of the capacitance that matches; twice the figure and the other edge's
+    figure move the delay by more than 1%. On clkbuf_2, the smallest pin, the other edge's figure moves
+    the delay by less than 1%, so the check holds the figure itself: a swap and a figure 2% high miss."""
     assert REAL_CELLS.is_file(), "run make cells first"
     [(_, result)] = pool.run_all(_kit_pin, [(base, (base, str(tmp_path)))], 1, str(tmp_path))
     assert result["ok"], result.get("error")
     found, checked = result["value"]["found"], result["value"]["checked"]
     for edge in pincap.EDGES:
-        print(f"hd {base} {edge}: {found[edge] * 1e3:.4f} fF, delay into the pin {checked[edge]['pin'] * 1e12:.3f} ps, "
-              f"into the figure {checked[edge]['written'] * 1e12:.3f} ps ({checked[edge]['error'] * 100:+.3f}%), "
-              f"the other edge's figure {checked[edge]['swapped_error'] * 100:+.3f}%, twice the figure "
-              f"{checked[edge]['whole_excess'] / checked[edge]['pin'] * 100:+.2f}%")
-        assert checked[edge]["passed"]
-        assert checked[edge]["whole_excess"] / checked[edge]["pin"] > BOUND
-        assert abs(checked[edge]["swapped_error"]) > BOUND
+        written = checked[edge]["written"]
+        print(f"hd {base} {edge}: {found[edge] * 1e3:.4f} fF, delay into the pin {written['pin'] * 1e12:.3f} ps, "
+              f"into the figure {written['written'] * 1e12:.3f} ps ({written['error'] * 100:+.3f}%, figure "
+              f"{written['figure_error'] * 100:+.3f}%), the other edge's figure {written['swapped_error'] * 100:+.3f}%, "
+              f"twice the figure {written['whole_excess'] / written['pin'] * 100:+.2f}%")
+        assert written["verdict"] == "pass"
+        assert written["whole_excess"] / written["pin"] > BOUND
+        if base == "clkbuf_2":
+            assert checked[edge]["swapped"]["verdict"] == "MISS"
+            assert checked[edge]["high"]["verdict"] == "MISS"
+        else:
+            assert abs(written["swapped_error"]) > BOUND
 
 
-def _two_circuits():
-    from lojit.engine.ngspice import NgSpice
-    spice = NgSpice()
-    divider = "V1 a 0 dc 1\nR1 a b 1k\nR2 b 0 {}\n.end"
-    spice.circuit("* lojit pin capacitance deck: cell pin A\n" + divider.format("1k"))
-    spice.circuit("* lojit pin capacitance deck: cell pin B\n" + divider.format("3k"))
-    found = []
-    for title in ("* lojit pin capacitance deck: cell pin A", "* lojit pin capacitance deck: cell pin B",
-                  "* lojit pin capacitance deck: cell pin A"):
-        spice.select_circuit(title)
-        spice.command("op")
-        found.append(float(spice.vector("b")[0]))
-    try:
-        spice.select_circuit("* lojit pin capacitance deck: cell pin C")
-    except Exception as error:
-        found.append(str(error))
-    return found
+# DECK AND SESSION WITHOUT NGSPICE
+
+def text_setup():
+    inverter = {"ports": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "inputs": ["A"], "outputs": {"Y": "(!A)"}}
+    return {"cell": "lojit_test__capbuf_1", "info": CAPACITOR, "netlist": str(CASES / "cell_capacitor.spice"),
+            "driver": "lojit_test__capbuf_1", "driver_info": inverter,
+            "driver_netlist": str(CASES / "cell_capacitor.spice"), "models": str(CASES / "models_none.lib"),
+            "section": "tt", "shape": driver.load_kit(GRIDS, "hd", 25.0), "temperature": 25.0}
 
 
-def test_a_session_switches_between_its_circuits_by_title(tmp_path):
-    """ngspice lists its circuits newest first and in lower case; each pin's circuit is found by its title."""
-    [(_, result)] = pool.run_all(_two_circuits, [("circuits", ())], 1, str(tmp_path))
-    assert result["ok"], result.get("error")
-    first, second, again, missing = result["value"]
-    assert (first, second, again) == (pytest.approx(0.5), pytest.approx(0.75), pytest.approx(0.5))
-    assert "0 loaded circuits" in missing
+def test_the_driver_is_renamed_where_the_cell_under_test_shares_its_name():
+    """A plain clkinv_4 under test and the extracted driver define one subcircuit name, and ngspice keeps
+    the first of the two with a warning only; the deck renames the driver's copy, and the warning fails."""
+    from lojit.engine.ngspice import is_error_line
+    text = pincap.deck_text(text_setup(), "A", 1.8, True, {}, [0.005])
+    assert f".subckt {pincap.DRIVER_NAME} A VGND VNB VPB VPWR X" in text
+    assert text.count(".subckt lojit_test__capbuf_1") == 0
+    assert [line.split()[-1] for line in text.splitlines() if line.startswith("Xdriver")] == [pincap.DRIVER_NAME] * 2
+    assert is_error_line("Warning: redefinition of .subckt sky130_fd_sc_hd__clkinv_4, ignored")
+
+
+class StubSession:
+    """Answers a pin run with ramps, after failing the first `failures` transients as ngspice 45 can."""
+    version = "ngspice-45"
+
+    def __init__(self, failures):
+        self.failures, self.steps = failures, []
+
+    def command(self, text):
+        return []
+
+    def run_tran(self, step, stop, max_step, every=None, finished=None):
+        self.steps.append(step)
+        if len(self.steps) <= self.failures:
+            from lojit.engine.ngspice import SpiceError
+            raise SpiceError("tran: Error: Timestep too small; time = 1.2e-10")
+        self.time = np.arange(0.0, stop, step)
+
+    def vector(self, name):
+        starts = {"n_src": 20e-12, "n_pin": 80e-12, "n_lump1": 81e-12}
+        return ramp(self.time, starts.get(name, 0.0), 60e-12, name != "n_src") if name != "time" else self.time
+
+    def destroy_plots(self):
+        pass
+
+
+class StubDeck:
+    temperature, cache, vdd_nominal = 25.0, None, 1.8
+    runs = hits = reruns = doublings = step_retries = 0
+
+    def __init__(self, failures):
+        self.spice = StubSession(failures)
+
+    def use_circuit(self, title, text):
+        return self.spice
+
+
+@pytest.mark.parametrize("failures, passes", [(pincap.STEP_RETRIES, True), (pincap.STEP_RETRIES + 1, False)])
+def test_a_run_ended_by_a_too_small_timestep_is_repeated_at_a_smaller_step(failures, passes):
+    deck = StubDeck(failures)
+    runs = pincap.PinRuns(deck, text_setup())
+    if passes:
+        gap, delay = runs.gap("A", 1.8, True, {}, 0.005)
+        assert gap == pytest.approx(1e-12, abs=1e-15) and delay > 0
+        assert deck.step_retries == failures
+        assert deck.spice.steps[-1] == pytest.approx(deck.spice.steps[0] * 0.97 ** failures)
+    else:
+        with pytest.raises(PincapError, match="Timestep too small"):
+            runs.gap("A", 1.8, True, {}, 0.005)

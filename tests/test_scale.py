@@ -261,7 +261,7 @@ def test_scale_reports_each_target_as_it_ends(tmp_path):
     summary = text.index("lojit scale: summary")
     assert text[summary + 2].split()[:3] == ["hd", "sky130_fd_sc_hd__buf_2", "25"]
     assert text[summary + 3].split()[:3] == ["hd", "sky130_fd_sc_hd__buf_4", "25"]
-    assert text[-1].startswith("lojit scale: 2 of 2 targets written, 14 transients simulated, 196 cache hits")
+    assert text[-1].startswith("lojit scale: 2 of 2 targets written, 28 transients simulated, 392 cache hits")
     assert not (tmp_path / "build" / "misses").exists()
 
     # each target's own counts, as one worker of one session gave them

@@ -1,7 +1,7 @@
 * lojit pin capacitance deck: {cell} pin {pin}
 .lib "{models}" {section}
 .include "{netlist}"
-{driver_include}
+{driver_subckt}
 
 * SUPPLIES
 * The body pins follow the rails, as the row's well taps tie them.

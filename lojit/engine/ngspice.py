@@ -49,6 +49,8 @@ ERROR_PATTERNS = [
     re.compile(r"could not find", re.I),
     re.compile(r"can't find", re.I),
     re.compile(r"not found", re.I),
+    # ngspice keeps the first of two subcircuits of one name and warns only
+    re.compile(r"redefinition of \.subckt", re.I),
 ]
 
 # The line with which ngspice 45 reports a run paused at a breakpoint of "stop after".

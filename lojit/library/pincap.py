@@ -16,12 +16,15 @@ from ..engine import measure
 from ..engine.cache import deck_for_key, point_key
 from ..engine.measure import MeasureError
 from ..engine.ngspice import SpiceError, is_error_line
-from . import corners, driver, kitlib, liberty
+from . import corners, driver, kitlib, liberty, netlists
 from .netlists import PROJECT_ROOT
 
 DRIVER_BASE = "clkinv_4"  # the kit's driver-shape stage
+DRIVER_NAME = "lojit_pin_driver"  # its subcircuit, renamed in the deck
 WIRE_PF = 0.020           # its wire, on the driven net and on the cell's outputs
 TOLERANCE = 0.002         # bracket width at the end of the bisection, of its upper end
+NARROW = 0.02             # half width of the bracket tried around a line's zero, of that zero
+NARROW_ROUNDS = 3
 MAX_STEPS = 24            # bisection steps after the bracket is found
 MAX_EXPANSIONS = 4        # doublings of the bracket's upper end, which starts at the wire
 MAX_DOUBLINGS = 3         # of the run's window, for a crossing not reached
@@ -29,6 +32,7 @@ START = 20e-12            # the driver's input edge begins here
 WINDOW = 0.3e-9           # simulated after the input edge, before any doubling
 STEPS_PER_EDGE = 120      # per 20-80% time of the driver's input edge
 MAX_STEP = 0.5e-12
+STEP_RETRIES = 3          # after "timestep too small", each with a 3% smaller step
 CHECK_EVERY = 100         # time points between the checks that may end a run
 END_SHARE = 0.9           # both driven nets past this share of the swing end a run
 BOUND = 0.01              # second run: delay into the written figure against delay into the pin
@@ -53,11 +57,24 @@ class PincapError(ValueError):
 
 # BISECTION
 
-def bisect(gap_of, start_high, tolerance=TOLERANCE, max_steps=MAX_STEPS, max_expansions=MAX_EXPANSIONS):
+def check_inside(gap, at, low, gap_low, high, gap_high):
+    if not gap_low <= gap <= gap_high:
+        raise PincapError(f"the delay is not monotonic in the capacitance: {gap * 1e12:+.4f} ps at "
+                          f"{at * 1e15:.6g} fF lies outside {gap_low * 1e12:+.4f} to {gap_high * 1e12:+.4f} ps "
+                          f"of {low * 1e15:.6g} to {high * 1e15:.6g} fF")
+
+
+def bisect(gap_of, start_high, tolerance=TOLERANCE, max_steps=MAX_STEPS, max_expansions=MAX_EXPANSIONS,
+           narrow=NARROW):
     """The capacitance at which gap_of(c), the lumped net's 50% time less the pin's, is zero. gap_of must
     rise with c: a gap that falls, or that steps outside the bracket, stops the search."""
     if not start_high > 0:
         raise PincapError(f"the bracket must start above zero, not at {start_high!r}")
+    given = gap_of
+
+    def gap_of(capacitance):
+        return float(given(float(capacitance)))
+
     low, gap_low = 0.0, gap_of(0.0)
     if not gap_low < 0:
         raise PincapError(f"the driver reaches 50% no sooner into nothing than into the pin ({gap_low * 1e12:+.4f} ps), "
@@ -81,6 +98,30 @@ def bisect(gap_of, start_high, tolerance=TOLERANCE, max_steps=MAX_STEPS, max_exp
         raise PincapError(f"the delay is not monotonic in the capacitance: {gap_high * 1e12:+.4f} ps at "
                           f"{high * 1e15:.6g} fF, {gap_low * 1e12:+.4f} ps at {low * 1e15:.6g} fF")
 
+    # The gap is close to a line, so a bracket of NARROW around the zero of the line through the
+    # ends usually holds the pin. A trial that misses it still narrows the bracket, and the next
+    # round takes the line through the new ends.
+    for _ in range(NARROW_ROUNDS):
+        guess = low + (high - low) * (-gap_low) / (gap_high - gap_low)
+        lower, upper = guess * (1 - narrow), guess * (1 + narrow)
+        if low < lower:
+            gap = gap_of(lower)
+            runs += 1
+            check_inside(gap, lower, low, gap_low, high, gap_high)
+            if gap >= 0:
+                high, gap_high = lower, gap
+                continue
+            low, gap_low = lower, gap
+        if not upper < high:
+            break
+        gap = gap_of(upper)
+        runs += 1
+        check_inside(gap, upper, low, gap_low, high, gap_high)
+        if gap >= 0:
+            high, gap_high = upper, gap
+            break
+        low, gap_low = upper, gap
+
     steps = 0
     while high - low > tolerance * high:
         if steps == max_steps:
@@ -90,10 +131,7 @@ def bisect(gap_of, start_high, tolerance=TOLERANCE, max_steps=MAX_STEPS, max_exp
         gap = gap_of(middle)
         runs += 1
         steps += 1
-        if not gap_low <= gap <= gap_high:
-            raise PincapError(f"the delay is not monotonic in the capacitance: {gap * 1e12:+.4f} ps at "
-                              f"{middle * 1e15:.6g} fF lies outside {gap_low * 1e12:+.4f} to {gap_high * 1e12:+.4f} ps "
-                              f"of {low * 1e15:.6g} to {high * 1e15:.6g} fF")
+        check_inside(gap, middle, low, gap_low, high, gap_high)
         if gap < 0:
             low, gap_low = middle, gap
         else:
@@ -174,16 +212,28 @@ def deck_text(setup, pin, vdd, rising, state, lumped_pf, analysis=""):
     lumped = []
     for number, value in enumerate(lumped_pf, start=1):
         lumped += [f"Xdriver_lump{number} {instance_nets(setup['driver_info'], {'A': 'n_src', 'Y': f'n_lump{number}'})} "
-                   f"{setup['driver']}",
+                   f"{DRIVER_NAME}",
                    f"Cwire_lump{number} n_lump{number} vgnd {WIRE_PF!r}p",
                    f"Clump_{number} n_lump{number} vgnd {_spice(float(value))}p"]
-    same = os.path.abspath(setup["driver_netlist"]) == os.path.abspath(setup["netlist"])
     return deck_template().format(
         cell=setup["cell"], pin=pin, models=setup["models"], section=setup["section"], netlist=setup["netlist"],
-        driver_include="" if same else f'.include "{setup["driver_netlist"]}"', vdd=_spice(vdd), source=source,
-        driver_pin_nets=instance_nets(setup["driver_info"], {"A": "n_src", "Y": "n_pin"}), driver=setup["driver"],
+        driver_subckt=driver_subckt(setup), vdd=_spice(vdd), source=source,
+        driver_pin_nets=instance_nets(setup["driver_info"], {"A": "n_src", "Y": "n_pin"}), driver=DRIVER_NAME,
         wire_pf=f"{WIRE_PF!r}", sides="\n".join(sides), port_nets=instance_nets(info, nets),
         loads="\n".join(loads), lumped="\n".join(lumped), temp=_spice(float(setup["temperature"])), analysis=analysis)
+
+
+def driver_subckt(setup):
+    """The driver's extracted subcircuit under a name of its own. A plain clkinv_4 under test shares the
+    kit's name with it, and ngspice keeps the first of two definitions with only a warning."""
+    try:
+        block = netlists.netlist_blocks(setup["driver_netlist"]).get(setup["driver"])
+    except netlists.NetlistError as error:
+        raise PincapError(f"the driver netlist cannot be read: {error}") from None
+    if block is None:
+        raise PincapError(f"{setup['driver_netlist']} holds no subcircuit {setup['driver']}")
+    first = block[0].split()
+    return "\n".join([" ".join(first[:1] + [DRIVER_NAME] + first[2:])] + block[1:])
 
 
 def title_of(cell, pin):
@@ -259,28 +309,37 @@ class PinRuns:
         commands = [f"alter VVPWR dc = {vdd!r}"] + [f"alter {name} dc = {value!r}" for name, value in levels.items()]
         commands += [f"alter VSIDE_{name} dc = {vdd if level else 0.0!r}" for name, level in sorted(state.items())]
         commands += [f"alter Clump_1 = {capacitance_pf * 1e-12!r}", f"option temp = {self.deck.temperature!r}"]
-        step = time_step(self.setup["shape"], rising)
-        stop = (math.ceil(stop_time(self.setup["shape"], rising, window) / step) + 0.5) * step
-        analysis = f"tran {step!r} {stop!r} 0 {step!r}"
-        key = point_key(key_text, commands + [analysis, early_end_rule()], self.deck.temperature, step,
-                        self.deck.spice.version)
-        cached = self.deck.cache.get(key) if self.deck.cache else None
-        if cached is not None:
-            self.deck.hits += 1
-            return cached
-        spice = self.deck.use_circuit(title, text)
-        self.deck.runs += 1
-        try:
-            for command in commands:
-                spice.command(command)
-            spice.run_tran(step, stop, step, every=CHECK_EVERY, finished=lambda: (
-                past_end(spice.vector("n_pin"), vdd, rising) and past_end(spice.vector("n_lump1"), vdd, rising)))
-            vectors = {name: spice.vector(name) for name in ("time", "n_src", "n_pin", "n_lump1")}
-        finally:
-            spice.destroy_plots()
-        if self.deck.cache:
-            self.deck.cache.put(key, vectors)
-        return vectors
+        for attempt in range(STEP_RETRIES + 1):
+            # as in the arc deck, a stop time a rounding error from a time point can end ngspice 45 in
+            # "timestep too small", so such a run is repeated with a 3% smaller step
+            step = time_step(self.setup["shape"], rising) * 0.97 ** attempt
+            stop = (math.ceil(stop_time(self.setup["shape"], rising, window) / step) + 0.5) * step
+            analysis = f"tran {step!r} {stop!r} 0 {step!r}"
+            key = point_key(key_text, commands + [analysis, early_end_rule()], self.deck.temperature, step,
+                            self.deck.spice.version)
+            cached = self.deck.cache.get(key) if self.deck.cache else None
+            if cached is not None:
+                self.deck.hits += 1
+                return cached
+            spice = self.deck.use_circuit(title, text)
+            self.deck.runs += 1
+            try:
+                for command in commands:
+                    spice.command(command)
+                spice.run_tran(step, stop, step, every=CHECK_EVERY, finished=lambda: (
+                    past_end(spice.vector("n_pin"), vdd, rising) and past_end(spice.vector("n_lump1"), vdd, rising)))
+                vectors = {name: spice.vector(name) for name in ("time", "n_src", "n_pin", "n_lump1")}
+            except SpiceError as error:
+                if "timestep too small" in str(error).lower() and attempt < STEP_RETRIES:
+                    self.deck.reruns += 1
+                    self.deck.step_retries += 1
+                    continue
+                raise PincapError(f"{self.setup['cell']} pin {pin} at {vdd} V: {error}") from None
+            finally:
+                spice.destroy_plots()
+            if self.deck.cache:
+                self.deck.cache.put(key, vectors)
+            return vectors
 
     def gap(self, pin, vdd, rising, state, capacitance_pf):
         """(lumped 50% time less the pin's, the pin's delay), in s; the window doubles while a net has not
@@ -526,24 +585,42 @@ def measured_delays(log_text, names):
     return found
 
 
-def compare(delay_pin, delay_written, bound=BOUND):
-    """Verdict of one edge: the delay into the written figure against the delay into the pin."""
-    for name, value in (("pin", delay_pin), ("written", delay_written)):
+def compare(delays, written, other, bound=BOUND):
+    """Verdict of one edge from the second run's delays (pin, written, low, high): the delay into the written
+    figure within bound of the delay into the pin, and the pin's delay between those into the written
+    figure less and more bound, so that the figure itself lies within bound of the one that matches.
+    Where the two edges' figures lie within twice the bound a swap could not be told apart, and the point
+    is refused."""
+    for name in ("pin", "written", "low", "high"):
+        value = delays.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise PincapError(f"the delay into the {name} {value!r} is not a positive time")
-    error = (delay_written - delay_pin) / delay_pin
-    return {"error": error, "passed": abs(error) <= bound}
+    for name, value in (("written", written), ("other", other)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise PincapError(f"the {name} figure {value!r} is not a positive capacitance")
+    if not delays["low"] < delays["high"]:
+        raise PincapError(f"the delay into {1 - bound:g} of the figure ({delays['low'] * 1e12:.4f} ps) is not below "
+                          f"the delay into {1 + bound:g} of it ({delays['high'] * 1e12:.4f} ps)")
+    error = (delays["written"] - delays["pin"]) / delays["pin"]
+    # the capacitance that matches, from the line through the two bracketing copies
+    matched = written * (1 - bound + 2 * bound * (delays["pin"] - delays["low"]) / (delays["high"] - delays["low"]))
+    result = {"error": error, "figure_error": written / matched - 1,
+              "passed": abs(error) <= bound and delays["low"] <= delays["pin"] <= delays["high"]}
+    spread = abs(written - other) / min(written, other)
+    result["verdict"] = "refused" if spread < 2 * bound else "pass" if result["passed"] else "MISS"
+    return result
 
 
 def check_edge(setup, pin, vdd, rising, state, written_pf, other_pf, whole_pf, folder):
-    """Second run of one edge: the real pin, the written figure, the other edge's written figure and the
-    whole-edge figure, each behind its own copy of the driver."""
-    branches = [("pin", "n_pin"), ("written", "n_lump1"), ("other", "n_lump2"), ("whole", "n_lump3")]
-    text = deck_text(setup, pin, vdd, rising, state, [written_pf, other_pf, whole_pf],
-                     check_analysis(setup["shape"], vdd, rising, branches))
+    """Second run of one edge: the real pin, the written figure, the written figure less and more BOUND,
+    the other edge's written figure and the whole-edge figure, each behind its own copy of the driver."""
+    branches = [("pin", "n_pin"), ("written", "n_lump1"), ("low", "n_lump2"), ("high", "n_lump3"),
+                ("other", "n_lump4"), ("whole", "n_lump5")]
+    lumped = [written_pf, written_pf * (1 - BOUND), written_pf * (1 + BOUND), other_pf, whole_pf]
+    text = deck_text(setup, pin, vdd, rising, state, lumped, check_analysis(setup["shape"], vdd, rising, branches))
     log = run_ngspice(folder, "rise" if rising else "fall", text)
     found = measured_delays(log, [name for name, _ in branches])
-    result = compare(found["pin"], found["written"])
+    result = compare(found, written_pf, other_pf)
     result.update({name: found[name] for name, _ in branches})
     result["swapped_error"] = (found["other"] - found["pin"]) / found["pin"]
     result["whole_excess"] = found["whole"] - found["pin"]
@@ -647,6 +724,12 @@ def prepare(args):
                 if row["driver"] != setup["driver"] or not math.isclose(row["wire_pf"], WIRE_PF, rel_tol=1e-9):
                     raise PincapError(f"{row['where']}: measured behind {row['driver']} and {row['wire_pf']} pF, not "
                                       f"{setup['driver']} and {WIRE_PF} pF")
+                for edge in EDGES:
+                    expected = driver_edge_ns(shape, edge == "rise")
+                    if not math.isclose(row[f"driver_edge_{edge}_ns"], expected, rel_tol=1e-8):
+                        raise PincapError(f"{row['where']}: driver_edge_{edge}_ns is {row[f'driver_edge_{edge}_ns']:.9g}, "
+                                          f"where the {args.lib} shape at {temperature:g} C gives {expected:.9g} for a "
+                                          f"{edge} pin edge")
                 library_root = lib_root(args.out, args.lib, args.flavour)
                 written = written_capacitance(library_root / corner / f"{cell}.lib", cell, pin, vdd, row)
                 folder = Path(args.out) / "run" / "pincap" / f"{args.lib}__{cell}__{pin}__{corner}"
@@ -667,7 +750,7 @@ def check_point(point):
 
 def table_lines(points):
     header = ("kit", "cell", "pin", "vdd_V", "edge", "state", "written_fF", "kit_fF", "whole_fF", "pin_ps",
-              "written_ps", "error_%", "swapped_%", "whole_excess_ps", "whole_excess_%", "verdict")
+              "written_ps", "error_%", "figure_%", "swapped_%", "whole_excess_ps", "whole_excess_%", "verdict")
     rows = []
     for point in points:
         for edge in EDGES:
@@ -677,9 +760,9 @@ def table_lines(points):
                          state_text(point["row"][f"{edge}_state"]), f"{point['written'][edge] * 1e3:.4f}",
                          f"{kit * 1e3:.4f}" if kit else "-", f"{point['row'][f'whole_{edge}_pf'] * 1e3:.4f}",
                          f"{result['pin'] * 1e12:.3f}", f"{result['written'] * 1e12:.3f}",
-                         f"{result['error'] * 100:+.3f}", f"{result['swapped_error'] * 100:+.3f}",
-                         f"{result['whole_excess'] * 1e12:+.3f}", f"{result['whole_excess'] / result['pin'] * 100:+.2f}",
-                         "pass" if result["passed"] else "MISS"))
+                         f"{result['error'] * 100:+.3f}", f"{result['figure_error'] * 100:+.3f}",
+                         f"{result['swapped_error'] * 100:+.3f}", f"{result['whole_excess'] * 1e12:+.3f}",
+                         f"{result['whole_excess'] / result['pin'] * 100:+.2f}", result["verdict"]))
     widths = [max(len(line[column]) for line in [header] + rows) for column in range(len(header))]
     return ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in [header] + rows]
 
@@ -709,12 +792,17 @@ def main(argv=None):
     for point in points:
         for edge in EDGES:
             result = point["result"][edge]
-            if not result["passed"]:
-                missed += 1
-                print(f"lojit pincap: {point['kit']} {point['cell']} {point['pin']} {edge} at {point['vdd']:g} V: the "
-                      f"driver's delay into the written {point['written'][edge] * 1e3:.4f} fF is "
-                      f"{result['error'] * 100:+.3f}% off its delay into the pin, more than {BOUND * 100:g}%",
-                      file=sys.stderr)
+            if result["verdict"] == "pass":
+                continue
+            missed += 1
+            where = f"lojit pincap: {point['kit']} {point['cell']} {point['pin']} {edge} at {point['vdd']:g} V"
+            if result["verdict"] == "refused":
+                print(f"{where}: the written rise and fall figures lie within {2 * BOUND * 100:g}% of each other, so a "
+                      "swap of the two could not be told apart and the point is refused", file=sys.stderr)
+            else:
+                print(f"{where}: the written {point['written'][edge] * 1e3:.4f} fF lies {result['figure_error'] * 100:+.3f}% "
+                      f"off the capacitance that gives the pin's delay and moves the delay by "
+                      f"{result['error'] * 100:+.3f}%, against {BOUND * 100:g}%", file=sys.stderr)
     return 1 if missed else 0
 
 
