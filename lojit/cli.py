@@ -79,6 +79,12 @@ def spice(argv):
     return spice_module.main(argv)
 
 
+def leave_out(argv):
+    """leave a cell's corners out where its chain misses a gate, and list them as pending"""
+    from .clock import leaveout as leaveout_module
+    return leaveout_module.main(argv)
+
+
 def relations(argv):
     """measure the frequency, amplitude and stage-count relations of stage and chain jitter"""
     from .model import relations as relations_module
@@ -92,11 +98,11 @@ def model(argv):
 
 
 COMMANDS = {"cells": cells, "scale": scale, "driver": driver, "refine": refine, "libs": libs, "chain": chain, "sta": sta,
-            "pathcheck": pathcheck, "spice": spice, "relations": relations, "model": model, "pincap": pincap, "unseen": unseen, "formats": formats}
+            "pathcheck": pathcheck, "spice": spice, "leave-out": leave_out, "relations": relations, "model": model, "pincap": pincap, "unseen": unseen, "formats": formats}
 
 
 def usage():
-    lines = ["usage: lojit {cells,scale,driver,refine,libs,chain,sta,pathcheck,spice,relations,model,pincap,unseen,formats} ...", ""]
+    lines = ["usage: lojit {cells,scale,driver,refine,libs,chain,sta,pathcheck,spice,leave-out,relations,model,pincap,unseen,formats} ...", ""]
     lines += [f"  {name:9s} {function.__doc__}" for name, function in COMMANDS.items()]
     lines += ["", "lojit COMMAND --help describes the options of a command."]
     return "\n".join(lines)

@@ -283,6 +283,18 @@ def edge_starts(chain):
     return clock["rise_start_ns"] * 1e-9, clock["fall_start_ns"] * 1e-9
 
 
+def left_out(entries, folder, temperature):
+    """The record's entry for the chain's cell at the temperature checked; a chain.json that cannot be read
+    is left to check_chain, which names it."""
+    from . import leaveout
+    try:
+        chain = json.loads((Path(folder) / "chain.json").read_text())
+        at = float(chain["temperature"] if temperature is None else temperature)
+        return leaveout.find(entries, chain["kit"], chain["cell"], at)
+    except (OSError, ValueError, KeyError, TypeError):
+        return None
+
+
 def main(argv=None):
     parser = ArgumentParser(prog="lojit pathcheck",
                             description="Hold the OpenSTA path delay and DC jitter of timed chains to DC "
@@ -307,9 +319,29 @@ def main(argv=None):
             print("lojit pathcheck: --temp takes one temperature", file=sys.stderr)
             return 2
         temperature = temperatures[0]
+    from . import leaveout
+    try:
+        entries = leaveout.read_record(args.out)
+    except leaveout.ReportError as error:
+        print(f"lojit pathcheck: {error}", file=sys.stderr)
+        return 2
+    chains, gone = [], []
+    for folder in args.chains:
+        entry = left_out(entries, folder, temperature)
+        if entry is None:
+            chains.append(folder)
+        else:
+            gone.append((folder, entry))
+    for folder, entry in gone:
+        if chains:
+            print(f"lojit pathcheck: {leaveout.line(entry)}, so {Path(folder).name} is not checked there")
+        else:
+            print(f"lojit pathcheck: {leaveout.line(entry)}, and nothing else was asked for", file=sys.stderr)
+    if not chains:
+        return 2
     total = 0
     failed = []
-    for folder in args.chains:
+    for folder in chains:
         try:
             results, misses = check_chain(folder, args.amplitude, os.path.join(args.out, "run"), jobs=args.jobs,
                                            cache_root=os.path.abspath(os.path.join(args.out, "cache")),
@@ -329,7 +361,7 @@ def main(argv=None):
         for line in failed:
             print(f"lojit pathcheck: {line}")
         return 1
-    print(f"lojit pathcheck: {len(args.chains)} chains pass the timed path and DC jitter gates")
+    print(f"lojit pathcheck: {len(chains)} chains pass the timed path and DC jitter gates")
     return 0
 
 

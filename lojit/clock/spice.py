@@ -13,7 +13,7 @@ import numpy as np
 from ..args import ArgumentParser, job_count, parse_or_status
 from ..engine import measure, pool
 from ..library import corners
-from . import jitter, pathcheck, sta
+from . import jitter, leaveout, pathcheck, sta
 
 STEP_PS = 1.0               # maximum timestep of every transient
 FINE_STEP_PS = 0.5          # the first run again, for convergence
@@ -249,6 +249,9 @@ def main(argv):
             if len(temperatures) != 1:
                 raise InputError("--temp takes one temperature")
             temperature = temperatures[0]
+        entry = leaveout.find(leaveout.read_record(args.out), chain["kit"], chain["cell"], temperature)
+        if entry is not None:
+            raise InputError(f"{leaveout.line(entry)}, and nothing else was asked for")
         moved = None if math.isclose(temperature, chain["temperature"]) else temperature
         rows, arrivals = read_timing(folder, chain, noise["amplitude_v"], temperature)
         predicted = prediction(rows, arrivals, chain, noise["frequency_hz"])

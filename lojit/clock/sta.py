@@ -515,6 +515,27 @@ def remove_outputs(folder):
 
 # RUN
 
+def kept_temperatures(build, info, temperatures, notes):
+    """The temperatures at which lojit leave-out has not left the chain's cell out; refused when none is left."""
+    from . import leaveout
+    try:
+        entries = leaveout.read_record(build)
+    except leaveout.ReportError as error:
+        raise InputError(str(error)) from None
+    kept, gone = [], []
+    for temperature in temperatures:
+        entry = leaveout.find(entries, info["kit"], info["cell"], temperature)
+        if entry is None:
+            kept.append(temperature)
+        else:
+            gone.append(entry)
+    if not kept:
+        more = f" (and {len(gone) - 1} more temperatures)" if len(gone) > 1 else ""
+        raise InputError(f"{leaveout.line(gone[0])}{more}, and nothing else was asked for")
+    notes += [f"{leaveout.line(entry)}, so {entry['temperature']:g} C is not timed" for entry in gone]
+    return kept
+
+
 def plan(args, info):
     """Libraries per temperature and supply, and the amplitudes that can be timed at every temperature."""
     vdd = round(float(info["vdd"]), 6)
@@ -525,9 +546,11 @@ def plan(args, info):
                              f"{Path(args.build) / 'lib'}; run {scale_command(info['kit'], info['base'], 25.0, [vdd])}")
     else:
         temperatures = corners.parse_temperatures(args.temp)
+    notes = []
+    temperatures = kept_temperatures(args.build, info, temperatures, notes)
     sets, required = supply_sets(args, vdd)
     grid = corners.supplies(vdd, corners.parse_amplitudes(scale.AMPLITUDES, vdd))
-    libraries, timed, notes = {}, [], []
+    libraries, timed = {}, []
     for amplitude, vmin, vmax in sets:
         missing = {}
         for temperature in temperatures:

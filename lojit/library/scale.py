@@ -349,15 +349,19 @@ def merge_main(argv):
         return status
 
     # every part present before anything is written
-    plan, missing = [], {}
+    plan, missing, skipped = [], {}, []
     try:
         data = load_cells(args.cells)
         chosen = select_cells(data, args)
         temperatures = corners.parse_temperatures(args.temp)
+        left = left_out(args)
         for kit in dict.fromkeys(kit for kit, _ in chosen):
-            cells = [cell for key, cell in chosen if key == kit]
             root = characterize.lib_root(args.out, kit, args.flavour)
             for temperature in temperatures:
+                cells, gone = kept_cells(left, chosen, kit, temperature)
+                skipped += gone
+                if not cells:
+                    continue
                 for vdd in supplies_for(args, data["kits"][kit]["vdd"]):
                     corner = corners.corner_name("tt", temperature, vdd)
                     parts = [root / corner / f"{cell}.lib" for cell in cells]
@@ -368,6 +372,14 @@ def merge_main(argv):
                     plan.append((root / f"lojit_{kit}__{corner}.lib", parts))
     except ValueError as error:
         print(f"lojit libs: {error}", file=sys.stderr)
+        return 2
+    for entry in skipped:
+        if plan:
+            print(f"lojit libs: {leave_out_line(entry)}, so the libraries at {entry['temperature']:g} C are "
+                  "merged without it")
+        else:
+            print(f"lojit libs: {leave_out_line(entry)}, and nothing else was asked for", file=sys.stderr)
+    if not plan:
         return 2
     if missing:
         for (kit, base, temperature), supplies in missing.items():
@@ -394,6 +406,39 @@ def merge_main(argv):
         for temporary, _, _ in staged:
             temporary.unlink(missing_ok=True)
     return 0
+
+
+# CORNERS LEFT OUT
+
+def left_out(args):
+    """The record of lojit leave-out beside the libraries; it concerns the extracted netlists alone."""
+    from ..clock import leaveout
+    if getattr(args, "flavour", "extracted") != "extracted":
+        return []
+    try:
+        return leaveout.read_record(args.out)
+    except leaveout.ReportError as error:
+        raise SelectionError(str(error)) from None
+
+
+def kept_cells(entries, chosen, kit, temperature):
+    """The kit's chosen cells that are not left out at the temperature, and the entries of those that are."""
+    from ..clock import leaveout
+    cells, gone = [], []
+    for key, cell in chosen:
+        if key != kit:
+            continue
+        entry = leaveout.find(entries, kit, cell, temperature)
+        if entry is None:
+            cells.append(cell)
+        else:
+            gone.append(entry)
+    return cells, gone
+
+
+def leave_out_line(entry):
+    from ..clock import leaveout
+    return leaveout.line(entry)
 
 
 # LIBRARIES BETWEEN CHARACTERISED SUPPLIES
@@ -459,18 +504,23 @@ def at_plan(args, data):
     wanted = at_supplies(args.at)
     chosen = select_cells(data, args)
     temperatures = corners.parse_temperatures(args.temp)
-    plan, returned = [], []
+    left = left_out(args)
+    plan, returned, skipped = [], [], []
     for kit in dict.fromkeys(kit for kit, _ in chosen):
-        cells = [cell for key, cell in chosen if key == kit]
         characterised = supplies_for(args, data["kits"][kit]["vdd"])
+        for temperature in temperatures:
+            skipped += kept_cells(left, chosen, kit, temperature)[1]
         for vdd in wanted:
             try:
                 low, high = interpolation.neighbours(characterised, vdd)
             except ValueError as error:
                 raise SelectionError(f"{kit}: {error}, so lojit scale --at cannot write it") from None
             for temperature in temperatures:
+                cells = kept_cells(left, chosen, kit, temperature)[0]
                 if low == high:
                     returned.append((kit, temperature, vdd))
+                    continue
+                if not cells:
                     continue
                 missing = []
                 for supply in (low, high):
@@ -489,7 +539,7 @@ def at_plan(args, data):
                                          f"({path}), a neighbour of {vdd:.2f} V; run "
                                          f"{scale_command(args, kit, base, temperature, [supply])}")
                 plan.append((kit, temperature, vdd, low, high, cells))
-    return plan, returned
+    return plan, returned, skipped
 
 
 def interpolated_library(args, data, kit, temperature, vdd, low, high, cell):
@@ -534,13 +584,21 @@ def at_main(args):
 
     try:
         data = load_cells(args.cells)
-        plan, returned = at_plan(args, data)
+        plan, returned, skipped = at_plan(args, data)
         written = []
         for kit, temperature, vdd, low, high, cells in plan:
             parts = [interpolated_library(args, data, kit, temperature, vdd, low, high, cell) for cell in cells]
             written.append((kit, temperature, vdd, low, high, cells, parts))
     except (ValueError, OSError, liberty.LibertyError) as error:
         print(f"lojit scale: {error}", file=sys.stderr)
+        return 2
+    for entry in skipped:
+        if plan or returned:
+            print(f"lojit scale: {leave_out_line(entry)}, so the --at libraries at {entry['temperature']:g} C are "
+                  "written without it")
+        else:
+            print(f"lojit scale: {leave_out_line(entry)}, and nothing else was asked for", file=sys.stderr)
+    if skipped and not plan and not returned:
         return 2
 
     for kit, temperature, vdd in returned:
