@@ -100,7 +100,7 @@ STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/st
 
 SIGNOFF_RUNS := $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv cells scale libs refine points chains spice relations model model-sample signoff pincap formats unseen gates test check release samples clean \
+.PHONY: all venv cells scale libs refine points chains spice leave-out relations model model-sample signoff pincap formats unseen gates test check release samples clean \
     bench $(SIGNOFF_RUNS)
 
 all: libs
@@ -177,6 +177,12 @@ spice:
 	    if [ "$$t" = 25 ]; then report=jitter_$$a.json; else report=jitter_$${a}_$${t}C.json; fi; \
 	    $(LOJIT) spice $$chain/chain.v --noise sine:100MHz:$$a --temp=$$t --jobs 2 --report $$report' RUN
 
+# a cell whose chain misses a gate at a temperature leaves the merged libraries and the chain's SDC there,
+# and stands on signoff/pending by name
+leave-out:
+	$(LOJIT) leave-out $(CHAINS) --set $(SET) --noise $(subst $(space),$(comma),$(NOISE_AMPLITUDES)) \
+	    --noise-temp=$(subst $(space),$(comma),$(NOISE_TEMPS))
+
 # the three jitter relations in full on clkbuf_8 of both kits at 25 C, outside CI, from the nominal
 # libraries that make release or make libs wrote; the verdicts go into
 # the committed grids/relations.json, which the model reads in every run
@@ -232,7 +238,9 @@ bench: build/cells.json
 # and each step prints the time it starts, for the stage table of a CI run
 stage = @echo "== $(1) at $$(date +%T)"
 
+# a run of every gate judges every corner again, so it starts without the last record of left-out corners
 check: $(VENV)
+	rm -f build/leave_out.json
 	$(call stage,characterisation)
 	$(MAKE) scale SET=ci
 	$(MAKE) libs SET=ci
@@ -254,17 +262,20 @@ gates:
 	$(MAKE) chains SET=$(SET)
 	$(call stage,noise transients)
 	$(MAKE) spice SET=$(SET)
+	$(call stage,left-out corners)
+	$(MAKE) leave-out SET=$(SET)
 	$(call stage,jitter model)
 	$(MAKE) model-sample
 
-# sign-off comes first, and the unseen points, the chains and the noise transients each run even when
-# an earlier one misses, so that every verdict is written; the release fails at the end if any step failed
+# Sign-off comes last, on the libraries that the leave-out has written. Every step after the
+# characterisation runs even when an earlier one misses, so that every verdict is written; the release
+# fails at the end if any step failed.
 release: $(VENV)
+	rm -f build/leave_out.json
 	$(MAKE) scale SET=release
-	$(MAKE) formats SET=release
-	$(MAKE) signoff SET=release
 	status=0; $(MAKE) unseen SET=release || status=1; $(MAKE) chains SET=release || status=1; \
-	    $(MAKE) spice SET=release || status=1; exit $$status
+	    $(MAKE) spice SET=release || status=1; $(MAKE) leave-out SET=release || status=1; \
+	    $(MAKE) formats SET=release || status=1; $(MAKE) signoff SET=release || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 """Worst arc errors of a signoff run, from build/signoff/NAME/report.json.
 
-.venv/bin/python tools/arcs_summary.py sky130hd
+.venv/bin/python tools/arcs_summary.py sky130hd-release
 The error of a table entry is its distance from the ngspice range; the share divides it by the arcs
 bound of 5% or 2 ps, whichever is larger.
 """
