@@ -276,6 +276,7 @@ def read_record(build):
     if not isinstance(record, dict) or record.get("generator") != "lojit leave-out" \
             or not isinstance(record.get("left_out"), list):
         raise ReportError(f"{path} is not a record of lojit leave-out; run {command} again")
+    entries = record["left_out"]
     for entry in entries:
         if not isinstance(entry, dict) or not all(isinstance(entry.get(key), str) for key in ("kit", "cell", "reason")):
             raise ReportError(f"{path} holds an entry without kit, cell and reason; run {command} again")
