@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from lojit import cli
+from lojit import cli, pending
 from lojit.clock import chain, jitter, leaveout, pathcheck, spice, sta
 from lojit.library import liberty, netlists, scale
 
@@ -205,6 +205,11 @@ def test_every_temperature_left_out_removes_the_sdc(made, capsys):
     assert not (chain_folder(made) / "chain_jitter.sdc").exists()
     assert "removed, since every temperature is left out" in out
     assert len(pending_rows(made)) == 3
+
+
+def test_a_row_of_ours_is_no_accuracy_gate():
+    rows = pending.read_rows(f"{COLD_ROW}  left out by lojit leave-out: the transient gate misses\n")
+    assert len(rows) == 1 and pending.gates(rows) == []
 
 
 # BOUNDS

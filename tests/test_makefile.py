@@ -98,3 +98,28 @@ def test_make_model_fits_the_release_then_holds_it_to_its_chains():
     lines = [" ".join(line.split()) for line in commands("model") if line.strip()]
     assert [line.split(" --jobs")[0] for line in lines[-2:]] == [
         ".venv/bin/python -m lojit.cli model --fit --set release", ".venv/bin/python -m lojit.cli model --gate --set release"]
+
+
+def test_ci_leaves_out_missed_corners_after_the_noise_transients_and_before_the_model():
+    lines = [" ".join(line.split()) for line in commands("gates", "SET=ci") if line.strip()]
+    spice = max(index for index, line in enumerate(lines) if "lojit.cli spice " in line)
+    found = [index for index, line in enumerate(lines) if "lojit.cli leave-out " in line]
+    fit = [index for index, line in enumerate(lines) if "model --fit --set ci" in line]
+    assert len(found) == 1 and spice < found[0] < fit[0]
+    assert lines[found[0]].endswith("leave-out build/chain/hd_clkbuf_8 build/chain/hdll_clkbuf_8 --set ci "
+                                    "--noise 0.04 --noise-temp=25")
+
+
+def test_the_release_signs_off_after_the_leave_out():
+    lines = [" ".join(line.split()) for line in commands("release") if line.strip()]
+
+    def first(text):
+        return next(index for index, line in enumerate(lines) if text in line)
+    order = [first(text) for text in ("rm -f build/leave_out.json", "lojit.cli scale --lib", "lojit.cli unseen grids",
+                                      "lojit.cli pathcheck", "lojit.cli spice", "lojit.cli leave-out",
+                                      "lojit.cli formats", "signoff run")]
+    assert order == sorted(order)
+    leave_out = lines[first("lojit.cli leave-out")]
+    assert leave_out.count("build/chain/") == 12
+    assert leave_out.endswith("--set release --noise 0.02,0.04 --noise-temp=-40,25,125")
+    assert all("-D set=release" in line for line in lines if line.startswith("signoff run"))
