@@ -139,3 +139,74 @@ The planted fault ``tests/faults/vmin_nominal_deck.patch`` simulates every suppl
 the nominal VDD while the library still names the lower supply. Each delay moves by only a few percent,
 inside signoff's arcs bound, but the DC jitter of the hd CI chain halves, and ``lojit pathcheck`` fails
 on it (the ``[[fault]]`` entry of the hd CI set).
+
+Left-out corners
+----------------
+
+A cell whose chain misses a gate at a temperature is left out of the written libraries there, so that
+no signed-off library holds a cell that we know to be wrong. ``lojit leave-out`` runs after the noise
+transients, in ``make gates`` and in ``make release``, on every chain of the set. It reads the reports in
+each chain folder: ``pathcheck.json`` and ``pathcheck_TAG.json`` at every temperature of ``sta.json``, and
+the ``jitter_A.json`` and ``jitter_A_TC.json`` reports of ``lojit spice`` at every amplitude and
+temperature of ``--noise`` and ``--noise-temp``. Each gate row is judged again with the gate's own bound,
+and a row misses when its report says so or when its figures lie outside that bound, so a report is
+never taken as a pass on its word alone. A report that is missing, cannot be read, lacks a gate of
+either edge or is at another temperature or amplitude fails the run with status 2 and one line, and
+nothing is written.
+
+A miss at temperature T concerns that kit's cell at T, and every merged library of the kit at T
+(``build/lib/KIT/lojit_KIT__CORNER.lib`` and those of ``lojit scale --at``) is merged again from its own
+single-cell libraries without the cell. The single-cell libraries stay, because the next run of the gates
+needs them. The affected chain's ``chain_jitter.sdc`` is written again from ``sta.json`` over the other
+temperatures, with a comment that names the one left out and the reason, and it is removed when no
+temperature is left. The run writes ``build/leave_out.json`` with the cell, temperature, corners,
+libraries and every miss with its measured error, and the worst miss by its share of the bound.
+
+Each left-out cell and temperature stands on ``signoff/pending`` as one row of sign-off's form
+``NAME-SET:liberty:CELL/tt_TAG_*/present``, where NAME is the configuration of the kit and temperature
+(``sky130hdll_n40C``) and the reason begins "left out by lojit leave-out" and gives the worst miss. Each
+run removes the rows of that form that it wrote before and keeps every other line. Every configuration
+is named after its set (``name = "sky130hdll_n40C-$set"``), so a row of the release stands for the
+release alone. Sign-off fails a row under which nothing fails, and the CI set does not hold most of the
+release's cells.
+
+The commands that write or check libraries read the record and say so in one line that names the kit,
+the cell, the temperature and the worst miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - other work asked for
+     - the left-out corner alone
+   * - ``lojit libs``
+     - merges the corners at T without the cell
+     - refuses with status 2
+   * - ``lojit scale --at``
+     - writes the ``--at`` libraries at T without the cell
+     - refuses with status 2
+   * - ``lojit sta``
+     - times the other temperatures
+     - refuses with status 2
+   * - ``lojit pathcheck``
+     - checks the other chains
+     - refuses with status 2
+   * - ``lojit spice``
+     - (one chain and temperature a run)
+     - refuses with status 2
+
+A record that cannot be read stops each of them with status 2. A missing record means that the leave-out
+has not run, and nothing is left out. ``make check`` and ``make release`` remove the record before they
+start, because they judge every corner again. To check a left-out corner by hand, remove
+``build/leave_out.json`` and run ``make libs``.
+
+``make release`` signs off last, after the leave-out and the formats check, so that sign-off reads the
+libraries as they are released. Every step after the characterisation runs even when an earlier one
+misses, and the release fails at the end if any did. A gate that misses still fails CI and the release.
+The leave-out keeps the miss out of the libraries, and it does not turn it into a pass.
+
+The test ``tests/test_leaveout.py::test_a_planted_dc_jitter_miss_leaves_the_corner_out`` applies
+``tests/faults/dc_jitter_bound_one_percent.patch`` to a copy of the package. The patch sets the DC jitter
+bound to 1%, and a made-up chain whose DC jitter lies 3% from ngspice at -40 C then loses its -40 C
+corners from the merged libraries and the SDC and gains its row on the pending list. It is not a
+``[[fault]]`` of sign-off, because it needs no build.

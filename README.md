@@ -67,9 +67,12 @@ cache of its own and then warm, and prints ngspice's own analysis time per trans
 time (`doc/results/bench.rst`); it is a report, not a gate.
 
 `make release` characterises all eleven supplies from 1.70 to 1.90 V at -40, 25 and 125 C, hd at
-tt_100C_1v80, and the plain netlists at the CI supplies, runs sign-off on them with `-D set=release`, and
-builds, times and checks the chain of every twin in both kits at every amplitude and temperature, with
-noise transients at 0.02 and 0.04 V. Each kit and temperature is signed off under its own configuration.
+tt_100C_1v80, and the plain netlists at the CI supplies, builds, times and checks the chain of every twin
+in both kits at every amplitude and temperature, with noise transients at 0.02 and 0.04 V, leaves out
+the corners of a cell whose chain misses a gate ("Clock chain and DC jitter", section "Left-out
+corners"), and then runs sign-off with
+`-D set=release` on the libraries as written. Each kit and temperature is signed off under its own
+configuration.
 `make relations` runs the full sweeps of `lojit relations` on the nominal libraries that `make release` or
 `make libs` wrote and rewrites the committed verdict file `grids/relations.json`, which the jitter model
 reads; its plots go to `build/relations/`.
@@ -99,6 +102,7 @@ slew times `slew_derate_from_library`. Each library writes its temperature's sha
 | `lojit sta build/chain/NAME/chain.v [--amplitude 0.03,0.04]` | `sta.json`, `chain_jitter.sdc`, `chain_vmin.sdf`, `chain_vmax.sdf` beside it |
 | `lojit pathcheck build/chain/NAME [--amplitude 0.04] [--temp=-40]` | `pathcheck.json`: OpenSTA against DC transients of `chain.sp`, and beside them the DC jitter with the clock source's swing held at nominal VDD |
 | `lojit spice build/chain/NAME/chain.v --noise sine:100MHz:0.04 [--temp=-40]` | `jitter.json`: TIE, period and cycle-to-cycle jitter under sine noise, against the DC prediction |
+| `lojit leave-out build/chain/* --set release --noise 0.02,0.04 --noise-temp=-40,25,125` | `build/leave_out.json`; a cell whose chain misses a gate at T leaves the merged libraries at T and the chain's `chain_jitter.sdc`, and stands on `signoff/pending` |
 | `lojit relations [--set ci] [--grids grids]` | `build/relations/relations_SET.json` and the plots `SET_frequency.png`, `SET_amplitude.png`, `SET_stages.png`; with `--grids`, the verdict file `relations.json` there |
 | `lojit relations --show grids/relations.json` | the relation table of a written verdict file, on stdout |
 | `lojit model --fit [--set ci]` | `build/model/SET/KIT.json`: each cell's stage and first-stage jitter tables over amplitude, clock and load |
