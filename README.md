@@ -70,9 +70,8 @@ time (`doc/results/bench.rst`); it is a report, not a gate.
 tt_100C_1v80, and the plain netlists at the CI supplies, builds, times and checks the chain of every twin
 in both kits at every amplitude and temperature, with noise transients at 0.02 and 0.04 V, leaves out
 the corners of a cell whose chain misses a gate ("Clock chain and DC jitter", section "Left-out
-corners"), and then runs sign-off with
-`-D set=release` on the libraries as written. Each kit and temperature is signed off under its own
-configuration.
+corners"), and then runs sign-off with `-D set=release` on the libraries as written. Each kit and
+temperature is signed off under its own configuration.
 `make relations` runs the full sweeps of `lojit relations` on the nominal libraries that `make release` or
 `make libs` wrote and rewrites the committed verdict file `grids/relations.json`, which the jitter model
 reads; its plots go to `build/relations/`.
