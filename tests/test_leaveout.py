@@ -414,7 +414,7 @@ def test_a_planted_dc_jitter_miss_leaves_the_corner_out(made, capsys, tmp_path):
 
     copy = tmp_path / "copy"
     shutil.copytree(netlists.PROJECT_ROOT / "lojit", copy / "lojit", ignore=shutil.ignore_patterns("__pycache__"))
-    done = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "dc_jitter_bound_one_percent.patch")], cwd=copy,
+    done = subprocess.run(["git", "apply", str(FAULTS / "dc_jitter_bound_one_percent.patch")], cwd=copy,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     done = subprocess.run([sys.executable, "-m", "lojit.cli", "leave-out", str(chain_folder(made)), "--set", "release",
