@@ -152,7 +152,8 @@ temperature of ``--noise`` and ``--noise-temp``. Each gate row is judged again w
 and a row misses when its report says so or when its figures lie outside that bound, so a report is
 never taken as a pass on its word alone. A report that is missing, cannot be read, lacks a gate of
 either edge or is at another temperature or amplitude fails the run with status 2 and one line, and
-nothing is written.
+nothing is written. A figure of ``lojit spice`` that moves at half the step is no gate miss and leaves
+nothing out, but it still fails ``lojit spice``.
 
 A miss at temperature T concerns that kit's cell at T, and every merged library of the kit at T
 (``build/lib/KIT/lojit_KIT__CORNER.lib`` and those of ``lojit scale --at``) is merged again from its own
@@ -167,8 +168,8 @@ Each left-out cell and temperature stands on ``signoff/pending`` as one row of s
 (``sky130hdll_n40C``) and the reason begins "left out by lojit leave-out" and gives the worst miss. Each
 run removes the rows of that form that it wrote before and keeps every other line. Every configuration
 is named after its set (``name = "sky130hdll_n40C-$set"``), so a row of the release stands for the
-release alone. Sign-off fails a row under which nothing fails, and the CI set does not hold most of the
-release's cells.
+release alone. This is needed because sign-off fails a row under which nothing fails, and the CI set
+holds few of the release's cells.
 
 The commands that write or check libraries read the record and say so in one line that names the kit,
 the cell, the temperature and the worst miss.
