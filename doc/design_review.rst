@@ -1132,3 +1132,115 @@ and loads taken right, and the planted fault caught.
      - No change. Its chain runs at 250 MHz, and no candidate below it takes the fit (200 MHz sees two
        noise phases); the table is used at its own clock only.
      - ``tests/test_table.py::test_a_single_clock_axis_takes_its_own_clock_only``.
+
+Delay-matched pin capacitance
+-----------------------------
+
+Row 36 keeps its number from the plan's fifth review, which set the pin capacitance check. Row P-1 is
+the change of convention itself. Rows P-2 to P-10 come from a reviewer's read of the change (commit
+8a16295), three times over, once each for ordinary operation, for limits, errors and mode changes, and
+for budgets. The reviewer ran the measurement and the check on hd clkinv_4, clkbuf_8 and clkbuf_2 at
+1.80 V and 25 C in a folder of its own, with extra ``.meas`` lines for slews, and ran no make target,
+chain gate or sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - 36
+     - serious
+     - A check that asked the whole-edge figure to read at least 5% slower on the delay-matching deck fails
+       on a correct build: on hd clkbuf_8 (whole-edge 4.17 fF, kit 4.16 fF) it would need a delay-matched
+       figure of 1.6 fF or less, and on clkinv_4 the whole-edge figure moves the driver by only 2 to 5%.
+     - The check holds the driver's delay into the written figure to its delay into the pin within 1% on a
+       second run of the deck. The whole-edge figure's extra delay is printed beside it, not bounded.
+     - ``tests/test_pincap.py::test_the_driver_delay_into_the_written_figure_matches_a_second_run`` on hd
+       clkinv_4 and clkbuf_8, both edges (+0.86% and +5.64% extra delay of the whole-edge figure on
+       clkinv_4); ``make pincap`` in CI.
+   * - P-1
+     - serious
+     - Our ``rise_capacitance`` and ``fall_capacitance`` were the charge drawn over the whole input edge
+       divided by the swing, which holds the Miller charge that flows mostly after the driving net has
+       crossed 50%. At tt_025C_1v80 hdll clkinv_4 wrote 12.23 and 12.24 fF where the kit holds 9.57 fF
+       (fall) and 11.34 fF (rise), hd clkinv_4 11.05 and 11.05 fF against 9.54 and 10.90 fF, and hdll
+       nand2_2 A 5.17 and 5.18 fF against 4.27 and 4.67 fF. OpenSTA read hdll clkinv_4's chain 3.1 to
+       4.7% slow at every temperature, and its transient gate missed at -40 C with the budget erring long.
+     - Each edge writes the lumped capacitor that gives the kit's clkinv_4 and 20 fF of wire the pin's own
+       50% delay, found by bisection on ``lojit/decks/pincap.sp``, in the slowest side state.
+       ``capacitance`` is the larger of rise and fall.
+     - ``tests/test_pincap.py::test_an_ideal_capacitor_reads_its_own_value`` (a bare 5 fF pin reads
+       5 fF on both edges), ``test_a_pin_pulled_up_reads_less_on_its_rising_edge`` (the edge's sense) and
+       ``test_the_driver_delay_into_the_written_figure_matches_a_second_run``;
+       ``tests/test_liberty.py::test_capacitance_is_the_larger_of_rise_and_fall``; the release over
+       temperature with the new figures (report "Delay-matched pin capacitance").
+   * - P-3
+     - serious
+     - The 1% bound on the delay is loose for a small pin: on hd clkbuf_2 at 1.80 V the other edge's
+       figure moves the driver by only -0.65% and +0.73%, and a figure 12% high by +0.47%, so a swap and
+       a wrong figure both passed.
+     - The check deck also drives copies at 0.99 and 1.01 of the written figure, and the pin's delay must
+       lie between theirs, so the figure itself is held within 1% of the one that matches. A point whose
+       rise and fall figures lie within 2% of each other is refused, because a swap could not be told
+       apart there.
+     - ``tests/test_pincap.py::test_the_figure_itself_is_held_to_one_percent``,
+       ``test_edges_too_close_to_tell_a_swap_apart_are_refused`` and, on hd clkbuf_2,
+       ``test_the_driver_delay_into_the_written_figure_matches_a_second_run`` (a swap and a figure 2%
+       high both miss).
+   * - P-4
+     - serious
+     - signoff holds pin capacitance to its own charge over swing within a factor of 1.35, and the
+       delay-matched falling figure of clkinv_4 and clkbuf_2 lies 1.37 to 1.42 times below it (hdll
+       clkinv_4: 8.636 against 12.27 fF at tt_025C_1v80), so sign-off failed with no row on the list.
+     - Each configuration, set, cell and pin that misses stands on ``signoff/pending`` as signoff's
+       capacitance item with both figures, and ``lojit.pending`` does not count that item of the arcs
+       check as an accuracy gate. No bound moves.
+     - ``tests/test_pending.py::test_only_a_pin_capacitance_item_of_the_arcs_check_may_stand``; every
+       sign-off configuration in CI and in the release.
+   * - P-5
+     - serious
+     - The committed samples in ``libs/`` still held the whole-edge figures, so signoff's rebuilt check
+       failed on every cell.
+     - ``make samples SET=release`` copies the release's tt_025C_1v80 libraries again.
+     - The rebuilt check of ``sky130hd`` and ``sky130hdll`` in CI.
+   * - P-6
+     - minor
+     - A plain clkinv_4 under test and the extracted driver define one subcircuit name. ngspice keeps the
+       first definition and only warns, so the plain cell was measured behind a plain driver (73.0 ps into
+       the pin against 80.2 ps behind the extracted one).
+     - The deck holds the driver's extracted subcircuit under a name of its own, and a redefinition
+       warning fails the run.
+     - ``tests/test_pincap.py::test_the_driver_is_renamed_where_the_cell_under_test_shares_its_name``.
+   * - P-7
+     - minor
+     - Plain bisection took 12 to 14 transients an edge, about 9 CPU-minutes in the CI sample and about
+       2.4 CPU-hours in the release.
+     - Up to three rounds try a bracket of ±2% around the zero of the line through the bracket's ends,
+       and bisection then runs inside it. On hd clkinv_4 and clkbuf_2 at 1.80 V the transients of both
+       edges fell from 25 and 30 to 17 and 20 with the same figures to 0.1 aF.
+     - ``tests/test_pincap.py::test_bisection_finds_the_zero_within_its_tolerance`` (at most five
+       bisection steps) and ``test_a_curved_gap_is_found_when_the_first_line_misses``; the CI time.
+   * - P-8
+     - minor
+     - A pin run ended by "timestep too small" failed the whole target, where the arc deck repeats it.
+     - The run is repeated with a 3% smaller step, at most three times, and counted among the target's
+       step retries.
+     - ``tests/test_pincap.py::test_a_run_ended_by_a_too_small_timestep_is_repeated_at_a_smaller_step``.
+   * - P-9
+     - minor
+     - ``lojit pincap`` did not tie the pins file to the shape it loads, so a swapped mapping of the
+       driver's edge would go unseen, and at 125 C the two 20-80% times differ by 10%.
+     - The check refuses a row whose driver edges differ from the shape's, and a test holds the mapping
+       of a rising pin to the shape's falling edge.
+     - ``tests/test_pincap.py::test_a_rising_pin_takes_the_falling_shape_into_the_inverting_driver`` at 25
+       and 125 C and the garbled-row case ``driver_edge_rise_ns``.
+   * - P-10
+     - minor
+     - The definition table and the section on targets and workers still described the whole-edge
+       figure, the first state's capacitance and one model load a worker.
+     - Both are rewritten.
+     - The note on characterisation.

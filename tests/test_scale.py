@@ -265,7 +265,8 @@ def test_scale_reports_each_target_as_it_ends(tmp_path):
     assert not (tmp_path / "build" / "misses").exists()
 
     # each target's own counts, as one worker of one session gave them
-    assert ("hd sky130_fd_sc_hd__buf_4 25 C: 1 supplies, 200 points, 7 transients simulated and 98 from the "
+    # two parts, the timing group and the pin capacitance
+    assert ("hd sky130_fd_sc_hd__buf_4 25 C: 1 supplies, 400 points, 14 transients simulated and 196 from the "
             "cache (0 reruns: 0 window doublings, 0 after 'timestep too small', the rest for convergence), "
             "1 sessions") in " ".join(text)
 
@@ -285,7 +286,7 @@ def test_a_target_that_cannot_be_planned_fails_alone(tmp_path):
     assert status == 1
     assert error == ("lojit scale: hd sky130_fd_sc_hd__buf_4 25 C failed: ValueError: the refined grids of hd have "
                      "no cell sky130_fd_sc_hd__buf_4; run make refine\n")
-    assert lines[-1][1].startswith("lojit scale: 1 of 2 targets written, 7 transients simulated")
+    assert lines[-1][1].startswith("lojit scale: 1 of 2 targets written, 14 transients simulated")
     assert [mark.name for mark in marks.glob("*.started")] == ["sky130_fd_sc_hd__buf_2.started"]
     assert (tmp_path / "build" / "misses" / "hd__sky130_fd_sc_hd__buf_4__025C.txt").is_file()
 
@@ -304,7 +305,7 @@ def test_scale_failed_target(tmp_path):
     assert status == 1
     assert error == ("lojit scale: hd sky130_fd_sc_hd__buf_4 25 C failed: PointError: no crossing after 3 "
                      "doublings\n")
-    assert lines[-1][1].startswith("lojit scale: 3 of 4 targets written, 21 transients simulated, 294 cache hits")
+    assert lines[-1][1].startswith("lojit scale: 3 of 4 targets written, 42 transients simulated, 588 cache hits")
     misses = tmp_path / "build" / "misses"
     assert [path.name for path in misses.iterdir()] == ["hd__sky130_fd_sc_hd__buf_4__025C.txt"]
     assert (misses / "hd__sky130_fd_sc_hd__buf_4__025C.txt").read_text() == \

@@ -40,8 +40,8 @@ def test_the_deck_drives_the_cell_under_test_through_a_driver_on_one_supply(made
     assert lines_of(text, "Xdriver") == ["Xdriver clk_in 0 0 vpwr vpwr n_in sky130_fd_sc_hd__clkbuf_8"]
     assert lines_of(text, "Xdut") == ["Xdut n_in 0 0 vpwr vpwr n_out sky130_fd_sc_hd__clkbuf_8"]
     assert lines_of(text, "Cwire_driver") == ["Cwire_driver n_in 0 0.02p"]
-    # the next stage's input: the mean of the made-up rise and fall capacitance
-    assert lines_of(text, "Cload") == ["Cload n_out 0 0.022p"]
+    # the next stage's input: the larger of the made-up rise and fall capacitance
+    assert lines_of(text, "Cload") == ["Cload n_out 0 0.0221p"]
     assert lines_of(text, ".save") == [".save v(n_in) v(n_out) v(vpwr)"]
     assert text.rstrip().endswith(".end")
     assert ".temp 25" in text.splitlines()
