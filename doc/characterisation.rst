@@ -287,6 +287,35 @@ net has crossed 50%, so it barely moves the driver's delay. It made OpenSTA read
 slow and their DC jitter about as long. The pins file keeps the whole-edge figure beside the written
 one, and ``lojit pincap`` prints its extra delay.
 
+The table gives the written figures at tt_025C_1v80 beside the whole-edge figures of the same run and
+the ratio to the kit's own pin capacitance, from ``tools/pincap_table.py`` on the release run of
+2026-12-21 (report "Delay-matched pin capacitance"). The rising figure lies 1 to 20% below the
+whole-edge one, and the falling figure from 0.4% above it (hdll mux2_1 A0) to 29% below it (hdll
+clkinv_4). Against the kit, the written figures lie between 0.83 and 1.06 of its own, where the
+whole-edge figures of the release before lay between 1.00 and 1.28.
+
+.. csv-table::
+   :header: "kit", "cell", "pin", "rise (fF)", "fall (fF)", "whole-edge rise (fF)", "whole-edge fall (fF)", "rise / kit", "fall / kit"
+
+   "hd", "clkbuf_2", "A", "2.047", "1.707", "2.335", "2.271", "0.89", "0.83"
+   "hd", "clkbuf_8", "A", "3.944", "3.210", "4.168", "3.825", "0.95", "0.87"
+   "hd", "clkinv_4", "A", "10.508", "7.934", "11.052", "11.045", "0.96", "0.83"
+   "hd", "buf_4", "A", "2.226", "1.972", "2.562", "2.291", "0.88", "0.87"
+   "hd", "nand2_2", "A", "4.280", "3.753", "4.813", "4.811", "0.94", "0.87"
+   "hd", "nand2_2", "B", "4.296", "3.779", "4.687", "4.590", "0.93", "0.90"
+   "hd", "mux2_1", "A0", "1.556", "1.535", "1.763", "1.550", "0.97", "1.02"
+   "hd", "mux2_1", "A1", "1.788", "1.773", "2.137", "1.838", "0.91", "0.98"
+   "hd", "mux2_1", "S", "3.250", "3.229", "4.071", "3.706", "0.92", "0.98"
+   "hdll", "clkbuf_2", "A", "2.264", "1.819", "2.492", "2.285", "0.97", "0.90"
+   "hdll", "clkbuf_8", "A", "4.394", "3.431", "4.440", "4.016", "1.03", "0.96"
+   "hdll", "clkinv_4", "A", "11.865", "8.636", "12.235", "12.228", "1.05", "0.90"
+   "hdll", "buf_4", "A", "2.448", "2.079", "2.689", "2.367", "0.95", "0.93"
+   "hdll", "nand2_2", "A", "4.736", "3.978", "5.183", "5.173", "1.01", "0.93"
+   "hdll", "nand2_2", "B", "4.763", "4.010", "5.071", "4.940", "1.00", "0.95"
+   "hdll", "mux2_1", "A0", "1.632", "1.563", "1.773", "1.557", "1.02", "1.06"
+   "hdll", "mux2_1", "A1", "1.864", "1.804", "2.157", "1.834", "0.96", "1.03"
+   "hdll", "mux2_1", "S", "3.475", "3.365", "4.237", "3.763", "0.97", "1.02"
+
 ``lojit pincap`` is the check. It reads the written figures from our Liberty and the side states from
 the pins file and runs the same deck again in batch ngspice, with the written figure, the other edge's
 written figure and the whole-edge figure each behind a copy of the driver. ngspice's own ``.meas``
