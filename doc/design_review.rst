@@ -1178,6 +1178,18 @@ chain gate or sign-off.
        ``test_the_driver_delay_into_the_written_figure_matches_a_second_run``;
        ``tests/test_liberty.py::test_capacitance_is_the_larger_of_rise_and_fall``; the release over
        temperature with the new figures (report "Delay-matched pin capacitance").
+   * - P-2
+     - serious
+     - The delay-matched capacitor leaves the driven net's edge faster than the real pin does on a falling
+       pin edge (hd clkinv_4 at 1.80 V: 62.58 against 65.24 ps from 20 to 80%), so OpenSTA times the next
+       stage with a faster input slew, and a chain can read short. The reviewer estimated 0.5 to 0.7% a
+       stage on clkinv_4.
+     - No change: the plan sets the delay-matched convention. The release measured the effect on every
+       chain. OpenSTA's path delay now reads 0.7 to 1.9% below ngspice on the clkbuf_2, clkinv_4 and
+       nand2_2 chains, 77 of 360 DC jitter rows read below ngspice (at most 0.43 of the bound), and the
+       TIE p-p of hd clkbuf_2's rising input lies 4.37 ps above its prediction at -40 C (0.40 of the
+       bound, +3.28 ps before). No gate misses.
+     - The release over temperature (report "Delay-matched pin capacitance").
    * - P-3
      - serious
      - The 1% bound on the delay is loose for a small pin: on hd clkbuf_2 at 1.80 V the other edge's

@@ -29,7 +29,7 @@ All runs were made on 2026-12-21 on an 8-core machine of the project's kind.
 - ``make samples SET=release`` then copied this run's tt_025C_1v80 libraries to ``libs/``, the rows of
   the capacitance items were written to ``signoff/pending`` from the sign-off reports, and ``make signoff
   SET=release`` ran again on the same libraries.
-- ``lojit pincap`` on all six cells of each kit at 1.70, 1.80 and 1.90 V at 25 C, on this run's
+- ``lojit pincap`` on every input of the six cells of each kit at 1.80 V and 25 C, on this run's
   libraries.
 - Tables: ``tools/pincap_table.py``, ``tools/capacitance_report.py`` (the figures before come from the
   csv-tables of the report "The budget over temperature"), ``tools/temperature_report.py`` and
@@ -59,7 +59,17 @@ because on a falling pin edge most of the Miller charge flows after the driving 
 The second run
 --------------
 
-PINCAP_SUMMARY
+``lojit pincap`` ran the deck again in batch ngspice for every input edge of both kits at 1.80 V, 36 in
+all. 30 pass: the driver's delay into the written figure lies within 0.021% of its delay into the pin,
+and the written figure within 0.17% of the capacitance that matches (the largest on falling edges,
+where the bisection's 0.2% bracket ends). The six edges of hd mux2_1 are refused, because its rise and
+fall figures lie within 2% of each other (A0: 1.556 and 1.535 fF), so a swap could not be told apart;
+each of its figures lies within 0.001% of the one that matches. The other edge's figure moves the
+driver by 0.03 to 0.22% on mux2_1 and by 0.49 to 5.59% on the other cells.
+
+The whole-edge figure, written until this release, delays the driver by 0.08 to 1.53% more than the
+pin on rising edges and by -0.01 to 6.21% more on falling ones, the most on clkinv_4 (hd 5.63%, hdll
+6.21%) and nand2_2 A (hd 2.15%, hdll 2.36%).
 
 Sign-off
 --------
@@ -187,4 +197,4 @@ Not run
   not run again with the new figures; their stage decks take the written capacitance as the next
   input's load, now the larger of rise and fall.
 - No chain was timed or run at 100 C.
-- ``lojit pincap`` ran at 25 C only.
+- ``lojit pincap`` ran at 1.80 V and 25 C only, beside the CI's own points.

@@ -8,14 +8,19 @@ from the kits' GDS.
 
 This release holds the characterisation core (`lojit cells`, `lojit driver`, `lojit scale`, `lojit refine`
 and `make libs`) on the six twin cells clkbuf_2, clkbuf_8, clkinv_4, buf_4, nand2_2 and mux2_1 of both kits
-at 25 C and at the cold and hot corners (-40 and 125 C), and from the kits' plain netlists, all signed
-off over the release set, each temperature with a driver shape of its own
+at 25 C and at the cold and hot corners (-40 and 125 C), and from the kits' plain netlists, each
+temperature with a driver shape of its own
 (`doc/results/temperature_release.rst`), the clock chain with its DC jitter budget (`lojit chain`, `lojit sta` and the checks of
 `lojit pathcheck`), and the transient jitter under supply noise that holds it to ngspice
 (`lojit spice`). `lojit scale --at` writes libraries at any supply between characterised ones, and
-`lojit unseen` holds them to ngspice at points that no table holds. Every chain of the release passes its DC gates at -40, 25 and 125 C, and its transient gates there
-but for hdll clkinv_4 at -40 C, whose transient jitter lies 10.1% below the prediction against a bound of
-10%, the budget erring long (`doc/results/temperature_release.rst`; it stands on `signoff/pending`).
+`lojit unseen` holds them to ngspice at points that no table holds. Each input pin's capacitance is the
+lumped capacitor that gives the kit's clkinv_4 and 20 fF of wire the pin's own 50% delay, which
+`lojit pincap` holds to a second run of its deck. Every chain of the release passes its DC and
+transient gates at -40, 25 and 125 C (`doc/results/capacitance_release.rst`), and a chain that misses
+one leaves its cell's corners out of the merged libraries and its SDC (`lojit leave-out`). Sign-off
+gives SIGNOFF OPEN on every configuration, because signoff holds pin capacitance to its own charge over
+swing within a factor of 1.35, which the falling figures of clkinv_4 and clkbuf_2 miss; those items
+stand on `signoff/pending` with both figures.
 `lojit relations` measures the three relations that the jitter model leans on, on clkbuf_8 of both
 kits: the frequency and amplitude relations hold, and the stage-count relation fails because a chain's
 first stage, behind the ideal source and, in a one-stage chain, without a next input, reads about 20%
