@@ -162,12 +162,16 @@ points: build/cells.json
 	$(LOJIT) unseen grids/unseen_release.json --write-points --lib $(KIT_LIST) $(addprefix --cell ,$(TWINS))
 
 # each chain timed at Vmin, VDD and Vmax, then held to DC transients of its own deck
+# Every chain and every temperature is checked even when an earlier one misses, so that lojit leave-out
+# finds every report; the target fails at the end if any step failed.
 chains: libs
-	$(foreach k,$(KITS),$(foreach c,$(CHAIN_CELLS),$(LOJIT) chain --lib $(k) --cell $(c) --stages 6 \
+	status=0; \
+	$(foreach k,$(KITS),$(foreach c,$(CHAIN_CELLS),($(LOJIT) chain --lib $(k) --cell $(c) --stages 6 \
 	    --wire-c 0.02pF --clk $(call chain_clock,$(k),$(c)) --tr 60ps --out build/chain/$(k)_$(c) && \
-	    $(LOJIT) sta build/chain/$(k)_$(c)/chain.v $(call sta_arg,$(k),$(c)) &&)) true
-	$(LOJIT) pathcheck $(CHAINS) $(PATHCHECK_ARG)
-	$(foreach t,$(PATHCHECK_TEMPS),$(LOJIT) pathcheck $(temp_chains) $(PATHCHECK_ARG) --temp=$(t) &&) true
+	    $(LOJIT) sta build/chain/$(k)_$(c)/chain.v $(call sta_arg,$(k),$(c))) || status=1; )) \
+	$(LOJIT) pathcheck $(CHAINS) $(PATHCHECK_ARG) || status=1; \
+	$(foreach t,$(PATHCHECK_TEMPS),$(LOJIT) pathcheck $(temp_chains) $(PATHCHECK_ARG) --temp=$(t) || status=1; ) \
+	exit $$status
 
 # each timed chain under 100 MHz sine noise on every stage supply, held to its DC figure;
 # xargs runs them all and fails when one fails

@@ -171,6 +171,13 @@ is named after its set (``name = "sky130hdll_n40C-$set"``), so a row of the rele
 release alone. This is needed because sign-off fails a row under which nothing fails, and the CI set
 holds few of the release's cells.
 
+In CI a chain gate miss fails ``make gates`` before the leave-out runs, so there the leave-out only
+confirms that nothing is left out. The plain-netlist libraries, hd's tt_100C_1v80 and the chain's SDF
+files keep a left-out cell, because no chain is timed on them. A noise temperature is judged only where
+``sta.json`` times it. An entry of the last record at a temperature that ``sta.json`` no longer times,
+because that run left it out, is carried over with one line, and any other noise temperature missing
+from ``sta.json`` is refused.
+
 The commands that write or check libraries read the record and say so in one line that names the kit,
 the cell, the temperature and the worst miss.
 

@@ -16,7 +16,7 @@ E-1 to E-7 come from a reviewer's read of characterisation transients that end a
 output has settled. Rows T-1 to T-5 come from a reviewer's read of the driver shape measured at each
 temperature and the sign-off split by temperature. Rows 28 to 33 come from the plan's fourth review and
 a stage measurement after it, rows L-1 to L-8 from a reviewer's read of ``lojit relations``, and rows M-1
-to M-12 from a reviewer's read of ``lojit model``. A row
+to M-12 from a reviewer's read of ``lojit model``. Rows P-1 to P-10 concern the delay-matched pin capacitance, and rows X-1 to X-9 come from a reviewer's read of ``lojit leave-out``. A row
 whose part is not built yet names the row of ``signoff/pending`` that carries it until then.
 
 First review
@@ -1256,3 +1256,85 @@ chain gate or sign-off.
        figure, the first state's capacitance and one model load a worker.
      - Both are rewritten.
      - The note on characterisation.
+
+Review of the leave-out
+-----------------------
+
+A reviewer read the change that adds ``lojit leave-out`` (commits b6f8cd3 to 0ee66a8) three times, once
+each for ordinary operation, for limits, errors and mode changes, and for budgets, with the installed
+sign-off's handling of pending rows beside it. It ran nothing, because a timed CI run held the machine.
+It found the left-out cell, kit and temperature, the libraries of that temperature, the SDC's largest
+figure over the kept temperatures and the row's key right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - X-1
+     - serious
+     - A left-out cell could come back with no line and no row. With -40 C in the record, ``lojit sta``
+       times 25 and 125 C only, ``lojit spice`` refuses -40 C and keeps its old passing reports, and the
+       next leave-out read those reports, dropped the entry and its row, and the next ``make libs`` put
+       the cell back into the -40 C libraries.
+     - Noise transients are judged only at temperatures that ``sta.json`` times. An entry of the last
+       record at a temperature that is no longer timed is carried over with one line, and any other
+       untimed noise temperature is refused.
+     - ``tests/test_leaveout.py::test_a_temperature_no_longer_timed_keeps_its_entry``.
+   * - X-2
+     - serious
+     - A chain that passed again kept an SDC without its left-out temperature, so its budget read short
+       once the libraries held the cell again.
+     - Every SDC that an earlier run wrote without a temperature is written again from ``sta.json``.
+     - ``tests/test_leaveout.py::test_a_transient_miss_at_minus_40_leaves_the_cold_corners`` (the SDC
+       takes the -40 C figure again once the chain passes).
+   * - X-3
+     - serious
+     - ``make chains`` stopped at the first failing step, so a timed-path or DC jitter miss at 25 C kept
+       the -40 and 125 C checks from running, and the leave-out then failed on the missing reports and
+       left nothing out.
+     - Every chain, STA run and pathcheck of the recipe runs, and the target fails at the end if any
+       failed.
+     - ``tests/test_makefile.py::test_every_chain_step_runs_on_when_an_earlier_one_misses``.
+   * - X-4
+     - serious
+     - Two cells of one kit left out at one temperature: each library was merged once for each cell from
+       the file as it was, so the second merge put back the first cell.
+     - One merge a library, without every cell left out at its temperature; a library with no cell left
+       is refused.
+     - ``tests/test_leaveout.py::test_a_library_left_without_any_cell_is_refused``.
+   * - X-5
+     - minor
+     - A run of the CI set removed the committed rows of the release set from ``signoff/pending``.
+     - A run replaces only its own set's rows.
+     - ``tests/test_leaveout.py::test_a_run_of_one_set_keeps_the_rows_of_the_other``.
+   * - X-6
+     - minor
+     - A failure partway left some libraries rewritten and no record, SDC or rows.
+     - Every library is merged to a temporary file first, the record and rows are written, and only then
+       are the libraries replaced; the temporary files go in every case.
+     - Reading of ``lojit/clock/leaveout.py``; no test plants a failed merge.
+   * - X-7
+     - minor
+     - In CI a gate miss stops ``make gates`` before the leave-out, and CI's -40 and 125 C configurations
+       read single-cell libraries, which the leave-out does not touch.
+     - No change: CI fails on any chain gate miss, so the leave-out there only confirms that nothing is
+       left out. The note on the chain says so.
+     - ``make check``.
+   * - X-8
+     - minor
+     - A pathcheck report of fewer amplitudes than ``sta.json`` times counted as a pass, and the SDC takes
+       the largest amplitude.
+     - A DC jitter row is required for every amplitude and edge that ``sta.json`` times at that
+       temperature.
+     - ``tests/test_leaveout.py::test_a_report_without_an_amplitude_that_sta_times_fails``.
+   * - X-9
+     - question
+     - The plain-netlist libraries, hd's tt_100C_1v80 and ``chain_vmin.sdf`` and ``chain_vmax.sdf`` keep a
+       left-out cell.
+     - No change: no chain is timed on them. The note on the chain says so.
+     - The note on the chain.

@@ -190,11 +190,60 @@ def test_a_transient_miss_at_minus_40_leaves_the_cold_corners(made, capsys):
     assert entry["worst"]["error"] == pytest.approx(-4.86) and entry["worst"]["bound"] == pytest.approx(4.85)
     assert f"lojit leave-out: {KIT} {CELL} at -40 C is left out by lojit leave-out (" in out
 
-    # the chain passes again: its row goes, the others stay
+    # the chain passes again: its row goes, the others stay, and its SDC takes -40 C again
     write_spice(chain_folder(made), -40.0)
     status, _, err = run_leave_out(capsys, made)
     assert status == 0, err
     assert pending_rows(made) == ["lojit:part:power  not built yet: power is not written"]
+    value, text = uncertainty(made)
+    assert value == pytest.approx(max(row["jitter_ps"] for row in cold["rows"]) / 1000, abs=1e-6)
+    assert leaveout.MARK not in text and "Temperatures timed: 25 C, -40 C." in text
+
+
+def test_a_temperature_no_longer_timed_keeps_its_entry(made, capsys):
+    """sta.json timed again without the left-out -40 C, and a passing noise report of an earlier run still
+    there: -40 C cannot be judged again, so the entry, its row and the libraries without the cell stay."""
+    write_spice(chain_folder(made), -40.0, tie={"rise": 43.64})
+    status, _, err = run_leave_out(capsys, made)
+    assert status == 0, err
+    timing = json.loads((chain_folder(made) / "sta.json").read_text())
+    timing["temperatures"] = [25.0]
+    timing["rows"] = [row for row in timing["rows"] if row["temp"] == 25.0]
+    (chain_folder(made) / "sta.json").write_text(json.dumps(timing))
+    write_spice(chain_folder(made), -40.0)
+    status, out, err = run_leave_out(capsys, made)
+    assert status == 0, err
+    assert "is kept from the last record" in out
+    assert [row.split()[0] for row in pending_rows(made)][1:] == [COLD_ROW]
+    assert cells_in(merged(made, -40.0, "1.80")) == [f"sky130_fd_sc_{KIT}__clkbuf_8"]
+
+    # without a record to carry, a noise temperature that sta.json does not time is refused
+    (made / "build" / leaveout.RECORD).unlink()
+    status, _, err = run_leave_out(capsys, made)
+    assert status == 2 and "does not time -40 C" in one_line(err)
+
+
+def test_a_library_left_without_any_cell_is_refused(made):
+    path = merged(made, -40.0, "1.80")
+    assert [part.name for part in leaveout.without(path, {CELL})] == [f"sky130_fd_sc_{KIT}__clkbuf_8.lib"]
+    with pytest.raises(leaveout.ReportError, match="alone"):
+        leaveout.without(path, {CELL, f"sky130_fd_sc_{KIT}__clkbuf_8"})
+    assert leaveout.without(path, {"sky130_fd_sc_hdll__nand2_2"}) is None
+
+
+def test_a_run_of_one_set_keeps_the_rows_of_the_other(made, capsys):
+    before = (made / "signoff" / "pending").read_text()
+    status, _, err = run_leave_out(capsys, made, "--set", "ci")
+    assert status == 0, err
+    assert (made / "signoff" / "pending").read_text() == before
+
+
+def test_a_report_without_an_amplitude_that_sta_times_fails(made, capsys):
+    rows = json.loads((chain_folder(made) / "pathcheck.json").read_text())
+    kept = [row for row in rows if not (row["check"] == "DC jitter" and row["edge"] == "fall")]
+    write_pathcheck(chain_folder(made), 25.0, rows=kept)
+    status, _, err = run_leave_out(capsys, made)
+    assert status == 2 and "no DC jitter row for the fall input at 0.04 V" in one_line(err)
 
 
 def test_every_temperature_left_out_removes_the_sdc(made, capsys):

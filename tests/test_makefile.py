@@ -48,8 +48,9 @@ def commands(*arguments):
     is built already does not hide a command."""
     done = dry_run("-B", *arguments)
     assert done.returncode == 0, done.stderr
-    # one command a line: continuations joined, a chain of && split
-    return [part for line in done.stdout.replace("\\\n", " ").split("\n") for part in line.split(" && ")]
+    # one command a line: continuations joined, a chain of && or ; split
+    return [part for line in done.stdout.replace("\\\n", " ").split("\n")
+            for piece in line.split(" && ") for part in piece.split("; ")]
 
 
 def test_ci_times_hd_clkbuf_8_at_minus_40_at_the_ci_supplies():
@@ -63,7 +64,7 @@ def test_ci_times_hd_clkbuf_8_at_minus_40_at_the_ci_supplies():
     assert any(line.startswith(".venv/bin/python -m lojit.cli scale --at 1.77,1.78,1.82,1.83 --lib hd "
                                "--cell clkbuf_8 --temp=-40") for line in lines)
     assert any("sta build/chain/hd_clkbuf_8/chain.v --amplitude 0.03,0.04 --temp=-40,25" in line for line in lines)
-    assert any("sta build/chain/hdll_clkbuf_8/chain.v --amplitude 0.03,0.04 --temp=25 " in line + " "
+    assert any("sta build/chain/hdll_clkbuf_8/chain.v --amplitude 0.03,0.04 --temp=25 " in line.replace(")", " ")
                for line in lines)
     cold = [line for line in lines if "pathcheck" in line and "--temp=-40" in line]
     assert len(cold) == 1 and "build/chain/hd_clkbuf_8 " in cold[0] and "hdll_clkbuf_8" not in cold[0]
@@ -76,6 +77,17 @@ def test_the_release_checks_every_chain_at_minus_40_and_125():
         assert len(found) == 1
         assert found[0].count("build/chain/") == 12, found[0]
         assert "build/chain/hdll_mux2_1" in found[0]
+
+
+@pytest.mark.parametrize("chosen", ["ci", "release"])
+def test_every_chain_step_runs_on_when_an_earlier_one_misses(chosen):
+    """A timed-path miss at 25 C must not keep the -40 and 125 C checks from writing the reports that
+    lojit leave-out reads."""
+    lines = [" ".join(line.split()) for line in commands("chains", f"SET={chosen}")]
+    steps = [line for line in lines if " lojit.cli pathcheck " in line or " lojit.cli sta " in line]
+    assert len(steps) >= 3
+    assert all(line.endswith("|| status=1") for line in steps), steps
+    assert "exit $status" in [line.strip() for line in lines]
 
 
 def test_make_relations_rewrites_the_committed_verdicts_without_characterising():

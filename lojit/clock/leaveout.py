@@ -129,14 +129,20 @@ def spice_name(chain, amplitude, temperature):
     return f"jitter_{amplitude:g}_{temperature:g}C.json"
 
 
-def pathcheck_misses(folder, chain, temperature):
+def timed_points(timing, temperature):
+    """(amplitude, edge) of every sta.json row at the temperature."""
+    return {(round(float(row["amplitude"]), 6), row["edge"]) for row in timing["rows"]
+            if math.isclose(float(row["temp"]), temperature)}
+
+
+def pathcheck_misses(folder, chain, temperature, timing=None):
     name = pathcheck_name(chain, temperature)
     command = f"lojit pathcheck {folder}" + ("" if name == "pathcheck.json" else f" --temp={temperature:g}")
     rows = read_json(Path(folder) / name, command)
     where = f"{Path(folder) / name}"
     if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
         raise ReportError(f"{where} holds no list of gate rows; run {command} again")
-    misses, counted = [], {"timed path": 0, "DC jitter": 0}
+    misses, counted, checked = [], {"timed path": 0, "DC jitter": 0}, set()
     for index, row in enumerate(rows, 1):
         at = f"{where} row {index}"
         if not math.isclose(number(row, "temp", at), temperature):
@@ -147,12 +153,20 @@ def pathcheck_misses(folder, chain, temperature):
         if check not in counted:
             raise ReportError(f"{at}: check {check!r} is not one that lojit pathcheck writes")
         counted[check] += 1
+        if check == "DC jitter":
+            checked.add((round(number(row, "amplitude", at), 6), edge_of(row, at)))
         found = path_miss(row, at) if check == "timed path" else dc_jitter_miss(row, at)
         if found:
             misses.append(dict(found, report=name))
     empty = [check for check, count in counted.items() if not count]
     if empty:
         raise ReportError(f"{where} holds no {empty[0]} row; run {command} again")
+    # a report of fewer amplitudes than sta.json times would leave the SDC's own amplitude unjudged
+    unjudged = sorted(timed_points(timing, temperature) - checked) if timing is not None else []
+    if unjudged:
+        amplitude, edge = unjudged[0]
+        raise ReportError(f"{where} holds no DC jitter row for the {edge} input at {amplitude:g} V, which sta.json "
+                          f"times; run {command} again")
     return misses
 
 
@@ -209,16 +223,26 @@ def read_chain(folder):
     return chain, timing
 
 
-def chain_misses(folder, amplitudes, temperatures):
-    """{temperature: misses} over every gate report of one chain; each report must be there."""
+def chain_misses(folder, amplitudes, temperatures, previous=()):
+    """{temperature: misses} over every gate report of one chain; each report must be there. A temperature
+    that sta.json no longer times, because an earlier run left it out, cannot be judged again, so its
+    entry of that run is carried over; any other temperature missing from sta.json is refused."""
     chain, timing = read_chain(folder)
-    found = {}
-    for temperature in timing["temperatures"]:
-        found.setdefault(float(temperature), []).extend(pathcheck_misses(folder, chain, float(temperature)))
+    timed = [float(value) for value in timing["temperatures"]]
+    found, carried = {}, []
+    for temperature in timed:
+        found.setdefault(temperature, []).extend(pathcheck_misses(folder, chain, temperature, timing))
     for temperature in temperatures:
+        if not any(math.isclose(temperature, value) for value in timed):
+            entry = find(list(previous), chain["kit"], chain["cell"], temperature)
+            if entry is None:
+                raise ReportError(f"{Path(folder) / 'sta.json'} does not time {temperature:g} C, so its noise "
+                                  f"transients cannot be judged; run lojit sta {Path(folder) / 'chain.v'} again")
+            carried.append(entry)
+            continue
         for amplitude in amplitudes:
             found.setdefault(temperature, []).extend(spice_misses(folder, chain, amplitude, temperature))
-    return chain, timing, found
+    return chain, timing, found, carried
 
 
 # LIBRARIES
@@ -244,19 +268,21 @@ def cells_of(path):
     return re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', Path(path).read_text(), re.M)
 
 
-def without(path, cell):
-    """The parts that merge the library at path again without the cell; None when it does not hold it."""
+def without(path, cells):
+    """The parts that merge the library at path again without the cells; None when it holds none of them."""
     names = cells_of(path)
-    if cell not in names:
+    dropped = [name for name in names if name in cells]
+    if not dropped:
         return None
     corner = Path(path).stem.split("__", 1)[1]
-    parts = [Path(path).parent / corner / f"{name}.lib" for name in names if name != cell]
+    parts = [Path(path).parent / corner / f"{name}.lib" for name in names if name not in cells]
     if not parts:
-        raise ReportError(f"{path} holds {cell} alone; a corner with no cell left must leave the sign-off "
-                          "configuration instead")
+        raise ReportError(f"{path} holds {' and '.join(dropped)} alone; a corner with no cell left must leave the "
+                          "sign-off configuration instead")
     missing = [part for part in parts if not part.is_file()]
     if missing:
-        raise ReportError(f"{missing[0]} is missing, so {path} cannot be merged again without {cell}; run make libs")
+        raise ReportError(f"{missing[0]} is missing, so {path} cannot be merged again without "
+                          f"{' and '.join(dropped)}; run make libs")
     return parts
 
 
@@ -329,12 +355,15 @@ def pending_key(kit, cell, temperature, chosen_set):
     return f"{configuration(kit, temperature)}-{chosen_set}:liberty:{cell}/tt_{tag}_*/present"
 
 
-def pending_text(text, rows):
-    """The list with the rows of earlier runs of ours replaced by these; every other line as it was."""
+def pending_text(text, rows, chosen_set):
+    """The list with the rows of earlier runs of ours in this set replaced by these; every other line as it
+    was, the rows of the other set among them."""
     kept = []
     for item in text.splitlines():
         found = None if item.lstrip().startswith("#") else pending.ROW.match(item)
-        if found is None or not found.group(2).startswith(MARK):
+        ours = found is not None and found.group(2).startswith(MARK) \
+            and found.group(1).split(":", 1)[0].endswith(f"-{chosen_set}")
+        if not ours:
             kept.append(item)
     while kept and not kept[-1].strip():
         kept.pop()
@@ -369,10 +398,14 @@ def plan(args):
         if value not in amplitudes:
             amplitudes.append(value)
     temperatures = corners.parse_temperatures(args.noise_temp)
+    previous = read_record(args.build)
     entries, chains = {}, []
     for folder in args.chains:
-        chain, timing, found = chain_misses(folder, amplitudes, temperatures)
+        chain, timing, found, carried = chain_misses(folder, amplitudes, temperatures, previous)
         chains.append((Path(folder), chain, timing))
+        for entry in carried:
+            key = (entry["kit"], entry["cell"], float(entry["temperature"]))
+            entries[key] = dict(entry, carried=True, libraries=[], corners=[])
         for temperature, misses in found.items():
             if not misses:
                 continue
@@ -382,6 +415,8 @@ def plan(args):
             entry["chains"].append(Path(folder).name)
             entry["misses"] += [dict(miss, chain=Path(folder).name) for miss in misses]
     for entry in entries.values():
+        if entry.get("carried"):
+            continue
         name = configuration(entry["kit"], entry["temperature"])
         if not (Path(args.signoff) / f"{name}.toml").is_file():
             raise ReportError(f"{Path(args.signoff) / name}.toml is missing, so {entry['kit']} at "
@@ -408,47 +443,61 @@ def main(argv):
             raise ReportError(f"{listed} is missing")
 
         # every library, SDC and row worked out before any file is written
-        merges = []
+        # one merge a library, without every cell left out at its temperature
+        merges = {}
         for entry in entries:
             for path in merged_libraries(args.build, entry["kit"], entry["temperature"]):
-                parts = without(path, entry["cell"])
-                if parts is not None:
-                    merges.append((path, parts))
+                if entry["cell"] in cells_of(path):
+                    merges.setdefault(path, []).append(entry["cell"])
                     entry["libraries"].append(str(path))
                     entry["corners"].append(path.stem.split("__", 1)[1])
+        merges = [(path, without(path, cells)) for path, cells in merges.items()]
+
+        # every chain's SDC that a left-out temperature touches, and every one that an earlier run wrote
+        # without a temperature, which is written again from sta.json
         sdcs = []
         for folder, chain, timing in chains:
-            gone = [entry for entry in entries if (entry["kit"], entry["cell"]) == (chain["kit"], chain["cell"])
-                    and any(math.isclose(entry["temperature"], value) for value in timing["temperatures"])]
-            if gone:
+            gone = [entry for entry in entries if (entry["kit"], entry["cell"]) == (chain["kit"], chain["cell"])]
+            written = folder / "chain_jitter.sdc"
+            earlier = written.is_file() and MARK in written.read_text()
+            if gone or earlier:
                 notes = [f"{entry['temperature']:g} C is {MARK}: {entry['reason']}." for entry in gone]
                 sdcs.append((folder, sdc_without(timing, [entry["temperature"] for entry in gone], notes)))
-        text = pending_text(listed.read_text(), [(entry["pending"], entry["reason"]) for entry in entries])
+        text = pending_text(listed.read_text(), [(entry["pending"], entry["reason"]) for entry in entries], args.set)
     except (ReportError, corners.CornerError, sta.StaError, OSError, KeyError, TypeError) as error:
         print(f"lojit leave-out: {error}", file=sys.stderr)
         return 2
 
     from ..library import liberty
+    staged = []
     try:
         for path, parts in merges:
             temporary = path.with_name(path.name + ".tmp")
+            staged.append((temporary, path))
             liberty.merge_libraries([str(part) for part in parts], str(temporary))
+        record = {"generator": "lojit leave-out", "set": args.set,
+                  "chains": [str(folder) for folder, _, _ in chains], "left_out": entries}
+        pool.write_text(record_path(args.build), json.dumps(record, indent=1) + "\n")
+        pool.write_text(listed, text)
+        for temporary, path in staged:
             os.replace(temporary, path)
-    except liberty.LibertyError as error:
+        for folder, sdc in sdcs:
+            if sdc is None:
+                (folder / "chain_jitter.sdc").unlink(missing_ok=True)
+            else:
+                pool.write_text(folder / "chain_jitter.sdc", sdc)
+    except (liberty.LibertyError, OSError) as error:
         print(f"lojit leave-out: {error}", file=sys.stderr)
         return 1
-    for folder, sdc in sdcs:
-        if sdc is None:
-            (folder / "chain_jitter.sdc").unlink(missing_ok=True)
-        else:
-            pool.write_text(folder / "chain_jitter.sdc", sdc)
-    record = {"generator": "lojit leave-out", "set": args.set, "chains": [str(folder) for folder, _, _ in chains],
-              "left_out": entries}
-    pool.write_text(record_path(args.build), json.dumps(record, indent=1) + "\n")
-    pool.write_text(listed, text)
+    finally:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
 
     for entry in entries:
         print(f"lojit leave-out: {line(entry)}")
+        if entry.get("carried"):
+            print(f"lojit leave-out: {entry['cell']} at {entry['temperature']:g} C is kept from the last record, "
+                  "since sta.json no longer times that temperature")
         where = ", ".join(Path(path).name for path in entry["libraries"]) or "no merged library"
         print(f"lojit leave-out: {entry['cell']} leaves {where}; {entry['pending']} stands on {listed}")
     for folder, sdc in sdcs:
