@@ -100,7 +100,7 @@ STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/st
 
 SIGNOFF_RUNS := $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv cells scale libs refine points chains spice leave-out relations model model-sample signoff pincap formats unseen gates test check release samples clean \
+.PHONY: all venv cells scale libs refine points chains spice leave-out relations model model-sample signoff pincap formats unseen gates gates-and-signoff test check release samples clean \
     bench $(SIGNOFF_RUNS)
 
 all: libs
@@ -244,17 +244,21 @@ bench: build/cells.json
 stage = @echo "== $(1) at $$(date +%T)"
 
 # a run of every gate judges every corner again, so it starts without the last record of left-out corners
+# pytest reads the built libraries only, so it runs beside the gates and the sign-off, each on the job
+# slots that make gives it; -O prints each one's output whole when it ends
 check: $(VENV)
 	rm -f build/leave_out.json
 	$(call stage,characterisation)
 	$(MAKE) scale SET=ci
 	$(MAKE) libs SET=ci
-	$(call stage,pytest)
-	$(MAKE) test
-	$(MAKE) gates SET=ci
-	$(call stage,sign-off with faults)
-	$(MAKE) signoff SET=ci
+	$(call stage,pytest beside the gates)
+	$(MAKE) --no-print-directory -O test gates-and-signoff SET=ci
 	$(call stage,check end)
+
+gates-and-signoff:
+	$(MAKE) gates SET=$(SET)
+	$(call stage,sign-off with faults)
+	$(MAKE) signoff SET=$(SET)
 
 # the own checks of a set, in order
 gates:

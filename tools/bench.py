@@ -116,7 +116,7 @@ def measured_target(data, kit, cell, temperature, supply, grids, shape, cache_fo
     record["wall"], record["cpu"] = time.perf_counter() - started, time.process_time() - cpu
     if len(record["analysis"]) != value["runs"]:
         raise BenchError(f"{len(record['analysis'])} transients were timed but lojit counted {value['runs']}")
-    return {"target": value, "record": record}
+    return {"target": value, "record": record, "inputs": len(data["kits"][kit]["cells"][cell]["inputs"])}
 
 
 def run(name, task, run_folder):
@@ -138,8 +138,10 @@ def figures(cold, cold_process, warm):
     runs = target["runs"]
     if runs == 0:
         raise BenchError("the cold run simulated no transient")
-    if len(record["loads"]) != 1:
-        raise BenchError(f"the cold run loaded its circuit {len(record['loads'])} times, not once")
+    # the arc deck loads first, then one pin capacitance circuit for each input
+    if len(record["loads"]) != 1 + cold["inputs"]:
+        raise BenchError(f"the cold run loaded {len(record['loads'])} circuits, not the arc deck and "
+                         f"{cold['inputs']} pin circuits")
     if warm["target"]["hits"] == 0:
         raise BenchError("the warm run had no cache hit")
     accepted = sum(record["accepted"])

@@ -50,7 +50,8 @@ make check
 ```
 
 Each creates the virtual environment `.venv` from `pyproject.toml` with `python3.11` when it is missing,
-and builds `build/cells.json` and the extracted netlists first. Results go to `build/`.
+and builds `build/cells.json` and the extracted netlists first. Results go to `build/`. In `make check`
+pytest runs beside the gates and the sign-off once the libraries are written, since it only reads them.
 
 Every make target runs on all cores by default: make takes `-j` from `JOBS`, which defaults to the
 core count, and each characterisation target borrows the slots that make's jobserver leaves idle, so
