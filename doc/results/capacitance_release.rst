@@ -185,7 +185,9 @@ ngspice's TIE p-p less the prediction (transient), so a positive TIE error is a 
 Left-out corners
 ----------------
 
-``lojit leave-out: 12 chains read, 0 cell temperatures left out``. The record ``build/leave_out.json``
+``lojit leave-out: 12 chains read, 0 cell temperatures left out``, in the release and again on its chain
+folders with the code after the review of the leave-out (commit 4ebf752, design review rows X-1 to
+X-9), which also holds every amplitude that ``sta.json`` times. The record ``build/leave_out.json``
 lists no corner, every merged library holds every cell, and each chain's ``chain_jitter.sdc`` names the
 temperature of its largest figure as before. The row ``lojit:chain:hdll_clkinv_4:n40C`` left
 ``signoff/pending``.
