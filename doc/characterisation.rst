@@ -266,7 +266,8 @@ the capacitor is found by bisection on the difference of the two 50% times.
 We chose clkinv_4 and 20 fF because they are the stage that the driver shape comes from: every input in
 our tables is driven by that edge, and the clock chains we time are built of stages of that size. The
 figure moves little with the output load of the cell under test. At 1.80 V and 25 C hdll clkinv_4 reads
-11.65, 11.86 and 12.04 fF rising and 8.56, 8.64 and 8.68 fF falling with 1, 20 and 50 fF on its output.
+11.65, 11.86 and 12.04 fF rising and 8.56, 8.64 and 8.68 fF falling with 1, 20 and 50 fF on its output
+(a first version of the deck, in plain bisection, run on 2026-12-21 by a script that was not committed).
 
 The bracket starts at 0 and at the wire's 20 fF and doubles up to four times until the pin lies inside
 it. Bisection stops when the bracket is narrower than 0.2% of its upper end, or fails after 24 steps,

@@ -1233,7 +1233,8 @@ chain gate or sign-off.
        2.4 CPU-hours in the release.
      - Up to three rounds try a bracket of ±2% around the zero of the line through the bracket's ends,
        and bisection then runs inside it. On hd clkinv_4 and clkbuf_2 at 1.80 V the transients of both
-       edges fell from 25 and 30 to 17 and 20 with the same figures to 0.1 aF.
+       edges fell from 25 and 30 to 17 and 20 with the same figures to 0.1 aF (one run of each on 2026-12-21 by a
+       script that was not committed).
      - ``tests/test_pincap.py::test_bisection_finds_the_zero_within_its_tolerance`` (at most five
        bisection steps) and ``test_a_curved_gap_is_found_when_the_first_line_misses``; the CI time.
    * - P-8
