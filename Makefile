@@ -60,6 +60,8 @@ temp_chains = build/chain/hd_clkbuf_8
 NOISE_AMPLITUDES := 0.04
 NOISE_TEMPS := 25
 AT_SUPPLIES := 1.77,1.78,1.82,1.83
+BRANCH_TEMPS := 25
+BRANCH_EXTRA :=
 else ifeq ($(SET),release)
 TEMPS := -40 25 125
 # hd's second kit anchor, tt_100C_1v80
@@ -83,6 +85,9 @@ temp_chains = $(CHAINS)
 NOISE_AMPLITUDES := 0.02 0.04
 NOISE_TEMPS := -40 25 125
 AT_SUPPLIES := 1.71,1.73,1.75,1.77,1.79,1.81,1.83,1.85,1.87,1.89
+BRANCH_TEMPS := -40 25 125
+# hd's second kit anchor holds one supply, so only its timed path is checked there
+BRANCH_EXTRA := $(LOJIT) branch --lib hd --supplies 1.80 --temp=100 || status=1;
 else
 $(error SET must be ci or release)
 endif
@@ -100,7 +105,7 @@ STAMPS := $(foreach c,$(CELLS),$(foreach k,$(KITS),$(foreach t,$(TEMPS),build/st
 
 SIGNOFF_RUNS := $(addprefix signoff-,$(CONFIGS))
 
-.PHONY: all venv cells scale libs refine points chains spice leave-out relations model model-sample signoff pincap formats unseen gates gates-and-signoff test check release samples clean \
+.PHONY: all venv cells scale libs refine points chains branch spice leave-out relations model model-sample signoff pincap formats unseen gates gates-and-signoff test check release samples clean \
     bench $(SIGNOFF_RUNS)
 
 all: libs
@@ -172,6 +177,13 @@ chains: libs
 	$(LOJIT) pathcheck $(CHAINS) $(PATHCHECK_ARG) || status=1; \
 	$(foreach t,$(PATHCHECK_TEMPS),$(LOJIT) pathcheck $(temp_chains) $(PATHCHECK_ARG) --temp=$(t) || status=1; ) \
 	exit $$status
+
+# a clock-tree branch whose every net carries 16 clkinv_4 inputs and 20 fF, timed at Vmin, VDD and Vmax
+# and held to DC transients; every temperature is checked even when an earlier one misses
+branch: libs
+	status=0; \
+	$(foreach t,$(BRANCH_TEMPS),$(LOJIT) branch --lib $(KIT_LIST) --supplies 1.76,1.80,1.84 --temp=$(t) || status=1; ) \
+	$(BRANCH_EXTRA) exit $$status
 
 # each timed chain under 100 MHz sine noise on every stage supply, held to its DC figure;
 # xargs runs them all and fails when one fails
@@ -269,6 +281,8 @@ gates:
 	$(MAKE) unseen SET=$(SET)
 	$(call stage,chains)
 	$(MAKE) chains SET=$(SET)
+	$(call stage,clock-tree branch)
+	$(MAKE) branch SET=$(SET)
 	$(call stage,noise transients)
 	$(MAKE) spice SET=$(SET)
 	$(call stage,left-out corners)
@@ -283,6 +297,7 @@ release: $(VENV)
 	rm -f build/leave_out.json
 	$(MAKE) scale SET=release
 	status=0; $(MAKE) unseen SET=release || status=1; $(MAKE) chains SET=release || status=1; \
+	    $(MAKE) branch SET=release || status=1; \
 	    $(MAKE) spice SET=release || status=1; $(MAKE) leave-out SET=release || status=1; \
 	    $(MAKE) formats SET=release || status=1; $(MAKE) signoff SET=release || status=1; exit $$status
 

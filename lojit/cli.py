@@ -73,6 +73,12 @@ def pathcheck(argv):
     return pathcheck_module.main(argv)
 
 
+def branch(argv):
+    """time a clock-tree branch with many inputs on every net and hold it to DC transients"""
+    from .clock import branch as branch_module
+    return branch_module.main(argv)
+
+
 def spice(argv):
     """run a timed chain in ngspice under sine supply noise and hold it to its DC figure"""
     from .clock import spice as spice_module
@@ -98,11 +104,11 @@ def model(argv):
 
 
 COMMANDS = {"cells": cells, "scale": scale, "driver": driver, "refine": refine, "libs": libs, "chain": chain, "sta": sta,
-            "pathcheck": pathcheck, "spice": spice, "leave-out": leave_out, "relations": relations, "model": model, "pincap": pincap, "unseen": unseen, "formats": formats}
+            "pathcheck": pathcheck, "branch": branch, "spice": spice, "leave-out": leave_out, "relations": relations, "model": model, "pincap": pincap, "unseen": unseen, "formats": formats}
 
 
 def usage():
-    lines = ["usage: lojit {cells,scale,driver,refine,libs,chain,sta,pathcheck,spice,leave-out,relations,model,pincap,unseen,formats} ...", ""]
+    lines = ["usage: lojit {cells,scale,driver,refine,libs,chain,sta,pathcheck,branch,spice,leave-out,relations,model,pincap,unseen,formats} ...", ""]
     lines += [f"  {name:9s} {function.__doc__}" for name, function in COMMANDS.items()]
     lines += ["", "lojit COMMAND --help describes the options of a command."]
     return "\n".join(lines)

@@ -24,7 +24,7 @@ def test_help_goes_to_stdout(capsys, flag):
     assert cli.main([flag]) == 0
     captured = capsys.readouterr()
     assert captured.out.startswith(
-        "usage: lojit {cells,scale,driver,refine,libs,chain,sta,pathcheck,spice,leave-out,relations,model,pincap,unseen,formats}")
+        "usage: lojit {cells,scale,driver,refine,libs,chain,sta,pathcheck,branch,spice,leave-out,relations,model,pincap,unseen,formats}")
     assert all(f"  {name}" in captured.out for name in ("cells", "scale", "driver", "refine", "libs"))
     assert captured.err == ""
 

@@ -107,18 +107,19 @@ def interpolated(path):
 
 # OPENSTA
 
-def run_opensta(settings, folder, timeout=STA_TIMEOUT):
-    """One OpenSTA run of chain_sta.tcl; returns every line it printed, stdout first."""
+def run_opensta(settings, folder, timeout=STA_TIMEOUT, script=TCL):
+    """One OpenSTA run of a script of ours, chain_sta.tcl unless another is given, with each setting in
+    LOJIT_NAME; returns every line it printed, stdout first."""
     binary = shutil.which("sta")
     if binary is None:
         raise StaError("OpenSTA (sta) is not on PATH")
-    if not TCL.is_file():
-        raise StaError(f"{TCL} is missing")
+    if not Path(script).is_file():
+        raise StaError(f"{script} is missing")
     environment = dict(os.environ)
-    for name in ("LIBERTY", "VERILOG", "SDC", "SPEF", "SDF_IN", "SDF_OUT", "STAGES", "PIN", "OUTPUT"):
-        environment[f"LOJIT_{name}"] = str(settings.get(name.lower(), "") or "")
+    for name, value in settings.items():
+        environment[f"LOJIT_{name.upper()}"] = str(value or "")
     try:
-        done = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(TCL)], cwd=folder,
+        done = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
                               env=environment, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise StaError(f"OpenSTA ran past {timeout} s on {settings['liberty']}") from None
