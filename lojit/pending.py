@@ -7,7 +7,7 @@ import sys
 # it never waits on the list.
 GATE_KEYS = [
     re.compile(r"^[^:]+:reference(:|$)"),
-    # signoff's pin capacitance item is charge over swing, which a delay-matched figure need not meet
+    # signoff's pin capacitance item, its own charge over swing, may stand with both figures
     re.compile(r"^[^:]+:arcs(:(?![^:]*/capacitance/[^/:]+$)|$)"),
     re.compile(r"^lojit:gate:"),
     re.compile(r"^lojit:(unseen|pathcheck|spice)(:|$)"),

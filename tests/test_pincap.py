@@ -97,7 +97,7 @@ def test_a_bracket_that_starts_at_zero_fails():
         bisect(linear_gap(3e-15)[0], 0.0)
 
 
-# DELAYS
+# DELAY AND SLEW
 
 def ramp(time, start, width, rising, vdd=1.8):
     share = np.clip((time - start) / width, 0.0, 1.0)
@@ -105,36 +105,56 @@ def ramp(time, start, width, rising, vdd=1.8):
 
 
 @pytest.mark.parametrize("rising", [True, False])
-def test_delays_are_read_from_the_driver_input_of_the_other_sense(rising):
+def test_delay_and_slew_are_read_from_the_driver_input_of_the_other_sense(rising):
     time = np.linspace(0, 400e-12, 4001)
     source = ramp(time, 20e-12, 60e-12, not rising)
-    nets = {"pin": ramp(time, 80e-12, 100e-12, rising), "lump": ramp(time, 90e-12, 100e-12, rising)}
-    found = pincap.delays(time, source, nets, 1.8, rising)
-    # 50% of the source at 50 ps, of the nets at 130 and 140 ps
-    assert found["pin"] == pytest.approx(80e-12, abs=1e-15)
-    assert found["lump"] == pytest.approx(90e-12, abs=1e-15)
+    nets = {"pin": ramp(time, 80e-12, 100e-12, rising), "lump": ramp(time, 90e-12, 150e-12, rising)}
+    found = pincap.net_figures(time, source, nets, 1.8, rising)
+    # 50% of the source at 50 ps, of the nets at 130 and 165 ps; 20-80% in 60 and 90 ps
+    assert found["pin"]["delay"] == pytest.approx(80e-12, abs=1e-15)
+    assert found["lump"]["delay"] == pytest.approx(115e-12, abs=1e-15)
+    assert found["pin"]["slew"] == pytest.approx(60e-12, abs=1e-15)
+    assert found["lump"]["slew"] == pytest.approx(90e-12, abs=1e-15)
 
 
-def test_a_missing_crossing_fails():
+@pytest.mark.parametrize("level", [0.7, 1.3])
+def test_a_missing_crossing_fails(level):
+    """A net stuck at 0.7 V misses every threshold, one stuck at 1.3 V only the slew's far end."""
     time = np.linspace(0, 400e-12, 4001)
     source = ramp(time, 20e-12, 60e-12, False)
-    stuck = np.full_like(time, 0.7)
-    with pytest.raises(PincapError, match="crossing is missing"):
-        pincap.delays(time, source, {"pin": ramp(time, 80e-12, 100e-12, True), "lump": stuck}, 1.8, True)
+    stuck = np.minimum(ramp(time, 80e-12, 100e-12, True), level)
+    with pytest.raises(PincapError, match="crossing of a driven net is missing"):
+        pincap.net_figures(time, source, {"pin": ramp(time, 80e-12, 100e-12, True), "lump": stuck}, 1.8, True)
+
+
+@pytest.mark.parametrize("delay, slew, by", [(7.9, 9.6, "slew"), (9.6, 7.9, "delay"), (8.0, 8.0, "delay")])
+def test_the_written_figure_is_the_larger_match(delay, slew, by):
+    entry = {"delay_cap_fall": delay, "slew_cap_fall": slew}
+    assert pincap.larger_measure(entry, "fall") == by
 
 
 # COMPARISON
 
-def second_run(pin=80e-12, written=80e-12, slope=0.3e-12):
-    """Delays of a second run whose lumped copies move slope ps per 1% of the figure."""
-    return {"pin": pin, "written": written, "low": written - slope, "high": written + slope}
+def second_run(pin=80e-12, written=80e-12, slope=0.3e-12, other_pin=60e-12, other_written=61e-12):
+    """Figures of a second run matched on the delay, whose lumped copies move slope ps per 1% of the
+    figure; the slew into the written figure lies other_written against the pin's other_pin."""
+    return {"delay": {"pin": pin, "written": written, "low": written - slope, "high": written + slope},
+            "slew": {"pin": other_pin, "written": other_written, "low": other_written - 0.2e-12,
+                     "high": other_written + 0.2e-12}}
 
 
+def swapped(found):
+    """The same run matched on the slew: the two measures trade places."""
+    return {"delay": found["slew"], "slew": found["delay"]}
+
+
+@pytest.mark.parametrize("by", ["delay", "slew"])
 @pytest.mark.parametrize("sign", (1, -1))
 @pytest.mark.parametrize("offset, verdict", [(0.00999, "pass"), (0.01001, "MISS")])
-def test_the_second_run_is_held_to_one_percent_of_the_delay(sign, offset, verdict):
-    # copies far apart, so that only the delay bound can miss
-    result = compare(second_run(written=80e-12 * (1 + sign * offset), slope=2e-12), 0.004, 0.005)
+def test_the_second_run_is_held_to_one_percent_of_the_matched_measure(by, sign, offset, verdict):
+    # copies far apart, so that only the bound on the matched measure can miss
+    found = second_run(written=80e-12 * (1 + sign * offset), slope=2e-12)
+    result = compare(found if by == "delay" else swapped(found), 0.004, 0.005, by)
     assert result["verdict"] == verdict
     assert result["error"] == pytest.approx(sign * offset)
 
@@ -144,10 +164,22 @@ def test_the_second_run_is_held_to_one_percent_of_the_delay(sign, offset, verdic
 def test_the_figure_itself_is_held_to_one_percent(sign, share, verdict):
     """The pin's delay just inside and just past the delay into the figure less or more 1%: the
     figure lies that far from the one that matches, though the delay moves by less than 0.4%."""
-    result = compare(second_run(pin=80e-12 + sign * share * 0.3e-12), 0.004, 0.005)
+    result = compare(second_run(pin=80e-12 + sign * share * 0.3e-12), 0.004, 0.005, "delay")
     assert result["verdict"] == verdict
     assert abs(result["error"]) < 0.004
     assert result["figure_error"] == pytest.approx(-sign * share * BOUND / (1 + sign * share * BOUND), rel=1e-6)
+
+
+@pytest.mark.parametrize("by", ["delay", "slew"])
+@pytest.mark.parametrize("other_written, verdict", [(60e-12 * 0.99001, "pass"), (60e-12 * 0.98999, "MISS"),
+                                                    (60e-12 * 1.3, "pass")])
+def test_the_other_measure_may_lie_long_but_not_short(by, other_written, verdict):
+    """The figure is the larger of the two matches, so by the other measure it gives the pin's figure or
+    more; more than 1% short misses."""
+    found = second_run(other_written=other_written)
+    result = compare(found if by == "delay" else swapped(found), 0.004, 0.005, by)
+    assert result["verdict"] == verdict
+    assert result["other_error"] == pytest.approx(other_written / 60e-12 - 1)
 
 
 @pytest.mark.parametrize("written, other, verdict", [
@@ -155,38 +187,55 @@ def test_the_figure_itself_is_held_to_one_percent(sign, share, verdict):
     (0.004, 0.004 * 1.0201, "pass"), (0.004 * 1.0201, 0.004, "pass"),
 ])
 def test_edges_too_close_to_tell_a_swap_apart_are_refused(written, other, verdict):
-    assert compare(second_run(), written, other)["verdict"] == verdict
+    assert compare(second_run(), written, other, "delay")["verdict"] == verdict
 
 
-@pytest.mark.parametrize("change", [{"pin": math.nan}, {"written": None}, {"low": 0.0}, {"high": True},
-                                    {"low": 80.4e-12}])
-def test_a_delay_that_is_not_a_time_fails(change):
+@pytest.mark.parametrize("measure_name", ["delay", "slew"])
+@pytest.mark.parametrize("change", [{"pin": math.nan}, {"written": None}, {"low": 0.0}, {"high": True}])
+def test_a_figure_that_is_not_a_time_fails(measure_name, change):
+    found = second_run()
+    found[measure_name] = dict(found[measure_name], **change)
     with pytest.raises(PincapError):
-        compare(dict(second_run(), **change), 0.004, 0.005)
+        compare(found, 0.004, 0.005, "delay")
 
 
-@pytest.mark.parametrize("written, other", [(0.0, 0.005), (0.004, math.inf), (0.004, "0.005")])
-def test_a_figure_that_is_not_a_capacitance_fails(written, other):
+def test_copies_out_of_order_fail():
+    found = second_run()
+    found["delay"]["low"] = 80.4e-12
+    with pytest.raises(PincapError, match="not below"):
+        compare(found, 0.004, 0.005, "delay")
+
+
+@pytest.mark.parametrize("written, other, by", [(0.0, 0.005, "delay"), (0.004, math.inf, "delay"),
+                                                (0.004, "0.005", "delay"), (0.004, 0.005, "charge")])
+def test_a_figure_that_is_not_a_capacitance_fails(written, other, by):
     with pytest.raises(PincapError):
-        compare(second_run(), written, other)
+        compare(second_run(), written, other, by)
+
+
+GOOD_LOG = "delay_pin = 8.0e-11\nslew_pin = 6.0e-11\ndelay_written = 8.1e-11\nslew_written = 6.1e-11\n"
 
 
 @pytest.mark.parametrize("log, message", [
-    ("delay_pin = 8.0e-11\n", "no delay_written"),
-    ("delay_pin = 8.0e-11\ndelay_written = 8.1e-11\ndelay_pin = 8.0e-11\n", "twice"),
-    ("delay_pin = 8.0e-11\ndelay_written = 8.1e-1l\n", "not a number"),
-    ("delay_pin = -8.0e-11\ndelay_written = 8.1e-11\n", "positive"),
-    ("delay_pin = failed\ndelay_written = 8.1e-11\n", "not a number"),
+    ("delay_pin = 8.0e-11\nslew_pin = 6.0e-11\nslew_written = 6.1e-11\n", "no delay_written"),
+    ("delay_pin = 8.0e-11\nslew_pin = 6.0e-11\ndelay_written = 8.1e-11\n", "no slew_written"),
+    (GOOD_LOG + "delay_pin = 8.0e-11\n", "twice"),
+    (GOOD_LOG.replace("6.1e-11", "6.1e-1l"), "not a number"),
+    (GOOD_LOG.replace("delay_pin = 8", "delay_pin = -8"), "positive"),
+    (GOOD_LOG.replace("slew_pin = 6.0e-11", "slew_pin = failed"), "not a number"),
 ])
 def test_a_missing_or_garbled_measurement_fails(log, message):
     with pytest.raises(PincapError, match=message):
-        pincap.measured_delays(log, ["pin", "written"])
+        pincap.measured(log, ["pin", "written"])
 
 
 def test_the_measurements_are_read():
-    found = pincap.measured_delays("Measurements\ndelay_pin           =  8.012e-11 targ=  1.3e-10 trig=  5.0e-11\n"
-                                   "delay_written       =  8.0135e-11 targ=  1.3e-10 trig=  5.0e-11\n", ["pin", "written"])
-    assert found == {"pin": pytest.approx(8.012e-11), "written": pytest.approx(8.0135e-11)}
+    found = pincap.measured("Measurements\ndelay_pin           =  8.012e-11 targ=  1.3e-10 trig=  5.0e-11\n"
+                            "slew_pin            =  6.5e-11 targ=  1.6e-10 trig=  9.5e-11\n"
+                            "delay_written       =  8.0135e-11 targ=  1.3e-10 trig=  5.0e-11\n"
+                            "slew_written        =  6.49e-11 targ=  1.6e-10 trig=  9.5e-11\n", ["pin", "written"])
+    assert found == {"delay": {"pin": pytest.approx(8.012e-11), "written": pytest.approx(8.0135e-11)},
+                     "slew": {"pin": pytest.approx(6.5e-11), "written": pytest.approx(6.49e-11)}}
 
 
 # SIDE STATES
@@ -226,8 +275,10 @@ def test_a_rising_pin_takes_the_falling_shape_into_the_inverting_driver(temperat
 
 ROW = {"pin": "A", "vdd": "1.8", "temp": "25.0", "driver": "sky130_fd_sc_hd__clkinv_4", "wire_pf": "0.02",
        "driver_edge_rise_ns": "0.06525", "driver_edge_fall_ns": "0.067157", "cap_rise_pf": "0.00467",
-       "cap_fall_pf": "0.00557", "rise_state": "-", "fall_state": "-", "pin_delay_rise_ns": "0.087",
-       "pin_delay_fall_ns": "0.080", "whole_arc": "A->X positive_unate", "whole_state": "-",
+       "cap_fall_pf": "0.00557", "rise_state": "-", "fall_state": "-", "rise_by": "delay", "fall_by": "slew",
+       "delay_cap_rise_pf": "0.00467", "delay_cap_fall_pf": "0.0049", "slew_cap_rise_pf": "0.0044",
+       "slew_cap_fall_pf": "0.00557", "pin_delay_rise_ns": "0.087", "pin_delay_fall_ns": "0.080",
+       "pin_slew_rise_ns": "0.065", "pin_slew_fall_ns": "0.061", "whole_arc": "A->X positive_unate", "whole_state": "-",
        "whole_index_slew_ns": "0.0531", "whole_rise_pf": "0.0051", "whole_fall_pf": "0.0052"}
 
 
@@ -277,6 +328,7 @@ def test_the_inputs_are_read_before_any_run(tmp_path):
     assert point["written"] == {"rise": pytest.approx(0.00467), "fall": pytest.approx(0.00557)}
     assert point["setup"]["driver"] == "sky130_fd_sc_hd__clkinv_4"
     assert point["row"]["rise_state"] == {} and point["row"]["whole_rise_pf"] == pytest.approx(0.0051)
+    assert (point["row"]["rise_by"], point["row"]["fall_by"]) == ("delay", "slew")
 
 
 @pytest.mark.parametrize("missing", ["results", "lib"])
@@ -296,6 +348,9 @@ def test_a_missing_input_fails(tmp_path, capsys, missing):
     ({"whole_fall_pf": "0"}, "greater than zero"),
     ({"driver_edge_rise_ns": "0.067157", "driver_edge_fall_ns": "0.06525"}, "driver_edge_rise_ns"),
     ({"vdd": "1.76"}, "no row"),
+    ({"fall_by": "charge"}, "fall_by"),
+    ({"rise_by": "slew"}, "is not slew_cap_rise_pf"),
+    ({"pin_slew_fall_ns": "-0.061"}, "greater than zero"),
 ])
 def test_a_garbled_conditions_row_fails(tmp_path, capsys, change, message):
     argv = workspace(tmp_path, rows=[dict(ROW, **change)])
@@ -340,10 +395,14 @@ def _ideal_pin(info, cell, folder):
                                  VectorCache(os.path.join(folder, "cache")), 1.8, setup["shape"])
     deck.pins = pincap.PinRuns(deck, setup)
     found = deck.pins.measure("A", 1.8, [{}])
-    checked = {edge: pincap.check_edge(setup, "A", 1.8, edge == "rise", {}, found[edge],
-                                       found["fall" if edge == "rise" else "rise"], 2 * found[edge],
-                                       os.path.join(folder, cell)) for edge in pincap.EDGES}
-    return {"found": found, "checked": checked, "runs": deck.runs}
+    checked, swapped = {}, {}
+    for edge in pincap.EDGES:
+        other = "fall" if edge == "rise" else "rise"
+        checked[edge] = pincap.check_edge(setup, "A", 1.8, edge == "rise", {}, found[edge], found[other], 2 * found[edge],
+                                          found[f"{edge}_by"], os.path.join(folder, cell, edge))
+        swapped[edge] = pincap.check_edge(setup, "A", 1.8, edge == "rise", {}, found[other], found[edge], 2 * found[edge],
+                                          found[f"{edge}_by"], os.path.join(folder, cell, edge, "swapped"))
+    return {"found": found, "checked": checked, "swapped": swapped, "runs": deck.runs}
 
 
 @pytest.mark.spice
@@ -368,11 +427,11 @@ def test_a_pin_pulled_up_reads_less_on_its_rising_edge(tmp_path):
     assert REAL_CELLS.is_file(), "run make cells first"
     [(_, result)] = pool.run_all(_ideal_pin, [("leakbuf", (LEAKY, CELL, str(tmp_path)))], 1, str(tmp_path))
     assert result["ok"], result.get("error")
-    found, checked = result["value"]["found"], result["value"]["checked"]
+    found, checked, swapped = (result["value"][key] for key in ("found", "checked", "swapped"))
     assert found["rise"] < 0.005 < found["fall"]
     for edge in pincap.EDGES:
-        assert checked[edge]["passed"]
-        assert abs(checked[edge]["swapped_error"]) > BOUND
+        assert checked[edge]["verdict"] == "pass"
+        assert swapped[edge]["verdict"] == "MISS"
 
 
 def _kit_pin(base, folder):
@@ -385,11 +444,11 @@ def _kit_pin(base, folder):
     checked = {}
     for edge in pincap.EDGES:
         other = "fall" if edge == "rise" else "rise"
-        runs = {"written": (found[edge], found[other])}
-        if base == "clkbuf_2":
-            runs.update(swapped=(found[other], found[edge]), high=(found[edge] * 1.02, found[other]))
+        runs = {"written": (found[edge], found[other]), "swapped": (found[other], found[edge]),
+                "high": (found[edge] * 1.02, found[other])}
         checked[edge] = {name: pincap.check_edge(setup, "A", 1.8, edge == "rise", {}, written, other_figure,
-                                                 2 * found[edge], os.path.join(folder, cell, edge, name))
+                                                 2 * found[edge], found[f"{edge}_by"],
+                                                 os.path.join(folder, cell, edge, name))
                          for name, (written, other_figure) in runs.items()}
     return {"found": found, "checked": checked, "runs": deck.runs}
 
@@ -398,27 +457,26 @@ def _kit_pin(base, folder):
 @pytest.mark.parametrize("base", ["clkinv_4", "clkbuf_8", "clkbuf_2"])
 def test_the_driver_delay_into_the_written_figure_matches_a_second_run(tmp_path, base):
     """hd clkinv_4 (inverting), clkbuf_8 and clkbuf_2 at 1.80 V and 25 C: the figure found in the session
-    gives the driver the pin's own 50% delay within 1% in a batch run of the same deck, read by ngspice's
-    .meas, and lies within 1% of the capacitance that matches; twice the figure and the other edge's
-    figure move the delay by more than 1%. On clkbuf_2, the smallest pin, the other edge's figure moves
-    the delay by less than 1%, so the check holds the figure itself: a swap and a figure 2% high miss."""
+    gives the driven net the pin's own 50% delay or 20-80% slew, whichever it was matched on, within 1% in
+    a batch run of the same deck, read by ngspice's .meas, and lies within 1% of the capacitance that
+    matches, and twice the figure moves the delay by more than 1%. The other edge's figure may move the
+    delay by less than 1% on a small pin, so the check holds the figure itself: a swap and a figure 2%
+    high miss."""
     assert REAL_CELLS.is_file(), "run make cells first"
     [(_, result)] = pool.run_all(_kit_pin, [(base, (base, str(tmp_path)))], 1, str(tmp_path))
     assert result["ok"], result.get("error")
     found, checked = result["value"]["found"], result["value"]["checked"]
     for edge in pincap.EDGES:
         written = checked[edge]["written"]
-        print(f"hd {base} {edge}: {found[edge] * 1e3:.4f} fF, delay into the pin {written['pin'] * 1e12:.3f} ps, "
-              f"into the figure {written['written'] * 1e12:.3f} ps ({written['error'] * 100:+.3f}%, figure "
-              f"{written['figure_error'] * 100:+.3f}%), the other edge's figure {written['swapped_error'] * 100:+.3f}%, "
+        print(f"hd {base} {edge}: {found[edge] * 1e3:.4f} fF by the {written['by']}, the pin's "
+              f"{written['pin'] * 1e12:.3f} ps, into the figure {written['written'] * 1e12:.3f} ps "
+              f"({written['error'] * 100:+.3f}%, figure {written['figure_error'] * 100:+.3f}%, other measure "
+              f"{written['other_error'] * 100:+.3f}%), the other edge's figure {written['swapped_error'] * 100:+.3f}%, "
               f"twice the figure {written['whole_excess'] / written['pin'] * 100:+.2f}%")
         assert written["verdict"] == "pass"
         assert written["whole_excess"] / written["pin"] > BOUND
-        if base == "clkbuf_2":
-            assert checked[edge]["swapped"]["verdict"] == "MISS"
-            assert checked[edge]["high"]["verdict"] == "MISS"
-        else:
-            assert abs(written["swapped_error"]) > BOUND
+        assert checked[edge]["swapped"]["verdict"] == "MISS"
+        assert checked[edge]["high"]["verdict"] == "MISS"
 
 
 # DECK AND SESSION WITHOUT NGSPICE
@@ -483,8 +541,9 @@ def test_a_run_ended_by_a_too_small_timestep_is_repeated_at_a_smaller_step(failu
     deck = StubDeck(failures)
     runs = pincap.PinRuns(deck, text_setup())
     if passes:
-        gap, delay = runs.gap("A", 1.8, True, {}, 0.005)
-        assert gap == pytest.approx(1e-12, abs=1e-15) and delay > 0
+        gaps, pin = runs.gap("A", 1.8, True, {}, 0.005)
+        assert gaps["delay"] == pytest.approx(1e-12, abs=1e-15) and pin["delay"] > 0
+        assert gaps["slew"] == pytest.approx(0.0, abs=1e-15) and pin["slew"] > 0
         assert deck.step_retries == failures
         assert deck.spice.steps[-1] == pytest.approx(deck.spice.steps[0] * 0.97 ** failures)
     else:

@@ -1,9 +1,10 @@
-"""Table of the written pin capacitance beside the whole-edge figure and the kit's own, at one supply.
+"""Table of the written pin capacitance, the measure each edge was matched on, the whole-edge figure and the
+kit's own, at one supply.
 
 .venv/bin/python tools/pincap_table.py --temp 25 --vdd 1.80
 Reads build/cells.json, each cell's pins file build/results/KIT/CELL__TEMP_pins.csv and the kit's Liberty,
-and prints reStructuredText: kit, cell, pin, the written rise and fall figures, the whole-edge figures and
-the written figure over the kit's, by edge. A cell without its pins file stops the table with a message.
+and prints reStructuredText: kit, cell, pin, the written rise and fall figures, the measure each was matched
+on (delay or slew), the whole-edge figures and the written figure over the kit's, by edge. A cell without its pins file stops the table with a message.
 """
 
 import argparse
@@ -38,8 +39,9 @@ def rows(data, temperature, vdd, out):
                 [row] = [row for row in found if row["pin"] == pin]
                 kit_caps = pincap.kit_capacitance(kit_liberty, name, pin)
                 cells_of_row = [kit, base, pin]
-                for key in ("cap_rise_pf", "cap_fall_pf", "whole_rise_pf", "whole_fall_pf"):
-                    cells_of_row.append(f"{float(row[key]) * 1e3:.3f}")
+                cells_of_row += [f"{float(row[key]) * 1e3:.3f}" for key in ("cap_rise_pf", "cap_fall_pf")]
+                cells_of_row += [row["rise_by"], row["fall_by"]]
+                cells_of_row += [f"{float(row[key]) * 1e3:.3f}" for key in ("whole_rise_pf", "whole_fall_pf")]
                 for edge in pincap.EDGES:
                     cells_of_row.append(f"{float(row[f'cap_{edge}_pf']) / kit_caps[edge]:.2f}")
                 lines.append(cells_of_row)
@@ -54,8 +56,8 @@ def main():
     parser.add_argument("--out", default="build")
     args = parser.parse_args()
     data = load_cells(args.cells)
-    csv_table(["kit", "cell", "pin", "rise (fF)", "fall (fF)", "whole-edge rise (fF)", "whole-edge fall (fF)",
-               "rise / kit", "fall / kit"], rows(data, args.temp, args.vdd, args.out))
+    csv_table(["kit", "cell", "pin", "rise (fF)", "fall (fF)", "rise by", "fall by", "whole-edge rise (fF)",
+               "whole-edge fall (fF)", "rise / kit", "fall / kit"], rows(data, args.temp, args.vdd, args.out))
     return 0
 
 

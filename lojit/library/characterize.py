@@ -667,9 +667,10 @@ def write_target(cells_json, kit, cell, temperature, supplies, groups, measured,
                     f"{models['section']}; input edges of the driver shape {DRIVER_NAME} measured on "
                     f"{shape['cell']} at {shape['temp']:g} C (grids/{kit}_driver.json), 20-80% time = index slew x slew derate; "
                     "every input edge is its own transient from the DC state.",
-                    f"Pin capacitance: the lumped capacitor that gives {shape['cell']} driving "
-                    f"{pincap.WIRE_PF * 1000:g} fF of wire the same 50% delay as the pin, by bisection, in the slowest "
-                    "side state of each edge; capacitance is the larger of rise and fall. max_capacitance: largest load "
+                    f"Pin capacitance: the larger of the lumped capacitors that give {shape['cell']} driving "
+                    f"{pincap.WIRE_PF * 1000:g} fF of wire the same 50% delay and the same 20-80% slew as the pin, each "
+                    "by bisection, in the slowest side state of each edge; capacitance is the larger of rise and fall. "
+                    "max_capacitance: largest load "
                     "whose output slew at the largest index slew stays within default_max_transition."]
         note = corners.extrapolation_note(temperature)
         if note:
@@ -692,8 +693,11 @@ def write_target(cells_json, kit, cell, temperature, supplies, groups, measured,
                              "driver_edge_fall_ns": f"{pincap.driver_edge_ns(shape, False):.9g}",
                              "cap_rise_pf": f"{matched['rise']:.9g}", "cap_fall_pf": f"{matched['fall']:.9g}",
                              "rise_state": matched["rise_state"], "fall_state": matched["fall_state"],
-                             "pin_delay_rise_ns": f"{matched['pin_delay_rise_ns']:.9g}",
-                             "pin_delay_fall_ns": f"{matched['pin_delay_fall_ns']:.9g}",
+                             "rise_by": matched["rise_by"], "fall_by": matched["fall_by"],
+                             **{f"{name}_cap_{edge}_pf": f"{matched[f'{name}_cap_{edge}']:.9g}"
+                                for name in pincap.MEASURES for edge in ("rise", "fall")},
+                             **{f"pin_{name}_{edge}_ns": f"{matched[f'pin_{name}_{edge}_ns']:.9g}"
+                                for name in pincap.MEASURES for edge in ("rise", "fall")},
                              "whole_arc": caps["arc"], "whole_state": caps["state"],
                              "whole_index_slew_ns": caps["index_slew_ns"],
                              "whole_rise_pf": f"{caps['rise'] * 1e12:.9g}", "whole_fall_pf": f"{caps['fall'] * 1e12:.9g}"})

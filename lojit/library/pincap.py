@@ -1,5 +1,6 @@
-"""Input pin capacitance as the lumped capacitor that gives the driving stage the pin's own 50% delay, and
-lojit pincap, which holds the written figure to a second run of the same deck."""
+"""Input pin capacitance as the larger of the lumped capacitors that give the driving stage the pin's own
+50% delay and its own 20-80% slew, and lojit pincap, which holds the written figure to a second run of the
+same deck."""
 
 import argparse
 import csv
@@ -38,17 +39,21 @@ END_SHARE = 0.9           # both driven nets past this share of the swing end a 
 BOUND = 0.01              # second run: delay into the written figure against delay into the pin
 RUN_TIMEOUT = 1800        # seconds for one batch ngspice run of the check
 EDGES = ("rise", "fall")  # of the pin
+MEASURES = ("delay", "slew")  # of the driven net, each matched by a capacitor of its own
 
 COLUMNS = ("pin", "vdd", "temp", "driver", "wire_pf", "driver_edge_rise_ns", "driver_edge_fall_ns",
-           "cap_rise_pf", "cap_fall_pf", "rise_state", "fall_state", "pin_delay_rise_ns", "pin_delay_fall_ns",
-           "whole_arc", "whole_state", "whole_index_slew_ns", "whole_rise_pf", "whole_fall_pf")
+           "cap_rise_pf", "cap_fall_pf", "rise_state", "fall_state", "rise_by", "fall_by", "delay_cap_rise_pf",
+           "delay_cap_fall_pf", "slew_cap_rise_pf", "slew_cap_fall_pf", "pin_delay_rise_ns", "pin_delay_fall_ns",
+           "pin_slew_rise_ns", "pin_slew_fall_ns", "whole_arc", "whole_state", "whole_index_slew_ns", "whole_rise_pf",
+           "whole_fall_pf")
 NUMBER_COLUMNS = ("vdd", "temp", "wire_pf", "driver_edge_rise_ns", "driver_edge_fall_ns", "cap_rise_pf",
-                  "cap_fall_pf", "pin_delay_rise_ns", "pin_delay_fall_ns", "whole_index_slew_ns", "whole_rise_pf",
-                  "whole_fall_pf")
+                  "cap_fall_pf", "delay_cap_rise_pf", "delay_cap_fall_pf", "slew_cap_rise_pf", "slew_cap_fall_pf",
+                  "pin_delay_rise_ns", "pin_delay_fall_ns", "pin_slew_rise_ns", "pin_slew_fall_ns",
+                  "whole_index_slew_ns", "whole_rise_pf", "whole_fall_pf")
 
 _LEVEL = re.compile(r"^([A-Za-z_]\w*)=([01])$")
 _ATTRIBUTE = re.compile(r'^\s*([A-Za-z_]\w*)\s*:\s*"?([^";\n]*?)"?\s*;', re.M)
-_DELAY_LINE = re.compile(r"^\s*(delay_\w+)\s*=\s*(\S+)")
+_MEASURE_LINE = re.compile(r"^\s*((delay|slew)_\w+)\s*=\s*(\S+)")
 
 
 class PincapError(ValueError):
@@ -66,8 +71,8 @@ def check_inside(gap, at, low, gap_low, high, gap_high):
 
 def bisect(gap_of, start_high, tolerance=TOLERANCE, max_steps=MAX_STEPS, max_expansions=MAX_EXPANSIONS,
            narrow=NARROW):
-    """The capacitance at which gap_of(c), the lumped net's 50% time less the pin's, is zero. gap_of must
-    rise with c: a gap that falls, or that steps outside the bracket, stops the search."""
+    """The capacitance at which gap_of(c), the lumped net's delay or slew less the pin's, is zero. gap_of
+    must rise with c: a gap that falls, or that steps outside the bracket, stops the search."""
     if not start_high > 0:
         raise PincapError(f"the bracket must start above zero, not at {start_high!r}")
     given = gap_of
@@ -77,8 +82,8 @@ def bisect(gap_of, start_high, tolerance=TOLERANCE, max_steps=MAX_STEPS, max_exp
 
     low, gap_low = 0.0, gap_of(0.0)
     if not gap_low < 0:
-        raise PincapError(f"the driver reaches 50% no sooner into nothing than into the pin ({gap_low * 1e12:+.4f} ps), "
-                          "so the pin draws no charge before 50%")
+        raise PincapError(f"the driven net is no slower into nothing than into the pin ({gap_low * 1e12:+.4f} ps), "
+                          "so the pin draws no charge")
     high, gap_high = start_high, gap_of(start_high)
     runs = 2
     expansions = 0
@@ -266,15 +271,21 @@ def stop_time(shape, rising, window):
     return START + shape["span"] * driver_edge_ns(shape, rising) * 1e-9 + window
 
 
-# DELAYS
+# DELAY AND SLEW OF THE DRIVEN NETS
 
-def delays(time, source, nets, vdd, rising):
-    """50% time of each driven net after the driver's input crossed 50%, in s."""
+def net_figures(time, source, nets, vdd, rising):
+    """Of each driven net, in s: its 50% time after the driver's input crossed 50%, and its 20-80% time."""
     try:
         start = measure.crossing(time, source, vdd / 2, not rising)
-        return {name: measure.crossing(time, values, vdd / 2, rising, start) - start for name, values in nets.items()}
+        found = {}
+        for name, values in nets.items():
+            near, far = (driver.LOWER, driver.UPPER) if rising else (driver.UPPER, driver.LOWER)
+            found[name] = {"delay": measure.crossing(time, values, vdd / 2, rising, start) - start,
+                           "slew": measure.crossing(time, values, far * vdd, rising) -
+                                   measure.crossing(time, values, near * vdd, rising)}
+        return found
     except MeasureError as error:
-        raise PincapError(f"a 50% crossing is missing: {error}") from None
+        raise PincapError(f"a crossing of a driven net is missing: {error}") from None
 
 
 def past_end(values, vdd, rising):
@@ -342,15 +353,15 @@ class PinRuns:
             return vectors
 
     def gap(self, pin, vdd, rising, state, capacitance_pf):
-        """(lumped 50% time less the pin's, the pin's delay), in s; the window doubles while a net has not
-        passed END_SHARE."""
+        """The lumped net's delay and slew less the pin's, and the pin's own, in s; the window doubles while
+        a net has not passed END_SHARE."""
         window = WINDOW
         for attempt in range(MAX_DOUBLINGS + 1):
             vectors = self.run(pin, vdd, rising, state, capacitance_pf, window)
             if past_end(vectors["n_pin"], vdd, rising) and past_end(vectors["n_lump1"], vdd, rising):
-                found = delays(vectors["time"], vectors["n_src"], {"pin": vectors["n_pin"], "lump": vectors["n_lump1"]},
-                               vdd, rising)
-                return found["lump"] - found["pin"], found["pin"]
+                found = net_figures(vectors["time"], vectors["n_src"],
+                                    {"pin": vectors["n_pin"], "lump": vectors["n_lump1"]}, vdd, rising)
+                return {name: found["lump"][name] - found["pin"][name] for name in MEASURES}, found["pin"]
             window *= 2
             self.deck.reruns += 1
             self.deck.doublings += 1
@@ -358,33 +369,44 @@ class PinRuns:
                           f"the swing after {MAX_DOUBLINGS} doublings of the window")
 
     def measure(self, pin, vdd, states):
-        """Rise and fall capacitance of one pin at one supply in pF, each the largest over the side states."""
+        """Rise and fall capacitance of one pin at one supply in pF, each the larger of the capacitors that
+        match the driven net's delay and its slew, and the largest over the side states."""
         found = {"pin": pin, "vdd": vdd, "driver": self.setup["driver"], "states": []}
         for state in states:
             entry = {"state": state_text(state)}
             for edge in EDGES:
                 rising = edge == "rise"
-                delay = {}
+                for name in MEASURES:
+                    own = {}
 
-                def gap_of(capacitance):
-                    gap, delay["pin"] = self.gap(pin, vdd, rising, state, capacitance * 1e12)
-                    return gap
+                    def gap_of(capacitance):
+                        gaps, own["pin"] = self.gap(pin, vdd, rising, state, capacitance * 1e12)
+                        return gaps[name]
 
-                try:
-                    result = bisect(gap_of, WIRE_PF * 1e-12)
-                except PincapError as error:
-                    raise PincapError(f"{self.setup['cell']} pin {pin} {edge} at {vdd} V in {state_text(state)}: "
-                                      f"{error}") from None
-                entry[edge] = result["capacitance"] * 1e12
-                entry[f"pin_delay_{edge}_ns"] = delay["pin"] * 1e9
-                entry[f"{edge}_runs"] = result["runs"]
+                    try:
+                        result = bisect(gap_of, WIRE_PF * 1e-12)
+                    except PincapError as error:
+                        raise PincapError(f"{self.setup['cell']} pin {pin} {edge} {name} at {vdd} V in "
+                                          f"{state_text(state)}: {error}") from None
+                    entry[f"{name}_cap_{edge}"] = result["capacitance"] * 1e12
+                    entry[f"pin_{name}_{edge}_ns"] = own["pin"][name] * 1e9
+                    entry[f"{edge}_{name}_runs"] = result["runs"]
+                entry[f"{edge}_by"] = larger_measure(entry, edge)
+                entry[edge] = entry[f"{entry[f'{edge}_by']}_cap_{edge}"]
             found["states"].append(entry)
         for edge in EDGES:
             slowest = max(found["states"], key=lambda entry: entry[edge])
             found[edge] = slowest[edge]
             found[f"{edge}_state"] = slowest["state"]
-            found[f"pin_delay_{edge}_ns"] = slowest[f"pin_delay_{edge}_ns"]
+            for key in (f"{edge}_by", f"delay_cap_{edge}", f"slew_cap_{edge}", f"pin_delay_{edge}_ns",
+                        f"pin_slew_{edge}_ns"):
+                found[key] = slowest[key]
         return found
+
+
+def larger_measure(entry, edge):
+    """The measure whose capacitor is the larger; the delay's on a tie."""
+    return max(MEASURES, key=lambda name: (entry[f"{name}_cap_{edge}"], name == "delay"))
 
 
 def pin_states(groups, pin):
@@ -436,6 +458,12 @@ def read_conditions(path, pin, vdd, temperature, info):
     others = [name for name in info["inputs"] if name != pin]
     for edge in EDGES:
         row[f"{edge}_state"] = parse_state(text[f"{edge}_state"], others, where)
+        row[f"{edge}_by"] = text[f"{edge}_by"]
+        if row[f"{edge}_by"] not in MEASURES:
+            raise PincapError(f"{where}: {edge}_by is {text[f'{edge}_by']!r}, not one of {', '.join(MEASURES)}")
+        chosen = f"{row[f'{edge}_by']}_cap_{edge}_pf"
+        if not math.isclose(row[f"cap_{edge}_pf"], row[chosen], rel_tol=1e-9):
+            raise PincapError(f"{where}: cap_{edge}_pf {text[f'cap_{edge}_pf']} is not {chosen} {text[chosen]}")
     return row
 
 
@@ -520,15 +548,19 @@ def kit_capacitance(path, cell, pin):
 
 
 def check_analysis(shape, vdd, rising, branches):
-    """A batch run to the stop time with ngspice's own 50% measurements, from the source to each net."""
+    """A batch run to the stop time with ngspice's own measurements of each net: its 50% delay from the
+    source and its 20-80% slew."""
     step = time_step(shape, rising)
     stop = (math.ceil(stop_time(shape, rising, WINDOW * 2 ** MAX_DOUBLINGS) / step) + 0.5) * step
     source_sense, net_sense = ("fall", "rise") if rising else ("rise", "fall")
     half = vdd / 2
+    near, far = (driver.LOWER * vdd, driver.UPPER * vdd) if rising else (driver.UPPER * vdd, driver.LOWER * vdd)
     lines = [f".tran {step!r} {stop!r} 0 {step!r}"]
     for name, net in branches:
         lines.append(f".meas tran delay_{name} trig v(n_src) val={half!r} {source_sense}=1 "
                      f"targ v({net}) val={half!r} {net_sense}=1")
+        lines.append(f".meas tran slew_{name} trig v({net}) val={near!r} {net_sense}=1 "
+                     f"targ v({net}) val={far!r} {net_sense}=1")
     lines += [".control", "set num_threads=1", ".endc"]
     return "\n".join(lines)
 
@@ -564,54 +596,62 @@ def run_ngspice(folder, name, text):
     return logged
 
 
-def measured_delays(log_text, names):
-    """Each delay_NAME of the log in s; every name once, each a finite positive number."""
-    found = {}
+def measured(log_text, names):
+    """Each delay_NAME and slew_NAME of the log in s, by measure and name; every one once, each a finite
+    positive number."""
+    found = {measure_name: {} for measure_name in MEASURES}
     for line in log_text.splitlines():
-        matched = _DELAY_LINE.match(line)
+        matched = _MEASURE_LINE.match(line)
         if matched is None:
             continue
-        name = matched.group(1)[len("delay_"):]
-        if name in found:
-            raise PincapError(f"the log holds delay_{name} twice")
-        value = number(matched.group(2), f"delay_{name}")
+        label, measure_name = matched.group(1), matched.group(2)
+        name = label[len(measure_name) + 1:]
+        if name in found[measure_name]:
+            raise PincapError(f"the log holds {label} twice")
+        value = number(matched.group(3), label)
         if not value > 0:
-            raise PincapError(f"delay_{name} is {value!r}, not a positive time")
-        found[name] = value
-    missing = [name for name in names if name not in found]
+            raise PincapError(f"{label} is {value!r}, not a positive time")
+        found[measure_name][name] = value
+    missing = [f"{measure_name}_{name}" for measure_name in MEASURES for name in names if name not in found[measure_name]]
     if missing:
-        raise PincapError(f"the log holds no {', '.join('delay_' + name for name in missing)}; a 50% crossing "
-                          "was not reached")
+        raise PincapError(f"the log holds no {', '.join(missing)}; a crossing was not reached")
     return found
 
 
-def compare(delays, written, other, bound=BOUND):
-    """Verdict of one edge from the second run's delays (pin, written, low, high): the delay into the written
-    figure within bound of the delay into the pin, and the pin's delay between those into the written
-    figure less and more bound, so that the figure itself lies within bound of the one that matches.
-    Where the two edges' figures lie within twice the bound a swap could not be told apart, and the point
-    is refused."""
-    for name in ("pin", "written", "low", "high"):
-        value = delays.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise PincapError(f"the delay into the {name} {value!r} is not a positive time")
+def compare(found, written, other, by, bound=BOUND):
+    """Verdict of one edge from the second run's delays and slews (pin, written, low, high). By the measure
+    that the figure was matched on, the figure's within bound of the pin's, and the pin's between those
+    into the written figure less and more bound, so that the figure itself lies within bound of the one
+    that matches. By the other measure the figure may lie above the pin's but not more than bound below
+    it. Where the two edges' figures lie within twice the bound a swap could not be told apart, and the
+    point is refused."""
+    if by not in MEASURES:
+        raise PincapError(f"the figure was matched on {by!r}, not on one of {', '.join(MEASURES)}")
+    for measure_name in MEASURES:
+        for name in ("pin", "written", "low", "high"):
+            value = found.get(measure_name, {}).get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise PincapError(f"the {measure_name} into the {name} {value!r} is not a positive time")
     for name, value in (("written", written), ("other", other)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise PincapError(f"the {name} figure {value!r} is not a positive capacitance")
-    if not delays["low"] < delays["high"]:
-        raise PincapError(f"the delay into {1 - bound:g} of the figure ({delays['low'] * 1e12:.4f} ps) is not below "
-                          f"the delay into {1 + bound:g} of it ({delays['high'] * 1e12:.4f} ps)")
-    error = (delays["written"] - delays["pin"]) / delays["pin"]
+    figures = found[by]
+    if not figures["low"] < figures["high"]:
+        raise PincapError(f"the {by} into {1 - bound:g} of the figure ({figures['low'] * 1e12:.4f} ps) is not below "
+                          f"the {by} into {1 + bound:g} of it ({figures['high'] * 1e12:.4f} ps)")
+    errors = {name: (found[name]["written"] - found[name]["pin"]) / found[name]["pin"] for name in MEASURES}
     # the capacitance that matches, from the line through the two bracketing copies
-    matched = written * (1 - bound + 2 * bound * (delays["pin"] - delays["low"]) / (delays["high"] - delays["low"]))
-    result = {"error": error, "figure_error": written / matched - 1,
-              "passed": abs(error) <= bound and delays["low"] <= delays["pin"] <= delays["high"]}
+    matched = written * (1 - bound + 2 * bound * (figures["pin"] - figures["low"]) / (figures["high"] - figures["low"]))
+    unmatched = next(name for name in MEASURES if name != by)
+    result = {"by": by, "error": errors[by], "figure_error": written / matched - 1, "other_error": errors[unmatched],
+              "passed": abs(errors[by]) <= bound and figures["low"] <= figures["pin"] <= figures["high"]
+              and errors[unmatched] >= -bound}
     spread = abs(written - other) / min(written, other)
     result["verdict"] = "refused" if spread < 2 * bound else "pass" if result["passed"] else "MISS"
     return result
 
 
-def check_edge(setup, pin, vdd, rising, state, written_pf, other_pf, whole_pf, folder):
+def check_edge(setup, pin, vdd, rising, state, written_pf, other_pf, whole_pf, by, folder):
     """Second run of one edge: the real pin, the written figure, the written figure less and more BOUND,
     the other edge's written figure and the whole-edge figure, each behind its own copy of the driver."""
     branches = [("pin", "n_pin"), ("written", "n_lump1"), ("low", "n_lump2"), ("high", "n_lump3"),
@@ -619,11 +659,12 @@ def check_edge(setup, pin, vdd, rising, state, written_pf, other_pf, whole_pf, f
     lumped = [written_pf, written_pf * (1 - BOUND), written_pf * (1 + BOUND), other_pf, whole_pf]
     text = deck_text(setup, pin, vdd, rising, state, lumped, check_analysis(setup["shape"], vdd, rising, branches))
     log = run_ngspice(folder, "rise" if rising else "fall", text)
-    found = measured_delays(log, [name for name, _ in branches])
-    result = compare(found, written_pf, other_pf)
-    result.update({name: found[name] for name, _ in branches})
-    result["swapped_error"] = (found["other"] - found["pin"]) / found["pin"]
-    result["whole_excess"] = found["whole"] - found["pin"]
+    found = measured(log, [name for name, _ in branches])
+    result = compare(found, written_pf, other_pf, by)
+    result.update({name: found[by][name] for name, _ in branches})
+    result["slews"] = {name: found["slew"][name] for name, _ in branches}
+    result["swapped_error"] = (found[by]["other"] - found[by]["pin"]) / found[by]["pin"]
+    result["whole_excess"] = found["delay"]["whole"] - found["delay"]["pin"]
     return result
 
 
@@ -633,7 +674,8 @@ def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         prog="lojit pincap",
         description="Hold the written rise and fall capacitance of input pins to a second run of the pin "
-                    "capacitance deck: the driver's 50%% delay into the written figure against its delay into the pin.")
+                    "capacitance deck: the driven net's 50%% delay or 20-80%% slew into the written figure, whichever "
+                    "it was matched on, against the same into the pin, and the other no shorter than the pin's.")
     parser.add_argument("--lib", required=True, help="kit key, hd or hdll")
     parser.add_argument("--cell", required=True, action="append", help="base name (buf_4) or full cell name; repeat")
     parser.add_argument("--pin", default=None, help="one input pin (default every input of each cell)")
@@ -744,24 +786,26 @@ def check_point(point):
     for edge in EDGES:
         other = "fall" if edge == "rise" else "rise"
         results[edge] = check_edge(point["setup"], point["pin"], point["vdd"], edge == "rise", row[f"{edge}_state"],
-                                   written[edge], written[other], row[f"whole_{edge}_pf"], point["folder"])
+                                   written[edge], written[other], row[f"whole_{edge}_pf"], row[f"{edge}_by"],
+                                   point["folder"])
     return results
 
 
 def table_lines(points):
-    header = ("kit", "cell", "pin", "vdd_V", "edge", "state", "written_fF", "kit_fF", "whole_fF", "pin_ps",
-              "written_ps", "error_%", "figure_%", "swapped_%", "whole_excess_ps", "whole_excess_%", "verdict")
+    header = ("kit", "cell", "pin", "vdd_V", "edge", "state", "by", "written_fF", "kit_fF", "whole_fF", "pin_ps",
+              "written_ps", "error_%", "figure_%", "other_measure_%", "swapped_%", "whole_excess_ps", "whole_excess_%",
+              "verdict")
     rows = []
     for point in points:
         for edge in EDGES:
             result = point["result"][edge]
             kit = point["kit_caps"][edge]
             rows.append((point["kit"], point["cell"], point["pin"], f"{point['vdd']:.2f}", edge,
-                         state_text(point["row"][f"{edge}_state"]), f"{point['written'][edge] * 1e3:.4f}",
+                         state_text(point["row"][f"{edge}_state"]), result["by"], f"{point['written'][edge] * 1e3:.4f}",
                          f"{kit * 1e3:.4f}" if kit else "-", f"{point['row'][f'whole_{edge}_pf'] * 1e3:.4f}",
                          f"{result['pin'] * 1e12:.3f}", f"{result['written'] * 1e12:.3f}",
                          f"{result['error'] * 100:+.3f}", f"{result['figure_error'] * 100:+.3f}",
-                         f"{result['swapped_error'] * 100:+.3f}", f"{result['whole_excess'] * 1e12:+.3f}",
+                         f"{result['other_error'] * 100:+.3f}", f"{result['swapped_error'] * 100:+.3f}", f"{result['whole_excess'] * 1e12:+.3f}",
                          f"{result['whole_excess'] / result['pin'] * 100:+.2f}", result["verdict"]))
     widths = [max(len(line[column]) for line in [header] + rows) for column in range(len(header))]
     return ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in [header] + rows]
@@ -800,9 +844,11 @@ def main(argv=None):
                 print(f"{where}: the written rise and fall figures lie within {2 * BOUND * 100:g}% of each other, so a "
                       "swap of the two could not be told apart and the point is refused", file=sys.stderr)
             else:
+                other = next(name for name in MEASURES if name != result["by"])
                 print(f"{where}: the written {point['written'][edge] * 1e3:.4f} fF lies {result['figure_error'] * 100:+.3f}% "
-                      f"off the capacitance that gives the pin's delay and moves the delay by "
-                      f"{result['error'] * 100:+.3f}%, against {BOUND * 100:g}%", file=sys.stderr)
+                      f"off the capacitance that gives the pin's {result['by']} and moves the {result['by']} by "
+                      f"{result['error'] * 100:+.3f}%, against {BOUND * 100:g}%, and its {other} by "
+                      f"{result['other_error'] * 100:+.3f}%, against no less than -{BOUND * 100:g}%", file=sys.stderr)
     return 1 if missed else 0
 
 
