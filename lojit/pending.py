@@ -10,7 +10,7 @@ GATE_KEYS = [
     # signoff's pin capacitance item, its own charge over swing, may stand with both figures
     re.compile(r"^[^:]+:arcs(:(?![^:]*/capacitance/[^/:]+$)|$)"),
     re.compile(r"^lojit:gate:"),
-    re.compile(r"^lojit:(unseen|pathcheck|spice)(:|$)"),
+    re.compile(r"^lojit:(unseen|pathcheck|branch|spice)(:|$)"),
 ]
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 

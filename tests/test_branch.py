@@ -1,7 +1,6 @@
 import re
-import sys
-from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lojit.clock import branch, pathcheck
@@ -21,7 +20,8 @@ def small_spec(levels=2, fanout=3, inverts=False):
             "root_netlist": "/kit/clkbuf_8.spice", "cell_netlist": "/kit/clkinv_4.spice", "models": "/kit/models.lib",
             "section": "tt", "period_ns": 4.0, "tr_ns": 0.06, "wire_pf": 0.02, "input_transition_ns": 0.036,
             "path_inverts": inverts, "shape_file": "grids/hd_driver.json", "title": "test branch",
-            "supplies": [1.76, 1.8, 1.84]}
+            "supplies": [1.76, 1.8, 1.84], "pin_pf": {1.76: 0.0105, 1.8: 0.0106, 1.84: 0.0107},
+            "supply_pins": ["VPWR", "VPB"], "ground_pins": ["VGND", "VNB"]}
 
 
 # ARGUMENTS
@@ -86,6 +86,13 @@ def test_the_deck_ties_the_rails_and_puts_the_wire_on_every_driven_net():
     assert sum(line.startswith("BCLK clk_in 0 V = v(clk_swing)") for line in lines) == 1
 
 
+def test_the_rails_follow_the_kit_table():
+    spec = dict(small_spec(), supply_pins=["VDD"], ground_pins=["VSS"], cell_ports=["A", "VSS", "VDD", "Y"],
+                root_ports=["A", "VSS", "VDD", "X"])
+    lines = branch.deck_text(spec, driver.load_kit(GRIDS, "hd", 25.0), 1.8).splitlines()
+    assert "Xlevel_1 n0 vgnd vpwr n1 sky130_fd_sc_hd__clkinv_4" in lines
+
+
 def test_a_port_without_a_net_fails():
     spec = dict(small_spec(), cell_ports=PORTS + ["B"])
     with pytest.raises(branch.BranchError, match="port B"):
@@ -142,11 +149,53 @@ def test_an_inverting_path_pairs_the_other_output_edge():
     (lambda lines: ["LOJIT nopath"] + lines, "no path"),
     (lambda lines: [line for line in lines if "net n1 " not in line], "loads of 2 nets"),
     (lambda lines: [line.replace("9e-10", "9e-1O") for line in lines], "does not read"),
+    (lambda lines: lines[:1] + lines, "two rise arrivals"),
+    (lambda lines: [line for line in lines if "net n0 " in line] + lines, "net n0 twice"),
 ])
 def test_a_missing_or_garbled_sta_line_fails(edit, message):
     spec = small_spec()
     with pytest.raises(branch.BranchError, match=message):
         branch.read_sta(edit(sta_lines(spec)), spec, "test")
+
+
+@pytest.mark.parametrize("change, passed", [({}, True), ({"wire_pf": 0.0}, False), ({"wire_pf": 0.0201}, False),
+                                            ({"pin_pf": 3 * 0.0106 * 1.0001}, False)])
+def test_each_trunk_net_carries_the_wire_and_the_fanout(change, passed):
+    spec = small_spec()
+    nets = {f"n{level}": dict({"load_pf": 0.0518, "pin_pf": 3 * 0.0106, "wire_pf": 0.02}, **change)
+            for level in range(3)}
+    if passed:
+        branch.check_loads(spec, 1.8, nets, "test")
+    else:
+        with pytest.raises(branch.BranchError, match="carries"):
+            branch.check_loads(spec, 1.8, nets, "test")
+
+
+def edge_wave(time, edges, vdd=1.8, width=0.2e-9):
+    """A waveform that starts low and ramps at each (time, rising) in edges."""
+    values = np.zeros_like(time)
+    level = 0.0
+    for at, rising in edges:
+        target = vdd if rising else 0.0
+        values = np.where(time >= at, level + (target - level) * np.clip((time - at) / width, 0, 1), values)
+        level = target
+    return values
+
+
+@pytest.mark.parametrize("inverts", [False, True])
+def test_the_second_period_is_measured_where_it_differs_from_the_first(inverts):
+    """A path of 0.6 periods that reads 2.3 ns in the first period and 2.4 ns in the second."""
+    spec = small_spec(inverts=inverts)
+    time = np.linspace(0, 12e-9, 120001)
+    starts = [(0.1e-9, True), (2.1e-9, False), (4.1e-9, True), (6.1e-9, False), (8.1e-9, True), (10.1e-9, False)]
+    source = edge_wave(time, starts)
+    delays = [2.3e-9, 2.3e-9, 2.4e-9, 2.4e-9, 2.4e-9, 2.4e-9]
+    sink = edge_wave(time, [(at + delay, rising != inverts) for (at, rising), delay in zip(starts, delays)])
+    if inverts:
+        sink = np.where(time < 2.4e-9, 1.8, sink)
+    found = branch.second_period_delays(spec, 1.8, {"time": time, "n0": source, "n2": sink},
+                                        {"rise": 2.35, "fall": 2.35})
+    assert found == {"rise": pytest.approx(2.4, abs=1e-6), "fall": pytest.approx(2.4, abs=1e-6)}
 
 
 def test_the_stop_time_passes_the_second_falling_output_edge():
@@ -182,6 +231,16 @@ def test_the_budget_from_vmin_to_vmax_holds_the_dc_jitter_bound(budget_ps, passe
     rows = [row for row in branch.compare(spec, timed_of(spec, timed), spice) if row["check"] == "DC jitter"]
     assert [(row["edge"], row["vmin"], row["vmax"]) for row in rows] == [("rise", 1.76, 1.84), ("fall", 1.76, 1.84)]
     assert rows[0]["spice_ps"] == pytest.approx(150.0) and rows[0]["bound_ps"] == pytest.approx(15.0)
+    assert rows[0]["passed"] is passed and rows[1]["passed"]
+
+
+@pytest.mark.parametrize("budget_ps, passed", [(6.99, True), (7.01, False), (3.01, True), (2.99, False)])
+def test_a_small_budget_holds_the_two_picosecond_floor(budget_ps, passed):
+    spec = dict(small_spec(), supplies=[1.76, 1.84])
+    spice = {1.76: {"rise": 2.005, "fall": 2.005}, 1.84: {"rise": 2.0, "fall": 2.0}}
+    timed = {1.76: {"rise": 2.0 + budget_ps / 1e3, "fall": 2.005}, 1.84: {"rise": 2.0, "fall": 2.0}}
+    rows = [row for row in branch.compare(spec, timed_of(spec, timed), spice) if row["check"] == "DC jitter"]
+    assert rows[0]["bound_ps"] == pytest.approx(2.0)
     assert rows[0]["passed"] is passed and rows[1]["passed"]
 
 

@@ -12,7 +12,8 @@ def test_rows_and_no_gate():
 
 @pytest.mark.parametrize("key", ["sky130hd:arcs", "sky130hdll:arcs:sky130_fd_sc_hdll__buf_4/tt_025C_1v80/delay/A-X/rise",
                                  "sky130hd:reference", "lojit:gate:unseen-points", "lojit:unseen",
-                                 "lojit:unseen:hd/sky130_fd_sc_hd__mux2_1/1.71", "lojit:pathcheck:hd_clkbuf_8"])
+                                 "lojit:unseen:hd/sky130_fd_sc_hd__mux2_1/1.71", "lojit:pathcheck:hd_clkbuf_8",
+                                 "lojit:branch:hd_clkinv_4_5x16_n40C"])
 def test_gate_rows_are_found(key):
     assert pending.gates(pending.read_rows(f"{key}  6% over\n")) == [(key, "6% over")]
 

@@ -350,6 +350,8 @@ def test_a_missing_input_fails(tmp_path, capsys, missing):
     ({"vdd": "1.76"}, "no row"),
     ({"fall_by": "charge"}, "fall_by"),
     ({"rise_by": "slew"}, "is not slew_cap_rise_pf"),
+    ({"slew_cap_rise_pf": "0.00468"}, "is below slew_cap_rise_pf"),
+    ({"fall_by": "delay", "cap_fall_pf": "0.0049"}, "is below slew_cap_fall_pf"),
     ({"pin_slew_fall_ns": "-0.061"}, "greater than zero"),
 ])
 def test_a_garbled_conditions_row_fails(tmp_path, capsys, change, message):
@@ -417,7 +419,7 @@ def test_an_ideal_capacitor_reads_its_own_value(tmp_path):
         assert found[edge] == pytest.approx(0.005, rel=pincap.TOLERANCE)
         assert checked[edge]["passed"] and abs(checked[edge]["error"]) < 1e-3
         # the whole-edge slot holds twice the figure here: a factor of 2 is far outside the bound
-        assert checked[edge]["whole_excess"] / checked[edge]["pin"] > 4 * BOUND
+        assert checked[edge]["whole_excess"] / checked[edge]["pin_delay"] > 4 * BOUND
 
 
 @pytest.mark.spice
@@ -472,9 +474,9 @@ def test_the_driver_delay_into_the_written_figure_matches_a_second_run(tmp_path,
               f"{written['pin'] * 1e12:.3f} ps, into the figure {written['written'] * 1e12:.3f} ps "
               f"({written['error'] * 100:+.3f}%, figure {written['figure_error'] * 100:+.3f}%, other measure "
               f"{written['other_error'] * 100:+.3f}%), the other edge's figure {written['swapped_error'] * 100:+.3f}%, "
-              f"twice the figure {written['whole_excess'] / written['pin'] * 100:+.2f}%")
+              f"twice the figure {written['whole_excess'] / written['pin_delay'] * 100:+.2f}% on the delay")
         assert written["verdict"] == "pass"
-        assert written["whole_excess"] / written["pin"] > BOUND
+        assert written["whole_excess"] / written["pin_delay"] > BOUND
         assert checked[edge]["swapped"]["verdict"] == "MISS"
         assert checked[edge]["high"]["verdict"] == "MISS"
 

@@ -137,9 +137,9 @@ def deck_text(spec, shape, vdd):
     for name, kind, source, sink in instances(spec):
         nets = []
         for port in ports[kind]:
-            if port in ("VPWR", "VPB"):
+            if port in spec["supply_pins"]:
                 nets.append("vpwr")
-            elif port in ("VGND", "VNB"):
+            elif port in spec["ground_pins"]:
                 nets.append("vgnd")
             elif port == pins[kind][0]:
                 nets.append(source)
@@ -191,7 +191,7 @@ def build_spec(args, kit):
     if not os.path.isfile(models):
         raise BranchError(f"device models {models} are missing (is PDK_ROOT set?)")
 
-    libraries = {}
+    libraries, pin_pf = {}, {}
     for vdd in supplies:
         found = {name: sta.find_library(args.build, kit, name, temperature, vdd) for name in (root_cell, cell_name)}
         corner = corners.corner_name("tt", temperature, vdd)
@@ -201,6 +201,11 @@ def build_spec(args, kit):
             raise BranchError(f"{found[cell_name]} was interpolated by lojit scale --at; the branch is timed on "
                               "characterised libraries")
         libraries[vdd] = str(found[cell_name])
+        pin = liberty.read_library(libraries[vdd])["cells"][cell_name]["pins"].get(single_pins(cell_info, cell_name)[0], {})
+        figures = [pin.get(key) for key in ("rise_capacitance", "fall_capacitance")]
+        if not all(isinstance(value, (int, float)) and value > 0 for value in figures):
+            raise BranchError(f"{libraries[vdd]}: {cell_name} has no rise and fall capacitance on its input")
+        pin_pf[vdd] = max(figures)
     derates = {liberty.read_library(path)["header"].get("slew_derate_from_library") for path in libraries.values()}
     if len(derates) != 1 or not all(isinstance(value, (int, float)) and value > 0 for value in derates):
         raise BranchError(f"the libraries give slew_derate_from_library {sorted(map(str, derates))}, not one value")
@@ -216,7 +221,9 @@ def build_spec(args, kit):
     name = f"{kit}_{CELL}_{args.levels}x{args.fanout}_{corners.temperature_tag(temperature)}"
     spec = {
         "generator": "lojit branch", "name": name, "kit": kit, "temperature": temperature,
-        "supplies": supplies, "libraries": libraries, "levels": args.levels, "fanout": args.fanout,
+        "supplies": supplies, "libraries": libraries, "pin_pf": pin_pf, "levels": args.levels, "fanout": args.fanout,
+        "supply_pins": list(data["kits"][kit].get("supply_pins", ["VPWR", "VPB"])),
+        "ground_pins": list(data["kits"][kit].get("ground_pins", ["VGND", "VNB"])),
         "root_cell": root_cell, "root_pins": single_pins(root_info, root_cell), "root_ports": list(root_info["ports"]),
         "cell_name": cell_name, "cell_pins": single_pins(cell_info, cell_name), "cell_ports": list(cell_info["ports"]),
         "root_netlist": netlist[root_cell], "cell_netlist": netlist[cell_name], "models": models,
@@ -245,8 +252,12 @@ def read_sta(lines, spec, where):
             done = True
         elif found := _ARRIVAL.match(text):
             pin, edge, arrival, launch, slew = found.groups()
+            if (pin, edge) in arrivals:
+                raise BranchError(f"{where}: OpenSTA gave two {edge} arrivals at {pin}")
             arrivals[pin, edge] = {"arrival": float(arrival), "launch": float(launch), "slew": float(slew)}
         elif found := _NET.match(text):
+            if found.group(1) in nets:
+                raise BranchError(f"{where}: OpenSTA gave net {found.group(1)} twice")
             nets[found.group(1)] = {"load_pf": float(found.group(2)) * 1e12, "pin_pf": float(found.group(3)) * 1e12,
                                     "wire_pf": float(found.group(4)) * 1e12}
         elif text == "LOJIT nopath":
@@ -290,7 +301,19 @@ def time_branch(spec, folder, run_root):
         except sta.StaError as error:
             raise BranchError(str(error)) from None
         found[vdd] = read_sta(lines, spec, where)
+        check_loads(spec, vdd, found[vdd]["nets"], where)
     return found
+
+
+def check_loads(spec, vdd, nets, where):
+    """Each trunk net must carry the wire and the fanout's written input capacitance, as a hand sum gives."""
+    pins = spec["fanout"] * spec["pin_pf"][vdd]
+    for name, net in sorted(nets.items()):
+        if not math.isclose(net["wire_pf"], spec["wire_pf"], rel_tol=1e-6) or \
+                not math.isclose(net["pin_pf"], pins, rel_tol=1e-5):
+            raise BranchError(f"{where}: net {name} carries {net['wire_pf'] * 1e3:.4g} fF of wire and "
+                              f"{net['pin_pf'] * 1e3:.4g} fF of pins, not {spec['wire_pf'] * 1e3:.4g} and "
+                              f"{pins * 1e3:.4g} fF")
 
 
 # NGSPICE
@@ -323,16 +346,20 @@ def simulate(branches, run_root, jobs=None, cache_root=None):
     for (spec, vdd, timed), (name, result) in zip(plans, results):
         if not result["ok"]:
             raise BranchError(f"{name}: {result['error']}")
-        vectors = result["value"]
         nominal = {edge: path["delay_ns"] for edge, path in timed["paths"].items()}
-        period = spec["period_ns"] * 1e-9
         try:
-            found = pathcheck.edge_delays(vectors["time"], vectors["n0"], vectors[f"n{spec['levels']}"], vdd / 2,
-                                          vdd / 2, period, period, spec["path_inverts"], nominal)
+            delays.setdefault(spec["name"], {})[vdd] = second_period_delays(spec, vdd, result["value"], nominal)
         except (measure.MeasureError, pathcheck.CheckError) as error:
             raise BranchError(f"{name}: {error}") from None
-        delays.setdefault(spec["name"], {})[vdd] = found
     return delays
+
+
+def second_period_delays(spec, vdd, vectors, nominal):
+    """Delay in ns of each input edge that starts after the first period, paired with its output edge by
+    the STA delay."""
+    period = spec["period_ns"] * 1e-9
+    return pathcheck.edge_delays(vectors["time"], vectors["n0"], vectors[f"n{spec['levels']}"], vdd / 2, vdd / 2,
+                                 period, period, spec["path_inverts"], nominal)
 
 
 # GATES

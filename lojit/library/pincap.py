@@ -462,8 +462,12 @@ def read_conditions(path, pin, vdd, temperature, info):
         if row[f"{edge}_by"] not in MEASURES:
             raise PincapError(f"{where}: {edge}_by is {text[f'{edge}_by']!r}, not one of {', '.join(MEASURES)}")
         chosen = f"{row[f'{edge}_by']}_cap_{edge}_pf"
+        unchosen = f"{next(name for name in MEASURES if name != row[f'{edge}_by'])}_cap_{edge}_pf"
         if not math.isclose(row[f"cap_{edge}_pf"], row[chosen], rel_tol=1e-9):
             raise PincapError(f"{where}: cap_{edge}_pf {text[f'cap_{edge}_pf']} is not {chosen} {text[chosen]}")
+        if row[chosen] < row[unchosen]:
+            raise PincapError(f"{where}: {chosen} {text[chosen]} is below {unchosen} {text[unchosen]}, and the "
+                              "larger is written")
     return row
 
 
@@ -664,6 +668,7 @@ def check_edge(setup, pin, vdd, rising, state, written_pf, other_pf, whole_pf, b
     result.update({name: found[by][name] for name, _ in branches})
     result["slews"] = {name: found["slew"][name] for name, _ in branches}
     result["swapped_error"] = (found[by]["other"] - found[by]["pin"]) / found[by]["pin"]
+    result["pin_delay"] = found["delay"]["pin"]
     result["whole_excess"] = found["delay"]["whole"] - found["delay"]["pin"]
     return result
 
@@ -792,9 +797,9 @@ def check_point(point):
 
 
 def table_lines(points):
-    header = ("kit", "cell", "pin", "vdd_V", "edge", "state", "by", "written_fF", "kit_fF", "whole_fF", "pin_ps",
-              "written_ps", "error_%", "figure_%", "other_measure_%", "swapped_%", "whole_excess_ps", "whole_excess_%",
-              "verdict")
+    header = ("kit", "cell", "pin", "vdd_V", "edge", "state", "by", "written_fF", "kit_fF", "whole_fF", "pin_by_ps",
+              "written_by_ps", "error_%", "figure_%", "other_measure_%", "swapped_%", "whole_excess_delay_ps",
+              "whole_excess_delay_%", "verdict")
     rows = []
     for point in points:
         for edge in EDGES:
@@ -806,7 +811,7 @@ def table_lines(points):
                          f"{result['pin'] * 1e12:.3f}", f"{result['written'] * 1e12:.3f}",
                          f"{result['error'] * 100:+.3f}", f"{result['figure_error'] * 100:+.3f}",
                          f"{result['other_error'] * 100:+.3f}", f"{result['swapped_error'] * 100:+.3f}", f"{result['whole_excess'] * 1e12:+.3f}",
-                         f"{result['whole_excess'] / result['pin'] * 100:+.2f}", result["verdict"]))
+                         f"{result['whole_excess'] / result['pin_delay'] * 100:+.2f}", result["verdict"]))
     widths = [max(len(line[column]) for line in [header] + rows) for column in range(len(header))]
     return ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in [header] + rows]
 
