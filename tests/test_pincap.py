@@ -127,10 +127,59 @@ def test_a_missing_crossing_fails(level):
         pincap.net_figures(time, source, {"pin": ramp(time, 80e-12, 100e-12, True), "lump": stuck}, 1.8, True)
 
 
-@pytest.mark.parametrize("delay, slew, by", [(7.9, 9.6, "slew"), (9.6, 7.9, "delay"), (8.0, 8.0, "delay")])
-def test_the_written_figure_is_the_larger_match(delay, slew, by):
-    entry = {"delay_cap_fall": delay, "slew_cap_fall": slew}
-    assert pincap.larger_measure(entry, "fall") == by
+# FIGURES FROM THE MATCHED CAPACITORS
+
+def state_entry(state, delay, slew=None):
+    entry = {"state": state, "delay_cap_rise": delay, "delay_cap_fall": delay, "pin_delay_rise_ns": 0.08,
+             "pin_delay_fall_ns": 0.08}
+    if slew is not None:
+        entry.update(slew_cap_rise=slew, slew_cap_fall=slew)
+    return entry
+
+
+def found_at(vdd, *entries):
+    return {"pin": "A", "vdd": vdd, "driver": "sky130_fd_sc_hd__clkinv_4", "states": list(entries)}
+
+
+@pytest.mark.parametrize("delay, slew, factor, by", [(7.9, 9.48, 1.2, "slew"), (9.6, 7.9, 1.0, "delay"),
+                                                     (8.0, 8.0, 1.0, "delay")])
+def test_the_slew_factor_raises_the_delay_match_where_the_slew_match_is_larger(delay, slew, factor, by):
+    nominal = found_at(1.8, state_entry("-", delay, slew))
+    found = pincap.written_figures(found_at(1.84, state_entry("-", delay * 1.01)), nominal)
+    assert found["fall"] == pytest.approx(delay * 1.01 * factor)
+    assert found["fall_by"] == by and found["nominal_vdd"] == 1.8
+    assert found["nominal_slew_cap_fall"] == slew and found["delay_cap_fall"] == pytest.approx(delay * 1.01)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_largest_state_is_written_in_either_order(order):
+    """B=0 has the larger delay match, B=1 the larger figure once its slew factor of 1.3 is applied."""
+    pairs = [(state_entry("B=0", 4.0), state_entry("B=0", 4.0, 4.0)),
+             (state_entry("B=1", 3.5), state_entry("B=1", 3.5, 4.55))]
+    if order:
+        pairs.reverse()
+    found = pincap.written_figures(found_at(1.76, *[pair[0] for pair in pairs]),
+                                   found_at(1.8, *[pair[1] for pair in pairs]))
+    assert found["rise"] == pytest.approx(4.55) and found["rise_state"] == "B=1" and found["rise_by"] == "slew"
+
+
+def test_a_tie_between_states_keeps_the_first():
+    found = pincap.written_figures(found_at(1.76, state_entry("B=0", 4.0), state_entry("B=1", 4.0)),
+                                   found_at(1.8, state_entry("B=0", 4.0, 3.0), state_entry("B=1", 4.0, 3.0)))
+    assert found["fall_state"] == "B=0"
+
+
+def test_side_states_that_differ_from_the_nominal_supply_fail():
+    with pytest.raises(PincapError, match="side states"):
+        pincap.written_figures(found_at(1.76, state_entry("B=0", 4.0)), found_at(1.8, state_entry("B=1", 4.0, 4.2)))
+
+
+@pytest.mark.parametrize("vdd, checked", [(1.8, (0.0096, "slew", True)), (1.84, (0.008, "delay", False))])
+def test_the_second_run_holds_the_written_figure_at_nominal_and_the_delay_match_elsewhere(vdd, checked):
+    row = {"nominal_vdd": 1.8, "rise_by": "delay", "fall_by": "slew", "rise_factor": 1.0, "fall_factor": 1.2}
+    found = pincap.checked_figures(row, {"rise": 0.0105, "fall": 0.0096}, vdd)
+    assert found["fall"][0] == pytest.approx(checked[0]) and found["fall"][1:] == checked[1:]
+    assert found["rise"][0] == pytest.approx(0.0105)
 
 
 # COMPARISON
@@ -180,6 +229,8 @@ def test_the_other_measure_may_lie_long_but_not_short(by, other_written, verdict
     result = compare(found if by == "delay" else swapped(found), 0.004, 0.005, by)
     assert result["verdict"] == verdict
     assert result["other_error"] == pytest.approx(other_written / 60e-12 - 1)
+    # off the nominal supply the delay match alone is held
+    assert compare(found if by == "delay" else swapped(found), 0.004, 0.005, by, hold_other=False)["verdict"] == "pass"
 
 
 @pytest.mark.parametrize("written, other, verdict", [
@@ -276,9 +327,10 @@ def test_a_rising_pin_takes_the_falling_shape_into_the_inverting_driver(temperat
 ROW = {"pin": "A", "vdd": "1.8", "temp": "25.0", "driver": "sky130_fd_sc_hd__clkinv_4", "wire_pf": "0.02",
        "driver_edge_rise_ns": "0.06525", "driver_edge_fall_ns": "0.067157", "cap_rise_pf": "0.00467",
        "cap_fall_pf": "0.00557", "rise_state": "-", "fall_state": "-", "rise_by": "delay", "fall_by": "slew",
-       "delay_cap_rise_pf": "0.00467", "delay_cap_fall_pf": "0.0049", "slew_cap_rise_pf": "0.0044",
-       "slew_cap_fall_pf": "0.00557", "pin_delay_rise_ns": "0.087", "pin_delay_fall_ns": "0.080",
-       "pin_slew_rise_ns": "0.065", "pin_slew_fall_ns": "0.061", "whole_arc": "A->X positive_unate", "whole_state": "-",
+       "delay_cap_rise_pf": "0.00467", "delay_cap_fall_pf": "0.0049", "nominal_vdd": "1.8",
+       "nominal_delay_cap_rise_pf": "0.00467", "nominal_delay_cap_fall_pf": "0.0049",
+       "nominal_slew_cap_rise_pf": "0.0044", "nominal_slew_cap_fall_pf": "0.00557", "pin_delay_rise_ns": "0.087",
+       "pin_delay_fall_ns": "0.080", "whole_arc": "A->X positive_unate", "whole_state": "-",
        "whole_index_slew_ns": "0.0531", "whole_rise_pf": "0.0051", "whole_fall_pf": "0.0052"}
 
 
@@ -349,10 +401,13 @@ def test_a_missing_input_fails(tmp_path, capsys, missing):
     ({"driver_edge_rise_ns": "0.067157", "driver_edge_fall_ns": "0.06525"}, "driver_edge_rise_ns"),
     ({"vdd": "1.76"}, "no row"),
     ({"fall_by": "charge"}, "fall_by"),
-    ({"rise_by": "slew"}, "is not slew_cap_rise_pf"),
-    ({"slew_cap_rise_pf": "0.00468"}, "is below slew_cap_rise_pf"),
-    ({"fall_by": "delay", "cap_fall_pf": "0.0049"}, "is below slew_cap_fall_pf"),
-    ({"pin_slew_fall_ns": "-0.061"}, "greater than zero"),
+    ({"rise_by": "slew"}, "rise_by"),
+    ({"rise_by": "charge"}, "rise_by"),
+    ({"nominal_slew_cap_rise_pf": "0.00468"}, "rise_by"),
+    ({"fall_by": "delay", "cap_fall_pf": "0.0049"}, "fall_by"),
+    ({"cap_fall_pf": "0.00558"}, "slew factor"),
+    ({"nominal_vdd": "1.76"}, "nominal_vdd"),
+    ({"nominal_slew_cap_fall_pf": "-0.00557"}, "greater than zero"),
 ])
 def test_a_garbled_conditions_row_fails(tmp_path, capsys, change, message):
     argv = workspace(tmp_path, rows=[dict(ROW, **change)])
@@ -396,7 +451,7 @@ def _ideal_pin(info, cell, folder):
                                  characterize.target_header(kit_info, setup["shape"]), 25.0,
                                  VectorCache(os.path.join(folder, "cache")), 1.8, setup["shape"])
     deck.pins = pincap.PinRuns(deck, setup)
-    found = deck.pins.measure("A", 1.8, [{}])
+    found = pincap.written_figures(*[deck.pins.measure("A", 1.8, [{}], slew=True)] * 2)
     checked, swapped = {}, {}
     for edge in pincap.EDGES:
         other = "fall" if edge == "rise" else "rise"
@@ -441,7 +496,7 @@ def _kit_pin(base, folder):
     cell, info = pincap.find_cell(data, "hd", base, "cells.json")
     deck = characterize.open_deck(data, "hd", cell, 25.0, out=folder, root=str(REAL_CELLS.parent.parent))
     groups = characterize.target_groups(info, None, "hd", cell)
-    found = deck.pins.measure("A", 1.8, pincap.pin_states(groups, "A"))
+    found = pincap.written_figures(*[deck.pins.measure("A", 1.8, pincap.pin_states(groups, "A"), slew=True)] * 2)
     setup = deck.pins.setup
     checked = {}
     for edge in pincap.EDGES:

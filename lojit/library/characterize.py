@@ -556,17 +556,19 @@ def target_groups(cell_info, grids, kit, cell):
 PIN_PART = "pin"
 
 
-def target_parts(groups, supplies):
+def target_parts(groups, supplies, nominal):
     """(group, supply, side state) of a target, then (PIN_PART, supply, pin) for the capacitance of each
-    input, in the order that one worker measures them. Each part is measured from its own DC states
-    alone, so the parts can go to any worker that holds the cell's deck."""
+    input, in the order that one worker measures them, with the pins at the nominal supply too, whose slew
+    factor every supply takes. Each part is measured from its own DC states alone, so the parts can go to
+    any worker that holds the cell's deck."""
     parts = [(number, vdd, state) for number, group in enumerate(groups) for vdd in supplies
              for state in range(len(group["states"]))]
     pins = []
     for group in groups:
         if group["arc"]["related_pin"] not in pins:
             pins.append(group["arc"]["related_pin"])
-    return parts + [(PIN_PART, vdd, pin) for vdd in supplies for pin in pins]
+    pin_supplies = list(supplies) + ([] if any(math.isclose(vdd, nominal) for vdd in supplies) else [nominal])
+    return parts + [(PIN_PART, vdd, pin) for vdd in pin_supplies for pin in pins]
 
 
 def part_label(groups, part):
@@ -613,11 +615,12 @@ def measure_part(deck, groups, part):
     if number == PIN_PART:
         if deck.pins is None:
             raise PointError(f"{deck.cell}: the deck has no pin capacitance runs")
+        states = pincap.pin_states(groups, state)
         try:
-            found = deck.pins.measure(state, vdd, pincap.pin_states(groups, state))
+            found = deck.pins.measure(state, vdd, states, slew=math.isclose(vdd, deck.vdd_nominal))
         except (pincap.PincapError, MeasureError) as error:
             raise PointError(str(error)) from None
-        return dict(found, state=f"{found['rise_state']} / {found['fall_state']}")
+        return dict(found, state=" / ".join(pincap.state_text(each) for each in states))
     group = groups[number]
     return characterize_state(deck, group["arc"], group["function"], group["states"][state], vdd,
                               group["index_1"], group["index_2"])
@@ -679,9 +682,15 @@ def write_target(cells_json, kit, cell, temperature, supplies, groups, measured,
         pins = {}
         for pin in cell_info["inputs"]:
             caps = per_supply[vdd]["caps"].get(pin)
-            matched = measured.get((PIN_PART, vdd, pin))
-            if caps is None or matched is None:
+            found = measured.get((PIN_PART, vdd, pin))
+            nominal = next((value for part, value in measured.items() if part[0] == PIN_PART and part[2] == pin
+                            and math.isclose(part[1], kit_info["vdd"])), None)
+            if caps is None or found is None or nominal is None:
                 raise PointError(f"{cell}: input {pin} has no arc, so its capacitance was not measured")
+            try:
+                matched = pincap.written_figures(found, nominal)
+            except pincap.PincapError as error:
+                raise PointError(f"{cell}: {error}") from None
             for edge in ("rise", "fall"):
                 if not matched[edge] > 0:
                     raise PointError(f"{cell}: input {pin} delays its driver by nothing on its {edge} edge at {vdd} V")
@@ -694,10 +703,13 @@ def write_target(cells_json, kit, cell, temperature, supplies, groups, measured,
                              "cap_rise_pf": f"{matched['rise']:.9g}", "cap_fall_pf": f"{matched['fall']:.9g}",
                              "rise_state": matched["rise_state"], "fall_state": matched["fall_state"],
                              "rise_by": matched["rise_by"], "fall_by": matched["fall_by"],
-                             **{f"{name}_cap_{edge}_pf": f"{matched[f'{name}_cap_{edge}']:.9g}"
+                             "delay_cap_rise_pf": f"{matched['delay_cap_rise']:.9g}",
+                             "delay_cap_fall_pf": f"{matched['delay_cap_fall']:.9g}",
+                             "nominal_vdd": f"{matched['nominal_vdd']:g}",
+                             **{f"nominal_{name}_cap_{edge}_pf": f"{matched[f'nominal_{name}_cap_{edge}']:.9g}"
                                 for name in pincap.MEASURES for edge in ("rise", "fall")},
-                             **{f"pin_{name}_{edge}_ns": f"{matched[f'pin_{name}_{edge}_ns']:.9g}"
-                                for name in pincap.MEASURES for edge in ("rise", "fall")},
+                             "pin_delay_rise_ns": f"{matched['pin_delay_rise_ns']:.9g}",
+                             "pin_delay_fall_ns": f"{matched['pin_delay_fall_ns']:.9g}",
                              "whole_arc": caps["arc"], "whole_state": caps["state"],
                              "whole_index_slew_ns": caps["index_slew_ns"],
                              "whole_rise_pf": f"{caps['rise'] * 1e12:.9g}", "whole_fall_pf": f"{caps['fall'] * 1e12:.9g}"})
@@ -738,7 +750,7 @@ def run_target(cells_json, kit, cell, temperature, supplies, grids=None, out="bu
     deck = open_deck(cells_json, kit, cell, temperature, flavour=flavour, out=out, cache_dir=cache_dir, root=root,
                      shape=shape)
     deck.progress = lambda count: log(f"{kit} {cell} {temperature:g} C: {count} points done")
-    measured = {part: measure_part(deck, groups, part) for part in target_parts(groups, supplies)}
+    measured = {part: measure_part(deck, groups, part) for part in target_parts(groups, supplies, cells_json["kits"][kit]["vdd"])}
     value = write_target(cells_json, kit, cell, temperature, supplies, groups, measured, out=out, flavour=flavour,
                          shape=shape, root=root, log=log)
     elapsed = clock.time() - started

@@ -1,6 +1,6 @@
-"""Input pin capacitance as the larger of the lumped capacitors that give the driving stage the pin's own
-50% delay and its own 20-80% slew, and lojit pincap, which holds the written figure to a second run of the
-same deck."""
+"""Input pin capacitance from the lumped capacitors that give the driving stage the pin's own 50% delay
+and its own 20-80% slew, and lojit pincap, which holds the written figure to a second run of the same
+deck."""
 
 import argparse
 import csv
@@ -43,13 +43,13 @@ MEASURES = ("delay", "slew")  # of the driven net, each matched by a capacitor o
 
 COLUMNS = ("pin", "vdd", "temp", "driver", "wire_pf", "driver_edge_rise_ns", "driver_edge_fall_ns",
            "cap_rise_pf", "cap_fall_pf", "rise_state", "fall_state", "rise_by", "fall_by", "delay_cap_rise_pf",
-           "delay_cap_fall_pf", "slew_cap_rise_pf", "slew_cap_fall_pf", "pin_delay_rise_ns", "pin_delay_fall_ns",
-           "pin_slew_rise_ns", "pin_slew_fall_ns", "whole_arc", "whole_state", "whole_index_slew_ns", "whole_rise_pf",
-           "whole_fall_pf")
+           "delay_cap_fall_pf", "nominal_vdd", "nominal_delay_cap_rise_pf", "nominal_delay_cap_fall_pf",
+           "nominal_slew_cap_rise_pf", "nominal_slew_cap_fall_pf", "pin_delay_rise_ns", "pin_delay_fall_ns",
+           "whole_arc", "whole_state", "whole_index_slew_ns", "whole_rise_pf", "whole_fall_pf")
 NUMBER_COLUMNS = ("vdd", "temp", "wire_pf", "driver_edge_rise_ns", "driver_edge_fall_ns", "cap_rise_pf",
-                  "cap_fall_pf", "delay_cap_rise_pf", "delay_cap_fall_pf", "slew_cap_rise_pf", "slew_cap_fall_pf",
-                  "pin_delay_rise_ns", "pin_delay_fall_ns", "pin_slew_rise_ns", "pin_slew_fall_ns",
-                  "whole_index_slew_ns", "whole_rise_pf", "whole_fall_pf")
+                  "cap_fall_pf", "delay_cap_rise_pf", "delay_cap_fall_pf", "nominal_vdd", "nominal_delay_cap_rise_pf",
+                  "nominal_delay_cap_fall_pf", "nominal_slew_cap_rise_pf", "nominal_slew_cap_fall_pf",
+                  "pin_delay_rise_ns", "pin_delay_fall_ns", "whole_index_slew_ns", "whole_rise_pf", "whole_fall_pf")
 
 _LEVEL = re.compile(r"^([A-Za-z_]\w*)=([01])$")
 _ATTRIBUTE = re.compile(r'^\s*([A-Za-z_]\w*)\s*:\s*"?([^";\n]*?)"?\s*;', re.M)
@@ -368,15 +368,15 @@ class PinRuns:
         raise PincapError(f"{self.setup['cell']} pin {pin} at {vdd} V: the driven nets do not pass {END_SHARE:g} of "
                           f"the swing after {MAX_DOUBLINGS} doublings of the window")
 
-    def measure(self, pin, vdd, states):
-        """Rise and fall capacitance of one pin at one supply in pF, each the larger of the capacitors that
-        match the driven net's delay and its slew, and the largest over the side states."""
+    def measure(self, pin, vdd, states, slew):
+        """The capacitors of one pin at one supply in pF that match the driven net's delay, and with slew
+        also its slew, per side state and edge."""
         found = {"pin": pin, "vdd": vdd, "driver": self.setup["driver"], "states": []}
         for state in states:
             entry = {"state": state_text(state)}
             for edge in EDGES:
                 rising = edge == "rise"
-                for name in MEASURES:
+                for name in MEASURES if slew else MEASURES[:1]:
                     own = {}
 
                     def gap_of(capacitance):
@@ -391,22 +391,37 @@ class PinRuns:
                     entry[f"{name}_cap_{edge}"] = result["capacitance"] * 1e12
                     entry[f"pin_{name}_{edge}_ns"] = own["pin"][name] * 1e9
                     entry[f"{edge}_{name}_runs"] = result["runs"]
-                entry[f"{edge}_by"] = larger_measure(entry, edge)
-                entry[edge] = entry[f"{entry[f'{edge}_by']}_cap_{edge}"]
             found["states"].append(entry)
-        for edge in EDGES:
-            slowest = max(found["states"], key=lambda entry: entry[edge])
-            found[edge] = slowest[edge]
-            found[f"{edge}_state"] = slowest["state"]
-            for key in (f"{edge}_by", f"delay_cap_{edge}", f"slew_cap_{edge}", f"pin_delay_{edge}_ns",
-                        f"pin_slew_{edge}_ns"):
-                found[key] = slowest[key]
         return found
 
 
-def larger_measure(entry, edge):
-    """The measure whose capacitor is the larger; the delay's on a tie."""
-    return max(MEASURES, key=lambda name: (entry[f"{name}_cap_{edge}"], name == "delay"))
+def slew_factor(anchor, edge):
+    """How far the slew-matched capacitor lies above the delay-matched one, 1 where it does not."""
+    return max(1.0, anchor[f"slew_cap_{edge}"] / anchor[f"delay_cap_{edge}"])
+
+
+def written_figures(found, nominal):
+    """Rise and fall capacitance of one pin at one supply: in each side state the delay-matched capacitor,
+    raised by that state's slew factor at the nominal supply, and the largest over the side states (the
+    first on a tie). found and nominal are PinRuns.measure results, nominal with the slew."""
+    if [entry["state"] for entry in found["states"]] != [entry["state"] for entry in nominal["states"]]:
+        raise PincapError(f"pin {found['pin']}: the side states at {found['vdd']:g} V are not those at the nominal "
+                          f"{nominal['vdd']:g} V")
+    result = {"pin": found["pin"], "vdd": found["vdd"], "driver": found["driver"], "nominal_vdd": nominal["vdd"]}
+    for edge in EDGES:
+        best = None
+        for entry, anchor in zip(found["states"], nominal["states"]):
+            value = entry[f"delay_cap_{edge}"] * slew_factor(anchor, edge)
+            if best is None or value > best[0]:
+                best = (value, entry, anchor)
+        value, entry, anchor = best
+        result.update({edge: value, f"{edge}_state": entry["state"],
+                       f"{edge}_by": "slew" if slew_factor(anchor, edge) > 1.0 else "delay",
+                       f"delay_cap_{edge}": entry[f"delay_cap_{edge}"],
+                       f"nominal_delay_cap_{edge}": anchor[f"delay_cap_{edge}"],
+                       f"nominal_slew_cap_{edge}": anchor[f"slew_cap_{edge}"],
+                       f"pin_delay_{edge}_ns": entry[f"pin_delay_{edge}_ns"]})
+    return result
 
 
 def pin_states(groups, pin):
@@ -459,15 +474,15 @@ def read_conditions(path, pin, vdd, temperature, info):
     for edge in EDGES:
         row[f"{edge}_state"] = parse_state(text[f"{edge}_state"], others, where)
         row[f"{edge}_by"] = text[f"{edge}_by"]
-        if row[f"{edge}_by"] not in MEASURES:
-            raise PincapError(f"{where}: {edge}_by is {text[f'{edge}_by']!r}, not one of {', '.join(MEASURES)}")
-        chosen = f"{row[f'{edge}_by']}_cap_{edge}_pf"
-        unchosen = f"{next(name for name in MEASURES if name != row[f'{edge}_by'])}_cap_{edge}_pf"
-        if not math.isclose(row[f"cap_{edge}_pf"], row[chosen], rel_tol=1e-9):
-            raise PincapError(f"{where}: cap_{edge}_pf {text[f'cap_{edge}_pf']} is not {chosen} {text[chosen]}")
-        if row[chosen] < row[unchosen]:
-            raise PincapError(f"{where}: {chosen} {text[chosen]} is below {unchosen} {text[unchosen]}, and the "
-                              "larger is written")
+        factor = slew_factor({name: row[f"nominal_{name}_pf"] for name in (f"delay_cap_{edge}", f"slew_cap_{edge}")},
+                             edge)
+        by = "slew" if factor > 1.0 else "delay"
+        if row[f"{edge}_by"] != by:
+            raise PincapError(f"{where}: {edge}_by is {text[f'{edge}_by']!r}, where the nominal figures give {by}")
+        if not math.isclose(row[f"cap_{edge}_pf"], row[f"delay_cap_{edge}_pf"] * factor, rel_tol=1e-7):
+            raise PincapError(f"{where}: cap_{edge}_pf {text[f'cap_{edge}_pf']} is not delay_cap_{edge}_pf "
+                              f"{text[f'delay_cap_{edge}_pf']} times the slew factor {factor:.9g}")
+        row[f"{edge}_factor"] = factor
     return row
 
 
@@ -622,13 +637,13 @@ def measured(log_text, names):
     return found
 
 
-def compare(found, written, other, by, bound=BOUND):
+def compare(found, written, other, by, bound=BOUND, hold_other=True):
     """Verdict of one edge from the second run's delays and slews (pin, written, low, high). By the measure
     that the figure was matched on, the figure's within bound of the pin's, and the pin's between those
     into the written figure less and more bound, so that the figure itself lies within bound of the one
-    that matches. By the other measure the figure may lie above the pin's but not more than bound below
-    it. Where the two edges' figures lie within twice the bound a swap could not be told apart, and the
-    point is refused."""
+    that matches. With hold_other, the figure may lie above the pin's by the other measure but not more
+    than bound below it. Where the two edges' figures lie within twice the bound a swap could not be told
+    apart, and the point is refused."""
     if by not in MEASURES:
         raise PincapError(f"the figure was matched on {by!r}, not on one of {', '.join(MEASURES)}")
     for measure_name in MEASURES:
@@ -649,22 +664,22 @@ def compare(found, written, other, by, bound=BOUND):
     unmatched = next(name for name in MEASURES if name != by)
     result = {"by": by, "error": errors[by], "figure_error": written / matched - 1, "other_error": errors[unmatched],
               "passed": abs(errors[by]) <= bound and figures["low"] <= figures["pin"] <= figures["high"]
-              and errors[unmatched] >= -bound}
+              and (errors[unmatched] >= -bound or not hold_other)}
     spread = abs(written - other) / min(written, other)
     result["verdict"] = "refused" if spread < 2 * bound else "pass" if result["passed"] else "MISS"
     return result
 
 
-def check_edge(setup, pin, vdd, rising, state, written_pf, other_pf, whole_pf, by, folder):
-    """Second run of one edge: the real pin, the written figure, the written figure less and more BOUND,
-    the other edge's written figure and the whole-edge figure, each behind its own copy of the driver."""
+def check_edge(setup, pin, vdd, rising, state, written_pf, other_pf, whole_pf, by, folder, hold_other=True):
+    """Second run of one edge: the real pin, the figure checked, that figure less and more BOUND, the other
+    edge's and the whole-edge figure, each behind its own copy of the driver."""
     branches = [("pin", "n_pin"), ("written", "n_lump1"), ("low", "n_lump2"), ("high", "n_lump3"),
                 ("other", "n_lump4"), ("whole", "n_lump5")]
     lumped = [written_pf, written_pf * (1 - BOUND), written_pf * (1 + BOUND), other_pf, whole_pf]
     text = deck_text(setup, pin, vdd, rising, state, lumped, check_analysis(setup["shape"], vdd, rising, branches))
     log = run_ngspice(folder, "rise" if rising else "fall", text)
     found = measured(log, [name for name, _ in branches])
-    result = compare(found, written_pf, other_pf, by)
+    result = compare(found, written_pf, other_pf, by, hold_other=hold_other)
     result.update({name: found[by][name] for name, _ in branches})
     result["slews"] = {name: found["slew"][name] for name, _ in branches}
     result["swapped_error"] = (found[by]["other"] - found[by]["pin"]) / found[by]["pin"]
@@ -768,6 +783,9 @@ def prepare(args):
                 tag = corner.split("_")[1]
                 conditions = results_root(args.out, args.lib, args.flavour) / f"{cell}__{tag}_pins.csv"
                 row = read_conditions(conditions, pin, vdd, temperature, info)
+                if not math.isclose(row["nominal_vdd"], data["kits"][args.lib]["vdd"], abs_tol=1e-9):
+                    raise PincapError(f"{row['where']}: nominal_vdd is {row['nominal_vdd']:g} V, where the kit's is "
+                                      f"{data['kits'][args.lib]['vdd']:g} V")
                 if row["driver"] != setup["driver"] or not math.isclose(row["wire_pf"], WIRE_PF, rel_tol=1e-9):
                     raise PincapError(f"{row['where']}: measured behind {row['driver']} and {row['wire_pf']} pF, not "
                                       f"{setup['driver']} and {WIRE_PF} pF")
@@ -785,28 +803,40 @@ def prepare(args):
     return points
 
 
+def checked_figures(row, written, vdd):
+    """What the second run holds at one supply, per edge: (figure, measure, hold_other). At the nominal
+    supply the written figure on the measure it came from; elsewhere the delay-matched figure, the written
+    one over its slew factor."""
+    if math.isclose(vdd, row["nominal_vdd"], abs_tol=1e-9):
+        return {edge: (written[edge], row[f"{edge}_by"], True) for edge in EDGES}
+    return {edge: (written[edge] / row[f"{edge}_factor"], "delay", False) for edge in EDGES}
+
+
 def check_point(point):
-    row, written = point["row"], point["written"]
+    row = point["row"]
+    checked = checked_figures(row, point["written"], point["vdd"])
     results = {}
     for edge in EDGES:
         other = "fall" if edge == "rise" else "rise"
+        figure, by, hold_other = checked[edge]
         results[edge] = check_edge(point["setup"], point["pin"], point["vdd"], edge == "rise", row[f"{edge}_state"],
-                                   written[edge], written[other], row[f"whole_{edge}_pf"], row[f"{edge}_by"],
-                                   point["folder"])
+                                   figure, checked[other][0], row[f"whole_{edge}_pf"], by, point["folder"], hold_other)
+        results[edge]["figure_pf"] = figure
     return results
 
 
 def table_lines(points):
-    header = ("kit", "cell", "pin", "vdd_V", "edge", "state", "by", "written_fF", "kit_fF", "whole_fF", "pin_by_ps",
-              "written_by_ps", "error_%", "figure_%", "other_measure_%", "swapped_%", "whole_excess_delay_ps",
-              "whole_excess_delay_%", "verdict")
+    header = ("kit", "cell", "pin", "vdd_V", "edge", "state", "written_fF", "slew_factor", "checked_fF", "by",
+              "kit_fF", "whole_fF", "pin_by_ps", "checked_by_ps", "error_%", "figure_%", "other_measure_%",
+              "swapped_%", "whole_excess_delay_ps", "whole_excess_delay_%", "verdict")
     rows = []
     for point in points:
         for edge in EDGES:
             result = point["result"][edge]
             kit = point["kit_caps"][edge]
             rows.append((point["kit"], point["cell"], point["pin"], f"{point['vdd']:.2f}", edge,
-                         state_text(point["row"][f"{edge}_state"]), result["by"], f"{point['written'][edge] * 1e3:.4f}",
+                         state_text(point["row"][f"{edge}_state"]), f"{point['written'][edge] * 1e3:.4f}",
+                         f"{point['row'][f'{edge}_factor']:.4f}", f"{result['figure_pf'] * 1e3:.4f}", result["by"],
                          f"{kit * 1e3:.4f}" if kit else "-", f"{point['row'][f'whole_{edge}_pf'] * 1e3:.4f}",
                          f"{result['pin'] * 1e12:.3f}", f"{result['written'] * 1e12:.3f}",
                          f"{result['error'] * 100:+.3f}", f"{result['figure_error'] * 100:+.3f}",
@@ -846,14 +876,14 @@ def main(argv=None):
             missed += 1
             where = f"lojit pincap: {point['kit']} {point['cell']} {point['pin']} {edge} at {point['vdd']:g} V"
             if result["verdict"] == "refused":
-                print(f"{where}: the written rise and fall figures lie within {2 * BOUND * 100:g}% of each other, so a "
-                      "swap of the two could not be told apart and the point is refused", file=sys.stderr)
+                print(f"{where}: the rise and fall figures checked lie within {2 * BOUND * 100:g}% of each other, so "
+                      "a swap of the two could not be told apart and the point is refused", file=sys.stderr)
             else:
                 other = next(name for name in MEASURES if name != result["by"])
-                print(f"{where}: the written {point['written'][edge] * 1e3:.4f} fF lies {result['figure_error'] * 100:+.3f}% "
-                      f"off the capacitance that gives the pin's {result['by']} and moves the {result['by']} by "
-                      f"{result['error'] * 100:+.3f}%, against {BOUND * 100:g}%, and its {other} by "
-                      f"{result['other_error'] * 100:+.3f}%, against no less than -{BOUND * 100:g}%", file=sys.stderr)
+                print(f"{where}: the figure checked, {result['figure_pf'] * 1e3:.4f} fF, lies "
+                      f"{result['figure_error'] * 100:+.3f}% off the capacitance that gives the pin's {result['by']} "
+                      f"and moves the {result['by']} by {result['error'] * 100:+.3f}%, against {BOUND * 100:g}%, and "
+                      f"its {other} by {result['other_error'] * 100:+.3f}%", file=sys.stderr)
     return 1 if missed else 0
 
 

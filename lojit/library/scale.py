@@ -215,7 +215,8 @@ def main(argv):
             if group["kit_index"]:
                 pool.log(f"{kit} {cell} {characterize.arc_key(group['arc'])}: no grids given, the kit's index is used")
         tasks.append((name, (data, kit, cell, temperature, os.path.abspath(args.out), args.flavour, shape,
-                             plan["groups"]), characterize.target_parts(plan["groups"], supplies)))
+                             plan["groups"]), characterize.target_parts(plan["groups"], supplies,
+                                                                       data["kits"][kit]["vdd"])))
 
     def part_done(name, part, value, left):
         plan = plans[name]
