@@ -670,9 +670,10 @@ def write_target(cells_json, kit, cell, temperature, supplies, groups, measured,
                     f"{models['section']}; input edges of the driver shape {DRIVER_NAME} measured on "
                     f"{shape['cell']} at {shape['temp']:g} C (grids/{kit}_driver.json), 20-80% time = index slew x slew derate; "
                     "every input edge is its own transient from the DC state.",
-                    f"Pin capacitance: the larger of the lumped capacitors that give {shape['cell']} driving "
-                    f"{pincap.WIRE_PF * 1000:g} fF of wire the same 50% delay and the same 20-80% slew as the pin, each "
-                    "by bisection, in the slowest side state of each edge; capacitance is the larger of rise and fall. "
+                    f"Pin capacitance: the lumped capacitor that gives {shape['cell']} driving "
+                    f"{pincap.WIRE_PF * 1000:g} fF of wire the same 50% delay as the pin, by bisection, times the factor "
+                    f"by which the capacitor that gives the same 20-80% slew exceeds it at {kit_info['vdd']:g} V (at "
+                    "least 1), in the slowest side state of each edge; capacitance is the larger of rise and fall. "
                     "max_capacitance: largest load "
                     "whose output slew at the largest index slew stays within default_max_transition."]
         note = corners.extrapolation_note(temperature)
