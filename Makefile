@@ -229,10 +229,10 @@ $(SIGNOFF_RUNS): signoff-%:
 unseen: libs
 	$(LOJIT) unseen grids/unseen_$(SET).json --jobs $(JOBS)
 
-# the driver's delay into the written pin capacitance against its delay into the pin, on a second run of
-# the pin capacitance deck, for an inverting and a non-inverting cell at the CI sample's outer supplies
+# the written pin capacitance against a second run of the pin capacitance deck, for an inverting and a
+# non-inverting cell at the CI sample's supplies: the slew factor at 1.80 V, the delay match elsewhere
 pincap: scale
-	$(LOJIT) pincap --lib hd --cell clkinv_4 --cell clkbuf_8 --supplies 1.76,1.84
+	$(LOJIT) pincap --lib hd --cell clkinv_4 --cell clkbuf_8 --supplies 1.76,1.80,1.84
 	$(LOJIT) pincap --lib hdll --cell clkinv_4 --supplies 1.80
 
 # every merged library: Yosys maps a small design with it, OpenSTA reads both without a warning

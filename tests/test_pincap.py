@@ -174,12 +174,12 @@ def test_side_states_that_differ_from_the_nominal_supply_fail():
         pincap.written_figures(found_at(1.76, state_entry("B=0", 4.0)), found_at(1.8, state_entry("B=1", 4.0, 4.2)))
 
 
-@pytest.mark.parametrize("vdd, checked", [(1.8, (0.0096, "slew", True)), (1.84, (0.008, "delay", False))])
+@pytest.mark.parametrize("vdd, checked", [(1.8, (1.0, "slew", True)), (1.84, (1.2, "delay", False))])
 def test_the_second_run_holds_the_written_figure_at_nominal_and_the_delay_match_elsewhere(vdd, checked):
     row = {"nominal_vdd": 1.8, "rise_by": "delay", "fall_by": "slew", "rise_factor": 1.0, "fall_factor": 1.2}
     found = pincap.checked_figures(row, {"rise": 0.0105, "fall": 0.0096}, vdd)
-    assert found["fall"][0] == pytest.approx(checked[0]) and found["fall"][1:] == checked[1:]
-    assert found["rise"][0] == pytest.approx(0.0105)
+    assert found["fall"] == checked
+    assert found["rise"][0] == 1.0
 
 
 # COMPARISON
@@ -606,3 +606,25 @@ def test_a_run_ended_by_a_too_small_timestep_is_repeated_at_a_smaller_step(failu
     else:
         with pytest.raises(PincapError, match="Timestep too small"):
             runs.gap("A", 1.8, True, {}, 0.005)
+
+
+def test_off_the_nominal_supply_the_other_edge_goes_in_over_the_same_factor(monkeypatch):
+    """A swap of the written figures must still be seen where the delay matches of rise and fall lie
+    close together: hd mux2_1 S at 1.76 V writes 3.849 and 3.348 fF over delay matches of 3.231 and
+    3.219 fF."""
+    asked = {}
+
+    def check_edge(setup, pin, vdd, rising, state, figure, other, whole, by, folder, hold_other):
+        asked["rise" if rising else "fall"] = (figure, other, by, hold_other)
+        return {}
+
+    monkeypatch.setattr(pincap, "check_edge", check_edge)
+    row = {"nominal_vdd": 1.8, "rise_by": "slew", "fall_by": "slew", "rise_factor": 1.1913, "fall_factor": 1.0399,
+           "rise_state": {}, "fall_state": {}, "whole_rise_pf": 0.004, "whole_fall_pf": 0.0037}
+    point = {"row": row, "written": {"rise": 0.003849, "fall": 0.0033476}, "setup": None, "pin": "S", "vdd": 1.76,
+             "folder": "unused"}
+    pincap.check_point(point)
+    assert asked["rise"] == (pytest.approx(0.003849 / 1.1913), pytest.approx(0.0033476 / 1.1913), "delay", False)
+    assert asked["fall"] == (pytest.approx(0.0033476 / 1.0399), pytest.approx(0.003849 / 1.0399), "delay", False)
+    # so the spread that decides a refusal is that of the written figures, 15%
+    assert abs(asked["rise"][0] - asked["rise"][1]) / asked["rise"][1] == pytest.approx(0.003849 / 0.0033476 - 1)

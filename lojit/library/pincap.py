@@ -804,24 +804,26 @@ def prepare(args):
 
 
 def checked_figures(row, written, vdd):
-    """What the second run holds at one supply, per edge: (figure, measure, hold_other). At the nominal
+    """What the second run holds at one supply, per edge: (divisor, measure, hold_other). At the nominal
     supply the written figure on the measure it came from; elsewhere the delay-matched figure, the written
-    one over its slew factor."""
+    one over its slew factor. The other edge's written figure goes in over the same divisor, as a swap
+    would be checked."""
     if math.isclose(vdd, row["nominal_vdd"], abs_tol=1e-9):
-        return {edge: (written[edge], row[f"{edge}_by"], True) for edge in EDGES}
-    return {edge: (written[edge] / row[f"{edge}_factor"], "delay", False) for edge in EDGES}
+        return {edge: (1.0, row[f"{edge}_by"], True) for edge in EDGES}
+    return {edge: (row[f"{edge}_factor"], "delay", False) for edge in EDGES}
 
 
 def check_point(point):
-    row = point["row"]
-    checked = checked_figures(row, point["written"], point["vdd"])
+    row, written = point["row"], point["written"]
+    checked = checked_figures(row, written, point["vdd"])
     results = {}
     for edge in EDGES:
         other = "fall" if edge == "rise" else "rise"
-        figure, by, hold_other = checked[edge]
+        divisor, by, hold_other = checked[edge]
         results[edge] = check_edge(point["setup"], point["pin"], point["vdd"], edge == "rise", row[f"{edge}_state"],
-                                   figure, checked[other][0], row[f"whole_{edge}_pf"], by, point["folder"], hold_other)
-        results[edge]["figure_pf"] = figure
+                                   written[edge] / divisor, written[other] / divisor, row[f"whole_{edge}_pf"], by,
+                                   point["folder"], hold_other)
+        results[edge]["figure_pf"] = written[edge] / divisor
     return results
 
 
