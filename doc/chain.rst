@@ -140,6 +140,32 @@ the nominal VDD while the library still names the lower supply. Each delay moves
 inside signoff's arcs bound, but the DC jitter of the hd CI chain halves, and ``lojit pathcheck`` fails
 on it (the ``[[fault]]`` entry of the hd CI set).
 
+Clock-tree branch
+-----------------
+
+Every chain has one input and 20 fF on each net, the load at which the pin capacitance is matched. A
+clock tree's nets carry many inputs, so ``lojit branch`` times a branch of one. A source of the kit's
+driver shape (20-80% time 0.6 × 60 ps) swings to the supply and drives a clkbuf_8. Its output net and
+the output nets of five clkinv_4 levels in series each carry 16 clkinv_4 inputs and 20 fF of lumped
+wire. The first input on each net continues the branch and the other 15 each drive 20 fF, and the fifth
+level drives 16 clkinv_4 with 20 fF each. The clock period is 4 ns, and every cell sits on one DC
+supply.
+
+OpenSTA reads the merged library of each supply with ``set_load`` of 20 fF on every net and times the
+path from the first level's input to the fifth level's output for each input edge
+(``tcl/branch_sta.tcl``). Any line that OpenSTA prints besides ours fails the run. ngspice runs the
+extracted netlists (``lojit/decks/branch.sp``) at a maximum step of 1 ps and reltol 1e-4, and the input
+edges of the second period are measured at half the supply on both nets. Both gates of the chains apply:
+the timed path at each supply and edge within 10%, and the DC budget, delay at the lowest supply less
+delay at the highest, within 10% or 2 ps. ``make branch`` runs both kits at 1.76, 1.80 and 1.84 V and
+25 C in CI, and at -40, 25 and 125 C in the release, with hd also at 100 C and 1.80 V, where only the
+timed path is held. ``tests/test_branch.py::test_the_branch_delay_matches_a_batch_run_of_its_deck``
+compares the measured delays once with ngspice's own ``.meas`` on the same deck.
+
+In the release of 2026-12-21 the branch passes both gates in both kits at every temperature. OpenSTA
+reads the path 2.6 to 6.5% fast, and the DC budget from 2.8% short to 2.3% long (report "Pin
+capacitance on loaded nets").
+
 Left-out corners
 ----------------
 

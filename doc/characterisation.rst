@@ -160,7 +160,8 @@ state from an earlier one.
      - output 20% to 80%, divided by the derate
    * - pin capacitance
      - the lumped capacitor that gives the kit's clkinv_4 driving 20 fF of wire the same 50% delay as
-       the pin, in the slowest side state of each edge (section "Pin capacitance")
+       the pin, times the pin's slew factor at 1.80 V, in the slowest side state of each edge (section
+       "Pin capacitance")
    * - side inputs
      - every state that lets the related pin switch the output in the group's sense (and that ``when``
        allows); the slowest delay and the largest slew over them are written
@@ -255,23 +256,57 @@ Pin capacitance
 ---------------
 
 OpenSTA takes an input pin's ``rise_capacitance`` and ``fall_capacitance`` as the load that the pin
-puts on its driving stage, so we write the lumped capacitor that gives the driving stage the same 50%
-delay as the real pin. The deck template ``lojit/decks/pincap.sp`` holds two copies of the kit's clkinv_4
-driven by one source. The first drives the real pin through 20 fF of wire, with the side inputs held
-in their state and 20 fF on each output of the cell. The second drives the same 20 fF of wire and a
-capacitor in place of the pin. The source is the kit's driver shape at its own 20-80% time for that
-edge, so the driven net carries the edge that our tables assume. Both copies run in one transient, and
-the capacitor is found by bisection on the difference of the two 50% times.
+puts on its driving stage, and reads two figures of that stage at the net's load: its 50% delay, and
+its 20-80% slew, which times the next stage. We therefore match two lumped capacitors to the real pin,
+one on the driving stage's 50% delay and one on its net's 20-80% slew. The deck template
+``lojit/decks/pincap.sp`` holds two copies of the kit's clkinv_4 driven by one source. The first drives
+the real pin through 20 fF of wire, with the side inputs held in their state and 20 fF on each output of
+the cell. The second drives the same 20 fF of wire and a capacitor in place of the pin. The source is
+the kit's driver shape at its own 20-80% time for that edge, so the driven net carries the edge that our
+tables assume. Both copies run in one transient, and each capacitor is found by its own bisection on the
+difference of the two nets' figures.
+
+The delay-matched capacitor is measured at every supply, and the slew-matched one at the kit's nominal
+supply of 1.80 V only, which every target measures whether or not it writes that corner. Where the
+slew-matched capacitor is the larger there, their ratio is the pin's slew factor for that edge and side
+state, and otherwise the factor is 1. The written figure at each supply is the delay-matched capacitor
+times the factor, so at 1.80 V it is the larger of the two. The pins file names the measure that sets
+each edge, with the nominal figures of both.
+
+The delay-matched capacitor alone counts only the charge that the pin draws before its net crosses 50%.
+On a falling edge of clkinv_4 most of the Miller charge flows later, while the net makes the rest of
+its slew. With 20 fF of wire and one input this hardly moves the path, but a net that carries 16
+clkinv_4 inputs then slews too fast in OpenSTA, and the 16-input branch of ``lojit branch`` (the note on
+the clock chain, section "Clock-tree branch") read 10.6 to 12.4% fast on the libraries of commit
+a170398 (a run of 2026-12-21). The slew-matched capacitor also counts the charge that flows until the
+net has made its slew.
+
+The slew-matched capacitor's own change with the supply is not taken, because on the 20 fF net it grows
+about twice as fast as the delay-matched one (hd clkinv_4 falling at 25 C: +2.33% against +1.24% from
+1.76 to 1.84 V). There the cell switches near the end of its input's slew, and a higher supply moves
+more of its Miller charge inside it. On a net of 16 inputs the charge lies inside the slew at every
+supply, and the DC budget of such a net follows the slower change. The charge over the whole edge counts
+the Miller charge that flows after the slew as well, and reads fanout-one chains slow (report
+"Delay-matched pin capacitance").
 
 We chose clkinv_4 and 20 fF because they are the stage that the driver shape comes from: every input in
 our tables is driven by that edge, and the clock chains we time are built of stages of that size. The
-figure moves little with the output load of the cell under test. At 1.80 V and 25 C hdll clkinv_4 reads
-11.65, 11.86 and 12.04 fF rising and 8.56, 8.64 and 8.68 fF falling with 1, 20 and 50 fF on its output
-(a first version of the deck, in plain bisection, run on 2026-12-21 by a script that was not committed).
+delay-matched figure moves little with the output load of the cell under test, and the slew-matched one
+more, because a cell whose output is lightly loaded switches while its input net is still slewing. At
+1.80 V and 25 C hdll clkinv_4 reads as follows with 1, 20 and 50 fF on its output (the deck of this
+release with its output loads changed and the capacitors stepped by 0.5 fF, run on 2026-12-21 by a
+script that was not committed).
+
+.. csv-table::
+   :header: "output load (fF)", "delay-matched rise (fF)", "slew-matched rise (fF)", "delay-matched fall (fF)", "slew-matched fall (fF)"
+
+   "1", "11.65", "13.50", "8.57", "11.22"
+   "20", "11.87", "11.19", "8.64", "10.44"
+   "50", "12.04", "10.75", "8.68", "10.33"
 
 The bracket starts at 0 and at the wire's 20 fF and doubles up to four times until the pin lies inside
 it. Bisection stops when the bracket is narrower than 0.2% of its upper end, or fails after 24 steps,
-and the written figure is the zero of the line through the bracket's ends. A gap that falls as the
+and each figure is the zero of the line through the bracket's ends. A gap that falls as the
 capacitor grows, or a step whose gap lies outside the bracket's, stops the target, and so does a net
 that does not pass 90% of the swing after three doublings of the window. Each supply, temperature and
 side state of every timing group that the pin drives is measured, and each edge writes the largest
@@ -282,50 +317,51 @@ The pin circuits share the ngspice session of the cell's arc deck, one circuit a
 set of ``alter`` commands as in the arc deck. ngspice numbers its loaded circuits newest first, so the
 session selects a circuit by its title line each time it changes circuit.
 
-Until this release we wrote the charge drawn over the whole input edge divided by the swing. That
-charge includes the Miller charge that flows as the cell's output switches, mostly after the driving
-net has crossed 50%, so it barely moves the driver's delay. It made OpenSTA read clkinv_4 chains 2 to 5%
-slow and their DC jitter about as long. The pins file keeps the whole-edge figure beside the written
-one, and ``lojit pincap`` prints its extra delay.
+The pins file keeps the whole-edge figure, the charge over the whole input edge divided by the swing,
+beside the written one, and ``lojit pincap`` prints its extra delay.
 
-The table gives the written figures at tt_025C_1v80 beside the whole-edge figures of the same run and
-the ratio to the kit's own pin capacitance, from ``tools/pincap_table.py`` on the release run of
-2026-12-21 (report "Delay-matched pin capacitance"). The rising figure lies 1 to 20% below the
-whole-edge one, and the falling figure from 0.4% above it (hdll mux2_1 A0) to 29% below it (hdll
-clkinv_4). Against the kit, the written figures lie between 0.83 and 1.06 of its own, where the
-whole-edge figures of the release before lay between 1.00 and 1.28.
+The table gives the written figures at tt_025C_1v80, the measure that sets each edge, the whole-edge
+figures of the same run and the ratio to the kit's own pin capacitance, from ``tools/pincap_table.py``
+on the release run of 2026-12-21 (report "Pin capacitance on loaded nets"). Every falling edge is set by
+the slew, and the rising edges of clkbuf_8, clkinv_4 and nand2_2 A by the delay. The rising figure lies
+1 to 11% below the whole-edge one, and the falling figure from 2% above it (hdll mux2_1 A0) to 15%
+below it (hdll clkinv_4). Against the kit, the written figures lie between 0.91 and 1.14 of its own.
 
 .. csv-table::
-   :header: "kit", "cell", "pin", "rise (fF)", "fall (fF)", "whole-edge rise (fF)", "whole-edge fall (fF)", "rise / kit", "fall / kit"
+   :header: "kit", "cell", "pin", "rise (fF)", "fall (fF)", "rise by", "fall by", "whole-edge rise (fF)", "whole-edge fall (fF)", "rise / kit", "fall / kit"
 
-   "hd", "clkbuf_2", "A", "2.047", "1.707", "2.335", "2.271", "0.89", "0.83"
-   "hd", "clkbuf_8", "A", "3.944", "3.210", "4.168", "3.825", "0.95", "0.87"
-   "hd", "clkinv_4", "A", "10.508", "7.934", "11.052", "11.045", "0.96", "0.83"
-   "hd", "buf_4", "A", "2.226", "1.972", "2.562", "2.291", "0.88", "0.87"
-   "hd", "nand2_2", "A", "4.280", "3.753", "4.813", "4.811", "0.94", "0.87"
-   "hd", "nand2_2", "B", "4.296", "3.779", "4.687", "4.590", "0.93", "0.90"
-   "hd", "mux2_1", "A0", "1.556", "1.535", "1.763", "1.550", "0.97", "1.02"
-   "hd", "mux2_1", "A1", "1.788", "1.773", "2.137", "1.838", "0.91", "0.98"
-   "hd", "mux2_1", "S", "3.250", "3.229", "4.071", "3.706", "0.92", "0.98"
-   "hdll", "clkbuf_2", "A", "2.264", "1.819", "2.492", "2.285", "0.97", "0.90"
-   "hdll", "clkbuf_8", "A", "4.394", "3.431", "4.440", "4.016", "1.03", "0.96"
-   "hdll", "clkinv_4", "A", "11.865", "8.636", "12.235", "12.228", "1.05", "0.90"
-   "hdll", "buf_4", "A", "2.448", "2.079", "2.689", "2.367", "0.95", "0.93"
-   "hdll", "nand2_2", "A", "4.736", "3.978", "5.183", "5.173", "1.01", "0.93"
-   "hdll", "nand2_2", "B", "4.763", "4.010", "5.071", "4.940", "1.00", "0.95"
-   "hdll", "mux2_1", "A0", "1.632", "1.563", "1.773", "1.557", "1.02", "1.06"
-   "hdll", "mux2_1", "A1", "1.864", "1.804", "2.157", "1.834", "0.96", "1.03"
-   "hdll", "mux2_1", "S", "3.475", "3.365", "4.237", "3.763", "0.97", "1.02"
+   "hd", "clkbuf_2", "A", "2.115", "1.964", "slew", "slew", "2.335", "2.271", "0.92", "0.95"
+   "hd", "clkbuf_8", "A", "3.944", "3.656", "delay", "slew", "4.168", "3.825", "0.95", "0.99"
+   "hd", "clkinv_4", "A", "10.508", "9.616", "delay", "slew", "11.052", "11.045", "0.96", "1.01"
+   "hd", "buf_4", "A", "2.290", "2.155", "slew", "slew", "2.562", "2.291", "0.91", "0.95"
+   "hd", "nand2_2", "A", "4.280", "4.156", "delay", "slew", "4.813", "4.811", "0.94", "0.97"
+   "hd", "nand2_2", "B", "4.580", "4.107", "slew", "slew", "4.687", "4.590", "0.99", "0.97"
+   "hd", "mux2_1", "A0", "1.600", "1.548", "slew", "slew", "1.763", "1.550", "0.99", "1.03"
+   "hd", "mux2_1", "A1", "1.896", "1.794", "slew", "slew", "2.137", "1.838", "0.97", "0.99"
+   "hd", "mux2_1", "S", "3.868", "3.358", "slew", "slew", "4.071", "3.706", "1.10", "1.02"
+   "hdll", "clkbuf_2", "A", "2.293", "2.089", "slew", "slew", "2.492", "2.285", "0.98", "1.03"
+   "hdll", "clkbuf_8", "A", "4.394", "3.926", "delay", "slew", "4.440", "4.016", "1.03", "1.09"
+   "hdll", "clkinv_4", "A", "11.865", "10.436", "delay", "slew", "12.235", "12.228", "1.05", "1.09"
+   "hdll", "buf_4", "A", "2.458", "2.286", "slew", "slew", "2.689", "2.367", "0.96", "1.03"
+   "hdll", "nand2_2", "A", "4.736", "4.437", "delay", "slew", "5.183", "5.173", "1.01", "1.04"
+   "hdll", "nand2_2", "B", "4.935", "4.398", "slew", "slew", "5.071", "4.940", "1.04", "1.04"
+   "hdll", "mux2_1", "A0", "1.655", "1.589", "slew", "slew", "1.773", "1.557", "1.04", "1.08"
+   "hdll", "mux2_1", "A1", "1.961", "1.838", "slew", "slew", "2.157", "1.834", "1.01", "1.05"
+   "hdll", "mux2_1", "S", "4.075", "3.525", "slew", "slew", "4.237", "3.763", "1.14", "1.07"
 
-``lojit pincap`` is the check. It reads the written figures from our Liberty and the side states from
-the pins file and runs the same deck again in batch ngspice, with the written figure, the other edge's
-written figure and the whole-edge figure each behind a copy of the driver. ngspice's own ``.meas``
-gives each 50% delay. The delay into the written figure must lie within 1% of the delay into the pin.
-The other edge's figure and the whole-edge figure are printed beside it, not held to a bound (design
-review row 36). ``make pincap`` checks hd clkinv_4 and clkbuf_8 at 1.76 and 1.84 V and hdll clkinv_4
-at 1.80 V. Signoff compares pin capacitance with its own charge over swing within a factor of 1.35; a
-cell whose delay-matched figure falls outside that factor stands on ``signoff/pending`` by name with
-both figures.
+``lojit pincap`` is the check. It reads the written figures from our Liberty and the side states, slew
+factors and nominal figures from the pins file, and runs the same deck again in batch ngspice with the
+figure that it holds, that figure less and more 1%, the other edge's figure and the whole-edge figure,
+each behind a copy of the driver. ngspice's own ``.meas`` gives each net's 50% delay and 20-80% slew. At
+1.80 V the check holds the written figure on the measure that set it, and at every other supply the
+written figure over its slew factor on the delay. By that measure the net into the figure must lie
+within 1% of the net into the pin, and the pin's between those into the figure less and more 1%, so that
+the figure itself lies within 1% of the one that matches. At 1.80 V the written figure may also read
+longer than the pin by the other measure, but not more than 1% shorter. The other edge's figure and the
+whole-edge figure are printed beside it, not held to a bound (design review row 36). ``make pincap``
+checks hd clkinv_4 and clkbuf_8 at 1.76, 1.80 and 1.84 V and hdll clkinv_4 at 1.80 V. Signoff compares
+pin capacitance with its own charge over swing within a factor of 1.35, and every pin of the release
+passes it (report "Pin capacitance on loaded nets").
 
 Grids
 -----

@@ -16,7 +16,7 @@ E-1 to E-7 come from a reviewer's read of characterisation transients that end a
 output has settled. Rows T-1 to T-5 come from a reviewer's read of the driver shape measured at each
 temperature and the sign-off split by temperature. Rows 28 to 33 come from the plan's fourth review and
 a stage measurement after it, rows L-1 to L-8 from a reviewer's read of ``lojit relations``, and rows M-1
-to M-12 from a reviewer's read of ``lojit model``. Rows P-1 to P-10 concern the delay-matched pin capacitance, and rows X-1 to X-9 come from a reviewer's read of ``lojit leave-out``. A row
+to M-12 from a reviewer's read of ``lojit model``. Rows P-1 to P-11 concern the matched pin capacitance, and rows X-1 to X-9 come from a reviewer's read of ``lojit leave-out``. A row
 whose part is not built yet names the row of ``signoff/pending`` that carries it until then.
 
 First review
@@ -1257,6 +1257,12 @@ chain gate or sign-off.
        figure, the first state's capacitance and one model load a worker.
      - Both are rewritten.
      - The note on characterisation.
+   * - P-11
+     - serious
+     - Nets of 16 clkinv_4 inputs timed 10.6 to 12.4% fast: the 50%-matched figure missed later Miller
+       charge.
+     - The delay match times the slew match's excess at 1.80 V.
+     - ``make branch``, report "Pin capacitance on loaded nets".
 
 Review of the leave-out
 -----------------------

@@ -14,13 +14,13 @@ temperature with a driver shape of its own
 `lojit pathcheck`), and the transient jitter under supply noise that holds it to ngspice
 (`lojit spice`). `lojit scale --at` writes libraries at any supply between characterised ones, and
 `lojit unseen` holds them to ngspice at points that no table holds. Each input pin's capacitance is the
-lumped capacitor that gives the kit's clkinv_4 and 20 fF of wire the pin's own 50% delay, which
-`lojit pincap` holds to a second run of its deck. Every chain of the release passes its DC and
-transient gates at -40, 25 and 125 C (`doc/results/capacitance_release.rst`), and a chain that misses
-one leaves its cell's corners out of the merged libraries and its SDC (`lojit leave-out`). Sign-off
-gives SIGNOFF OPEN on every configuration, because signoff holds pin capacitance to its own charge over
-swing within a factor of 1.35, which the falling figures of clkinv_4 and clkbuf_2 miss; those items
-stand on `signoff/pending` with both figures.
+lumped capacitor that gives the kit's clkinv_4 and 20 fF of wire the pin's own 50% delay, raised by the
+factor by which the capacitor that gives the pin's own 20-80% slew exceeds it at 1.80 V, which `lojit
+pincap` holds to a second run of its deck. `lojit branch` times a branch of a clock tree whose every net
+carries 16 clkinv_4 inputs and holds its path and DC budget to ngspice. Every chain and the branch of
+the release pass their gates at -40, 25 and 125 C (`doc/results/fanout_release.rst`), and a chain that
+misses one leaves its cell's corners out of the merged libraries and its SDC (`lojit leave-out`).
+Sign-off gives SIGNOFF PASS on every configuration of the release.
 `lojit relations` measures the three relations that the jitter model leans on, on clkbuf_8 of both
 kits: the frequency and amplitude relations hold, and the stage-count relation fails because a chain's
 first stage, behind the ideal source and, in a one-stage chain, without a next input, reads about 20%
@@ -42,7 +42,8 @@ make libs
 
 The tests (the CI sample's characterisation, pytest with the relations' CI sample on hd clkbuf_8, the pin capacitance and file format checks, the
 unseen-point gate on the `--at` libraries, the default chain of both kits with its timed-path, DC jitter
-and transient gates, the jitter model's sample on hd clkbuf_8 held to its chain, hd's also with its timed-path and DC jitter gates at -40 C, and `signoff run` on
+and transient gates, the 16-input clock-tree branch of both kits with its timed-path and DC jitter gates,
+the jitter model's sample on hd clkbuf_8 held to its chain, hd's also with its timed-path and DC jitter gates at -40 C, and `signoff run` on
 every configuration):
 
 ```
@@ -74,7 +75,8 @@ time (`doc/results/bench.rst`); it is a report, not a gate.
 
 `make release` characterises all eleven supplies from 1.70 to 1.90 V at -40, 25 and 125 C, hd at
 tt_100C_1v80, and the plain netlists at the CI supplies, builds, times and checks the chain of every twin
-in both kits at every amplitude and temperature, with noise transients at 0.02 and 0.04 V, leaves out
+in both kits at every amplitude and temperature, with noise transients at 0.02 and 0.04 V, times and
+checks the 16-input branch of both kits at every temperature, leaves out
 the corners of a cell whose chain misses a gate ("Clock chain and DC jitter", section "Left-out
 corners"), and then runs sign-off with `-D set=release` on the libraries as written. Each kit and
 temperature is signed off under its own configuration.
@@ -106,6 +108,7 @@ slew times `slew_derate_from_library`. Each library writes its temperature's sha
 | `lojit chain --lib hdll --cell clkbuf_8 --stages 6 --wire-c 0.02pF --clk 800MHz --tr 60ps` | `build/chain/NAME/`: `chain.v`, `chain.sdc`, `chain.spef`, `chain.sp`, `chain.json` |
 | `lojit sta build/chain/NAME/chain.v [--amplitude 0.03,0.04]` | `sta.json`, `chain_jitter.sdc`, `chain_vmin.sdf`, `chain_vmax.sdf` beside it |
 | `lojit pathcheck build/chain/NAME [--amplitude 0.04] [--temp=-40]` | `pathcheck.json`: OpenSTA against DC transients of `chain.sp`, and beside them the DC jitter with the clock source's swing held at nominal VDD |
+| `lojit branch --lib hd,hdll --supplies 1.76,1.80,1.84 [--temp=-40]` | `build/branch/NAME/`: `branch.v`, `branch.sdc` and `branch.json`, a clkbuf_8 and five clkinv_4 levels with 16 clkinv_4 inputs and 20 fF on every net, OpenSTA against DC transients of the extracted cells |
 | `lojit spice build/chain/NAME/chain.v --noise sine:100MHz:0.04 [--temp=-40]` | `jitter.json`: TIE, period and cycle-to-cycle jitter under sine noise, against the DC prediction |
 | `lojit leave-out build/chain/* --set release --noise 0.02,0.04 --noise-temp=-40,25,125` | `build/leave_out.json`; a cell whose chain misses a gate at T leaves the merged libraries at T and the chain's `chain_jitter.sdc`, and stands on `signoff/pending` |
 | `lojit relations [--set ci] [--grids grids]` | `build/relations/relations_SET.json` and the plots `SET_frequency.png`, `SET_amplitude.png`, `SET_stages.png`; with `--grids`, the verdict file `relations.json` there |
@@ -113,7 +116,7 @@ slew times `slew_derate_from_library`. Each library writes its temperature's sha
 | `lojit model --fit [--set ci]` | `build/model/SET/KIT.json`: each cell's stage and first-stage jitter tables over amplitude, clock and load |
 | `lojit model --gate [--set ci --chain build/chain/NAME --report jitter_0.04.json]` | `build/model/SET/gate.json`: the model's path jitter against direct chain transients; a cell that misses leaves the model file |
 | `lojit model --path build/chain/NAME [--amplitude 0.04]` | the model's TIE, period p-p and RMS of a chain beside its STA budget, on stdout |
-| `lojit pincap --lib hd --cell clkinv_4 --cell clkbuf_8 --supplies 1.76,1.84` | the driver's 50% delay into the written rise and fall capacitance against its delay into the pin, on a second run of the pin capacitance deck, with the whole-edge charge figure's extra delay beside it |
+| `lojit pincap --lib hd --cell clkinv_4 --cell clkbuf_8 --supplies 1.76,1.80,1.84` | on a second run of the pin capacitance deck, at 1.80 V the driven net's 50% delay or 20-80% slew, whichever set each written rise and fall capacitance, and at other supplies the 50% delay into the written figure over its slew factor, against the same into the pin, with the whole-edge charge figure's extra delay beside it |
 | `lojit formats --lib hd,hdll` | `build/run/formats/NAME/`: each merged library maps a small design in Yosys, and OpenSTA reads both |
 
 Corners are named as the kits name theirs (`tt_025C_1v76`). The library inside is
@@ -134,7 +137,7 @@ commands, and each takes `--help`.
 | `signoff/` | sign-off configurations, corner lists and `pending` |
 | `grids/` | refined index grids and driver shapes, generated by `make refine`, and the relation verdicts, generated by `make relations` |
 | `libs/` | committed Liberty samples, held equal to rebuilt ones by sign-off |
-| `tcl/chain_sta.tcl` | the OpenSTA script of `lojit sta` |
+| `tcl/chain_sta.tcl`, `tcl/branch_sta.tcl` | the OpenSTA scripts of `lojit sta` and `lojit branch` |
 | `tools/` | the surveys behind the settle window and the pin capacitance slew, and report tables |
 | `doc/` | design notes, the review table and result reports |
 | `tests/` | pytest files, `cases/` (inputs we write) and `faults/` |
