@@ -283,7 +283,7 @@ net has made its slew.
 
 The slew-matched capacitor's own change with the supply is not taken, because on the 20 fF net it grows
 about twice as fast as the delay-matched one (hd clkinv_4 falling at 25 C: +2.33% against +1.24% from
-1.76 to 1.84 V). There the cell switches near the end of its input's slew, and a higher supply moves
+1.76 to 1.84 V, in the pins file of the CI sample built from commit d0c3bf3 on 2026-12-21). There the cell switches near the end of its input's slew, and a higher supply moves
 more of its Miller charge inside it. On a net of 16 inputs the charge lies inside the slew at every
 supply, and the DC budget of such a net follows the slower change. The charge over the whole edge counts
 the Miller charge that flows after the slew as well, and reads fanout-one chains slow (report
