@@ -18,16 +18,18 @@ All runs were made on 2026-12-21 on an 8-core machine of the project's kind.
 - ``make release JOBS=8``, started at 23:25:59 from commit e3a529a and ended at 23:37:24. It ran, in
   order: ``make scale SET=release`` (54 targets), ``make unseen``, ``make chains``, ``make branch``,
   ``make spice`` (72 noise transients), ``make leave-out``, ``make formats`` and ``make signoff`` with the
-  nine release configurations. The vector cache held the transients of two releases started earlier that
-  evening from commits dbbe7f0 and d0c3bf3, whose arc decks, pin capacitance decks and chain decks are
-  those of this run, so most transients were read back. The branch decks had changed (KLU), so all 19
+  nine release configurations. The vector cache held the transients of a characterisation of the
+  release set started that evening from commit a170398 while its pin capacitance code was being changed,
+  and of a release from commit dbbe7f0. Their arc decks, pin capacitance decks and chain decks are those
+  of this run, so most transients were read back. The branch decks had changed (KLU), so all 19
   branch transients were simulated by this run. The release ended with status 2 because sign-off's
   rebuilt check of ``sky130hd`` and ``sky130hdll`` failed on the samples, which still held the old
   figures. Every other step passed.
 - ``make samples SET=release`` then copied this run's tt_025C_1v80 libraries to ``libs/``, the capacitance
   rows left ``signoff/pending``, and ``make signoff SET=release`` ran again on the same libraries.
 - ``lojit pincap`` on every input of the six cells of each kit at 1.76, 1.80 and 1.84 V and 25 C, on this
-  run's libraries.
+  run's libraries: hdll with the code of e3a529a, hd again with that of 6032a8b, which decides a refusal
+  on the written figures.
 - Tables: ``tools/pincap_table.py``, ``tools/branch_report.py`` and ``tools/capacitance_report.py``
   (the figures before come from the report "Delay-matched pin capacitance"). The counts of rows by sign
   below were taken from the chain folders by a short script that was not committed.
